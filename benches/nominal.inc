@@ -1,0 +1,18 @@
+* The nominal die: LASVOR at trim code 4 (trim2 high, trim1 and trim0 low).
+* This is the one place that names the nominal code; every bench but tc includes it.
+* The trim pins are static levels from the chip's trim register, tied here at the pins.
+.subckt lasvor_nominal vdd vss vref
+xdut vdd vss vref vss vss vdd lasvor
+.ends lasvor_nominal
+* the same die with 0 V ammeters at its cell edges (benches/probed.inc)
+.subckt lasvor_probed_nominal vdd vss vref
+xdut vdd vss vref vss vss vdd lasvor_probed
+.ends lasvor_probed_nominal
+
+* The live window every bench checks before it prints a figure (DR6): VREF within
+* 0.70 to 0.90 V and the supply current within 30% of its design, 4.93 uA at code 4
+* (vref bench, schematic, tt, 27 C, 1.8 V; 4.40 uA at ss_cold and 5.59 uA at ff_hot).
+.csparam live_vref_min = 0.70
+.csparam live_vref_max = 0.90
+.csparam live_idd_min = 3.45e-6
+.csparam live_idd_max = 6.41e-6

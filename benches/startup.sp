@@ -1,0 +1,73 @@
+* LASVOR bench startup: start-up from a VDD ramp of {tramp} (the row runs 10 us and 1 ms at both
+* temperature ends of every corner). Timed from the SOURCE's own crossing of 1.62 V, before its
+* 10 ohm (DR4), to the last moment VREF lies outside 1% of its final value; the run goes 0.5 ms
+* past the ramp and the final state must be live, else the figure fails (DR4, DR6).
+* DR5: prints VREF and I(MN4) (the feeders' current into D3) at release, when the injector's
+* gate X falls through 0.3 V for the last time, at the nominal code and at code 0 (a second die).
+.include spice/lasvor_core.spice
+.include spice/lasvor.spice
+.include benches/nominal.inc
+.include benches/probed.inc
+.csparam tr = {tramp}
+.csparam vsup = {vdd}
+vsrc vsrc 0 pwl(0 0 {tramp} {vdd})
+rsrc vsrc vdd 10
+xdut vdd 0 vref lasvor_probed_nominal
+xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* code 0 (trim2..0 low), the die whose VREF sits lowest above the release point
+vsrc0 vsrc0 0 pwl(0 0 {tramp} {vdd})
+rsrc0 vsrc0 vdd0 10
+xdut0 vdd0 0 vref0 0 0 0 lasvor_probed
+xload0 vref0 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+.control
+set num_threads=1
+let tstop = tr + 0.5e-3
+let tstep = tr / 200
+if tstep gt 0.2e-6
+  let tstep = 0.2e-6
+end
+tran $&tstep $&tstop
+let tcross = tr * 1.62 / vsup
+let tend = tstop * 0.999
+meas tran vfin find v(vref) at=$&tend
+meas tran ifin find i(vsrc) at=$&tend
+let i4 = v.xdut.xdut.vp_i5s#branch + v.xdut.xdut.vp_ic#branch
+let i40 = v.xdut0.vp_i5s#branch + v.xdut0.vp_ic#branch
+let lo = vfin * 0.99
+let hi = vfin * 1.01
+* a failed meas keeps its old value: start both at the crossing, so a band never left counts 0
+let tlo = tcross
+let thi = tcross
+meas tran tlo when v(vref)=$&lo cross=LAST
+meas tran thi when v(vref)=$&hi cross=LAST
+let tset = tlo
+if thi gt tlo
+  let tset = thi
+end
+let t_rel = 0
+let t_rel0 = 0
+meas tran t_rel when v(xdut.xdut.xstartup.x)=0.3 fall=LAST
+meas tran t_rel0 when v(xdut0.xstartup.x)=0.3 fall=LAST
+meas tran vref_release_v find v(vref) at=$&t_rel
+meas tran i4_release find i4 at=$&t_rel
+meas tran vref_release_code0_v find v(vref0) at=$&t_rel0
+meas tran i4_release_code0 find i40 at=$&t_rel0
+meas tran vfin0 find v(vref0) at=$&tend
+let i4_release_ua = i4_release * 1e6
+let i4_release_code0_ua = i4_release_code0 * 1e6
+let release_margin_code0_mv = (vfin0 - vref_release_code0_v) * 1000
+let idd = -ifin
+let live = (vfin gt live_vref_min) and (vfin lt live_vref_max) and (idd gt live_idd_min) and (idd lt live_idd_max)
+let settle_us = (tset - tcross) * 1e6
+if settle_us lt 0
+  let settle_us = 0
+end
+if live
+  let startup_us = settle_us
+else
+  let startup_us = 9999
+end
+print live vref_release_v i4_release_ua vref_release_code0_v i4_release_code0_ua release_margin_code0_mv
+print startup_us
+.endc
+.end

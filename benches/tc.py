@@ -1,0 +1,145 @@
+"""LASVOR bench tc: box TC over -20..85 C, best of the eight trim codes (command bench).
+
+For each trim code 0..7 one deck: the whole reference (signoff's header and leaf netlist,
+spice/lasvor_core.spice, spice/lasvor.spice) with the trim pins tied to vdd or vss, VDD from
+the corner's own supply through 10 ohm, VREF loaded by the 2 pF next stage (kit MIM), and a
+DC temperature sweep 'dc temp -20 85 5'. The box TC of each code is
+lasvor.measure.box_tc_ppm of VREF over the sweep.
+
+Live check (DR6), on every code: VREF at 27 C (interpolated) within the live window of
+benches/nominal.inc and above its floor at every sweep point, and the supply current at 27 C
+within the nominal window (benches/nominal.inc) at the nominal code, within 2.8..7 uA at the
+others. A dead code prints tc_ppm = 9999; a failed
+ngspice run prints tc_ppm = 9999 and exits 1.
+
+Prints: tc_ppm (box TC of the best code), best_code, vref_best_27c_v, tc_code_minus_ppm and
+tc_code_plus_ppm (the box at the best code's neighbours, DR10; only those that exist),
+nominal_code (read from benches/nominal.inc), best_is_nominal (1 or 0).
+"""
+
+import os
+import subprocess
+import sys
+import time
+
+sys.dont_write_bytecode = True    # benches write no cache (kit notes), not even __pycache__
+
+import numpy as np
+
+import benchutil as bu
+from benchutil import BenchError, fig, note
+
+from lasvor.measure import box_tc_ppm
+from lasvor.raw import RawError, read_raw
+
+T_LO, T_HI, T_STEP = -20, 85, 5
+T_NOM = 27.0
+IDD_OTHER = (2.8e-6, 7.0e-6)     # live current window of the codes other than the nominal one
+NCODES = 8
+FAIL = 9999
+
+
+def deck_text(code, vdd, header, netlist):
+    trims = ["vdd" if code >> bit & 1 else "0" for bit in range(3)]
+    lines = [
+        "* LASVOR bench tc: trim code %d, DC temperature sweep" % code,
+        ".include %s" % header,
+        ".include %s" % netlist,
+    ] + [".include %s" % p for p in bu.LEVELS] + [
+        "vsrc vsrc 0 dc %s" % vdd,
+        "rsrc vsrc vdd 10",
+        "xdut vdd 0 vref %s lasvor" % " ".join(trims),
+        "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1",
+        ".control",
+        "set num_threads=1",
+        "dc temp %g %g %g" % (T_LO, T_HI, T_STEP),
+        "write code%d.raw v(vref) i(vsrc)" % code,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_code(code, vdd, header, netlist, workdir):
+    """Simulate one code; returns (temp, vref, idd) arrays. Raises BenchError on failure."""
+    deck = os.path.join(workdir, "code%d.sp" % code)
+    with open(deck, "w") as f:
+        f.write(deck_text(code, vdd, header, netlist))
+    log = bu.run_ngspice(deck, workdir)
+    if "transient op" in log.lower():
+        note("code %d: ngspice fell back to a transient operating point" % code)
+    try:
+        plots = read_raw(os.path.join(workdir, "code%d.raw" % code))
+    except (OSError, RawError) as e:
+        raise BenchError("code %d: %s" % (code, e))
+    if len(plots) != 1:
+        raise BenchError("code %d: %d plots in the raw file, 1 expected" % (code, len(plots)))
+    p = plots[0]
+    try:
+        temp, vref, ivsrc = p.data[p.names[0]], p.vec("v(vref)"), p.vec("i(vsrc)")
+    except KeyError as e:
+        raise BenchError("code %d: %s" % (code, e))
+    want = np.arange(T_LO, T_HI + T_STEP / 2, T_STEP)
+    if temp.size != want.size or np.max(np.abs(temp - want)) > 1e-6:
+        raise BenchError("code %d: the sweep stopped early or is not -20..85 C (%d points)"
+                         % (code, temp.size))
+    return temp, vref, -ivsrc
+
+
+def main():
+    t0 = time.time()
+    bu.check_root()
+    header = bu.need_env("SIGNOFF_HEADER")
+    netlist = bu.need_env("SIGNOFF_NETLIST")
+    workdir = bu.need_env("SIGNOFF_DIR")
+    vdd = float(bu.need_env("SIGNOFF_VDD"))
+    nominal = bu.nominal_code()
+    win = bu.live_window()
+
+    res, dead = {}, []
+    for code in range(NCODES):
+        temp, vref, idd = run_code(code, vdd, header, netlist, workdir)
+        v27 = float(np.interp(T_NOM, temp, vref))
+        i27 = float(np.interp(T_NOM, temp, idd))
+        ilo, ihi = ((win["idd_min"], win["idd_max"]) if code == nominal else IDD_OTHER)
+        # DR6: the window at 27 C; over the sweep only the floor (a core that collapses at
+        # one end). A live code may come near the 0.90 V ceiling at -20 C (code 7, ss_cold).
+        live = (win["vref_min"] < v27 < win["vref_max"] and ilo < i27 < ihi
+                and vref.min() > win["vref_min"])
+        tc = box_tc_ppm(temp, vref, t_nom=T_NOM)
+        res[code] = (tc, v27, i27)
+        note("code %d: box %.2f ppm/C, VREF(27 C) %.5f V, VREF %.5f..%.5f V, IDD(27 C) %.3f uA%s"
+             % (code, tc, v27, vref.min(), vref.max(), i27 * 1e6, "" if live else ", DEAD"))
+        if not live:
+            dead.append(code)
+
+    if dead:
+        note("codes %s outside the live window (VREF(27 C) %.2f..%.2f V and above the floor at "
+             "every point; IDD(27 C) %.1f..%.1f uA nominal, %.1f..%.1f uA others)"
+             % (dead, win["vref_min"], win["vref_max"], win["idd_min"] * 1e6,
+                win["idd_max"] * 1e6, IDD_OTHER[0] * 1e6, IDD_OTHER[1] * 1e6))
+        fig("tc_ppm", FAIL)
+        fig("nominal_code", nominal)
+        return 0
+
+    best = min(res, key=lambda c: res[c][0])
+    fig("tc_ppm", res[best][0])
+    fig("best_code", best)
+    fig("vref_best_27c_v", res[best][1])
+    if best - 1 >= 0:
+        fig("tc_code_minus_ppm", res[best - 1][0])
+    if best + 1 < NCODES:
+        fig("tc_code_plus_ppm", res[best + 1][0])
+    fig("nominal_code", nominal)
+    fig("best_is_nominal", 1 if best == nominal else 0)
+    note("%d codes at %g V in %.1f s" % (NCODES, vdd, time.time() - t0))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as e:
+        print("tc bench failed: %s" % e, file=sys.stderr, flush=True)
+        fig("tc_ppm", FAIL)
+        sys.exit(1)

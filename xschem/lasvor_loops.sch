@@ -1,0 +1,141 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lasvor_loops: the three op-amp-free feedback loops with the MN5 branch. MN5 follows A onto D3 (L1, d3f)
+and its drain current sets the gate line PG through the diode MP1 (L2, mn5d); PG feeds MPa (A), MPb (G),
+MPc (D3, L3, d3i) and, in lasvor_sum, MP4. Mirror unit: pfet_01v8_lvt W 1 L 16 (ratios by count).
+The split nets mn5d, d3f, d3i let a bench open each loop at this cell's edge.} -40 -500 0 0 0.3 0.3 {}
+T {MN5: source follower A -> D3, drain to the gate line. nfet_01v8 W 0.42 L 12: VGS about 0.88 V at
+0.4 uA and nearly flat over -20 to 85 C, so A sits 0.2 V or more above E2 (MN1 saturated) at ss_cold.} 40 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MN5
+W=0.42
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -290 0 0 {name=l1 lab=mn5d}
+C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=a}
+C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=d3f}
+C {lab_pin.sym} 20 -260 0 0 {name=l4 lab=vss}
+T {MP1: diode of the gate line, 8 units, carries I5 (about 0.4 uA, a quarter of I4).
+pfet_01v8_lvt: |VGS| about 0.7 V leaves PG near 0.85 V at ss_cold, 1.62 V, so MN5 stays saturated;
+L 16 gives the gds that keeps m and Ia/Ib within 0.1% over 1.62 to 1.98 V (DR2).} 440 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -260 0 0 {name=MP1[7:0]
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -290 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 380 -260 0 0 {name=l6 lab=pg}
+C {lab_pin.sym} 420 -230 0 0 {name=l7 lab=pg}
+C {lab_pin.sym} 420 -260 0 0 {name=l8 lab=vdd}
+T {MPa: Ia into the error node A, 8 units (= MP1), matched to MPb: Ia/Ib is a slope term
+(1% of it is about 13 ppm/C), so MPa and MPb get the matching that m gets (DR8).} 40 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPa[7:0]
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -90 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} -20 -60 0 0 {name=l10 lab=pg}
+C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=a}
+C {lab_pin.sym} 20 -60 0 0 {name=l12 lab=vdd}
+T {MPb: Ib into G (MN2 and Q3), 8 units.} 440 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=MPb[7:0]
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -90 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 380 -60 0 0 {name=l14 lab=pg}
+C {lab_pin.sym} 420 -30 0 0 {name=l15 lab=g}
+C {lab_pin.sym} 420 -60 0 0 {name=l16 lab=vdd}
+T {MPc: the injection branch into D3, 24 units = 3 x MP1, so it carries 75% of I4 (DR1: a break
+leaves no positive remainder) and its supply drift cancels three quarters of MP4's in m.} 40 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 140 0 0 {name=MPc[23:0]
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 110 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} -20 140 0 0 {name=l18 lab=pg}
+C {lab_pin.sym} 20 170 0 0 {name=l19 lab=d3i}
+C {lab_pin.sym} 20 140 0 0 {name=l20 lab=vdd}
+T {CB: PG-to-VDD bypass, cap_mim_m3_1 30 x 30 x 2 (about 3.6 pF), bottom plate (c1, metal3) on VDD.
+It is 40x or more the 80 fF budget of PG to ground, so PG follows VDD at 100 kHz (DR7),
+and it is the compensation of the PG pole (1/gm(MP1) against the mirror gates).} 440 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 140 0 0 {name=CB
+model=cap_mim_m3_1
+W=30
+L=30
+MF=2
+spiceprefix=X
+}
+C {lab_pin.sym} 400 110 0 0 {name=l21 lab=pg}
+C {lab_pin.sym} 400 170 0 0 {name=l22 lab=vdd}
+T {CA: compensation at the error node A, cap_mim_m3_1 10 x 10 (about 0.2 pF) to vss:
+the dominant pole of L1 sits at A (high impedance, ro of MPa against MN1).} 40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CA
+model=cap_mim_m3_1
+W=10
+L=10
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 290 0 0 {name=l23 lab=a}
+C {lab_pin.sym} 0 350 0 0 {name=l24 lab=vss}
+C {iopin.sym} -200 -480 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -460 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -440 0 0 {name=p3 lab=pg}
+C {iopin.sym} -200 -420 0 0 {name=p4 lab=mn5d}
+C {iopin.sym} -200 -400 0 0 {name=p5 lab=a}
+C {iopin.sym} -200 -380 0 0 {name=p6 lab=g}
+C {iopin.sym} -200 -360 0 0 {name=p7 lab=d3f}
+C {iopin.sym} -200 -340 0 0 {name=p8 lab=d3i}

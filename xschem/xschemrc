@@ -1,0 +1,5 @@
+# LASVOR's xschem set-up: the kit's rc, then this folder for the project's own cells.
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set top_is_subckt 1
+set undo_type memory
