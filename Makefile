@@ -2,6 +2,7 @@
 #   make netlist                        leaf netlists from the xschem sources into build/netlist/
 #   make sim CORNER=tt TEMP=27 VDD=1.8  the whole reference at transistor level at one corner
 #   make test                           the measurement code's tests, then signoff on each configuration
+#   make plots                          the datasheet's plots, after make test
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 CORNER   ?= tt
@@ -12,7 +13,7 @@ CODE     ?= 4
 LEAVES   := lasvor_startup lasvor_ptat lasvor_loops lasvor_sum lasvor_out
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test pytest signoff clean
+.PHONY: all netlist sim test pytest signoff plots clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -34,6 +35,10 @@ signoff: netlist
 	@set -e; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
+
+# the datasheet's plots (docs/*.png), from the last signoff run and one make-sim deck
+plots: netlist
+	$(PYTHON) docs/plots.py
 
 clean:
 	rm -rf build

@@ -86,35 +86,40 @@ def _nominal_text():
 
 
 def nominal_code():
-    """The nominal die's trim code, read from the lasvor instance in benches/nominal.inc's
-    subckt lasvor_nominal: trim0..trim2 (trim2 the MSB) tied to the subckt's supply port
-    (its first port) count as 1, tied to its ground port (second) as 0."""
+    """The nominal die's trim code, read from benches/nominal.inc's subckt nominal_trim
+    (ports vdd vss trim0 trim1 trim2, trim2 the MSB): a pin tied to vdd counts as 1, a pin
+    tied to vss as 0; each pin must be tied exactly once."""
     lines, body = _nominal_text().splitlines(), None
-    ports = None
     for ln in lines:
-        tok = ln.split()
+        tok = [t.lower() for t in ln.split()]
         if not tok or tok[0].startswith("*"):
             continue
-        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == "lasvor_nominal":
-            ports, body = [t.lower() for t in tok[2:]], []
+        if tok[0] == ".subckt" and len(tok) > 1 and tok[1] == "nominal_trim":
+            if tok[2:] != ["vdd", "vss", "trim0", "trim1", "trim2"]:
+                raise BenchError("%s: nominal_trim's ports are not 'vdd vss trim0 trim1 trim2'"
+                                 % NOMINAL_INC)
+            body = []
             continue
         if body is not None:
-            if tok[0].lower() == ".ends":
+            if tok[0] == ".ends":
                 break
-            body.append([t.lower() for t in tok])
-    if ports is None or body is None or len(ports) < 2:
-        raise BenchError("%s: no '.subckt lasvor_nominal vdd vss ...'" % NOMINAL_INC)
-    inst = [t for t in body if t[0].startswith("x") and t[-1] == "lasvor"]
-    if len(inst) != 1 or len(inst[0]) != 8:
-        raise BenchError("%s: lasvor_nominal needs one 'x... vdd vss vref t0 t1 t2 lasvor' line"
-                         % NOMINAL_INC)
-    code = 0
-    for bit, node in enumerate(inst[0][4:7]):
-        if node == ports[0]:
-            code |= 1 << bit
-        elif node != ports[1]:
-            raise BenchError("%s: trim%d of lasvor_nominal tied to %r, neither %s nor %s"
-                             % (NOMINAL_INC, bit, node, ports[0], ports[1]))
+            body.append(tok)
+    if not body:
+        raise BenchError("%s: no '.subckt nominal_trim vdd vss trim0 trim1 trim2'" % NOMINAL_INC)
+    code, seen = 0, set()
+    for tok in body:
+        pins = [t for t in tok[1:3] if t.startswith("trim")]
+        rails = [t for t in tok[1:3] if t in ("vdd", "vss")]
+        if len(pins) != 1 or len(rails) != 1 or pins[0] not in ("trim0", "trim1", "trim2"):
+            raise BenchError("%s: nominal_trim line %r ties no trim pin to a rail"
+                             % (NOMINAL_INC, " ".join(tok)))
+        bit = int(pins[0][-1])
+        if bit in seen:
+            raise BenchError("%s: %s tied twice in nominal_trim" % (NOMINAL_INC, pins[0]))
+        seen.add(bit)
+        code |= (rails[0] == "vdd") << bit
+    if seen != {0, 1, 2}:
+        raise BenchError("%s: nominal_trim does not tie all of trim0..trim2" % NOMINAL_INC)
     return code
 
 

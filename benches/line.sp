@@ -10,9 +10,9 @@ xdut vdd 0 vref lasvor_probed_nominal
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 .control
 set num_threads=1
-save v(vref) i(vsrc) v.xdut.xdut.vp_ia#branch v.xdut.xdut.vp_ib#branch v.xdut.xdut.vp_i5s#branch v.xdut.xdut.vp_ic#branch @m.xdut.xdut.xsum.xmn6.msky130_fd_pr__nfet_01v8[id]
+save v(vref) i(vsrc) v.xdut.xdut.vp_ia#branch v.xdut.xdut.vp_ib#branch v.xdut.xdut.vp_i5s#branch v.xdut.xdut.vp_ic#branch @m.xdut.xdut.xdut.xsum.xmn6.msky130_fd_pr__nfet_01v8[id]
 dc vsrc 1.62 1.98 0.01
-let m = @m.xdut.xdut.xsum.xmn6.msky130_fd_pr__nfet_01v8[id] / (v.xdut.xdut.vp_i5s#branch + v.xdut.xdut.vp_ic#branch)
+let m = @m.xdut.xdut.xdut.xsum.xmn6.msky130_fd_pr__nfet_01v8[id] / (v.xdut.xdut.vp_i5s#branch + v.xdut.xdut.vp_ic#branch)
 let iab = v.xdut.xdut.vp_ia#branch / v.xdut.xdut.vp_ib#branch
 meas dc v_lo find v(vref) at=1.62
 meas dc v_hi find v(vref) at=1.98

@@ -23,7 +23,7 @@ GROUPS = [                       # (figure name, pattern on the device path)
     ("mn4_mn4b", r"xptat\.xmn4"),
     ("q2_q3", r"xptat\.xq[23]"),
     ("mn6", r"xsum\.xmn6\."),
-    ("mn5", r"xloops\.xmn5\."),
+    ("mn5", r"xloops\.xmn5[ab]?\."),
     ("startup", r"xstartup\."),
 ]
 

@@ -1,12 +1,22 @@
-* The nominal die: LASVOR at trim code 4 (trim2 high, trim1 and trim0 low).
-* This is the one place that names the nominal code; every bench but tc includes it.
-* The trim pins are static levels from the chip's trim register, tied here at the pins.
+* The nominal die: LASVOR at trim code 4 (trim2 high, trim1 and trim0 low). nominal_trim is
+* the one place that names the nominal code; every bench but tc reaches it through this file
+* (benches/benchutil.py reads it from here for the command benches).
+.subckt nominal_trim vdd vss trim0 trim1 trim2
+* the trim register's static outputs, about 1 kohm each: code 4 = 100
+rt0 trim0 vss 1k
+rt1 trim1 vss 1k
+rt2 trim2 vdd 1k
+.ends nominal_trim
+
 .subckt lasvor_nominal vdd vss vref
-xdut vdd vss vref vss vss vdd lasvor
+xtrim vdd vss t0 t1 t2 nominal_trim
+xdut  vdd vss vref t0 t1 t2 lasvor
 .ends lasvor_nominal
+
 * the same die with 0 V ammeters at its cell edges (benches/probed.inc)
 .subckt lasvor_probed_nominal vdd vss vref
-xdut vdd vss vref vss vss vdd lasvor_probed
+xtrim vdd vss t0 t1 t2 nominal_trim
+xdut  vdd vss vref t0 t1 t2 lasvor_probed
 .ends lasvor_probed_nominal
 
 * The live window every bench checks before it prints a figure (DR6): VREF within

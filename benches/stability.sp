@@ -13,25 +13,14 @@
 * checked on a toy gm loop with a bilateral RC return path against the analytic return ratio.
 * The copies share only ground and each has its own supply, so both runs excite all three at once.
 
-* One copy: the leaves of lasvor (startup + core + out) with the split nets brought out.
-* Wire loads copied from spice/lasvor_core.spice (pg 40f, a 15f, g 15f, d3 30f, vref 25f) and
-* spice/lasvor.spice (pg 8f, vref 10f): estimates, 0.1 fF/um, until the reference is drawn.
-* Trim code: the nominal die of benches/nominal.inc (trim2 high, trim1 and trim0 low), tied at
-* xsum's pins here; nominal.inc is included for its DR6 live window (.csparam live_*).
+* One copy: the whole reference with its split nets brought out (benches/split.inc, the wire
+* loads of the SPICE levels), A and G joined, at the nominal code (benches/nominal.inc, which
+* also gives the DR6 live window, .csparam live_*).
 .include benches/nominal.inc
+.include benches/split.inc
 .subckt stb_copy vdd vss vref pg mn5d d3 d3f d3i
-xstartup vdd vss vref pg lasvor_startup
-xptat    vss vref a g d3 lasvor_ptat
-xloops   vdd vss pg mn5d a g d3f d3i lasvor_loops
-xsum     vdd vss pg vref vss vss vdd lasvor_sum
-xout     vref vss lasvor_out
-cw_pg    pg   vss 40f
-cw_a     a    vss 15f
-cw_g     g    vss 15f
-cw_d3    d3   vss 30f
-cw_vref  vref vss 25f
-cw_pg2   pg   vss 8f
-cw_vref2 vref vss 10f
+xtrim vdd vss t0 t1 t2 nominal_trim
+xdut  vdd vss vref pg mn5d a a g g d3 d3f d3i t0 t1 t2 lasvor_split
 .ends stb_copy
 
 * copy 1, L1 open at d3f

@@ -46,8 +46,8 @@ if thi gt tlo
 end
 let t_rel = 0
 let t_rel0 = 0
-meas tran t_rel when v(xdut.xdut.xstartup.x)=0.3 fall=LAST
-meas tran t_rel0 when v(xdut0.xstartup.x)=0.3 fall=LAST
+meas tran t_rel when v(xdut.xdut.xdut.xstartup.x)=0.3 fall=LAST
+meas tran t_rel0 when v(xdut0.xdut.xstartup.x)=0.3 fall=LAST
 meas tran vref_release_v find v(vref) at=$&t_rel
 meas tran i4_release find i4 at=$&t_rel
 meas tran vref_release_code0_v find v(vref0) at=$&t_rel0

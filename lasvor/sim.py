@@ -20,7 +20,7 @@ NODES = ["vref", "xdut.pg", "xdut.xcore.a", "xdut.xcore.g", "xdut.xcore.d3",
          "xdut.xcore.xptat.e2", "xdut.xcore.xptat.e3", "xdut.xstartup.x"]
 
 
-def deck(corner, temp, vdd, code, root):
+def deck(corner, temp, vdd, code, root, raw=None):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     bits = ["vdd" if (code >> b) & 1 else "0" for b in range(3)]      # trim0, trim1, trim2
     lines = ["* LASVOR at %s, %g C, %g V, trim code %d (make sim)" % (corner, temp, vdd, code),
@@ -33,6 +33,8 @@ def deck(corner, temp, vdd, code, root):
               "xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1",
               ".control", "set num_threads=1", "tran 0.2u 300u",
               "meas tran idd_a avg i(vsrc) from=250u to=299u"]
+    if raw:
+        lines += ["write %s v(vsrc) v(vdd) v(vref) v(xdut.pg) i(vsrc)" % raw]
     lines += ["meas tran v_%s find v(%s) at=299u" % (n.replace(".", "_"), n) for n in NODES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -8,11 +8,26 @@ T {lasvor_loops: the three op-amp-free feedback loops with the MN5 branch. MN5 f
 and its drain current sets the gate line PG through the diode MP1 (L2, mn5d); PG feeds MPa (A), MPb (G),
 MPc (D3, L3, d3i) and, in lasvor_sum, MP4. Mirror unit: pfet_01v8_lvt W 1 L 16 (ratios by count).
 The split nets mn5d, d3f, d3i let a bench open each loop at this cell's edge.} -40 -500 0 0 0.3 0.3 {}
-T {MN5: source follower A -> D3, drain to the gate line. nfet_01v8 W 0.42 L 12: VGS about 0.88 V at
-0.4 uA and nearly flat over -20 to 85 C, so A sits 0.2 V or more above E2 (MN1 saturated) at ss_cold.} 40 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MN5
+T {MN5 (MN5A + MN5B in series, one device of L 20): source follower A -> D3, drain to the gate line.
+nfet_01v8 W 0.42, two L 10 (the W 0.42 L 20 bin fails BSIM's check at ss): VGS about 0.9 V at 0.2 uA,
+nearly flat over -20 to 85 C, so A sits 0.2 V above E2 (MN1 saturated) at ss_cold (F7, F8).} 40 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MN5A
 W=0.42
-L=12
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=MN5B
+W=0.42
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,12 +41,16 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -290 0 0 {name=l1 lab=mn5d}
 C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=a}
-C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=d3f}
+C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=n5m}
+C {lab_pin.sym} 220 -290 0 0 {name=l3b lab=n5m}
+C {lab_pin.sym} 180 -260 0 0 {name=l2b lab=a}
+C {lab_pin.sym} 220 -230 0 0 {name=l3c lab=d3f}
+C {lab_pin.sym} 220 -260 0 0 {name=l4b lab=vss}
 C {lab_pin.sym} 20 -260 0 0 {name=l4 lab=vss}
-T {MP1: diode of the gate line, 8 units, carries I5 (about 0.4 uA, a quarter of I4).
+T {MP1: diode of the gate line, 4 units, carries I5 (about 0.2 uA, an eighth of I4).
 pfet_01v8_lvt: |VGS| about 0.7 V leaves PG near 0.85 V at ss_cold, 1.62 V, so MN5 stays saturated;
 L 16 gives the gds that keeps m and Ia/Ib within 0.1% over 1.62 to 1.98 V (DR2).} 440 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -260 0 0 {name=MP1[7:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -260 0 0 {name=MP1[3:0]
 W=1
 L=16
 nf=1
@@ -49,7 +68,7 @@ C {lab_pin.sym} 420 -290 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -260 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 420 -230 0 0 {name=l7 lab=pg}
 C {lab_pin.sym} 420 -260 0 0 {name=l8 lab=vdd}
-T {MPa: Ia into the error node A, 8 units (= MP1), matched to MPb: Ia/Ib is a slope term
+T {MPa: Ia into the error node A, 8 units (2 x MP1, 0.4 uA), matched to MPb: Ia/Ib is a slope term
 (1% of it is about 13 ppm/C), so MPa and MPb get the matching that m gets (DR8).} 40 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPa[7:0]
 W=1
@@ -88,9 +107,10 @@ C {lab_pin.sym} 420 -90 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 380 -60 0 0 {name=l14 lab=pg}
 C {lab_pin.sym} 420 -30 0 0 {name=l15 lab=g}
 C {lab_pin.sym} 420 -60 0 0 {name=l16 lab=vdd}
-T {MPc: the injection branch into D3, 24 units = 3 x MP1, so it carries 75% of I4 (DR1: a break
-leaves no positive remainder) and its supply drift cancels three quarters of MP4's in m.} 40 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 140 0 0 {name=MPc[23:0]
+T {MPc: the injection branch into D3, 28 units = 7 x MP1, so it carries 87.5% of I4: L2's return
+(MPc's share, negative, against the self-bias path through MP4 and MN4, positive) stays above 1
+(F7; DR1 asks for at least 75%), and its supply drift cancels most of MP4's in m.} 40 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 140 0 0 {name=MPc[27:0]
 W=1
 L=16
 nf=1

@@ -2,9 +2,9 @@
 
 LASVOR is a resistorless, op-amp-free voltage reference for the always-on domain of a wearable
 ECG chip, on SKY130. Its output VREF is the zero-kelvin extrapolated threshold of the kit's
-nfet_01v8 (0.84 V at the nominal trim code on the schematic), flat over -20 to 85 C, from a
+nfet_01v8 (0.852 V at the nominal trim code, schematic, tt), flat over -20 to 85 C, from a
 1.8 V rail (1.62 to 1.98 V) shared with logic, so supply rejection sets every choice. It draws
-about 4.7 uA. It is the saturated-MOS reference of Zhou, Deng, Ma and Huang (*A novel voltage
+4.95 uA (schematic, tt, iq bench). It is the saturated-MOS reference of Zhou, Deng, Ma and Huang (*A novel voltage
 reference without the operational amplifier and resistors*, section II) carried over to 1.8 V
 devices and vertical PNPs.
 
@@ -15,16 +15,19 @@ lists them with every row not yet met.
 ## Block diagram
 
 ```
-            VDD ──┬──────────────┬───────────────┬──────────────────────┐
-                  │              │               │                      │
-           lasvor_startup   lasvor_loops: MP1 (diode) ═ PG ═ MPa  MPb  MPc      lasvor_sum: MP4 (42 + trim 1,2,4 units)
-           pull-up, sense,       │  ▲ mn5d         │A    │G    │D3 (d3i)          │
-           injector ──► PG       │  MN5 ◄── A      │     │     │                  ▼ VREF ──► lasvor_out (MIM, 9 pF) ──► next stage
-                                 │  │ d3f          ▼     ▼     ▼                  MN6 (gate = drain)
-                                 │  ▼        lasvor_ptat: MN1  MN2 (common-gate pair, lvt, weak inversion)
-                                 │  D3 ◄────────  Q3 x8 on D3 ── MN4 (triode, gate VREF): VD3 = VT ln 8
-                                 │                Q2 x1 on D2 ── MN4b (replica)
-            VSS ─────────────────┴──────────────────────────────────────────────────────┘
+ vdd ──┬───────────────────┬──────────────────────────────────────┬──────────────────┐
+       │ lasvor_startup    │ lasvor_loops                         │ lasvor_sum       │
+       │  pull-up (gate    │  MP1 diode ══ PG ══ MPa   MPb   MPc  │  MP4: 43 units   │
+       │  on VREF) -> X    │   │ mn5d          │A    │G    │d3i  │  + trim 1, 2, 4  │
+       │  MNS senses VREF  │  MN5 <── A        │     │     │     │  (trim2..trim0)  │
+       │  MNI pulls PG ────┼─> PG   │ d3f      │     │     │     │        │ VREF    │
+       │                   │        └──────────┼─────┼─────┴──> D3        v         │
+       │                   │ lasvor_ptat       v     v          │      MN6 (diode)  │
+       │                   │  MN1 ── E2 ─ Q2 x1 (base on MN4b)  │                   │
+       │                   │  MN2 ── E3 ─ Q3 x8 (base on D3) ───┘  lasvor_out:      │
+       │                   │  MN4 (triode, gate VREF) on D3: VD3 = VT ln 8          │
+       │                   │                                          MIM 9 pF on VREF
+ vss ──┴───────────────────┴───────────────────────────────────────────────────────────
 ```
 
 VREF = VTH + Vov(MN6). MN4, in deep triode with its gate on VREF, carries
@@ -36,11 +39,34 @@ MPc) hold I4 against VDD. Trim (trim2..trim0, static) moves m and so the slope o
 
 ## Results
 
-Figures from `signoff run signoff/lasvor.toml` (its report in build/signoff/lasvor/), on the
-schematic (xschem leaves with junction areas, estimated wire loads), nominal code 4 unless a
-row says otherwise. (E) rows are to be judged on the extracted layout, which is not drawn yet.
+Figures from one `signoff run signoff/lasvor.toml` on this tree (SIGNOFF OPEN; its report in
+build/signoff/lasvor/), all on the schematic: xschem leaves with junction areas and the
+estimated wire loads of the SPICE levels, at the three locked corners (tt 1.8 V 27 C, ss 1.62 V
+-20 C, ff 1.98 V 85 C), nominal code 4 unless a row says otherwise. The datasheet,
+docs/datasheet.md, has the curves and the trim table.
 
-RESULTS_TABLE
+| row (locked limit) | figure, worst corner | range over the corners | status |
+|---|---|---|---|
+| vref_typical (0.74 to 0.86 V) | 0.852 V, tt | | met, schematic |
+| vref_corners (0.70 to 0.90 V) | 0.872 V, ss_cold | 0.836 to 0.872 V | met, schematic |
+| tc, best of eight codes (80 ppm/C, E) | 30.5 ppm/C, ff_hot | 20.8 to 30.5; best code 4 everywhere | met, schematic only |
+| line_regulation, -20 and 85 C (4 mV/V, E) | 1.36 mV/V, ss_cold -20 C | 0.87 to 1.36 | met, schematic only |
+| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 40.0 dB, ff_hot | 40.0 to 40.8 dB | met, schematic only |
+| supply_current, tt (12 uA) | 4.95 uA | | met, schematic |
+| startup, 10 us and 1 ms ramps (100 us, E) | 13.2 us, ss_cold 85 C 10 us | 0 to 13.2 us | met, schematic only |
+| process_tracking, ss and ff (0.8 to 1.2) | 0.951 | 0.951 to 0.952 | met, schematic |
+| loop1_phase_margin (45 deg) | 113 deg, ff_hot | 113 to 130 | met, schematic |
+| loop2_phase_margin (45 deg) | 124 deg, ff_hot | 124 to 126 | met, schematic |
+| loop3_phase_margin (45 deg) | none: a positive remainder at the plan's break (printed -180) | | missed, pending (docs/failures.md F7) |
+| model_agreement (2 mV) | model not built | | pending |
+| noise_1k, stretch (1 uV/rtHz) | 1.95 uV/rtHz, ff_hot (.noise, an estimate) | 1.83 to 1.95 | missed, stretch, listed in pending |
+| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 30.1 ppm/C | 19.7 to 30.1 | met, schematic |
+| logic_bench, logic_reset, logic_route, setup and hold slack | aggressor logic not built | | pending |
+
+"Schematic only" marks the (E) rows, which the specification judges on the extracted layout:
+they stand met on the schematic until `make layout` and `make pex` exist (signoff/pending).
+Design targets of the plan not met yet: line regulation 1 mV/V (1.36 at ss_cold, -20 C), L1's
+return ratio of 20 dB at DC (it reads -7 dB at 1 Hz and crosses unity near 200 kHz).
 
 ## Commands
 
@@ -85,8 +111,8 @@ signoff/lasvor.toml.
   MN4 moves from the emitter to Q3's base, with the replica MN4b under Q2's base; E2 = E3 is
   forced by a common-gate pair (MN1, MN2) with no amplifier.
 - N = 8 to fit a 3x3 common-centroid PNP array.
-- MN5 drives D3 and the gate line rather than the bipolar bases; MPc injects 75% of I4 into D3.
-- Three-bit slope trim on m (42 + 1, 2, 4 units), which moves the slope only.
+- MN5 drives D3 and the gate line rather than the bipolar bases; MPc injects 87.5% of I4 into D3 (the plan asks for at least 75%).
+- Three-bit slope trim on m (43 fixed units + 1, 2, 4), which moves the slope only.
 - The current mirror is pfet_01v8_lvt, not pfet_01v8 as the plan had it: pfet_01v8's |VGS|
   (about 1.2 V at these currents, -20 C) would leave the gate line too low for MN5 at 1.62 V
   (docs/failures.md, F1). MN1/MN2 sit in isolated p-wells with body to source, for headroom.

@@ -48,3 +48,30 @@ runs of issue 2, unless a bench is named.
 - Fix: open (stretch row, printed, gates nothing). MN6 from more unit fingers in parallel,
   with MN4/MN4b scaled by the same count, keeps r and the slope and cuts MN6's flicker by the
   count; the current grows with it, so it waits for the power budget of the corners' issue.
+
+## F7. L2 read no phase margin and L3 a positive remainder at the plan's breaks
+Stability bench (benches/stability.sp, Tian's probe, the other loops closed), all three corners.
+- Attempt 1 (MP1 8 units, MPc 24 = 75% of I4, MN5 W 0.42 L 12): L1 98 to 107 deg; L2's |T|
+  stays below 1 (-6.2 dB at 1 Hz at tt), so no phase margin; L3 reads T(1 Hz) = -1.7, a
+  positive remainder. In units of I5, L2 returns MPc's share (3, negative) less the self-bias
+  path through MP4, VREF and MN4 (about 2.5, positive).
+- Attempt 2 (MP1 4, MPc 28 = 87.5% of I4, MN5 unchanged): L2 128.7 deg at tt; L3 still
+  positive. But MN5 at half the current put A 50 mV lower, MN1's VDS at the cold end shrank,
+  and the best TC code moved to 6 with 42 ppm/C and VREF 0.874 V (outside vref_typical): not kept.
+- Attempt 3 (MP1 4, MPc 28, MN5 as two W 0.42 L 10 in series, L 20 in all, for A's level):
+  L2 124 to 126 deg at every corner, TC back to 20.8 ppm/C at code 4 (tt), VREF 0.852 V; kept.
+  L3 unchanged: T(1 Hz) = -1.7 at every corner.
+- Cause (L3): the plan's break (D3, between the joined feeders and lasvor_ptat's d3) cuts L1
+  and L3 but leaves the self-bias path D3 -> Q3 -> E3 -> G -> MN1 -> A -> MN5 -> PG -> MP4 ->
+  VREF -> MN4's gate -> D3 closed: positive whatever the sizes, with A's gain in it. A reading
+  with MN4's gate held at AC ground (attempt 1's sizes, a scratch copy of lasvor_ptat, not in the project) gave
+  L3 +24.8 dB at DC, a negative loop.
+- Fix: open. loop3_phase_margin stays pending after three attempts; the break itself needs
+  moving (MN4's drain on the feeder side) or MN4's gate held during the reading, a change of
+  the plan (architecture, section 4) for the lead.
+
+## F8. The kit's nfet_01v8 W 0.42 L 20 also fails BSIM's parameter check at ss
+- Seen: `Fatal: Pclm = -0.00432 is not positive` for MN5 at W 0.42 L 20 in `make sim CORNER=ss`
+  (signoff's own runs set ng_nomodcheck and did not show it).
+- Cause: as F4, that bin's ss parameters at L 20.
+- Fix: MN5 is two W 0.42 L 10 devices in series (MN5A, MN5B), one L 20 device electrically.
