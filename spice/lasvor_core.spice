@@ -3,7 +3,7 @@
 * mn5d to pg (L2), d3f and d3i to d3 (L1, L3); a bench that opens a loop instantiates the
 * leaves itself. Wire loads are estimates for the planned floorplan (about 120 x 100 um,
 * the paper's 0.012 mm2), 0.1 fF/um of metal1/2 to substrate, until the core is drawn:
-*   pg   routes over the 110-unit PMOS row, about 400 um   -> 40 fF (budget for PG to ground: 80 fF)
+*   pg   routes over the 98-unit PMOS row, about 400 um   -> 40 fF (budget for PG to ground: 80 fF)
 *   a    MN1 to MN5 and CA, about 150 um                   -> 15 fF
 *   g    MPb to MN1/MN2, about 150 um                      -> 15 fF
 *   d3   MPc row, MN5, the Q3 ring and MN4, about 300 um    -> 30 fF

@@ -3,10 +3,10 @@
 LASVOR is a resistorless, op-amp-free voltage reference for the always-on domain of a wearable
 ECG chip, on SKY130. Its output VREF is the zero-kelvin extrapolated threshold of the kit's
 nfet_01v8 (0.852 V at the nominal trim code, schematic, tt), flat over -20 to 85 C, from a
-1.8 V rail (1.62 to 1.98 V) shared with logic, so supply rejection sets every choice. It draws
-4.95 uA (schematic, tt, iq bench). It is the saturated-MOS reference of Zhou, Deng, Ma and Huang (*A novel voltage
-reference without the operational amplifier and resistors*, section II) carried over to 1.8 V
-devices and vertical PNPs.
+1.8 V rail (1.62 to 1.98 V) shared with logic, so supply rejection sets every choice. It
+draws 4.95 uA (schematic, tt, iq bench). It is the saturated-MOS reference of Zhou, Deng, Ma
+and Huang (*A novel voltage reference without the operational amplifier and resistors*,
+section II) carried over to 1.8 V devices and vertical PNPs.
 
 Status: first whole circuit at transistor level (schematic). Layout, extraction, the
 error-and-noise model and the ripple aggressor's logic are not built yet; signoff/pending
@@ -35,7 +35,8 @@ I4 = uCox K4 (Vov - VD/2) VD with VD = VT ln 8 (the PNPs' delta-VBE); MP4 mirror
 MN6, so Vov = n VD [m r + sqrt(m^2 r^2 - m r)] (r = K4/K6) rises with T as fast as VTH falls,
 and VREF = VTH0. The error node A (MN1 against MPa) drives MN5, which sets the gate line PG
 through the diode MP1: three negative feedback loops (L1 through D3, L2 through PG, L3 through
-MPc) hold I4 against VDD. Trim (trim2..trim0, static) moves m and so the slope only.
+MPc) hold I4 against VDD. Trim (trim2..trim0, static) moves m, which sets the slope; the
+0 K intercept stays near VTH0 (about 2 mV a code), while VREF at 27 C moves about 8 mV a code.
 
 ## Results
 

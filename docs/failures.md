@@ -39,7 +39,7 @@ runs of issue 2, unless a bench is named.
 - Cause: L 8 gives too little output resistance; A cannot follow G over temperature because
   MN5's VGS is nearly flat while G falls about 2.7 mV/K.
 - Fix: mirror unit W 1 L 16 (same W/L, a quarter of the gds): -0.63 mV/V at tt, -20 C
-  (line bench). A cascode on MPa and MPb stays open for the corners' issue if ss_cold needs it.
+  (line bench, with the sizes before F7; 1.32 mV/V with F7's, within the limit of 4). A cascode on MPa and MPb stays open for the corners' issue if ss_cold needs it.
 
 ## F6. Output noise at 1 kHz above the stretch row
 - Seen: 1.88 uV/rtHz at 1 kHz (noise bench, tt; stretch limit 1 uV/rtHz): MN6 gives 60% of the
