@@ -1,4 +1,4 @@
-"""Raw-file and log readers. Reads only committed files in tests/cases/."""
+"""Raw-file and log readers, on the raw files that tests/conftest.py makes from tests/cases/."""
 
 from pathlib import Path
 
@@ -7,11 +7,10 @@ import pytest
 
 from lasvor.raw import RawError, read_meas_log, read_raw
 
-CASES = Path(__file__).parent / "cases"
 
 
-def test_binary_and_ascii_agree():
-    b, a = read_raw(CASES / "rc_bin.raw"), read_raw(CASES / "rc_ascii.raw")
+def test_binary_and_ascii_agree(raw_dir):
+    b, a = read_raw(raw_dir / "rc_bin.raw"), read_raw(raw_dir / "rc_ascii.raw")
     assert [p.plotname for p in b] == ["Transient Analysis", "AC Analysis"]
     assert [p.flags for p in b] == ["real", "complex"]
     for pb, pa in zip(b, a):
@@ -22,8 +21,8 @@ def test_binary_and_ascii_agree():
             assert np.allclose(pb.data[n], pa.data[n], rtol=1e-12, atol=1e-18)
 
 
-def test_contents_make_sense():
-    tran, ac = read_raw(CASES / "rc_bin.raw")
+def test_contents_make_sense(raw_dir):
+    tran, ac = read_raw(raw_dir / "rc_bin.raw")
     assert tran.names == ["time", "v(out)", "v(vdd)", "i(vdd)"]
     assert tran.npoints == 69 and ac.npoints == 26
     t, vout = tran.vec("time"), tran.vec("out")
@@ -35,26 +34,26 @@ def test_contents_make_sense():
     assert np.iscomplexobj(h)
 
 
-def test_vec_lookup():
-    tran = read_raw(CASES / "rc_ascii.raw")[0]
+def test_vec_lookup(raw_dir):
+    tran = read_raw(raw_dir / "rc_ascii.raw")[0]
     assert tran.vec("v(out)") is tran.vec("OUT")
     assert tran.vec("vdd#branch") is tran.vec("I(vdd)")
     with pytest.raises(KeyError, match=r"nope.*v\(out\)"):
         tran.vec("nope")
 
 
-def test_garbled_raw_fails():
+def test_garbled_raw_fails(raw_dir):
     with pytest.raises(RawError, match="truncated"):
-        read_raw(CASES / "garbled.raw")
+        read_raw(raw_dir / "garbled.raw")
 
 
-def test_garbled_header_fails():
+def test_garbled_header_fails(raw_dir):
     with pytest.raises(RawError, match="no. points"):
-        read_raw(CASES / "garbled_header.raw")
+        read_raw(raw_dir / "garbled_header.raw")
 
 
-def _edit(tmp_path, src, old, new, count=1):
-    buf = (CASES / src).read_bytes()
+def _edit(raw_dir, tmp_path, src, old, new, count=1):
+    buf = (raw_dir / src).read_bytes()
     assert old in buf
     p = tmp_path / "edited.raw"
     p.write_bytes(buf.replace(old, new, count))
@@ -63,24 +62,24 @@ def _edit(tmp_path, src, old, new, count=1):
 
 @pytest.mark.parametrize("line", [b"No. Variables: 4\n", b"Flags: real\n",
                                   b"Plotname: Transient Analysis\n", b"Values:\n"])
-def test_missing_header_field_fails(tmp_path, line):
+def test_missing_header_field_fails(tmp_path, line, raw_dir):
     with pytest.raises(RawError):
-        read_raw(_edit(tmp_path, "rc_ascii.raw", line, b""))
+        read_raw(_edit(raw_dir, tmp_path, "rc_ascii.raw", line, b""))
 
 
-def test_missing_binary_marker_fails(tmp_path):
+def test_missing_binary_marker_fails(tmp_path, raw_dir):
     with pytest.raises(RawError):
-        read_raw(_edit(tmp_path, "rc_bin.raw", b"Binary:\n", b""))
+        read_raw(_edit(raw_dir, tmp_path, "rc_bin.raw", b"Binary:\n", b""))
 
 
-def test_nan_in_data_fails(tmp_path):
-    p = _edit(tmp_path, "rc_ascii.raw", b"9.999900000999992e-08", b"nan")
+def test_nan_in_data_fails(tmp_path, raw_dir):
+    p = _edit(raw_dir, tmp_path, "rc_ascii.raw", b"9.999900000999992e-08", b"nan")
     with pytest.raises(RawError, match="non-finite"):
         read_raw(p)
 
 
-def test_nan_in_binary_fails(tmp_path):
-    buf = bytearray((CASES / "rc_bin.raw").read_bytes())
+def test_nan_in_binary_fails(tmp_path, raw_dir):
+    buf = bytearray((raw_dir / "rc_bin.raw").read_bytes())
     i = buf.index(b"Binary:\n") + 8 + 8 * 5      # point 1, v(out)
     buf[i:i + 8] = np.array([np.nan]).tobytes()
     p = tmp_path / "nan.raw"
@@ -89,8 +88,8 @@ def test_nan_in_binary_fails(tmp_path):
         read_raw(p)
 
 
-def test_unparsable_ascii_value_fails(tmp_path):
-    p = _edit(tmp_path, "rc_ascii.raw", b"9.999900000999992e-08", b"9.99990x000e-08")
+def test_unparsable_ascii_value_fails(tmp_path, raw_dir):
+    p = _edit(raw_dir, tmp_path, "rc_ascii.raw", b"9.999900000999992e-08", b"9.99990x000e-08")
     with pytest.raises(RawError, match="does not parse"):
         read_raw(p)
 
@@ -101,14 +100,14 @@ def test_unparsable_ascii_value_fails(tmp_path):
     ("rc_bin.raw", b"No. Points: 69", b"No. Points: 68"),
     ("rc_bin.raw", b"No. Points: 26", b"No. Points: 27"),
 ])
-def test_point_count_mismatch_fails(tmp_path, src, old, new):
+def test_point_count_mismatch_fails(tmp_path, src, old, new, raw_dir):
     with pytest.raises(RawError):
-        read_raw(_edit(tmp_path, src, old, new))
+        read_raw(_edit(raw_dir, tmp_path, src, old, new))
 
 
-def test_truncated_last_plot_fails(tmp_path):
+def test_truncated_last_plot_fails(tmp_path, raw_dir):
     p = tmp_path / "cut.raw"
-    p.write_bytes((CASES / "rc_bin.raw").read_bytes()[:-1])
+    p.write_bytes((raw_dir / "rc_bin.raw").read_bytes()[:-1])
     with pytest.raises(RawError, match="truncated"):
         read_raw(p)
 

@@ -1,9 +1,8 @@
 * LASVOR test fixture: tiny RC deck (no PDK).
-* This deck generated tests/cases/rc_bin.raw and tests/cases/rc_ascii.raw.
-* Regenerate (from tests/cases/) with:  ngspice -b make_raw.sp
-* Each raw file holds two plots: a transient and an AC sweep.
-* garbled.raw is rc_bin.raw cut 1000 bytes into the transient payload;
-* garbled_header.raw is rc_bin.raw with its first 'No. Points:' line deleted.
+* tests/conftest.py runs it once a test session in a temporary folder (ngspice -b make_raw.sp),
+* writing rc_bin.raw and rc_ascii.raw, each with two plots: a transient and an AC sweep.
+* From rc_bin.raw it then makes garbled.raw (cut 1000 bytes into the transient payload) and
+* garbled_header.raw (its first 'No. Points:' line deleted). No waveform is committed.
 vdd vdd 0 dc 0 pulse(0 1 0 1n 1n 1 2) ac 1
 r1 vdd out 1k
 c1 out 0 1n

@@ -97,7 +97,8 @@ signoff/lasvor.toml.
   its reason beside it.
 - `spice/`: the hand-written levels lasvor_core (ptat + loops + sum) and lasvor (the reference).
 - `benches/`: one ngspice deck (or command bench) a row: vref, iq, line, psrr, startup,
-  stability, noise, tc, tracking, tc_mc; nominal.inc holds the nominal code and the live window.
+  stability, noise, tc, tracking, tc_mc; nominal.inc holds the nominal code and the live window,
+  split.inc and probed.inc the reference with its split nets brought out (loop breaks, ammeters).
 - `lasvor/`: the measurement code (raw files, box TC, PSRR, settling, threshold extraction) and
   `make sim`; `tests/`: its tests, with inputs in tests/cases/ and the planted faults in
   tests/faults/.
