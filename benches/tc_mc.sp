@@ -1,8 +1,7 @@
 * LASVOR bench tc_mc: box TC over -20..85 C at the nominal die's code, run once per mismatch seed
 * The nominal die (benches/nominal.inc), VDD through 10 ohm, the 2 pF next stage on VREF,
 * a DC temperature sweep. Box TC = (max VREF - min VREF) / (VREF(27 C) * 105 C), VREF(27 C)
-* interpolated between the 25 and 30 C points (lasvor.measure.box_tc_ppm takes the nearest
-* point, 25 C: the two differ by about 1e-4 of the figure).
+* interpolated between the 25 and 30 C points, as lasvor.measure.box_tc_ppm (the tc bench) does.
 * DR8: Ia/Ib, the drain currents of MPa (8 units, into node A) and MPb (8 units, into node G),
 * at 27 C. At DC node A joins only MPa's drains, MN1's drain, MN5's gate and capacitors, and
 * node G only MPb's drains and MN1/MN2's gates and MN2's drain: Ia = Id(MN1), Ib = Id(MN2)

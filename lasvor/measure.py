@@ -61,8 +61,9 @@ def box_tc_ppm(temp_c, v, t_nom=27.0):
 
         TC = (Vmax - Vmin) / (V(Tnom) * (Tmax - Tmin)) * 1e6
 
-    V(Tnom) is v at the sweep point nearest Tnom (27 C) when Tnom lies inside
-    the swept range, else the mean of v. Vmax/Vmin are over the whole sweep,
+    V(Tnom) is v interpolated linearly at Tnom (27 C) when Tnom lies inside
+    the swept range (as ngspice's `meas ... find v at=27` reads it in the
+    tc_mc deck), else the mean of v. Vmax/Vmin are over the whole sweep,
     whatever temperature they occur at.
     """
     t, v = _pair(temp_c, v, "temp_c", "v", n_min=3)
@@ -70,7 +71,8 @@ def box_tc_ppm(temp_c, v, t_nom=27.0):
     if span < 1.0:
         raise ValueError("temperature span %.3g C < 1 C" % span)
     if t.min() <= t_nom <= t.max():
-        v_nom = v[np.argmin(np.abs(t - t_nom))]
+        order = np.argsort(t)
+        v_nom = np.interp(t_nom, t[order], v[order])
     else:
         v_nom = v.mean()
     if v_nom == 0:

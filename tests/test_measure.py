@@ -22,6 +22,12 @@ def test_box_tc_parabola():
     assert box_tc_ppm(T, v) == pytest.approx(a * 98 ** 2 / v0 / 165 * 1e6, rel=1e-12)
 
 
+def test_box_tc_interpolates_27c():
+    t = np.arange(-20.0, 86.0, 5.0)         # 25 and 30 C, no 27 C point
+    v = 0.85 * (1 + 30e-6 * (t - 27))       # exactly 30 ppm/C around V(27)
+    assert box_tc_ppm(t, v) == pytest.approx(30.0, rel=1e-12)
+
+
 def test_box_tc_uses_mean_without_27c():
     t = np.array([50.0, 75.0, 100.0])
     v = np.array([1.0, 1.1, 1.2])
