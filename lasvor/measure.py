@@ -1,6 +1,6 @@
 """Figures of merit of a voltage reference, computed from simulated vectors.
 
-Plain numpy/scipy functions. Every one checks its input and raises
+Plain numpy functions. Every one checks its input and raises
 ValueError rather than return a number it cannot stand behind.
 Units: volts, amperes, seconds, hertz, degrees C unless a name says otherwise.
 """
