@@ -2,8 +2,8 @@
 * Hand-written level above the xschem leaves. The split nets of lasvor_loops are joined here:
 * mn5d to pg (L2), d3f and d3i to d3 (L1, L3); benches that open a loop or read a branch
 * current use benches/split.inc, which wires the same leaves with these wire loads (and those
-* of spice/lasvor.spice) summed: change a load here, change it there. Wire loads are estimates for the planned floorplan (about 120 x 100 um,
-* the paper's 0.012 mm2), 0.1 fF/um of metal1/2 to substrate, until the core is drawn:
+* of spice/lasvor.spice) summed: change a load here, change it there.
+* Wire loads are estimates for the planned floorplan (about 120 x 100 um, the paper's 0.012 mm2), 0.1 fF/um of metal1/2 to substrate, until the core is drawn:
 *   pg   routes over the 98-unit PMOS row, about 400 um   -> 40 fF (budget for PG to ground: 80 fF)
 *   a    MN1 to MN5 and CA, about 150 um                   -> 15 fF
 *   g    MPb to MN1/MN2, about 150 um                      -> 15 fF
