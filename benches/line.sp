@@ -1,38 +1,104 @@
-* LASVOR bench line: line regulation from 1.62 to 1.98 V at the nominal code (the row runs
-* at both temperature ends of every corner). DC sweep of the source behind its 10 ohm; the
-* start-up is in the deck, so the zero-current state is no DC solution, and the live window
-* is checked at 1.8 V. DR2: prints m = I6/I4 and Ia/Ib at both ends and their drift.
+* LASVOR bench line: line regulation from 1.62 to 1.98 V at the nominal code (the row runs at
+* both temperature ends of every corner). DC sweep of the source behind its 10 ohm; the
+* start-up is in the deck, so the zero-current state is no DC solution, and the live window is
+* checked at 1.8 V.
+* The figure is the endpoint slope of the whole reference (lasvor, the top cell). DR18: the
+* largest local slope over the sweep (10 mV steps) is printed too.
+* Diagnostics (DR2, DR18), not judged:
+*  - xdiag, a second die with the core's break pins apart (benches/probed.inc), gives I4 (the
+*    feeders into D3) at both ends;
+*  - replicas of one mirror unit (pfet_01v8_lvt W 1 L 16, source on VDD, gate on PG) with the
+*    drain on A and on G, and of MN6's unit finger (gate and drain on VREF), each at the
+*    operating point of the whole reference, give Ia/Ib of the mirror's own output
+*    conductance (no mismatch), 8-unit output conductance of MPa and MPb, and m = I6/I4.
+.include spice/lasvor_core.spice
+.include spice/lasvor.spice
 .include benches/nominal.inc
 .include benches/probed.inc
 vsrc vsrc 0 {vdd}
-rsrc vsrc vdd 10
-xdut vdd 0 vref lasvor_probed_nominal
+vam  vsrc vsrc_a 0
+rsrc vsrc_a vdd 10
+xdut vdd 0 vref lasvor_nominal
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+rsrcd vsrc vddd 10
+xdiag vddd 0 vrefd lasvor_probed_nominal
+xloadd vrefd 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* replicas, set by alter from the operating point (their sources are 0 until then)
+vr_s  r_s  0 0
+vr_g  r_g  0 0
+vr_da r_da 0 0
+vr_db r_db 0 0
+vr_v  r_v  0 0
+xrepa r_da r_g r_s r_s sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xrepb r_db r_g r_s r_s sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xrep6 r_v r_v 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 .control
 set num_threads=1
-save v(vref) i(vsrc) v.xdut.xdut.vp_ia#branch v.xdut.xdut.vp_ib#branch v.xdut.xdut.vp_i5s#branch v.xdut.xdut.vp_ic#branch @m.xdut.xdut.xdut.xsum.xmn6.msky130_fd_pr__nfet_01v8[id]
+save v(vref) i(vam) v(vdd) v(xdut.xdut.pg) v(xdut.xdut.xcore.a) v(xdut.xdut.xcore.g) v.xdiag.xdut.vp_i5s#branch v.xdiag.xdut.vp_ic#branch v.xdiag.xdut.vp_ib3#branch i(vr_da) i(vr_db) i(vr_v) @m.xrepa.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xrepb.msky130_fd_pr__pfet_01v8_lvt[gds]
 dc vsrc 1.62 1.98 0.01
-let m = @m.xdut.xdut.xdut.xsum.xmn6.msky130_fd_pr__nfet_01v8[id] / (v.xdut.xdut.vp_i5s#branch + v.xdut.xdut.vp_ic#branch)
-let iab = v.xdut.xdut.vp_ia#branch / v.xdut.xdut.vp_ib#branch
 meas dc v_lo find v(vref) at=1.62
 meas dc v_hi find v(vref) at=1.98
 meas dc v_mid find v(vref) at=1.8
-meas dc i_mid find i(vsrc) at=1.8
-meas dc m_lo find m at=1.62
-meas dc m_hi find m at=1.98
-meas dc iab_lo find iab at=1.62
-meas dc iab_hi find iab at=1.98
+meas dc i_mid find i(vam) at=1.8
+let slope = abs(deriv(v(vref))) * 1000
+let max_local_slope_mv_per_v = vecmax(slope)
+let dvref_dvdd_mv_per_v = (v_hi - v_lo) / 0.36 * 1000
+let idd = i_mid
+let live = (v_mid gt live_vref_min) and (v_mid lt live_vref_max) and (idd gt live_idd_min) and (idd lt live_idd_max)
+* keep the sweep's results in shell variables: each op below makes a plot of its own
+set dvdd = $&dvref_dvdd_mv_per_v
+set maxsl = $&max_local_slope_mv_per_v
+set livev = $&live
+* the diagnostics at both ends of the sweep: an op of both dies, then one of the replicas
+set tag = lo
+foreach vv 1.62 1.98
+  alter vsrc dc = $vv
+  op
+  set vs = $&v(vdd)
+  set vg = $&v(xdut.xdut.pg)
+  set va = $&v(xdut.xdut.xcore.a)
+  set vb = $&v(xdut.xdut.xcore.g)
+  set vr = $&v(vref)
+  let i4v = v.xdiag.xdut.vp_i5s#branch + v.xdiag.xdut.vp_ic#branch + v.xdiag.xdut.vp_ib3#branch
+  set i4_$tag = $&i4v
+  set amg_$tag = "$va - $vb"
+  alter vr_s dc = $vs
+  alter vr_g dc = $vg
+  alter vr_da dc = $va
+  alter vr_db dc = $vb
+  alter vr_v dc = $vr
+  op
+  let iabv = i(vr_da) / i(vr_db)
+  set iab_$tag = $&iabv
+  let i6v = -i(vr_v)
+  set i6_$tag = $&i6v
+  let ga = 8e9 * @m.xrepa.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let gb = 8e9 * @m.xrepb.msky130_fd_pr__pfet_01v8_lvt[gds]
+  set gda_$tag = $&ga
+  set gdb_$tag = $&gb
+  set tag = hi
+end
+let live = $livev
+let dvref_dvdd_mv_per_v = $dvdd
+let max_local_slope_mv_per_v = $maxsl
+let iab_lo = $iab_lo
+let iab_hi = $iab_hi
+let m_lo = $i6_lo / $i4_lo
+let m_hi = $i6_hi / $i4_hi
 let m_drift_pct = (m_hi / m_lo - 1) * 100
 let iab_drift_pct = (iab_hi / iab_lo - 1) * 100
-let dvref_dvdd_mv_per_v = (v_hi - v_lo) / 0.36 * 1000
-let idd = -i_mid
-let live = (v_mid gt live_vref_min) and (v_mid lt live_vref_max) and (idd gt live_idd_min) and (idd lt live_idd_max)
+let gds_mpa_162_na_per_v = $gda_lo
+let gds_mpb_162_na_per_v = $gdb_lo
+let a_minus_g_162_v = $amg_lo
 if live
   let line_mv_per_v = abs(dvref_dvdd_mv_per_v)
 else
   let line_mv_per_v = 999
+  let max_local_slope_mv_per_v = 999
 end
-print live m_lo m_hi m_drift_pct iab_lo iab_hi iab_drift_pct dvref_dvdd_mv_per_v
+print live dvref_dvdd_mv_per_v max_local_slope_mv_per_v
+print m_lo m_hi m_drift_pct iab_lo iab_hi iab_drift_pct
+print gds_mpa_162_na_per_v gds_mpb_162_na_per_v a_minus_g_162_v
 print line_mv_per_v
 .endc
 .end

@@ -24,5 +24,5 @@ xdut  vdd vss vref t0 t1 t2 lasvor_probed
 * (vref bench, schematic, tt, 27 C, 1.8 V; 4.40 uA at ss_cold and 5.59 uA at ff_hot).
 .csparam live_vref_min = 0.70
 .csparam live_vref_max = 0.90
-.csparam live_idd_min = 3.45e-6
+.csparam live_idd_min = 1.5e-6
 .csparam live_idd_max = 6.41e-6

@@ -1,15 +1,25 @@
-* lasvor_probed: the whole reference (benches/split.inc) with 0 V ammeters at its cell edges,
-* for the benches that print branch currents. At DC:
-*   i(vp_ia)  = Ia, MPa into the error node A      i(vp_ib) = Ib, MPb into G
-*   i(vp_i5)  = I5, MN5's drain current from PG    i(vp_ic) = I(MPc) into D3
-*   i(vp_i5s) = MN5's source current into D3; the feeders' sum i(vp_ic) + i(vp_i5s) is I4
-*   less Q3's base current. I6 is MN6's own drain current (a single device).
-.include benches/split.inc
+* The reference with the core's loop-break pins apart, for the benches that open a loop
+* (stability) or print feeder currents (line, startup).
+*
+* lasvor_split: start-up + lasvor_core + output node, wired as spice/lasvor.spice wires them,
+* but with the straps of the breaks left out: pg and mn5d, and d3, d3f, d3i and b3 are pins.
+* The wire loads of spice/lasvor.spice's own nets (pg 8 fF, vref 10 fF) are repeated here.
+.subckt lasvor_split vdd vss vref trim0 trim1 trim2 pg mn5d d3 d3f d3i b3
+xstartup vdd vss vref pg lasvor_startup
+xcore    vdd vss vref trim0 trim1 trim2 pg mn5d d3 d3f d3i b3 lasvor_core
+xout     vref vss lasvor_out
+cw_pg    pg   vss 8f
+cw_vref  vref vss 10f
+.ends lasvor_split
+
+* lasvor_probed: lasvor_split with a 0 V ammeter in each strap. At DC:
+*   i(vp_i5)  = I5, MN5's drain current from PG      i(vp_ic)  = I(MPc) into D3
+*   i(vp_i5s) = MN5's source current into D3          i(vp_ib3) = Q3's base current into D3
+*   I4, MN4's drain current, is their sum into D3: i(vp_i5s) + i(vp_ic) + i(vp_ib3).
 .subckt lasvor_probed vdd vss vref trim0 trim1 trim2
-xdut   vdd vss vref pg mn5d a a_p g g_p d3 d3f d3i trim0 trim1 trim2 lasvor_split
-vp_ia  a    a_p 0
-vp_ib  g    g_p 0
-vp_i5  mn5d pg  0
-vp_i5s d3f  d3  0
-vp_ic  d3i  d3  0
+xsplit vdd vss vref trim0 trim1 trim2 pg mn5d d3 d3f d3i b3 lasvor_split
+vp_i5  mn5d pg 0
+vp_i5s d3f  d3 0
+vp_ic  d3i  d3 0
+vp_ib3 b3   d3 0
 .ends lasvor_probed

@@ -1,9 +1,10 @@
 * LASVOR bench stability: return ratio T of loops L1, L2, L3 by Tian's method, the other loops closed
 *
-* Three copies of the reference, one per loop, each opened at its own break (architecture.md s.4):
-*   L1  d3f   MN5's source: lasvor_loops' pin d3f | lasvor_ptat's d3 (MPc's d3i stays on d3)
-*   L2  mn5d  MN5's drain:  lasvor_loops' pin mn5d | the gate line pg
-*   L3  d3    the joined feeders (d3f + d3i)       | lasvor_ptat's d3
+* Three copies of the reference, one per loop, each opened at its own break (architecture,
+* section 4), a pin of lasvor_core whose strap is left out:
+*   L1  d3f   MN5's source side | D3 (MN4's drain, MPc's d3i, Q3's base b3)
+*   L2  mn5d  MN5's drain       | the gate line pg
+*   L3  b3    Q3's base         | D3 (MN4's drain and both feeders, d3f and d3i) (DR11)
 * Probe at each break (node X on the core side, node Y on the cell edge):
 *   vtN X Y dc 0   in series (0 V: the operating point is untouched)
 *   itN 0 X dc 0   AC current into X
@@ -13,20 +14,20 @@
 * checked on a toy gm loop with a bilateral RC return path against the analytic return ratio.
 * The copies share only ground and each has its own supply, so both runs excite all three at once.
 
-* One copy: the whole reference with its split nets brought out (benches/split.inc, the wire
-* loads of the SPICE levels), A and G joined, at the nominal code (benches/nominal.inc, which
-* also gives the DR6 live window, .csparam live_*).
+* One copy: the whole reference with its break pins apart (benches/probed.inc), at the nominal
+* code (benches/nominal.inc, which also gives the DR6 live window, .csparam live_*).
+.include spice/lasvor_core.spice
 .include benches/nominal.inc
-.include benches/split.inc
-.subckt stb_copy vdd vss vref pg mn5d d3 d3f d3i
+.include benches/probed.inc
+.subckt stb_copy vdd vss vref pg mn5d d3 d3f d3i b3
 xtrim vdd vss t0 t1 t2 nominal_trim
-xdut  vdd vss vref pg mn5d a a g g d3 d3f d3i t0 t1 t2 lasvor_split
+xdut  vdd vss vref t0 t1 t2 pg mn5d d3 d3f d3i b3 lasvor_split
 .ends stb_copy
 
 * copy 1, L1 open at d3f
 vs1 vs1 0 {vdd}
 rs1 vs1 vdd1 10
-x1  vdd1 0 vref1 pg1 pg1 p1 y1 p1 stb_copy
+x1  vdd1 0 vref1 pg1 pg1 p1 y1 p1 p1 stb_copy
 vt1 p1 y1 dc 0 ac 1
 it1 0 p1 dc 0 ac 0
 xload1 vref1 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
@@ -34,15 +35,15 @@ xload1 vref1 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 * copy 2, L2 open at mn5d
 vs2 vs2 0 {vdd}
 rs2 vs2 vdd2 10
-x2  vdd2 0 vref2 p2 y2 d3_2 d3_2 d3_2 stb_copy
+x2  vdd2 0 vref2 p2 y2 d3_2 d3_2 d3_2 d3_2 stb_copy
 vt2 p2 y2 dc 0 ac 1
 it2 0 p2 dc 0 ac 0
 xload2 vref2 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
-* copy 3, L3 open at D3 (feeders joined on y3)
+* copy 3, L3 open at b3 (Q3's base on p3; MN4's drain and both feeders on y3)
 vs3 vs3 0 {vdd}
 rs3 vs3 vdd3 10
-x3  vdd3 0 vref3 pg3 pg3 p3 y3 y3 stb_copy
+x3  vdd3 0 vref3 pg3 pg3 y3 y3 y3 p3 stb_copy
 vt3 p3 y3 dc 0 ac 1
 it3 0 p3 dc 0 ac 0
 xload3 vref3 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1

@@ -2,8 +2,13 @@
 * temperature ends of every corner). Timed from the SOURCE's own crossing of 1.62 V, before its
 * 10 ohm (DR4), to the last moment VREF lies outside 1% of its final value; the run goes 0.5 ms
 * past the ramp and the final state must be live, else the figure fails (DR4, DR6).
-* DR5: prints VREF and I(MN4) (the feeders' current into D3) at release, when the injector's
-* gate X falls through 0.3 V for the last time, at the nominal code and at code 0 (a second die).
+* Two dies of the whole reference (lasvor, the top cell): the nominal code (the figure) and
+* code 0 (trim2..0 low, the die whose VREF sits lowest above the release point).
+* DR12: VREF's peak above its final value, in percent, for both dies, and the gate line PG at
+* release against its final value. DR5: VREF at release, when the injector's gate X falls
+* through 0.2 V for the last time, and (from a second pair of dies with the core's break pins
+* apart, benches/probed.inc) I4, the feeders' current into D3, at release. Not judged but the
+* figure startup_us.
 .include spice/lasvor_core.spice
 .include spice/lasvor.spice
 .include benches/nominal.inc
@@ -11,14 +16,20 @@
 .csparam tr = {tramp}
 .csparam vsup = {vdd}
 vsrc vsrc 0 pwl(0 0 {tramp} {vdd})
-rsrc vsrc vdd 10
-xdut vdd 0 vref lasvor_probed_nominal
+vam  vsrc vsrc_a 0
+rsrc vsrc_a vdd 10
+xdut vdd 0 vref lasvor_nominal
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-* code 0 (trim2..0 low), the die whose VREF sits lowest above the release point
-vsrc0 vsrc0 0 pwl(0 0 {tramp} {vdd})
-rsrc0 vsrc0 vdd0 10
-xdut0 vdd0 0 vref0 0 0 0 lasvor_probed
+rsrc0 vsrc vdd0 10
+xdut0 vdd0 0 vref0 0 0 0 lasvor
 xload0 vref0 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* the probed pair, for I4 only
+rsrcp vsrc vddp 10
+xprb vddp 0 vrefp lasvor_probed_nominal
+xloadp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+rsrcp0 vsrc vddp0 10
+xprb0 vddp0 0 vrefp0 0 0 0 lasvor_probed
+xloadp0 vrefp0 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 .control
 set num_threads=1
 let tstop = tr + 0.5e-3
@@ -26,13 +37,16 @@ let tstep = tr / 200
 if tstep gt 0.2e-6
   let tstep = 0.2e-6
 end
+save v(vref) v(vref0) v(vdd) v(xdut.xdut.pg) v(xdut.xdut.xstartup.x) v(xdut0.xstartup.x) v(xdut0.pg) v.xprb.xdut.vp_i5s#branch v.xprb.xdut.vp_ic#branch v.xprb.xdut.vp_ib3#branch v.xprb0.vp_i5s#branch v.xprb0.vp_ic#branch v.xprb0.vp_ib3#branch v(xprb.xdut.xsplit.xstartup.x) v(xprb0.xsplit.xstartup.x) i(vam)
 tran $&tstep $&tstop
 let tcross = tr * 1.62 / vsup
 let tend = tstop * 0.999
 meas tran vfin find v(vref) at=$&tend
-meas tran ifin find i(vsrc) at=$&tend
-let i4 = v.xdut.xdut.vp_i5s#branch + v.xdut.xdut.vp_ic#branch
-let i40 = v.xdut0.vp_i5s#branch + v.xdut0.vp_ic#branch
+meas tran vfin0 find v(vref0) at=$&tend
+meas tran pgfin find v(xdut.xdut.pg) at=$&tend
+meas tran ifin find i(vam) at=$&tend
+meas tran vpeak max v(vref)
+meas tran vpeak0 max v(vref0)
 let lo = vfin * 0.99
 let hi = vfin * 1.01
 * a failed meas keeps its old value: start both at the crossing, so a band never left counts 0
@@ -44,19 +58,29 @@ let tset = tlo
 if thi gt tlo
   let tset = thi
 end
+* release: the injector's gate X falls through 0.2 V for the last time
 let t_rel = 0
 let t_rel0 = 0
-meas tran t_rel when v(xdut.xdut.xdut.xstartup.x)=0.3 fall=LAST
-meas tran t_rel0 when v(xdut0.xdut.xstartup.x)=0.3 fall=LAST
+let t_relp = 0
+let t_relp0 = 0
+meas tran t_rel when v(xdut.xdut.xstartup.x)=0.2 fall=LAST
+meas tran t_rel0 when v(xdut0.xstartup.x)=0.2 fall=LAST
+meas tran t_relp when v(xprb.xdut.xsplit.xstartup.x)=0.2 fall=LAST
+meas tran t_relp0 when v(xprb0.xsplit.xstartup.x)=0.2 fall=LAST
+let i4 = v.xprb.xdut.vp_i5s#branch + v.xprb.xdut.vp_ic#branch + v.xprb.xdut.vp_ib3#branch
+let i40 = v.xprb0.vp_i5s#branch + v.xprb0.vp_ic#branch + v.xprb0.vp_ib3#branch
 meas tran vref_release_v find v(vref) at=$&t_rel
-meas tran i4_release find i4 at=$&t_rel
+meas tran pg_release_v find v(xdut.xdut.pg) at=$&t_rel
 meas tran vref_release_code0_v find v(vref0) at=$&t_rel0
-meas tran i4_release_code0 find i40 at=$&t_rel0
-meas tran vfin0 find v(vref0) at=$&tend
+meas tran i4_release find i4 at=$&t_relp
+meas tran i4_release_code0 find i40 at=$&t_relp0
 let i4_release_ua = i4_release * 1e6
 let i4_release_code0_ua = i4_release_code0 * 1e6
 let release_margin_code0_mv = (vfin0 - vref_release_code0_v) * 1000
-let idd = -ifin
+let pg_release_below_final_mv = (pgfin - pg_release_v) * 1000
+let peak_pct = (vpeak / vfin - 1) * 100
+let peak_code0_pct = (vpeak0 / vfin0 - 1) * 100
+let idd = ifin
 let live = (vfin gt live_vref_min) and (vfin lt live_vref_max) and (idd gt live_idd_min) and (idd lt live_idd_max)
 let settle_us = (tset - tcross) * 1e6
 if settle_us lt 0
@@ -68,6 +92,7 @@ else
   let startup_us = 9999
 end
 print live vref_release_v i4_release_ua vref_release_code0_v i4_release_code0_ua release_margin_code0_mv
+print peak_pct peak_code0_pct pg_release_below_final_mv
 print startup_us
 .endc
 .end

@@ -16,7 +16,7 @@ import subprocess
 import sys
 
 LEAVES = ["lasvor_startup", "lasvor_ptat", "lasvor_loops", "lasvor_sum", "lasvor_out"]
-NODES = ["vref", "xdut.pg", "xdut.xcore.a", "xdut.xcore.g", "xdut.xcore.d3",
+NODES = ["vref", "xdut.pg", "xdut.xcore.a", "xdut.xcore.g", "xdut.d3",
          "xdut.xcore.xptat.e2", "xdut.xcore.xptat.e3", "xdut.xstartup.x"]
 
 

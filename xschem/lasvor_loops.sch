@@ -8,12 +8,14 @@ T {lasvor_loops: the three op-amp-free feedback loops with the MN5 branch. MN5 f
 and its drain current sets the gate line PG through the diode MP1 (L2, mn5d); PG feeds MPa (A), MPb (G),
 MPc (D3, L3, d3i) and, in lasvor_sum, MP4. Mirror unit: pfet_01v8_lvt W 1 L 16 (ratios by count).
 The split nets mn5d, d3f, d3i let a bench open each loop at this cell's edge.} -40 -500 0 0 0.3 0.3 {}
-T {MN5 (MN5A + MN5B in series, one device of L 20): source follower A -> D3, drain to the gate line.
-nfet_01v8 W 0.42, two L 10 (the W 0.42 L 20 bin fails BSIM's check at ss): VGS about 0.9 V at 0.2 uA,
-nearly flat over -20 to 85 C, so A sits 0.2 V above E2 (MN1 saturated) at ss_cold (F7, F8).} 40 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MN5A
-W=0.42
-L=10
+T {MN5: source follower A -> D3 through the level shifter MN5L, drain to the gate line.
+nfet_01v8 W 1 L 2 in weak inversion at I5 (about 0.2 uA): VGS about 0.6 V, falling about 1.5 mV/K.
+MN5L: a diode of nfet_01v8_lvt W 20 L 0.5 (4 fingers) under MN5's source, about 0.35 V, also falling.
+A = D3 + VGS(MN5L) + VGS(MN5) then follows G = D3 + VEB(Q3) + VGS(MN2) within 0.04 V from -20
+to 85 C, so MPa and MPb see equal drain voltages and Ia/Ib holds against VDD (DR18, failures F9).} 40 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MN5
+W=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -25,10 +27,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=MN5B
-W=0.42
-L=10
-nf=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -260 0 0 {name=MN5L
+W=20
+L=0.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,14 +38,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -290 0 0 {name=l1 lab=mn5d}
 C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=a}
-C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=n5m}
-C {lab_pin.sym} 220 -290 0 0 {name=l3b lab=n5m}
-C {lab_pin.sym} 180 -260 0 0 {name=l2b lab=a}
+C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=n5s}
+C {lab_pin.sym} 220 -290 0 0 {name=l3b lab=n5s}
+C {lab_pin.sym} 180 -260 0 0 {name=l2b lab=n5s}
 C {lab_pin.sym} 220 -230 0 0 {name=l3c lab=d3f}
 C {lab_pin.sym} 220 -260 0 0 {name=l4b lab=vss}
 C {lab_pin.sym} 20 -260 0 0 {name=l4 lab=vss}

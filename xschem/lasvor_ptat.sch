@@ -18,19 +18,21 @@ C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=e2}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=d2}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=vss}
 T {Q3: N = 8 units drawn as separate instances (each its own mismatch draw),
-the ring of the 3x3 centroid. N = 8 fits the 3x3 array; VT ln 8 sets VD.} 440 -250 0 0 0.2 0.2 {}
+the ring of the 3x3 centroid. N = 8 fits the 3x3 array; VT ln 8 sets VD.
+Its bases are the pin b3, joined to D3 (MN4's drain) in lasvor_core: L3's break (DR11).} 440 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 400 -200 0 0 {name=Q3[7:0]
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -230 0 0 {name=l4 lab=e3}
-C {lab_pin.sym} 380 -200 0 0 {name=l5 lab=d3}
+C {lab_pin.sym} 380 -200 0 0 {name=l5 lab=b3}
 C {lab_pin.sym} 420 -170 0 0 {name=l6 lab=vss}
-T {MN4: the resistor. Two unit fingers of nfet_01v8 W 1 L 4 (the finger of MN6 and MN4b),
-gate at VREF, VDS = VD = 54 mV against Vov about 0.3 V. r = K4/K6 = 2; with m about 1.5
-the slope (kB/q) ln 8 n [m r + sqrt(m^2 r^2 - m r)] cancels VTH's -0.7 mV/K. I4 about 1.6 uA.} 440 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -20 0 0 {name=MN4[1:0]
+T {MN4: the resistor. Four stacks of two unit fingers of nfet_01v8 W 1 L 4 in series (the
+finger and the stack of MN6 and MN4b), gate at VREF, VDS = VD = 55 mV against Vov about 0.2 V.
+r = K4/K6 = 2; with m about 1.17 the slope (kB/q) ln 8 [m r + sqrt(m^2 r^2 - m r)] cancels
+VTH's fall. In deep triode two fingers in series are one of twice the length. I4 about 1.14 uA.} 440 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -20 0 0 {name=MN4T[3:0]
 W=1
 L=4
 nf=1
@@ -44,13 +46,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -50 0 0 {name=l7 lab=d3}
-C {lab_pin.sym} 380 -20 0 0 {name=l8 lab=vref}
-C {lab_pin.sym} 420 10 0 0 {name=l9 lab=vss}
-C {lab_pin.sym} 420 -20 0 0 {name=l10 lab=vss}
-T {MN4b: replica of MN4 (same two fingers) under Q2's base, so that the base currents,
+C {lab_pin.sym} 420 -50 0 0 {name=mn4td lab=d3}
+C {lab_pin.sym} 380 -20 0 0 {name=mn4tg lab=vref}
+C {lab_pin.sym} 420 10 0 0 {name=mn4ts lab=n4[3:0]}
+C {lab_pin.sym} 420 -20 0 0 {name=mn4tb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 90 0 0 {name=MN4B[3:0]
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 60 0 0 {name=mn4bd lab=n4[3:0]}
+C {lab_pin.sym} 380 90 0 0 {name=mn4bg lab=vref}
+C {lab_pin.sym} 420 120 0 0 {name=mn4bs lab=vss}
+C {lab_pin.sym} 420 90 0 0 {name=mn4bb lab=vss}
+T {MN4b: replica of MN4 (the same four stacks) under Q2's base, so that the base currents,
 Ie/(beta+1) with beta doubling from -20 to 85 C, cancel between D2 and D3.} 40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MN4b[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MN4bT[3:0]
 W=1
 L=4
 nf=1
@@ -64,10 +84,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -50 0 0 {name=l11 lab=d2}
-C {lab_pin.sym} -20 -20 0 0 {name=l12 lab=vref}
-C {lab_pin.sym} 20 10 0 0 {name=l13 lab=vss}
-C {lab_pin.sym} 20 -20 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 20 -50 0 0 {name=mn4btd lab=d2}
+C {lab_pin.sym} -20 -20 0 0 {name=mn4btg lab=vref}
+C {lab_pin.sym} 20 10 0 0 {name=mn4bts lab=n4b[3:0]}
+C {lab_pin.sym} 20 -20 0 0 {name=mn4btb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 90 0 0 {name=MN4bB[3:0]
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 60 0 0 {name=mn4bbd lab=n4b[3:0]}
+C {lab_pin.sym} -20 90 0 0 {name=mn4bbg lab=vref}
+C {lab_pin.sym} 20 120 0 0 {name=mn4bbs lab=vss}
+C {lab_pin.sym} 20 90 0 0 {name=mn4bbb lab=vss}
 T {MN2: diode of the common-gate pair on Q3's emitter. nfet_01v8_lvt W 4 L 4 in weak
 inversion at Ib (about 0.4 uA); body to source in its own isolated p-well, which keeps G
 about 0.15 V lower and leaves MPb 0.35 V at ss, -20 C, 1.62 V. L 4 for offset and DIBL.} 440 120 0 0 0.2 0.2 {}
@@ -114,3 +152,4 @@ C {iopin.sym} -200 -380 0 0 {name=p2 lab=vref}
 C {iopin.sym} -200 -360 0 0 {name=p3 lab=a}
 C {iopin.sym} -200 -340 0 0 {name=p4 lab=g}
 C {iopin.sym} -200 -320 0 0 {name=p5 lab=d3}
+C {iopin.sym} -200 -300 0 0 {name=p6 lab=b3}

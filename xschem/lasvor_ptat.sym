@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -10 -60 110 {}
-L 4 60 -10 60 110 {}
+L 4 -60 130 60 130 {}
+L 4 -60 -10 -60 130 {}
+L 4 60 -10 60 130 {}
 B 5 -82.5 10 -77.5 15 {name=vss dir=inout}
 L 4 -80 12 -60 12 {}
 T {vss} -55 6 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {g} -55 66 0 0 0.2 0.2 {}
 B 5 -82.5 90 -77.5 95 {name=d3 dir=inout}
 L 4 -80 92 -60 92 {}
 T {d3} -55 86 0 0 0.2 0.2 {}
+B 5 -82.5 110 -77.5 115 {name=b3 dir=inout}
+L 4 -80 112 -60 112 {}
+T {b3} -55 106 0 0 0.2 0.2 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
-T {@name} -55 115 0 0 0.2 0.2 {}
+T {@name} -55 135 0 0 0.2 0.2 {}
