@@ -22,8 +22,8 @@ GROUPS = [                       # (figure name, pattern on the device path)
     ("mn1_mn2", r"xptat\.xmn[12]\."),
     ("mn4_mn4b", r"xptat\.xmn4"),
     ("q2_q3", r"xptat\.xq[23]"),
-    ("mn6", r"xsum\.xmn6\."),
-    ("mn5", r"xloops\.xmn5[ab]?\."),
+    ("mn6", r"xsum\.xmn6[tb]"),
+    ("mn5_mn5l", r"xloops\.xmn5l?\."),
     ("startup", r"xstartup\."),
 ]
 

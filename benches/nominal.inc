@@ -20,9 +20,9 @@ xdut  vdd vss vref t0 t1 t2 lasvor_probed
 .ends lasvor_probed_nominal
 
 * The live window every bench checks before it prints a figure (DR6): VREF within
-* 0.70 to 0.90 V and the supply current within 30% of its design, 4.93 uA at code 4
-* (vref bench, schematic, tt, 27 C, 1.8 V; 4.40 uA at ss_cold and 5.59 uA at ff_hot).
+* 0.70 to 0.90 V and the supply current within 30% of its design, 2.95 uA at code 4
+* (vref bench, schematic, tt, 27 C, 1.8 V; 2.40 uA at ss_cold and 3.59 uA at ff_hot).
 .csparam live_vref_min = 0.70
 .csparam live_vref_max = 0.90
-.csparam live_idd_min = 1.5e-6
-.csparam live_idd_max = 6.41e-6
+.csparam live_idd_min = 2.06e-6
+.csparam live_idd_max = 3.84e-6

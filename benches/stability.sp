@@ -76,12 +76,14 @@ let k1 = 0
 while f[k1] lt 0.999
   let k1 = k1 + 1
 end
-* per loop: sign of Re T and |T| at 1 Hz; fu = first fall of |T| through 1 (log-log interpolated);
+* per loop: sign of Re T and |T| at 1 Hz; the DC return ratio, |T| at the sweep's first point
+* (0.1 Hz, below every pole); fu = first fall of |T| through 1 (log-log interpolated);
 * PM = 180 + unwrapped phase of T, the worst over every crossing of |T| = 1 (rise or fall);
 * a positive loop at 1 Hz or no fall through 1 prints -180, a dead copy -999
 let pm = vector(3)*0
 let sg = vector(3)*0
 let t1 = vector(3)*0
+let t0 = vector(3)*0
 let fu = vector(3)*0
 foreach n 1 2 3
   let m = $n - 1
@@ -91,6 +93,7 @@ foreach n 1 2 3
   let tph = 180/pi*cph(t)
   let sg[m] = 2*(real(t[k1]) gt 0) - 1
   let t1[m] = tdb[k1]
+  let t0[m] = tdb[0]
   let pmin = 1e3
   let k = 1
   while k lt np
@@ -117,10 +120,13 @@ let sign_l3 = sg[2]
 let t1hz_l1_db = t1[0]
 let t1hz_l2_db = t1[1]
 let t1hz_l3_db = t1[2]
+let tdc_l1_db = t0[0]
+let tdc_l2_db = t0[1]
+let tdc_l3_db = t0[2]
 let fu_l1_hz = fu[0]
 let fu_l2_hz = fu[1]
 let fu_l3_hz = fu[2]
 print live pm_l1_deg pm_l2_deg pm_l3_deg sign_l1 sign_l2 sign_l3
-print t1hz_l1_db t1hz_l2_db t1hz_l3_db fu_l1_hz fu_l2_hz fu_l3_hz
+print t1hz_l1_db t1hz_l2_db t1hz_l3_db tdc_l1_db tdc_l2_db tdc_l3_db fu_l1_hz fu_l2_hz fu_l3_hz
 .endc
 .end

@@ -4,8 +4,8 @@
 * past the ramp and the final state must be live, else the figure fails (DR4, DR6).
 * Two dies of the whole reference (lasvor, the top cell): the nominal code (the figure) and
 * code 0 (trim2..0 low, the die whose VREF sits lowest above the release point).
-* DR12: VREF's peak above its final value, in percent, for both dies, and the gate line PG at
-* release against its final value. DR5: VREF at release, when the injector's gate X falls
+* DR12: VREF's peak above its final value, in percent, for both dies (peak_pct, the larger),
+* and how far the gate line PG sits below its final value at release. DR5: VREF at release, when the injector's gate X falls
 * through 0.2 V for the last time, and (from a second pair of dies with the core's break pins
 * apart, benches/probed.inc) I4, the feeders' current into D3, at release. Not judged but the
 * figure startup_us.
@@ -78,8 +78,9 @@ let i4_release_ua = i4_release * 1e6
 let i4_release_code0_ua = i4_release_code0 * 1e6
 let release_margin_code0_mv = (vfin0 - vref_release_code0_v) * 1000
 let pg_release_below_final_mv = (pgfin - pg_release_v) * 1000
-let peak_pct = (vpeak / vfin - 1) * 100
+let peak_code4_pct = (vpeak / vfin - 1) * 100
 let peak_code0_pct = (vpeak0 / vfin0 - 1) * 100
+let peak_pct = max(peak_code4_pct, peak_code0_pct)
 let idd = ifin
 let live = (vfin gt live_vref_min) and (vfin lt live_vref_max) and (idd gt live_idd_min) and (idd lt live_idd_max)
 let settle_us = (tset - tcross) * 1e6
@@ -92,7 +93,7 @@ else
   let startup_us = 9999
 end
 print live vref_release_v i4_release_ua vref_release_code0_v i4_release_code0_ua release_margin_code0_mv
-print peak_pct peak_code0_pct pg_release_below_final_mv
+print peak_code4_pct peak_code0_pct peak_pct pg_release_below_final_mv
 print startup_us
 .endc
 .end

@@ -6,14 +6,17 @@ the corner's own supply through 10 ohm, VREF loaded by the 2 pF next stage (kit 
 DC temperature sweep 'dc temp -20 85 5'. The box TC of each code is
 lasvor.measure.box_tc_ppm of VREF over the sweep.
 
-Live check (DR6), on every code: VREF at 27 C (interpolated) within the live window of
-benches/nominal.inc and above its floor at every sweep point, and the supply current at 27 C
-within the nominal window (benches/nominal.inc) at the nominal code, within 2.8..7 uA at the
-others. A dead code prints tc_ppm = 9999; a failed
-ngspice run prints tc_ppm = 9999 and exits 1.
+Live check (DR6, DR13). The nominal code: VREF at 27 C (interpolated) within the live window
+of benches/nominal.inc and above its floor at every sweep point, and the supply current at
+27 C within the nominal window. Any other code is dead only when its current at 27 C leaves
+IDD_OTHER or its VREF leaves 0.6 to 1.0 V at some sweep point: at the fs crossing, 85 C,
+1.98 V, a high code may sit above the nominal die's 0.90 V ceiling and still be live, and it
+must not void the best code's figure. A dead code is left out of the search and listed; the
+figure fails (tc_ppm = 9999) only when the nominal code is dead. A failed ngspice run prints
+tc_ppm = 9999 and exits 1.
 
-Prints: tc_ppm (box TC of the best code), best_code, vref_best_27c_v, tc_code_minus_ppm and
-tc_code_plus_ppm (the box at the best code's neighbours, DR10; only those that exist),
+Prints: tc_ppm (box TC of the best live code), best_code, vref_best_27c_v, tc_code_minus_ppm
+and tc_code_plus_ppm (the box at the best code's neighbours, DR10; only those live), live_codes,
 nominal_code (read from benches/nominal.inc), best_is_nominal (1 or 0).
 """
 
@@ -34,7 +37,10 @@ from lasvor.raw import RawError, read_raw
 
 T_LO, T_HI, T_STEP = -20, 85, 5
 T_NOM = 27.0
-IDD_OTHER = (2.8e-6, 7.0e-6)     # live current window of the codes other than the nominal one
+# live current window of the codes other than the nominal one: 30% outside the span of codes
+# 0 to 7 at tt, 27 C, 1.8 V (2.19 to 3.48 uA, tc bench, schematic)
+IDD_OTHER = (1.53e-6, 4.52e-6)
+VREF_OTHER = (0.6, 1.0)          # live VREF window of the other codes over the sweep (DR13)
 NCODES = 8
 FAIL = 9999
 
@@ -101,23 +107,31 @@ def main():
         temp, vref, idd = run_code(code, vdd, header, netlist, workdir)
         v27 = float(np.interp(T_NOM, temp, vref))
         i27 = float(np.interp(T_NOM, temp, idd))
-        ilo, ihi = ((win["idd_min"], win["idd_max"]) if code == nominal else IDD_OTHER)
-        # DR6: the window at 27 C; over the sweep only the floor (a core that collapses at
-        # one end). A live code may come near the 0.90 V ceiling at -20 C (code 7, ss_cold).
-        live = (win["vref_min"] < v27 < win["vref_max"] and ilo < i27 < ihi
-                and vref.min() > win["vref_min"])
+        if code == nominal:
+            # DR6: the window at 27 C; over the sweep only the floor (a core that collapses at
+            # one end). A live code may come near the 0.90 V ceiling at -20 C.
+            live = (win["vref_min"] < v27 < win["vref_max"]
+                    and win["idd_min"] < i27 < win["idd_max"]
+                    and vref.min() > win["vref_min"])
+        else:
+            live = (IDD_OTHER[0] < i27 < IDD_OTHER[1]
+                    and VREF_OTHER[0] < vref.min() and vref.max() < VREF_OTHER[1])
         tc = box_tc_ppm(temp, vref, t_nom=T_NOM)
-        res[code] = (tc, v27, i27)
         note("code %d: box %.2f ppm/C, VREF(27 C) %.5f V, VREF %.5f..%.5f V, IDD(27 C) %.3f uA%s"
              % (code, tc, v27, vref.min(), vref.max(), i27 * 1e6, "" if live else ", DEAD"))
-        if not live:
+        if live:
+            res[code] = (tc, v27, i27)
+        else:
             dead.append(code)
 
     if dead:
-        note("codes %s outside the live window (VREF(27 C) %.2f..%.2f V and above the floor at "
-             "every point; IDD(27 C) %.1f..%.1f uA nominal, %.1f..%.1f uA others)"
-             % (dead, win["vref_min"], win["vref_max"], win["idd_min"] * 1e6,
-                win["idd_max"] * 1e6, IDD_OTHER[0] * 1e6, IDD_OTHER[1] * 1e6))
+        note("codes %s dead: the nominal code %d outside VREF(27 C) %.2f..%.2f V, IDD(27 C) "
+             "%.2f..%.2f uA or the floor; the others outside IDD(27 C) %.2f..%.2f uA or VREF "
+             "%.1f..%.1f V" % (dead, nominal, win["vref_min"], win["vref_max"],
+                               win["idd_min"] * 1e6, win["idd_max"] * 1e6, IDD_OTHER[0] * 1e6,
+                               IDD_OTHER[1] * 1e6, VREF_OTHER[0], VREF_OTHER[1]))
+    fig("live_codes", len(res))
+    if nominal in dead:
         fig("tc_ppm", FAIL)
         fig("nominal_code", nominal)
         return 0
@@ -126,9 +140,9 @@ def main():
     fig("tc_ppm", res[best][0])
     fig("best_code", best)
     fig("vref_best_27c_v", res[best][1])
-    if best - 1 >= 0:
+    if best - 1 in res:
         fig("tc_code_minus_ppm", res[best - 1][0])
-    if best + 1 < NCODES:
+    if best + 1 in res:
         fig("tc_code_plus_ppm", res[best + 1][0])
     fig("nominal_code", nominal)
     fig("best_is_nominal", 1 if best == nominal else 0)

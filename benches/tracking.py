@@ -8,7 +8,8 @@ netlist ($SIGNOFF_NETLIST) and SPICE levels. Two decks a corner:
     start-up in the circuit), checked live: VREF and the supply current in the nominal
     window of benches/nominal.inc (DR6);
   - the threshold of MN6's unit finger (model, W, L and all instance parameters read from
-    MN6's line in build/netlist/lasvor_sum.spice) by linear extrapolation at the gm peak
+    the line of MN6B[0], the grounded finger of MN6's first stack, in
+    build/netlist/lasvor_sum.spice) by linear extrapolation at the gm peak
     at VDS = 50 mV (lasvor.measure.vth_linear_extrapolation), and the same on a 10 um wide
     device of the same L (DR3: a device of another width tracks differently).
 MN4 and MN4b (build/netlist/lasvor_ptat.spice) must be the same finger, so dVTH4 = dVTH6 =
@@ -170,12 +171,12 @@ def main():
         raise BenchError("%s missing" % lib)
     win = bu.live_window()
 
-    model, params = instance(SUM_NETLIST, "XMN6")
+    model, params = instance(SUM_NETLIST, "XMN6B[0]")
     g6 = geometry(params, "MN6")
     note("MN6 unit finger: %s W %g L %g nf %g" % (model, g6["W"], g6["L"], g6["nf"]))
     same = []
     with open(PTAT_NETLIST) as f:
-        names = re.findall(r"^(XMN4b?(?:\[\d+\])?)\s", f.read(), re.M | re.I)
+        names = re.findall(r"^(XMN4b?[TB]\[\d+\])\s", f.read(), re.M | re.I)
     if not names:
         note("no MN4/MN4b in %s: dVTH4 is not shown to equal dVTH6" % PTAT_NETLIST)
     for name in names:
