@@ -19,6 +19,8 @@ if ROOT not in sys.path:            # 'python3 benches/x.py' puts benches/ first
 NOMINAL_INC = os.path.join(ROOT, "benches", "nominal.inc")
 LEVELS = [os.path.join(ROOT, "spice", "lasvor_core.spice"),
           os.path.join(ROOT, "spice", "lasvor.spice")]
+LEAVES = [os.path.join(ROOT, "build", "netlist", "%s.spice" % c)
+          for c in ("lasvor_startup", "lasvor_ptat", "lasvor_loops", "lasvor_sum", "lasvor_out")]
 
 # the ngspice settings of signoff's own .spiceinit (ngbehavior must be set before parsing)
 SPICEINIT = """set num_threads=1
@@ -38,6 +40,29 @@ def need_env(name):
     if not val:
         raise BenchError("%s is not set: run this bench through signoff" % name)
     return val
+
+
+_SUBCKT_RE = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+
+
+def subckts(path):
+    """The names (lower case) of the subcircuits a netlist file defines."""
+    with open(path, errors="replace") as f:
+        return {m.group(1).lower() for m in _SUBCKT_RE.finditer(f.read())}
+
+
+def includes_beyond(netlist, paths):
+    """The '.include' lines for those of PATHS that define a subcircuit the netlist signoff
+    supplies does not: signoff's SIGNOFF_NETLIST holds the listed cells (schematic or
+    extracted), and a deck must not define a listed cell a second time."""
+    have = subckts(netlist)
+    out = []
+    for p in paths:
+        if not os.path.isfile(p):
+            raise BenchError("%s missing (make netlist)" % p)
+        if not subckts(p) <= have:
+            out.append(".include %s" % p)
+    return out
 
 
 def check_root():

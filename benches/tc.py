@@ -51,7 +51,7 @@ def deck_text(code, vdd, header, netlist):
         "* LASVOR bench tc: trim code %d, DC temperature sweep" % code,
         ".include %s" % header,
         ".include %s" % netlist,
-    ] + [".include %s" % p for p in bu.LEVELS] + [
+    ] + bu.includes_beyond(netlist, bu.LEVELS) + [
         "vsrc vsrc 0 dc %s" % vdd,
         "rsrc vsrc vdd 10",
         "xdut vdd 0 vref %s lasvor" % " ".join(trims),

@@ -82,7 +82,7 @@ def op_deck(corner, models, netlist):
     """The whole reference at the nominal code: its operating point."""
     lines = _head(corner, "VREF of the nominal die", models)
     lines += [".include %s" % netlist]
-    lines += [".include %s" % p for p in bu.LEVELS]
+    lines += bu.includes_beyond(netlist, bu.LEVELS)
     lines += [".include %s" % bu.NOMINAL_INC,
               "vsrc vsrc 0 dc %g" % VDD,
               "rsrc vsrc vdd 10",
