@@ -36,9 +36,9 @@ signoff: netlist
 
 test: pytest signoff
 
-# the datasheet's plots (docs/*.png), from the last signoff run and one make-sim deck
+# the datasheet's plots (doc/*.png), from the last signoff run and one make-sim deck
 plots: netlist
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
