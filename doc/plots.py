@@ -38,7 +38,7 @@ def vref_vs_temp():
         ax.plot(t, v * 1e3, label="code %d: %.0f ppm/C" % (code, tc))
         rows.append("| %d (%s) | %d | %.4f | %.1f |" % (code, format(code, "03b"), fixed + code,
                                                       np.interp(27.0, t, v), tc))
-    with open(os.path.join(ROOT, "docs", "trim_table.md"), "w") as f:
+    with open(os.path.join(ROOT, "doc", "trim_table.md"), "w") as f:
         f.write("\n".join(rows) + "\n")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VREF (mV)")
@@ -46,7 +46,7 @@ def vref_vs_temp():
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "vref_vs_temp.png"))
+    fig.savefig(os.path.join(ROOT, "doc", "vref_vs_temp.png"))
 
 
 def startup():
@@ -69,7 +69,7 @@ def startup():
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "startup.png"))
+    fig.savefig(os.path.join(ROOT, "doc", "startup.png"))
 
 
 if __name__ == "__main__":
