@@ -1,8 +1,8 @@
 # Design failures
 
 Each failure met while designing LASVOR, with its cause and its fix. Figures are from the
-schematic (ngspice 45, the kit's typical models unless a corner is named) in the exploration
-runs of issue 2, unless a bench is named.
+schematic (ngspice 45, the kit's typical models unless a corner is named), from exploration
+runs in scratch copies of the leaves unless a bench is named.
 
 ## F1. A pfet_01v8 mirror left the gate line too low for MN5 at ss, -20 C, 1.62 V
 - Seen: a unit sweep of pfet_01v8 (W 1 to 4, L 4 to 8) at 0.25 uA gave |VGS| of 1.07 to 1.27 V
@@ -39,15 +39,14 @@ runs of issue 2, unless a bench is named.
 - Cause: L 8 gives too little output resistance; A cannot follow G over temperature because
   MN5's VGS is nearly flat while G falls about 2.7 mV/K.
 - Fix: mirror unit W 1 L 16 (same W/L, a quarter of the gds): -0.63 mV/V at tt, -20 C
-  (line bench, with the sizes before F7; 1.32 mV/V with F7's, within the limit of 4). A cascode on MPa and MPb stays open for the corners' issue if ss_cold needs it.
+  (line bench, with the sizes before F7; 1.32 mV/V with F7's, within the limit of 4). The
+  remaining drift between A and G at the cold end is F9.
 
 ## F6. Output noise at 1 kHz above the stretch row
 - Seen: 1.88 uV/rtHz at 1 kHz (noise bench, tt; stretch limit 1 uV/rtHz): MN6 gives 60% of the
   power, MN1/MN2 and Q2/Q3 13% each, MN4/MN4b 8%, MPa/MPb 4%.
 - Cause: MN6 is one W 1 L 4 finger (4 um2): its flicker noise reaches VREF directly.
-- Fix: open (stretch row, printed, gates nothing). MN6 from more unit fingers in parallel,
-  with MN4/MN4b scaled by the same count, keeps r and the slope and cuts MN6's flicker by the
-  count; the current grows with it, so it waits for the power budget of the corners' issue.
+- Fix: see F11 (one attempt within the 6 uA supply budget; the stretch row stays missed).
 
 ## F7. L2 read no phase margin and L3 a positive remainder at the plan's breaks
 Stability bench (benches/stability.sp, Tian's probe, the other loops closed), all three corners.
@@ -66,12 +65,71 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
   VREF -> MN4's gate -> D3 closed: positive whatever the sizes, with A's gain in it. A reading
   with MN4's gate held at AC ground (attempt 1's sizes, a scratch copy of lasvor_ptat, not in the project) gave
   L3 +24.8 dB at DC, a negative loop.
-- Fix: open. loop3_phase_margin stays pending after three attempts; the break itself needs
-  moving (MN4's drain on the feeder side) or MN4's gate held during the reading, a change of
-  the plan (architecture, section 4) for the lead.
+- Fix: the break moved to Q3's base (DR11; LASVOR architecture, section 4): lasvor_ptat's pin
+  b3, joined to D3 in lasvor_core, so every path into D3 lies on one side. L3 then reads +24 dB
+  at DC and 68.6 deg at tt, 67.4 to 69.8 deg at the three corners (stability bench, schematic).
 
 ## F8. The kit's nfet_01v8 W 0.42 L 20 also fails BSIM's parameter check at ss
 - Seen: `Fatal: Pclm = -0.00432 is not positive` for MN5 at W 0.42 L 20 in `make sim CORNER=ss`
   (signoff's own runs set ng_nomodcheck and did not show it).
 - Cause: as F4, that bin's ss parameters at L 20.
-- Fix: MN5 is two W 0.42 L 10 devices in series (MN5A, MN5B), one L 20 device electrically.
+- Fix: MN5 was two W 0.42 L 10 devices in series (MN5A, MN5B), one L 20 device electrically.
+  F9 replaced it by W 1 L 2 over the level shifter MN5L.
+
+## F9. Ia/Ib drifted with VDD at the cold end: local slope 7.9 to 14 mV/V at 1.62 V
+- Seen: line bench at -20 C: 1.36 mV/V between the ends at ss but 7.9 mV/V of local slope at
+  1.62 V; 2.87 and 14 mV/V at the fs crossing (DR14, DR18). A sat 0.31 V under G (0.95 against
+  1.26 V at ss, -20 C, 1.62 V), so MPb had 0.36 V across it and 2.6 times MPa's output
+  conductance; A's level, set by MN5's VGS, was nearly flat in temperature while G fell about
+  2.9 mV/K.
+- Cause: A = D3 + VGS(MN5) and G = D3 + VEB(Q3) + VGS(MN2) differ in level and in slope.
+- Attempt 1: a diode of nfet_01v8_lvt (W 1 L 4, W 0.42 L 4 or L 8, W 10 or 20 L 0.5) under the
+  L 20 MN5: A rose 0.2 to 0.6 V above G, MPa left saturation, local slope 11 to 340 mV/V.
+- Attempt 2: the same with MN5 in nfet_01v8_lvt: A 0.06 to 0.18 V above G, 5 to 18 mV/V.
+- Fix (attempt 3): MN5 is nfet_01v8 W 1 L 2 over MN5L, a diode of nfet_01v8_lvt W 20 L 0.5
+  (four fingers). Both fall about 1.5 mV/K, so A follows G within 0.11 V over -20 to 85 C at
+  every corner and crossing: line 0.41 to 1.04 mV/V, largest local slope at most 1.96 mV/V
+  (fs_hot), Ia/Ib drifting at most 0.09% (line bench; `signoff run signoff/lasvor.toml` and
+  `signoff run signoff/lasvor_crossings.toml`, schematic). L3's DC return ratio stays 17 to
+  29 dB, under the 35 dB of its valid break.
+
+## F10. With A on G's level the zero-TC point left the trim range
+- Seen: after F9 the best code moved to 0 with 45.5 ppm/C and VREF 0.810 V at tt (tc bench):
+  the slope grew by about 6 LSB.
+- Cause: MN1's drain (A) now sits at MN2's (G), so the pair's DIBL offset, which the old 0.3 V
+  gap made and which moves VREF about four times over, is gone, and with it part of the slope.
+- Fix: m re-centred together with F11 (MP4 32 fixed units, code 4 = 36 units).
+
+## F11. One attempt at the noise stretch row (DR16)
+- Seen: 1.95 uV/rtHz at 1 kHz at tt after F9, MN6 58% of the power (noise bench).
+- Attempt: MN6, MN4 and MN4b built of two-high stacks of the W 1 L 4 unit finger (the W/L of
+  one finger with four times its gate area; MN4 and MN4b stacked the same way, so the
+  threshold tracking of DR3 holds): 1.26 uV/rtHz at tt, 1.26 to 1.27 at the three corners,
+  at 2.95 uA (within the 6 uA budget). The stacks raised the slope, so MP4 went from 43 to 32
+  fixed units, which put VREF at 0.773 V at tt (87 mV inside vref_typical's ceiling, DR15) and
+  the supply current at 2.95 uA.
+- Cause of the rest: Q2/Q3 (28%), MN6 (32%), MN1/MN2 (21%), MPa/MPb (9%) (noise bench's
+  per-device shares, tt).
+- Status: kept; the stretch row (1 uV/rtHz) stays missed and listed.
+
+## F12. VREF peaked 72% above its final value on a 10 us ramp
+- Seen: startup bench, tt, -20 C, 10 us ramp: VREF 1.33 V against 0.774 V (72%), 78% at code 0;
+  PG 0.89 V below its final level at release (DR12).
+- Cause: the injector MNI (W 0.42 L 2, gate driven to VDD) pulled PG far down; the charge that
+  restores PG through the diode MP1 reaches VREF multiplied by MP4/MP1 (about 9).
+- Attempt 1: MNI as a mirror of a diode MND fed by the VREF-gated pull-up (1:4 to 1:1): no
+  peak, but 44 to 118 us: at ss_cold the weak current slews PG and its 3.6 pF slowly.
+- Attempt 2: plus MPJ, one mirror unit on PG feeding X, so that the injection grows with the
+  core by ratio: a six-high pull-up gave 55 us at ss_cold; a three-high one with a long sense
+  device gave 28 to 33 us but peaks to 14.7% at ff_hot.
+- Attempt 3: the pull-up fed from PG, so that it dies as the mirror conducts: ss_cold never
+  started (startup_us = 9999).
+- Fix: four-high pull-up, MND W 0.5 L 4 to MNI W 1.26 L 4 (2.5:1), one MPJ unit, sense device
+  W 0.42 L 10: peaks at most 8.5% at the three corners and 8.9% at the crossings, release
+  margin at code 0, ss_cold, 69 mV or more (DR5 asks 50), start-up at most 46.7 us at the
+  corners and 60.5 us at sf_cold (`signoff run` on lasvor.toml and lasvor_crossings.toml,
+  schematic).
+- Open: the plan's design target of 40 us is missed at ss_cold and sf_cold (the row's limit is
+  100 us). At 85 C the sense device releases 100 mV or more below the final VREF, and the core
+  climbs the rest alone in about 20 us; a trip that drifts less with temperature would shorten
+  it.
