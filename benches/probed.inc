@@ -3,13 +3,10 @@
 *
 * lasvor_split: start-up + lasvor_core + output node, wired as spice/lasvor.spice wires them,
 * but with the straps of the breaks left out: pg and mn5d, and d3, d3f, d3i and b3 are pins.
-* The wire loads of spice/lasvor.spice's own nets (pg 8 fF, vref 10 fF) are repeated here.
 .subckt lasvor_split vdd vss vref trim0 trim1 trim2 pg mn5d d3 d3f d3i b3
 xstartup vdd vss vref pg lasvor_startup
 xcore    vdd vss vref trim0 trim1 trim2 pg mn5d d3 d3f d3i b3 lasvor_core
 xout     vref vss lasvor_out
-cw_pg    pg   vss 8f
-cw_vref  vref vss 10f
 .ends lasvor_split
 
 * lasvor_probed: lasvor_split with a 0 V ammeter in each strap. At DC:

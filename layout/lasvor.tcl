@@ -1,0 +1,678 @@
+# LASVOR layout: draws lasvor_core, lasvor_startup, lasvor_out and the top cell lasvor on
+# SKY130 (sky130A) and writes their GDS to build/layout/{cell}.gds.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lasvor.tcl
+#
+# Devices come from the kit's own generators (magic::gencell_makecell with sky130::*_draw) and
+# from the kit's fixed PNP cell; wires, vias, taps and wells are hand-placed boxes. Floorplan and
+# the reasons for it: LASVOR architecture, sections 5 and 6, and the first design review (DR17,
+# DR19 to DR21). All coordinates are in um, on the 5 nm grid; each cell has its origin at its
+# lower-left corner.
+#
+# lasvor_core, bottom to top:
+#   y 0 to 27     the PMOS mirror row (MP1, MPa, MPb, MPc, MP4 and its trim segments, 87 units
+#                 of pfet_01v8_lvt W 1 L 16 interleaved, two shorted dummies at each end) under
+#                 one continuous gate slab (PG), then the routing channel with its metal3 buses,
+#                 all in one n-well so that PG's wiring couples to VDD rather than to ground.
+#   y 27 to 89    the device region: trim logic, the MN4/MN4b/MN6 stack array, MN1/MN2 in deep
+#                 n-well, the 5 x 5 PNP array, MN5/MN5L. Only li, metal1 and metal2 are used under
+#                 the MIM slots above it (CB in the core; lasvor_out is laid over the rest by the top
+#                 cell), so that no MIM lies over the mirror row or PG's route (DR21).
+
+set out_dir [file join [pwd] build layout]
+file mkdir $out_dir
+crashbackups stop
+drc off
+# 5 nm snapping for the hand-drawn boxes; the generators need the default units.
+snap internal
+units default
+
+# ---------------------------------------------------------------- drawing helpers
+
+# Round to the 5 nm manufacturing grid.
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# Paint (or erase) a rectangle given in um.
+proc R {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+proc Erase {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    erase $layer
+}
+
+# A horizontal or vertical wire of width w, centred on its line.
+proc H {layer y x1 x2 w} { R $layer [expr {min($x1,$x2) - 0.0}] [expr {$y - $w/2.0}] [expr {max($x1,$x2)}] [expr {$y + $w/2.0}] }
+proc V {layer x y1 y2 w} { R $layer [expr {$x - $w/2.0}] [expr {min($y1,$y2)}] [expr {$x + $w/2.0}] [expr {max($y1,$y2)}] }
+
+# Contacts centred on (x, y), each with the pads that its enclosure rules ask for.
+proc mcon {x y} {
+    R locali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    R metal1 [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}]
+    R mcon   [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+}
+proc via1 {x y} {
+    R metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    R metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    R via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc via2 {x y} {
+    R metal2 [expr {$x-0.185}] [expr {$y-0.185}] [expr {$x+0.185}] [expr {$y+0.185}]
+    R metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    R via2   [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc via3 {x y} {
+    R metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    R metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    R via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# metal1 up to metal3 at one point
+proc via12 {x y} { via1 $x $y; via2 $x $y }
+
+# A tap strip (N+ in an n-well, or P+ on the substrate) from (x1, y1) to (x2, y2), with its
+# contacts, li and a metal1 strap over the long side.
+proc tap {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
+    R $diff $x1 $y1 $x2 $y2
+    if {($x2 - $x1) >= ($y2 - $y1)} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        R $cont [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
+        R locali [expr {$x1+0.04}] [expr {$yc-0.085}] [expr {$x2-0.04}] [expr {$yc+0.085}]
+        R metal1 [expr {$x1+0.06}] [expr {$yc-0.145}] [expr {$x2-0.06}] [expr {$yc+0.145}]
+        R mcon [expr {$x1+0.2}] [expr {$yc-0.085}] [expr {$x2-0.2}] [expr {$yc+0.085}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        R $cont [expr {$xc-0.085}] [expr {$y1+0.12}] [expr {$xc+0.085}] [expr {$y2-0.12}]
+        R locali [expr {$xc-0.085}] [expr {$y1+0.04}] [expr {$xc+0.085}] [expr {$y2-0.04}]
+        R metal1 [expr {$xc-0.145}] [expr {$y1+0.06}] [expr {$xc+0.145}] [expr {$y2-0.06}]
+        R mcon [expr {$xc-0.085}] [expr {$y1+0.2}] [expr {$xc+0.085}] [expr {$y2-0.2}]
+    }
+}
+
+# A gate contact strip on poly: pc, li, mcon and metal1 from (x1, y1) to (x2, y2); the caller
+# draws the poly that encloses it by 0.08 um.
+proc gate_strip {x1 y1 x2 y2} {
+    R pc $x1 $y1 $x2 $y2
+    if {($x2 - $x1) >= ($y2 - $y1)} {
+        R locali [expr {$x1-0.08}] $y1 [expr {$x2+0.08}] $y2
+        R mcon [expr {$x1+0.1}] $y1 [expr {$x2-0.1}] $y2
+        R metal1 [expr {$x1+0.04}] [expr {$y1-0.06}] [expr {$x2-0.04}] [expr {$y2+0.06}]
+    } else {
+        R locali $x1 [expr {$y1-0.08}] $x2 [expr {$y2+0.08}]
+        R mcon $x1 [expr {$y1+0.1}] $x2 [expr {$y2-0.1}]
+        R metal1 [expr {$x1-0.06}] [expr {$y1+0.04}] [expr {$x2+0.06}] [expr {$y2-0.04}]
+    }
+}
+
+# A port label on metal at (x, y).
+proc pin {name layer x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name FreeSans 0.4um 0 0 0 c $layer
+}
+
+# The kit's generators, one cell for each set of parameters (cached by the generator's hash).
+proc device {gen args} {
+    units default
+    return [magic::gencell_makecell sky130::$gen {*}$args]
+}
+
+# Place a cell with its origin at (x, y); rot is 0, 90, 180 or 270 (counter-clockwise).
+proc put {cell x y {rot 0}} {
+    box values 0 0 0 0
+    if {$rot == 0} {
+        return [getcell $cell child 0 0 parent [g $x]um [g $y]um]
+    }
+    return [getcell $cell $rot child 0 0 parent [g $x]um [g $y]um]
+}
+
+# Start drawing into a new cell (the box is reset: the generators leave it in their own cells).
+proc start_cell {name} {
+    load $name
+    box values 0 0 0 0
+}
+
+proc write_cell {name} {
+    global out_dir
+    load $name
+    select top cell
+    gds write [file join $out_dir $name.gds]
+    set b [box values]
+    set area [expr {([lindex $b 2] - [lindex $b 0]) * ([lindex $b 3] - [lindex $b 1]) * 0.005 * 0.005}]
+    puts [format "AREA %s %.0f um2 (%.4f mm2 against the published 0.012 mm2)" $name $area [expr {$area / 1e6}]]
+}
+
+# ---------------------------------------------------------------- lasvor_core: the mirror row
+
+# The 87 mirror units in row order. Each device's units are spread along the row by a
+# largest-deficit interleave over the left half, which is then mirrored about the centre unit
+# (MP4s0, the one odd block), so that every device has its centroid on the row's centre:
+# MPa and MPb alternate through the row, and MP4, MP1 and MPc share the same gradient (m and
+# the MPc/MP1 ratio are matched, LASVOR architecture, section 5).
+proc mirror_order {} {
+    set names {MP4 MPc MPa MPb MP1 MP4s2 MP4s1}
+    set half  {16  14  4   4   2   2     1}
+    set total 43
+    foreach n $names { set placed($n) 0 }
+    set left {}
+    for {set k 0} {$k < $total} {incr k} {
+        set best ""; set score -1e9
+        foreach n $names c $half {
+            set s [expr {($k + 0.5) * $c / double($total) - $placed($n)}]
+            if {$s > $score + 1e-9} { set score $s; set best $n }
+        }
+        incr placed($best)
+        lappend left $best
+    }
+    return [concat $left MP4s0 [lreverse $left]]
+}
+
+# Each mirror device's drain net.
+array set mirror_drain {MP1 pg MPa a MPb g MPc d3i MP4 vref MP4s0 s0 MP4s1 s1 MP4s2 s2}
+
+# The routing channel's metal3 buses, from the row upwards (y of each bus's centre line).
+set bus_names {vdd pg vref d3i a g s0 s1 s2}
+set i 0
+foreach n $bus_names { set bus_y($n) [expr {20.0 + 0.72 * $i}]; incr i }
+set bus_x1 0.6
+set bus_x2 120.6
+
+set P 1.27         ;# unit pitch: W 1 um diffusions at the least diffusion spacing, 0.27 um
+set YR 10.0        ;# centre line of the row (sources at y 1.74, drains at 18.26)
+
+proc draw_mirror_row {} {
+    global P YR mirror_drain bus_y bus_names bus_x1 bus_x2 unit_x
+    set unit [device sky130_fd_pr__pfet_01v8_lvt w 1 l 16 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set order [mirror_order]
+    # x of the units: two dummies, the slab's gate contact, 87 units, gate contact, two dummies
+    set xd0 2.0
+    set xd1 [expr {$xd0 + $P}]
+    set xa0 [expr {$xd1 + 2.2}]
+    set xs {}
+    for {set i 0} {$i < [llength $order]} {incr i} { lappend xs [g [expr {$xa0 + $i * $P}]] }
+    set xan [lindex $xs end]
+    set xd2 [expr {$xan + 2.2}]
+    set xd3 [expr {$xd2 + $P}]
+    set unit_x $xs
+
+    # The units, turned so that the sources face the VDD rail below and the drains the channel
+    # above; the rotation puts the source at the bottom.
+    foreach x [concat $xd0 $xd1 $xs $xd2 $xd3] { put $unit $x $YR 270 }
+
+    # One n-well over the row and the channel, so that PG's and the drains' wiring lies over it.
+    R nwell 0.0 0.0 121.2 26.6
+    # The VDD rail over the sources and the bottom N-tap, and the second N-tap above the drains
+    # (no p-diffusion is more than 15 um from a tap, LU.3).
+    tap n 0.6 0.6 120.6 1.0
+    R metal1 0.6 0.5 120.6 [expr {$YR - 8.03}]
+    tap n 0.6 18.9 120.6 19.3
+
+    # The gate slab: one poly sheet over all 87 active units (their gates are all PG), with a
+    # contact strip at each end beyond the last diffusion.
+    set ys1 [expr {$YR - 8.0}]; set ys2 [expr {$YR + 8.0}]
+    R poly [expr {$xa0 - 1.33}] $ys1 [expr {$xan + 1.33}] $ys2
+    foreach {xc side} [list [expr {$xa0 - 0.82}] -1 [expr {$xan + 0.82}] 1] {
+        gate_strip [expr {$xc - 0.085}] [expr {$YR - 7.4}] [expr {$xc + 0.085}] [expr {$YR + 7.4}]
+        # up to the PG bus on a metal2 riser
+        via1 $xc [expr {$YR + 7.0}]
+        V metal2 $xc [expr {$YR + 7.0}] $bus_y(pg) 0.28
+        via2 $xc $bus_y(pg)
+    }
+
+    # Dummies: pairs at each end with their own poly, gate, source and drain all on VDD (signoff
+    # drops such shorted dummies); their contact strip is on the outer side.
+    foreach {xa xb xc} [list $xd0 $xd1 [expr {$xd0 - 0.82}] $xd2 $xd3 [expr {$xd3 + 0.82}]] {
+        set xl [expr {min($xa, $xc) - 0.63}]
+        set xr [expr {max($xb, $xc) + 0.63}]
+        if {$xc < $xa} { set xl [expr {$xa - 1.33}] } else { set xr [expr {$xb + 1.33}] }
+        R poly $xl $ys1 $xr $ys2
+        gate_strip [expr {$xc - 0.085}] [expr {$YR - 7.4}] [expr {$xc + 0.085}] [expr {$YR + 7.4}]
+        V metal1 $xc 0.5 19.3 0.29
+        R metal1 [expr {min($xa, $xc) - 0.15}] [expr {$YR + 8.03}] [expr {max($xb, $xc) + 0.15}] [expr {$YR + 8.26}]
+    }
+
+    # Drains: each up on a metal2 stub to its own bus.
+    foreach name $order x $xs {
+        set net $mirror_drain($name)
+        R metal1 [expr {$x - 0.16}] [expr {$YR + 8.03}] [expr {$x + 0.16}] [expr {$YR + 8.8}]
+        via1 $x [expr {$YR + 8.6}]
+        V metal2 $x [expr {$YR + 8.44}] [expr {$bus_y($net) + 0.185}] 0.32
+        via2 $x $bus_y($net)
+    }
+
+    # The buses, and VDD's feeds from the upper tap strip to its bus.
+    foreach n $bus_names { H metal3 $bus_y($n) $bus_x1 $bus_x2 0.42 }
+    foreach i {5 25 43 61 81} {
+        set x [expr {[lindex $xs $i] + $P / 2.0}]
+        via1 $x 19.1
+        V metal2 $x 19.1 $bus_y(vdd) 0.28
+        via2 $x $bus_y(vdd)
+    }
+}
+
+# x of the free metal2 track just right of mirror unit i (between two drain stubs)
+proc track {i} {
+    global unit_x P
+    return [g [expr {[lindex $unit_x $i] + $P / 2.0}]]
+}
+
+# A metal2 riser from bus net up to height y at the track right of unit i; returns its x.
+proc riser {net i y} {
+    global bus_y
+    set x [track $i]
+    via2 $x $bus_y($net)
+    V metal2 $x $bus_y($net) $y 0.28
+    return $x
+}
+
+# ---------------------------------------------------------------- lasvor_core: device region
+
+# MN4 (4 stacks, drain d3), MN4b (4 stacks, drain d2) and MN6 (2 stacks, drain vref): each stack
+# is two nfet_01v8 W 1 L 4 unit fingers in series, as in the netlist (the same unit finger for
+# all three, LASVOR architecture, section 1). One column of ten stacks in the common-centroid
+# order A B C A B B A C B A (centroid of each device on the column's centre), a shorted dummy
+# stack at each end, one poly sheet per finger column (all gates are VREF), sources on the VSS
+# rail at the right with the substrate tap beside it.
+set stack_xs 39.715   ;# first finger; the VREF line to its left sits on a channel track
+set stack_y0 41.0
+proc draw_stacks {} {
+    global stack_xs stack_y0 P
+    set f [device sky130_fd_pr__nfet_01v8 w 1 l 4 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set xs $stack_xs
+    set xb [expr {$xs + 4.29}]       ;# second finger: its source/drain overlaps the first's
+    set order {d3 d2 vref d3 d2 d2 d3 vref d2 d3}
+    set line(vref) [expr {$xs - 4.4}]
+    set line(d2)   [expr {$xs - 3.7}]
+    set line(d3)   [expr {$xs - 3.0}]
+    set ytop [expr {$stack_y0 + 9 * $P}]
+    set yd0 [expr {$stack_y0 - 1.5}]
+    set yd1 [expr {$ytop + 1.9}]
+    foreach y [concat $yd0 [lmap k {0 1 2 3 4 5 6 7 8 9} {expr {$stack_y0 + $k * $P}}] $yd1] {
+        put $f $xs $y
+        put $f $xb $y
+    }
+    # the two gate sheets and their joint contact above the top stack
+    R poly [expr {$xs - 2}] [expr {$stack_y0 - 0.63}] [expr {$xs + 2}] [expr {$ytop + 0.63}]
+    R poly [expr {$xb - 2}] [expr {$stack_y0 - 0.63}] [expr {$xb + 2}] [expr {$ytop + 0.63}]
+    R poly [expr {$xs - 2}] [expr {$ytop + 0.6}] [expr {$xb + 2}] [expr {$ytop + 0.985}]
+    gate_strip [expr {$xs - 1.9}] [expr {$ytop + 0.735}] [expr {$xb + 1.9}] [expr {$ytop + 0.905}]
+    R metal1 [expr {$line(vref) - 0.16}] [expr {$ytop + 0.675}] [expr {$xs - 1.8}] [expr {$ytop + 0.965}]
+    via1 $line(vref) [expr {$ytop + 0.82}]
+    # drains: a metal1 stub from each stack to its net's metal2 line
+    set lo(d3) 1e9; set lo(d2) 1e9; set hi(d3) -1e9; set hi(d2) -1e9
+    foreach net $order k {0 1 2 3 4 5 6 7 8 9} {
+        set y [expr {$stack_y0 + $k * $P}]
+        R metal1 [expr {$line($net) - 0.16}] [expr {$y - 0.15}] [expr {$xs - 2.03}] [expr {$y + 0.15}]
+        via1 $line($net) $y
+        if {$net ne "vref"} {
+            set lo($net) [expr {min($lo($net), $y)}]; set hi($net) [expr {max($hi($net), $y)}]
+        }
+    }
+    # VREF comes up from its bus; D3 goes down to the street, D2 up to the PNP array's D2 line.
+    global bus_y
+    via2 $line(vref) $bus_y(vref)
+    V metal2 $line(vref) $bus_y(vref) [expr {$ytop + 0.82}] 0.28
+    V metal2 $line(d3) 28.0 $hi(d3) 0.28
+    via1 $line(d3) 28.0
+    V metal2 $line(d2) $lo(d2) 77.4 0.28
+    via1 $line(d2) 77.4
+    # dummies: both fingers with gate, sources/drains and middle node on VSS
+    foreach {y side} [list $yd0 -1 $yd1 1] {
+        if {$side > 0} {
+            R poly [expr {$xs - 2}] [expr {$y + 0.6}] [expr {$xb + 2}] [expr {$y + 0.985}]
+            gate_strip [expr {$xs - 1.9}] [expr {$y + 0.735}] [expr {$xb + 1.9}] [expr {$y + 0.905}]
+            R metal1 [expr {$xb + 1.8}] [expr {$y + 0.675}] [expr {$xb + 2.26}] [expr {$y + 0.965}]
+        } else {
+            R poly [expr {$xs - 2}] [expr {$y - 0.985}] [expr {$xb + 2}] [expr {$y - 0.6}]
+            gate_strip [expr {$xs - 1.9}] [expr {$y - 0.905}] [expr {$xb + 1.9}] [expr {$y - 0.735}]
+            R metal1 [expr {$xb + 1.8}] [expr {$y - 0.965}] [expr {$xb + 2.26}] [expr {$y - 0.675}]
+        }
+        R metal1 [expr {$xs - 2.26}] [expr {$y - 0.15}] [expr {$xb + 2.26}] [expr {$y + 0.15}]
+    }
+    # sources on the VSS rail, with the substrate tap beside them; VSS goes up to the spine
+    R metal1 [expr {$xb + 2.03}] [expr {$yd0 - 0.965}] [expr {$xb + 3.195}] [expr {$yd1 + 0.965}]
+    tap p [expr {$xb + 2.85}] [expr {$yd0 - 1.0}] [expr {$xb + 3.25}] [expr {$yd1 + 1.0}]
+    set xv [expr {$xb + 3.05}]
+    V metal1 $xv [expr {$yd1 + 0.9}] 79.0 0.29
+    via1 $xv 79.0
+}
+
+# The 5 x 5 array of pnp_05v5 W3p40L3p40 at the cell's own pitch (6.44 um, shared collector
+# rings): Q2 in the centre, the eight Q3 around it (common centroid), and a ring of sixteen
+# dummies with emitter and base on the collector (VSS). Rows carry metal2 emitter and base lines;
+# metal1 strips in the gaps between columns join the rows and leave the array: E3 and E2 down
+# into MN2's and MN1's wells below it, B3 and D2 up over the top.
+set pnp_x0 52.0
+set pnp_y0 42.0
+proc draw_pnp_array {} {
+    global pnp_x0 pnp_y0
+    set x0 $pnp_x0; set y0 $pnp_y0; set p 6.44
+    set gx(e3L) [expr {$x0 + 5.6}];  set gx(b3L) [expr {$x0 + 7.0}]
+    set gx(e2)  [expr {$x0 + 13.44}]; set gx(d2) [expr {$x0 + 18.48}]
+    set gx(b3R) [expr {$x0 + 25.46}]; set gx(e3R) [expr {$x0 + 26.86}]
+    for {set j 0} {$j < 5} {incr j} {
+        for {set i 0} {$i < 5} {incr i} {
+            set cx [expr {$x0 + $p * $i}]; set cy [expr {$y0 + $p * $j}]
+            put sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 $cx $cy
+            set ex [expr {$cx + 3.35}]; set ey [expr {$cy + 3.35}]
+            set by [expr {$cy + 1.125}]
+            if {$i == 0 || $i == 4 || $j == 0 || $j == 4} {
+                # dummy: emitter, base ring and collector ring joined on metal1
+                V metal1 $ex [expr {$cy + 0.23}] [expr {$cy + 1.9}] 0.3
+                mcon $ex $by
+                mcon $ex [expr {$cy + 0.38}]
+            } else {
+                via1 $ex $ey
+                mcon [expr {$cx + 3.0}] $by
+                R metal1 [expr {$cx + 2.855}] [expr {$by - 0.16}] [expr {$cx + 3.76}] [expr {$by + 0.16}]
+                via1 [expr {$cx + 3.6}] $by
+            }
+        }
+    }
+    # row lines (metal2)
+    foreach j {1 3} {
+        set cy [expr {$y0 + $p * $j}]
+        H metal2 [expr {$cy + 3.35}] $gx(e3L) $gx(e3R) 0.3
+        H metal2 [expr {$cy + 1.125}] $gx(b3L) $gx(b3R) 0.3
+        foreach n {e3L e3R} { via1 $gx($n) [expr {$cy + 3.35}] }
+        foreach n {b3L b3R} { via1 $gx($n) [expr {$cy + 1.125}] }
+    }
+    set cy [expr {$y0 + 2 * $p}]
+    set ey [expr {$cy + 3.35}]; set by [expr {$cy + 1.125}]
+    H metal2 $ey $gx(e3L) [expr {$x0 + $p + 3.35}] 0.3
+    H metal2 $ey $gx(e2) [expr {$x0 + 2 * $p + 3.35}] 0.3
+    H metal2 $ey [expr {$x0 + 3 * $p + 3.35}] $gx(e3R) 0.3
+    H metal2 $by $gx(b3L) [expr {$x0 + $p + 3.6}] 0.3
+    H metal2 $by [expr {$x0 + 2 * $p + 3.6}] $gx(d2) 0.3
+    H metal2 $by [expr {$x0 + 3 * $p + 3.6}] $gx(b3R) 0.3
+    foreach n {e3L e2 e3R} { via1 $gx($n) $ey }
+    foreach n {b3L d2 b3R} { via1 $gx($n) $by }
+    # gap strips (metal1): E3 and E2 down to y 37 (the wells below), B3 to 76.46, D2 to 77.4
+    set top3 [expr {$y0 + 3 * $p}]
+    V metal1 $gx(e3L) 36.85 [expr {$top3 + 3.5}] 0.3
+    V metal1 $gx(e3R) 36.85 [expr {$top3 + 3.5}] 0.3
+    V metal1 $gx(e2)  36.85 [expr {$ey + 0.15}] 0.3
+    V metal1 $gx(b3L) [expr {$y0 + $p + 0.975}] 76.62 0.3
+    V metal1 $gx(b3R) [expr {$y0 + $p + 0.975}] 76.62 0.3
+    V metal1 $gx(d2)  [expr {$by - 0.15}] 77.56 0.3
+    via1 $gx(b3L) 76.46
+    via1 $gx(b3R) 76.46
+    via1 $gx(d2) 77.4
+    # B3 over the top to its pin's descent at x 99; D2 to the stacks' D2 line
+    global stack_xs
+    H metal2 76.46 $gx(b3L) 99.0 0.3
+    H metal2 77.4 [expr {$stack_xs - 3.7}] $gx(d2) 0.3
+    # the collector rings to VSS: metal1 up both outer edges to the VSS spine
+    foreach xc [list [expr {$x0 + 0.375}] [expr {$x0 + 4 * $p + 6.325}]] {
+        V metal1 $xc [expr {$y0 + 0.4}] 79.0 0.29
+        for {set y [expr {$y0 + 0.6}]} {$y < $y0 + 32.0} {set y [expr {$y + 1.0}]} { mcon $xc $y }
+        via1 $xc 79.0
+    }
+}
+
+# MN1 and MN2 (nfet_01v8_lvt, W 4 L 4, each as two W 2 fingers) in one deep n-well, in three
+# isolated p-wells in the order MN2 | MN1 MN1 | MN2 (common centroid under Q2), each p-well
+# with its body tap on its device's source (MN1 body e2, MN2 body e3: LASVOR architecture,
+# section 5, headroom). The wells lie under the PNP array's E2 and E3 strips, 4.5 um from
+# every other n-well (nwell.7).
+proc draw_mn12 {} {
+    global pnp_x0
+    set xc [expr {$pnp_x0 + 16.23}]
+    set xb1 [expr {$xc - 10.63}]; set xb2 [expr {$xc + 10.63}]
+    set yd 34.6
+    set one [device sky130_fd_pr__nfet_01v8_lvt w 2 l 4 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set two [device sky130_fd_pr__nfet_01v8_lvt w 2 l 4 nf 2 guard 0 topc 0 botc 0 full_metal 1]
+    # deep n-well, its n-well ring (1.03 um inside, 0.4 um outside) and the separators
+    set x1 [expr {$xb1 - 2.79 - 1.03}]; set x2 [expr {$xb2 + 2.79 + 1.03}]
+    R dnwell $x1 31.15 $x2 38.25
+    R nwell [expr {$x1 - 0.4}] 30.75 [expr {$x2 + 0.4}] 32.18
+    R nwell [expr {$x1 - 0.4}] 37.22 [expr {$x2 + 0.4}] 38.65
+    R nwell [expr {$x1 - 0.4}] 30.75 [expr {$xb1 - 2.79}] 38.65
+    R nwell [expr {$xb2 + 2.79}] 30.75 [expr {$x2 + 0.4}] 38.65
+    R nwell [expr {$xb1 + 2.79}] 30.75 [expr {$xc - 4.935}] 38.65
+    R nwell [expr {$xc + 4.935}] 30.75 [expr {$xb2 - 2.79}] 38.65
+    # the ring's N-tap, on VDD
+    tap n [expr {$x1 + 0.2}] 31.2 [expr {$x2 - 0.2}] 31.6
+    global bus_y
+    set xv [track 38]
+    via1 $xv 31.4
+    via2 $xv $bus_y(vdd)
+    V metal2 $xv $bus_y(vdd) 31.4 0.28
+    # G: one metal2 line over the three gates, fed by its riser between MN2's left well and MN1's
+    set xg [track 44]
+    via2 $xg $bus_y(g)
+    V metal2 $xg $bus_y(g) 36.4 0.28
+    H metal2 36.4 $xb1 $xb2 0.3
+    # MN2 halves: drain and gate on G (diode), source and body on E3 from the strip above
+    foreach xb [list $xb1 $xb2] s [list 1 -1] {
+        put $one $xb $yd
+        set xsrc [expr {$xb + $s * 2.145}]
+        set xdrn [expr {$xb - $s * 2.145}]
+        R poly [expr {$xb - 2}] [expr {$yd + 1.0}] [expr {$xb + 2}] [expr {$yd + 1.485}]
+        gate_strip [expr {$xb - 1.9}] [expr {$yd + 1.235}] [expr {$xb + 1.9}] [expr {$yd + 1.405}]
+        # gate strip to the drain (diode) and up to the G line
+        R metal1 [expr {min($xdrn, $xb) - 0.115}] [expr {$yd + 1.175}] [expr {max($xdrn, $xb) + 0.115}] [expr {$yd + 1.465}]
+        R metal1 [expr {$xdrn - 0.115}] [expr {$yd + 0.9}] [expr {$xdrn + 0.115}] [expr {$yd + 1.465}]
+        R metal1 [expr {$xb - 0.16}] [expr {$yd + 1.3}] [expr {$xb + 0.16}] 36.56
+        via1 $xb 36.4
+        # body tap below, tied to the source; E3 comes down the strip at the well's centre
+        tap p [expr {$xb - 2.3}] 32.55 [expr {$xb + 2.3}] 32.95
+        R metal1 [expr {$xsrc - 0.115}] 32.75 [expr {$xsrc + 0.115}] [expr {$yd + 0.9}]
+        R metal1 [expr {min($xb, $xsrc) - 0.15}] 36.85 [expr {max($xb, $xsrc) + 0.15}] 37.15
+        R metal1 [expr {$xsrc - 0.115}] [expr {$yd + 1.0}] [expr {$xsrc + 0.115}] 37.15
+    }
+    # MN1: two fingers, sources out and drain (A) in the middle; gate on G; body and sources on E2
+    put $two $xc $yd
+    R poly [expr {$xc - 4.145}] [expr {$yd + 1.1}] [expr {$xc + 4.145}] [expr {$yd + 1.485}]
+    gate_strip [expr {$xc - 4.045}] [expr {$yd + 1.235}] [expr {$xc + 4.045}] [expr {$yd + 1.405}]
+    R metal1 [expr {$xc - 0.16}] [expr {$yd + 1.3}] [expr {$xc + 0.16}] 36.56
+    via1 $xc 36.4
+    tap p [expr {$xc - 4.5}] 32.55 [expr {$xc + 4.5}] 32.95
+    foreach xs [list [expr {$xc - 4.29}] [expr {$xc + 4.29}]] {
+        R metal1 [expr {$xs - 0.115}] 32.75 [expr {$xs + 0.115}] [expr {$yd + 0.9}]
+    }
+    # E2 from its strip (x0 + 13.44) across to the left source, above the gate strip
+    set xe [expr {$pnp_x0 + 13.44}]
+    set xs [expr {$xc - 4.29}]
+    R metal1 [expr {$xs - 0.15}] 36.85 [expr {$xe + 0.15}] 37.15
+    R metal1 [expr {$xs - 0.115}] [expr {$yd + 1.0}] [expr {$xs + 0.115}] 37.15
+    # A: the middle drain down on metal2 to its bus
+    set xa [track 49]
+    R metal1 [expr {$xc - 0.115}] [expr {$yd - 0.6}] [expr {$xa + 0.16}] [expr {$yd - 0.28}]
+    via1 $xa [expr {$yd - 0.44}]
+    V metal2 $xa $bus_y(a) [expr {$yd - 0.44}] 0.28
+    via2 $xa $bus_y(a)
+}
+
+# The trim: for each bit k an inverter MIPk/MINk (W 0.42 L 0.5) on trimk gives tkb, which
+# drives the switch MSWk (pfet_01v8 W 1 L 0.5) between MP4's segment sk and VREF. One column a
+# bit, NMOS at the bottom over the substrate tap, PMOS above in one n-well; the segments' and
+# VREF's risers come straight up from the channel.
+proc draw_trim {} {
+    global bus_y
+    set mn [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set mp [device sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set sw [device sky130_fd_pr__pfet_01v8 w 1 l 0.5 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    R nwell 2.0 31.0 28.4 36.5
+    tap p 2.5 27.25 28.0 27.65
+    tap n 3.3 33.1 28.0 33.5
+    # VDD to the n-tap; VSS from the p-tap up the core's left edge to the VSS spine
+    set xv [track 0]
+    via2 $xv $bus_y(vdd)
+    V metal2 $xv $bus_y(vdd) 33.3 0.28
+    via1 $xv 33.3
+    V metal1 2.7 27.45 79.0 0.29
+    via1 2.7 79.0
+    # VREF line over the three switches
+    set xr [track 14]
+    via2 $xr $bus_y(vref)
+    V metal2 $xr $bus_y(vref) 37.0 0.28
+    H metal2 37.0 9.395 $xr 0.3
+    foreach k {0 1 2} tr {1 7 12} {
+        set x [expr {9.0 + 7.0 * $k}]
+        put $mn $x 28.4
+        put $mp $x 32.2
+        put $sw $x 35.0
+        # input: one poly strip joins both inverter gates; its contact carries the trim pin
+        R poly [expr {$x - 0.25}] 28.6 [expr {$x + 0.25}] 32.0
+        R poly [expr {$x - 0.7}] 30.05 [expr {$x + 0.25}] 30.55
+        R pc [expr {$x - 0.485}] 30.215 [expr {$x - 0.315}] 30.385
+        R locali [expr {$x - 0.485}] 30.135 [expr {$x - 0.315}] 30.465
+        R mcon [expr {$x - 0.485}] 30.215 [expr {$x - 0.315}] 30.385
+        R metal1 [expr {$x - 1.6}] 30.155 [expr {$x - 0.255}] 30.445
+        pin trim$k metal1 [expr {$x - 1.3}] 30.3
+        # sources: NMOS to the p-tap, PMOS to the n-tap
+        R metal1 [expr {$x - 0.51}] 27.45 [expr {$x - 0.28}] 28.4
+        R metal1 [expr {$x - 0.51}] 32.2 [expr {$x - 0.28}] 33.3
+        # output tkb: both drains, and up on metal2 to the switch's gate contact
+        R metal1 [expr {$x + 0.28}] 28.4 [expr {$x + 0.51}] 32.2
+        via1 [expr {$x + 0.395}] 32.2
+        V metal2 [expr {$x + 0.395}] 32.2 34.18 0.28
+        via1 [expr {$x + 0.395}] 34.18
+        R poly [expr {$x - 0.25}] 34.015 [expr {$x + 0.25}] 34.5
+        R pc [expr {$x - 0.085}] 34.095 [expr {$x + 0.085}] 34.265
+        R locali [expr {$x - 0.165}] 34.095 [expr {$x + 0.165}] 34.265
+        R mcon [expr {$x - 0.085}] 34.095 [expr {$x + 0.085}] 34.265
+        R metal1 [expr {$x - 0.145}] 34.035 [expr {$x + 0.555}] 34.325
+        # switch: source from the segment's riser, drain to the VREF line
+        set xs [track $tr]
+        via2 $xs $bus_y(s$k)
+        V metal2 $xs $bus_y(s$k) 35.2 0.28
+        H metal2 35.2 $xs [expr {$x - 0.395}] 0.3
+        via1 [expr {$x - 0.395}] 35.2
+        via1 [expr {$x + 0.395}] 34.95
+        V metal2 [expr {$x + 0.395}] 34.95 37.0 0.28
+    }
+}
+
+# MN5 (nfet_01v8 W 1 L 2: drain mn5d, gate A, source n5s) above MN5L (nfet_01v8_lvt W 20 L 0.5,
+# four fingers of 5: the diode n5s to d3f that lifts A to follow G), with their substrate tap.
+set mn5_x 104.0
+set mn5_y 64.0
+proc draw_mn5 {} {
+    global mn5_x mn5_y bus_y
+    set x $mn5_x; set y $mn5_y
+    set l [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf 4 guard 0 topc 0 botc 0 full_metal 1]
+    set m [device sky130_fd_pr__nfet_01v8 w 1 l 2 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    put $l $x $y
+    set y5 [expr {$y + 4.5}]
+    put $m $x $y5
+    # MN5L: gate contact over all four fingers, drains (fingers' pads 1 and 3) up to it
+    R poly [expr {$x - 1.435}] [expr {$y + 2.6}] [expr {$x + 1.435}] [expr {$y + 2.985}]
+    gate_strip [expr {$x - 1.335}] [expr {$y + 2.735}] [expr {$x + 1.335}] [expr {$y + 2.905}]
+    foreach dx {-0.79 0.79} { R metal1 [expr {$x + $dx - 0.115}] [expr {$y + 2.4}] [expr {$x + $dx + 0.115}] [expr {$y + 2.8}] }
+    # sources (pads 0, 2, 4) on a bar below: d3f
+    foreach dx {-1.58 0 1.58} { R metal1 [expr {$x + $dx - 0.115}] [expr {$y - 3.1}] [expr {$x + $dx + 0.115}] [expr {$y - 2.4}] }
+    R metal1 [expr {$x - 1.695}] [expr {$y - 3.1}] [expr {$x + 1.695}] [expr {$y - 2.8}]
+    via1 [expr {$x - 1.58}] [expr {$y - 2.95}]
+    # MN5's source (left pad) down to MN5L's gate strip: n5s
+    R metal1 [expr {$x - 1.26}] [expr {$y + 2.7}] [expr {$x - 1.03}] [expr {$y5}]
+    # MN5's gate contact above it: A
+    R poly [expr {$x - 1.0}] [expr {$y5 + 0.5}] [expr {$x + 1.0}] [expr {$y5 + 0.985}]
+    gate_strip [expr {$x - 0.9}] [expr {$y5 + 0.735}] [expr {$x + 0.9}] [expr {$y5 + 0.905}]
+    via1 $x [expr {$y5 + 0.82}]
+    # drain (right pad): mn5d
+    via1 [expr {$x + 1.145}] $y5
+    # substrate tap, on VSS up to the spine
+    tap p [expr {$x + 2.4}] [expr {$y - 3.2}] [expr {$x + 2.8}] [expr {$y5 + 1.0}]
+    V metal1 [expr {$x + 2.6}] [expr {$y5 + 0.9}] 79.0 0.29
+    via1 [expr {$x + 2.6}] 79.0
+}
+
+# MIM slots over the device region: 2 rows of 4 slots of cap_mim_m3_1 30 x 30 (centres below).
+# CB takes the two slots next to the channel at the left, so that its top plate reaches the PG
+# bus on a short metal4 strap; lasvor_out takes r0c2 and the whole upper row; r0c3 stays free of
+# MIM for PG's way to the start-up, the pins and the straps of the top cell.
+set slot_x {16.1 49.15 82.2 115.25}   ;# pitch 33.05: capm 1.34 um from another net's metal3 (capm.11)
+set slot_y {43.0 74.6}                 ;# pitch 31.6, for the same rule
+
+# CB: 2 x cap_mim_m3_1 30 x 30, top plate PG, bottom plate VDD (the PG-VDD bypass).
+proc draw_cb {} {
+    global slot_x slot_y bus_y
+    set c [device sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1]
+    foreach x [lrange $slot_x 0 1] {
+        set y [lindex $slot_y 0]
+        put $c $x $y
+        # top plate down to the PG bus, bottom plate's contact strip down to the VDD bus
+        R metal4 [expr {$x - 1.0}] [expr {$bus_y(pg) - 0.2}] [expr {$x + 1.0}] [expr {$y - 14.0}]
+        via3 $x $bus_y(pg)
+        R metal4 [expr {$x + 15.43}] [expr {$bus_y(vdd) - 0.2}] [expr {$x + 15.91}] [expr {$y - 14.0}]
+        via3 [expr {$x + 15.67}] $bus_y(vdd)
+    }
+    # one bottom plate for both units (the gap filled), so that no capm faces a foreign plate
+    set y [lindex $slot_y 0]
+    R metal3 [expr {[lindex $slot_x 0] + 15.9}] [expr {$y - 15.2}] [expr {[lindex $slot_x 1] - 15.9}] [expr {$y + 15.2}]
+}
+
+# CA: cap_mim_m3_1 10 x 10 on A (top plate) and VSS (bottom), in r0c3 above the start-up's place.
+set ca_x 121.5
+set ca_y 50.0
+proc draw_ca {} {
+    global ca_x ca_y mn5_x mn5_y
+    set c [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10 nx 1 ny 1]
+    put $c $ca_x $ca_y
+    # top plate: metal4 out to the left, down to metal2, and up to MN5's gate line (A)
+    set xa [expr {$ca_x - 7.5}]     ;# 1.34 um clear of the capm (capm.11)
+    R metal4 $xa [expr {$ca_y - 1.0}] [expr {$ca_x - 5.0}] [expr {$ca_y + 1.0}]
+    R metal3 [expr {$xa - 0.25}] [expr {$ca_y - 0.25}] [expr {$xa + 0.25}] [expr {$ca_y + 0.25}]
+    via3 $xa $ca_y
+    via2 $xa $ca_y
+    set ya [expr {$mn5_y + 4.5 + 0.82}]
+    V metal2 $xa $ca_y $ya 0.28
+    H metal2 $ya $mn5_x $xa 0.28
+}
+
+# Pins on metal3 pads in r0c3 (the top cell's straps join mn5d to pg, and d3f, d3i, b3 to d3),
+# the VSS spine along the top of the device region, and the risers of the pins.
+proc pad {net x y} {
+    R metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    via2 $x $y
+    pin $net metal3 $x [expr {$y + 0.3}]
+}
+proc draw_pins {} {
+    global bus_y mn5_x mn5_y ca_x ca_y
+    # risers from the channel
+    foreach {net i} {pg 80 d3i 81 vref 83 vdd 84} {
+        set x [riser $net $i 30.0]
+        pad $net $x 30.0
+    }
+    # A up to MN5's gate
+    set xa [riser a 74 [expr {$mn5_y + 4.5 + 0.82}]]
+    H metal2 [expr {$mn5_y + 4.5 + 0.82}] $xa $mn5_x 0.28
+    # mn5d and d3f down from MN5 and MN5L
+    set x [expr {$mn5_x + 1.145}]
+    V metal2 $x 33.0 [expr {$mn5_y + 4.5}] 0.28
+    pad mn5d $x 33.0
+    set x [expr {$mn5_x - 1.58}]
+    V metal2 $x 33.0 [expr {$mn5_y - 2.95}] 0.28
+    pad d3f $x 33.0
+    # B3 down from its line over the PNP array
+    V metal2 99.0 33.0 76.46 0.3
+    via1 99.0 76.46
+    R metal1 98.84 76.3 99.16 76.62
+    pad b3 99.0 33.0
+    # D3 along the street from the stacks
+    global stack_xs
+    H metal1 28.0 [expr {$stack_xs - 3.0}] 106.4 0.3
+    via1 106.4 28.0
+    pad d3 106.4 28.0
+    # VSS: the spine, down the right edge through CA's bottom plate to its pad
+    H metal2 79.0 2.7 126.5 0.4
+    V metal2 126.5 30.0 79.0 0.4
+    via2 126.5 [expr {$ca_y}]
+    pad vss 126.5 30.0
+}
+
+proc draw_core {} {
+    start_cell lasvor_core
+    draw_mirror_row
+    draw_trim
+    draw_stacks
+    draw_mn12
+    draw_pnp_array
+    draw_mn5
+    draw_cb
+    draw_ca
+    draw_pins
+}
