@@ -3,6 +3,9 @@
 #   make sim CORNER=tt TEMP=27 VDD=1.8  the whole reference at transistor level at one corner
 #   make test                           the measurement code's tests, then signoff on each configuration
 #   make plots                          the datasheet's plots, after make test
+#   make layout                         the drawn cells' GDS (layout/lasvor.tcl) into build/layout/
+#   make layout-plot                    doc/layout.png, a picture of the top cell
+#   make pg-cap                         PG's capacitance to ground from the top cell's extraction
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 CORNER   ?= tt
@@ -13,7 +16,7 @@ CODE     ?= 4
 LEAVES   := lasvor_startup lasvor_ptat lasvor_loops lasvor_sum lasvor_out
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test pytest signoff plots clean
+.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap
 all: netlist
 
 netlist: $(NETLISTS)
@@ -23,6 +26,25 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $*.spice $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat $(@D)/$*.log; exit 1; }
 
+# The layout: one Magic script draws lasvor_core, lasvor_startup, lasvor_out and the top cell
+# lasvor; it runs every time (it takes about half a minute) and must write all four GDS files.
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := lasvor_core lasvor_startup lasvor_out lasvor
+PYTHON_EXE   ?= python3
+layout:
+	@mkdir -p build/layout
+	@rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lasvor.tcl >build/layout/magic.log 2>&1 </dev/null || true
+	@grep '^AREA' build/layout/magic.log || true
+	@for c in $(LAYOUT_CELLS); do test -s build/layout/$$c.gds || { echo "layout: no GDS for $$c"; tail -20 build/layout/magic.log; exit 1; }; done
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lasvor.gds doc/layout.png
+
+pg-cap: netlist layout
+	signoff extract signoff/lasvor_layout.toml lasvor
+	$(PYTHON_EXE) layout/pg_cap.py build/extracted/lasvor.spice build/layout/lasvor.gds
+
 sim: netlist
 	$(PYTHON) -m lasvor.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)
 
@@ -31,7 +53,7 @@ pytest:
 
 # every configuration in signoff/ (the locked limits files are included, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlist
+signoff: netlist layout
 	@set -e; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff

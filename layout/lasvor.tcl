@@ -5,19 +5,22 @@
 #
 # Devices come from the kit's own generators (magic::gencell_makecell with sky130::*_draw) and
 # from the kit's fixed PNP cell; wires, vias, taps and wells are hand-placed boxes. Floorplan and
-# the reasons for it: LASVOR architecture, sections 5 and 6, and the first design review (DR17,
-# DR19 to DR21). All coordinates are in um, on the 5 nm grid; each cell has its origin at its
-# lower-left corner.
+# the reasons for it: LASVOR architecture, sections 5 and 6, and the LASVOR design review, first
+# round (DR17, DR19 to DR21). All coordinates are in um, on the 5 nm grid, and all four cells
+# share the top cell's frame: the core's lower-left corner is the origin, and lasvor_out and
+# lasvor_startup are drawn where the top cell lays them (each cell is placed at (0, 0)).
 #
 # lasvor_core, bottom to top:
 #   y 0 to 27     the PMOS mirror row (MP1, MPa, MPb, MPc, MP4 and its trim segments, 87 units
 #                 of pfet_01v8_lvt W 1 L 16 interleaved, two shorted dummies at each end) under
 #                 one continuous gate slab (PG), then the routing channel with its metal3 buses,
 #                 all in one n-well so that PG's wiring couples to VDD rather than to ground.
-#   y 27 to 89    the device region: trim logic, the MN4/MN4b/MN6 stack array, MN1/MN2 in deep
+#   y 27 to 90    the device region: trim logic, the MN4/MN4b/MN6 stack array, MN1/MN2 in deep
 #                 n-well, the 5 x 5 PNP array, MN5/MN5L. Only li, metal1 and metal2 are used under
 #                 the MIM slots above it (CB in the core; lasvor_out is laid over the rest by the top
-#                 cell), so that no MIM lies over the mirror row or PG's route (DR21).
+#                 cell), so that no MIM lies over the mirror row or PG's route (DR21). The slot at
+#                 the lower right (r0c3) holds no MIM: the pins, the top cell's straps, CA and the
+#                 start-up sit there.
 
 set out_dir [file join [pwd] build layout]
 file mkdir $out_dir
@@ -42,9 +45,10 @@ proc Erase {layer x1 y1 x2 y2} {
     erase $layer
 }
 
-# A horizontal or vertical wire of width w, centred on its line.
-proc H {layer y x1 x2 w} { R $layer [expr {min($x1,$x2) - 0.0}] [expr {$y - $w/2.0}] [expr {max($x1,$x2)}] [expr {$y + $w/2.0}] }
-proc V {layer x y1 y2 w} { R $layer [expr {$x - $w/2.0}] [expr {min($y1,$y2)}] [expr {$x + $w/2.0}] [expr {max($y1,$y2)}] }
+# A horizontal or vertical wire of width w, centred on its line, with square ends (half a
+# width beyond each end point, so that two wires meeting at a corner leave no notch).
+proc H {layer y x1 x2 w} { R $layer [expr {min($x1,$x2) - $w/2.0}] [expr {$y - $w/2.0}] [expr {max($x1,$x2) + $w/2.0}] [expr {$y + $w/2.0}] }
+proc V {layer x y1 y2 w} { R $layer [expr {$x - $w/2.0}] [expr {min($y1,$y2) - $w/2.0}] [expr {$x + $w/2.0}] [expr {max($y1,$y2) + $w/2.0}] }
 
 # Contacts centred on (x, y), each with the pads that its enclosure rules ask for.
 proc mcon {x y} {
@@ -62,9 +66,9 @@ proc via2 {x y} {
     R metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     R via2   [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
-proc via3 {x y} {
-    R metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    R metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+proc via3 {x y {h 0.25}} {
+    R metal3 [expr {$x-0.25}] [expr {$y-$h}] [expr {$x+0.25}] [expr {$y+$h}]
+    R metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     R via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 # metal1 up to metal3 at one point
@@ -106,8 +110,10 @@ proc gate_strip {x1 y1 x2 y2} {
     }
 }
 
-# A port label on metal at (x, y).
+# A port label on metal at (x, y), on a small piece of that metal drawn in this cell (a label
+# is a port of the cell that holds it, and must lie on that cell's own metal).
 proc pin {name layer x y} {
+    R $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     box values [g $x]um [g $y]um [g $x]um [g $y]um
     label $name FreeSans 0.4um 0 0 0 c $layer
 }
@@ -596,9 +602,9 @@ proc draw_cb {} {
         put $c $x $y
         # top plate down to the PG bus, bottom plate's contact strip down to the VDD bus
         R metal4 [expr {$x - 1.0}] [expr {$bus_y(pg) - 0.2}] [expr {$x + 1.0}] [expr {$y - 14.0}]
-        via3 $x $bus_y(pg)
+        via3 $x $bus_y(pg) 0.2
         R metal4 [expr {$x + 15.43}] [expr {$bus_y(vdd) - 0.2}] [expr {$x + 15.91}] [expr {$y - 14.0}]
-        via3 [expr {$x + 15.67}] $bus_y(vdd)
+        via3 [expr {$x + 15.67}] $bus_y(vdd) 0.2
     }
     # one bottom plate for both units (the gap filled), so that no capm faces a foreign plate
     set y [lindex $slot_y 0]
@@ -628,7 +634,7 @@ proc draw_ca {} {
 proc pad {net x y} {
     R metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     via2 $x $y
-    pin $net metal3 $x [expr {$y + 0.3}]
+    pin $net metal3 $x [expr {$y + 0.25}]
 }
 proc draw_pins {} {
     global bus_y mn5_x mn5_y ca_x ca_y
@@ -676,3 +682,178 @@ proc draw_core {} {
     draw_ca
     draw_pins
 }
+
+# ---------------------------------------------------------------- lasvor_out
+
+# The output capacitor: 5 x cap_mim_m3_1 30 x 30 (top plate VREF, bottom VSS) in the MIM slots
+# that CB leaves (r0c2 and the upper row). The cell is drawn in the top cell's coordinates and
+# laid over the core there; its bottom plates are joined on metal3 (gaps filled), its top plates
+# by a metal5 bus, so that no strap passes between a unit's two plate contacts.
+proc via4 {x y} {
+    R metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    R metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    R via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+set out_units {{82.2 43.0} {16.1 74.6} {49.15 74.6} {82.2 74.6} {115.25 74.6}}
+proc draw_out {} {
+    global out_units slot_x slot_y
+    start_cell lasvor_out
+    set c [device sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1]
+    foreach u $out_units {
+        lassign $u x y
+        put $c $x $y
+        via4 $x $y
+    }
+    set y1 [lindex $slot_y 1]
+    for {set i 0} {$i < 3} {incr i} {
+        R metal3 [expr {[lindex $slot_x $i] + 15.9}] [expr {$y1 - 15.2}] [expr {[lindex $slot_x [expr {$i + 1}]] - 15.9}] [expr {$y1 + 15.2}]
+    }
+    set x2 [lindex $slot_x 2]
+    R metal3 [expr {$x2 - 15.93}] [expr {[lindex $slot_y 0] + 15.1}] [expr {$x2 + 15.93}] [expr {$y1 - 15.1}]
+    H metal5 $y1 [lindex $slot_x 0] [lindex $slot_x 3] 1.6
+    V metal5 $x2 [lindex $slot_y 0] $y1 1.6
+    pin vref metal5 [expr {[lindex $slot_x 1] + 3.0}] $y1
+    pin vss metal3 [expr {$x2 + 15.0}] [lindex $slot_y 0]
+}
+
+# ---------------------------------------------------------------- lasvor_startup
+
+# The start-up as the netlist holds it (lasvor_startup.sch): the kick MPU1-4 (pfet_01v8 W 0.42
+# L 16, in series, gates on VREF), MPJ (pfet_01v8_lvt W 1 L 16, gate on PG) into X, the mirror
+# MND (W 0.5 L 4, diode on X) and MNI (W 1.26 L 4, drain PG), and the sense device MNS (W 0.42
+# L 10, gate VREF) on X. It sits in r0c3, the corner that no MIM covers (PG's route to the
+# injector MNI stays clear of every plate, DR21), in the top cell's coordinates.
+proc draw_startup {} {
+    start_cell lasvor_startup
+    set pu [device sky130_fd_pr__pfet_01v8 w 0.42 l 16 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set pj [device sky130_fd_pr__pfet_01v8_lvt w 1 l 16 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set ns [device sky130_fd_pr__nfet_01v8 w 0.42 l 10 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set nd [device sky130_fd_pr__nfet_01v8 w 0.5 l 4 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set ni [device sky130_fd_pr__nfet_01v8 w 1.26 l 4 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set xc 116.0
+    set yj 36.2
+    set yu {37.5 38.5 39.5 40.5}
+    set xl [expr {$xc - 8.145}]; set xr [expr {$xc + 8.145}]
+    # PMOS: MPJ under the four kick units, one n-well with a tap at each end
+    R nwell 106.4 34.4 125.6 41.7
+    tap n 106.9 34.8 107.3 40.8
+    tap n 124.7 34.8 125.1 40.8
+    H metal1 34.9 107.1 124.9 0.3
+    put $pj $xc $yj
+    foreach y $yu { put $pu $xc $y }
+    # the kick's gate sheet (VREF) with its contact above the top unit
+    set ytop [lindex $yu end]
+    R poly [expr {$xc - 8}] [expr {[lindex $yu 0] - 0.34}] [expr {$xc + 8}] [expr {$ytop + 0.695}]
+    gate_strip [expr {$xc - 7.9}] [expr {$ytop + 0.445}] [expr {$xc + 7.9}] [expr {$ytop + 0.615}]
+    set yv [expr {$ytop + 0.53}]
+    # MPJ's gate contact below it (PG)
+    R poly [expr {$xc - 8}] [expr {$yj - 0.985}] [expr {$xc + 8}] [expr {$yj - 0.5}]
+    gate_strip [expr {$xc - 7.9}] [expr {$yj - 0.905}] [expr {$xc + 7.9}] [expr {$yj - 0.735}]
+    set yg [expr {$yj - 0.82}]
+    # series chain: VDD on MPU1's right end, su1 left, su2 right, su3 left, X on MPU4's right
+    lassign $yu y1 y2 y3 y4
+    R metal1 $xr [expr {$y1 - 0.15}] 124.9 [expr {$y1 + 0.15}]
+    R metal1 [expr {$xl - 0.115}] [expr {$y1 - 0.21}] [expr {$xl + 0.115}] [expr {$y2 + 0.21}]
+    R metal1 [expr {$xr - 0.115}] [expr {$y2 - 0.21}] [expr {$xr + 0.115}] [expr {$y3 + 0.21}]
+    R metal1 [expr {$xl - 0.115}] [expr {$y3 - 0.21}] [expr {$xl + 0.115}] [expr {$y4 + 0.21}]
+    # MPJ: source (left) on VDD, drain (right) on X
+    R metal1 107.1 [expr {$yj - 0.15}] $xl [expr {$yj + 0.15}]
+    via1 $xr $yj
+    via1 $xr $y4
+    V metal2 $xr $yj 42.2 0.28
+    H metal2 42.2 112.4 $xr 0.28
+    # NMOS: MND (diode) and MNI share a gate line X; MNS stands on its side at the left
+    set xn 110.9
+    put $nd $xn 46.0
+    put $ni $xn 48.5
+    put $ns 107.3 50.5 270
+    tap p 108.4 44.7 113.4 45.1
+    R poly [expr {$xn - 2}] 46.2 [expr {$xn + 2}] 48.0
+    gate_strip [expr {$xn - 1.5}] 46.9 [expr {$xn + 1.5}] 47.07
+    R metal1 [expr {$xn + 1.4}] 46.84 [expr {$xn + 2.26}] 47.13
+    R metal1 [expr {$xn + 2.03}] 46.0 [expr {$xn + 2.26}] 47.13
+    R metal1 [expr {$xn - 2.26}] 44.9 [expr {$xn - 2.03}] 49.13
+    R metal1 107.09 44.755 108.5 45.47
+    via1 112.4 46.985
+    V metal2 112.4 42.2 55.645 0.28
+    H metal2 55.645 107.3 112.4 0.28
+    via1 107.3 55.645
+    # MNS's gate strip (VREF), joined to the kick's gate contact on metal2
+    R poly 106.605 45.5 107.3 55.5
+    gate_strip 106.685 46.0 106.855 55.0
+    via1 109.0 $yv
+    H metal2 $yv 106.77 111.515 0.28
+    V metal2 106.77 $yv 46.3 0.28
+    via1 106.77 46.3
+    # PG: MNI's drain up to metal3, down to MPJ's gate contact
+    via12 [expr {$xn + 2.145}] 48.5
+    V metal3 [expr {$xn + 2.145}] $yg 48.5 0.4
+    via12 [expr {$xn + 2.145}] $yg
+    pin vdd metal1 115.0 34.9
+    pin vss metal1 108.755 47.5
+    pin vref metal2 106.77 44.0
+    pin pg metal3 [expr {$xn + 2.145}] 40.0
+}
+
+# ---------------------------------------------------------------- lasvor (top)
+
+# The reference: the core with lasvor_out laid over its device region and the start-up in r0c3,
+# all three at the origin (they share the top's coordinates). The straps, as spice/lasvor.spice
+# wires them: mn5d and the start-up's PG on the core's pg (metal3, over no MIM); d3f, d3i and b3
+# on d3 (metal4); VREF to the start-up (metal4) and to lasvor_out's metal5 bus; VDD and VSS to the
+# start-up (metal4); lasvor_out's bottom plates onto the core's VSS spine (one via2).
+proc draw_top {} {
+    start_cell lasvor
+    put lasvor_core 0 0
+    put lasvor_out 0 0
+    put lasvor_startup 0 0
+    # PG: start-up's MNI drain line and the core's mn5d pad onto the core's pg pad
+    V metal3 113.045 34.2 35.8 0.4
+    H metal3 34.2 105.145 113.045 0.4
+    V metal3 105.145 33.0 34.2 0.4
+    V metal3 107.705 30.0 34.2 0.4
+    # D3 group: b3, d3f, d3 and d3i pads joined on metal4
+    foreach {x y} {99.0 33.0 102.42 33.0 106.4 28.0 108.975 30.0} { via3 $x $y }
+    H metal4 33.0 99.0 102.42 0.4
+    V metal4 102.42 28.0 33.0 0.4
+    H metal4 28.0 102.42 108.975 0.4
+    V metal4 108.975 28.0 30.0 0.4
+    # VREF: pad up to the start-up's VREF line, and the output capacitor's metal5 bus down to it
+    via3 111.515 30.0
+    V metal4 111.515 30.0 41.03 0.4
+    via3 111.515 41.03
+    via2 111.515 41.03
+    via4 111.515 39.0
+    V metal5 82.2 39.0 43.0 1.6
+    H metal5 39.0 82.2 111.515 1.6
+    # VDD: pad to the start-up's right n-tap
+    via3 112.785 30.0
+    V metal4 112.785 30.0 31.2 0.4
+    H metal4 31.2 112.785 124.9 0.4
+    V metal4 124.9 31.2 36.0 0.4
+    via3 124.9 36.0
+    via12 124.9 36.0
+    # VSS: the core's VSS line (x 126.5) to the start-up's p-tap, and lasvor_out onto the spine
+    via2 126.5 42.5
+    via3 126.5 42.5
+    H metal4 42.5 109.0 126.5 0.4
+    V metal4 109.0 42.5 44.9 0.4
+    via3 109.0 44.9
+    via12 109.0 44.9
+    via2 63.85 79.0
+    # the reference's ports, on the core's pads and trim inputs
+    pin vdd metal3 112.785 29.75
+    pin vss metal3 126.5 29.75
+    pin vref metal3 111.515 29.75
+    foreach k {0 1 2} { pin trim$k metal1 [expr {9.0 + 7.0 * $k - 1.3}] 30.3 }
+}
+
+draw_core
+write_cell lasvor_core
+draw_startup
+write_cell lasvor_startup
+draw_out
+write_cell lasvor_out
+draw_top
+write_cell lasvor
+quit -noprompt

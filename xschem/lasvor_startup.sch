@@ -4,13 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {lasvor_startup: with VREF low, the long pull-up holds X high and MNI pulls the gate line PG
-low, which turns every mirror on; once VREF passes the sense device's trip (near VTH + 0.1 V)
-MNS pulls X low and MNI lets go. The pull-up's gate is on VREF, so after release it sees
-only VDD - VREF and draws a few nA: the injector costs nothing in the running state.} -40 -420 0 0 0.3 0.3 {}
-T {MPU1-3: the long pull-up, three pfet_01v8 W 0.42 L 16 in series (L 48 in all; the W 0.42 L 20
-bin fails BSIM's parameter check at ss). With VREF = 0 it sources about 1 uA into X.} 40 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPU1
+T {lasvor_startup: a current-limited injector on the gate line PG, released by VREF.
+From the zero state, the long pull-up MPU1-4 (gates on VREF, at 0) feeds the diode MND at X, and MNI
+mirrors 2.5 times that current out of PG, so PG slews down until the mirror conducts. Then MPJ, one
+mirror unit on PG, adds a quarter of I5 into X: the injection grows with the core, 0.6 I5 from MPJ
+through the 2.5:1 mirror, so PG never sits far below its running level (VREF's peak at most 10% above
+final, DR12: the charge that restores PG reaches VREF multiplied by MP4/MP1). Once VREF nears its
+running level the sense device MNS pulls X low and MNI lets go (DR5). Running, the pull-up sees only
+VDD - VREF and MPJ's 35 nA flows through MNS to ground.} -40 -560 0 0 0.3 0.3 {}
+T {MPU1-4: the kick, four pfet_01v8 W 0.42 L 16 in series (L 64 in all; the W 0.42 L 20 bin fails
+BSIM's check at ss, failures F4). About 0.2 uA into X at VREF = 0 at ss_cold, so the slew of PG and
+its 3.6 pF bypass takes about 8 us there; longer would slow ss_cold, shorter raises ff_hot's peak.} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPU1
 W=0.42
 L=16
 nf=1
@@ -24,11 +29,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vref}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=su1}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPU2
+C {lab_pin.sym} 20 -270 0 0 {name=lpu1d lab=su1}
+C {lab_pin.sym} -20 -300 0 0 {name=lpu1g lab=vref}
+C {lab_pin.sym} 20 -330 0 0 {name=lpu1s lab=vdd}
+C {lab_pin.sym} 20 -300 0 0 {name=lpu1b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPU2
 W=0.42
 L=16
 nf=1
@@ -42,11 +47,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=su1}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=vref}
-C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=su2}
-C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPU3
+C {lab_pin.sym} 20 -170 0 0 {name=lpu2d lab=su2}
+C {lab_pin.sym} -20 -200 0 0 {name=lpu2g lab=vref}
+C {lab_pin.sym} 20 -230 0 0 {name=lpu2s lab=su1}
+C {lab_pin.sym} 20 -200 0 0 {name=lpu2b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPU3
 W=0.42
 L=16
 nf=1
@@ -60,14 +65,51 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=su2}
-C {lab_pin.sym} -20 0 0 0 {name=l10 lab=vref}
-C {lab_pin.sym} 20 30 0 0 {name=l11 lab=x}
-C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vdd}
-T {MNS: the sense device, one unit finger of MN6 (nfet_01v8 W 1 L 4), so its trip follows VTH
-over corners and temperature; it trips about 0.1 V above VTH, 50 mV or more below VREF (DR5).} 440 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MNS
+C {lab_pin.sym} 20 -70 0 0 {name=lpu3d lab=su3}
+C {lab_pin.sym} -20 -100 0 0 {name=lpu3g lab=vref}
+C {lab_pin.sym} 20 -130 0 0 {name=lpu3s lab=su2}
+C {lab_pin.sym} 20 -100 0 0 {name=lpu3b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPU4
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 30 0 0 {name=lpu4d lab=x}
+C {lab_pin.sym} -20 0 0 0 {name=lpu4g lab=vref}
+C {lab_pin.sym} 20 -30 0 0 {name=lpu4s lab=su3}
+C {lab_pin.sym} 20 0 0 0 {name=lpu4b lab=vdd}
+T {MPJ: one mirror unit (pfet_01v8_lvt W 1 L 16, as MP1's), gate on PG: a quarter of I5 into X,
+so the injection follows the core by ratio while it starts, at every corner.} 440 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MPJ
 W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -270 0 0 {name=lpjd lab=x}
+C {lab_pin.sym} 380 -300 0 0 {name=lpjg lab=pg}
+C {lab_pin.sym} 420 -330 0 0 {name=lpjs lab=vdd}
+C {lab_pin.sym} 420 -300 0 0 {name=lpjb lab=vdd}
+T {MND: the diode of the injector mirror, nfet_01v8 W 0.5 L 4 (long for matching with MNI).} 440 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MND
+W=0.5
 L=4
 nf=1
 mult=1
@@ -80,15 +122,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=x}
-C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=vref}
-C {lab_pin.sym} 420 -170 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 420 -200 0 0 {name=l16 lab=vss}
-T {MNI: the injector, nfet_01v8 W 0.42 L 2, pulls PG low while X is high; its few uA through
-MP1 charge VREF's 11 pF in a few us. Off (X near 0) it leaks pA into PG.} 440 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -180 0 0 {name=lndd lab=x}
+C {lab_pin.sym} 380 -150 0 0 {name=lndg lab=x}
+C {lab_pin.sym} 420 -120 0 0 {name=lnds lab=vss}
+C {lab_pin.sym} 420 -150 0 0 {name=lndb lab=vss}
+T {MNI: the injector, nfet_01v8 W 1.26 L 4, 2.5 times MND: I_inj = 2.5 (I_MPU + I5/4), about
+0.6 I5 plus the kick. Off (X near 0) it leaks pA into PG.} 440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNI
-W=0.42
-L=2
+W=1.26
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,11 +142,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=pg}
-C {lab_pin.sym} 380 0 0 0 {name=l18 lab=x}
-C {lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=vss}
-C {iopin.sym} -200 -360 0 0 {name=p3 lab=vref}
-C {iopin.sym} -200 -340 0 0 {name=p4 lab=pg}
+C {lab_pin.sym} 420 -30 0 0 {name=lnid lab=pg}
+C {lab_pin.sym} 380 0 0 0 {name=lnig lab=x}
+C {lab_pin.sym} 420 30 0 0 {name=lnis lab=vss}
+C {lab_pin.sym} 420 0 0 0 {name=lnib lab=vss}
+T {MNS: the sense device, nfet_01v8 W 0.42 L 10, gate on VREF: it sinks X's pull-up (kick and MPJ)
+once VREF is within about 70 to 110 mV of its running level at ss_cold, code 0 (at least 50 mV, DR5);
+long, so that the trip sits in moderate inversion, where it drifts less with temperature.} 440 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MNS
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 120 0 0 {name=lnsd lab=x}
+C {lab_pin.sym} 380 150 0 0 {name=lnsg lab=vref}
+C {lab_pin.sym} 420 180 0 0 {name=lnss lab=vss}
+C {lab_pin.sym} 420 150 0 0 {name=lnsb lab=vss}
+C {iopin.sym} -200 -520 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -500 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -480 0 0 {name=p3 lab=vref}
+C {iopin.sym} -200 -460 0 0 {name=p4 lab=pg}
