@@ -276,7 +276,9 @@ proc riser {net i y} {
 
 # MN4 (4 stacks, drain d3), MN4b (4 stacks, drain d2) and MN6 (2 stacks, drain vref): each stack
 # is two nfet_01v8 W 1 L 4 unit fingers in series, as in the netlist (the same unit finger for
-# all three, LASVOR architecture, section 1). One column of ten stacks in the common-centroid
+# all three, LASVOR architecture, section 1). Placed under CB, left of the PNP array, with its
+# VREF line on a channel track so that VREF rises straight from its bus. One column of ten
+# stacks in the common-centroid
 # order A B C A B B A C B A (centroid of each device on the column's centre), a shorted dummy
 # stack at each end, one poly sheet per finger column (all gates are VREF), sources on the VSS
 # rail at the right with the substrate tap beside it.
@@ -348,7 +350,8 @@ proc draw_stacks {} {
 # rings): Q2 in the centre, the eight Q3 around it (common centroid), and a ring of sixteen
 # dummies with emitter and base on the collector (VSS). Rows carry metal2 emitter and base lines;
 # metal1 strips in the gaps between columns join the rows and leave the array: E3 and E2 down
-# into MN2's and MN1's wells below it, B3 and D2 up over the top.
+# into MN2's and MN1's wells below it, B3 and D2 up over the top. The array stands right over
+# MN1/MN2 so that the emitter strips drop straight into their wells, under lasvor_out's slots.
 set pnp_x0 52.0
 set pnp_y0 42.0
 proc draw_pnp_array {} {
@@ -494,7 +497,8 @@ proc draw_mn12 {} {
 # The trim: for each bit k an inverter MIPk/MINk (W 0.42 L 0.5) on trimk gives tkb, which
 # drives the switch MSWk (pfet_01v8 W 1 L 0.5) between MP4's segment sk and VREF. One column a
 # bit, NMOS at the bottom over the substrate tap, PMOS above in one n-well; the segments' and
-# VREF's risers come straight up from the channel.
+# VREF's risers come straight up from the channel. Placed at the row's left end under CB, over
+# the channel tracks of s0 to s2.
 proc draw_trim {} {
     global bus_y
     set mn [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 0 full_metal 1]
@@ -554,6 +558,8 @@ proc draw_trim {} {
 
 # MN5 (nfet_01v8 W 1 L 2: drain mn5d, gate A, source n5s) above MN5L (nfet_01v8_lvt W 20 L 0.5,
 # four fingers of 5: the diode n5s to d3f that lifts A to follow G), with their substrate tap.
+# Placed above the pins of r0c3, so that mn5d and d3f reach their pads on short metal2 runs
+# and the top cell's straps stay short.
 set mn5_x 104.0
 set mn5_y 64.0
 proc draw_mn5 {} {
@@ -611,7 +617,8 @@ proc draw_cb {} {
     R metal3 [expr {[lindex $slot_x 0] + 15.9}] [expr {$y - 15.2}] [expr {[lindex $slot_x 1] - 15.9}] [expr {$y + 15.2}]
 }
 
-# CA: cap_mim_m3_1 10 x 10 on A (top plate) and VSS (bottom), in r0c3 above the start-up's place.
+# CA: cap_mim_m3_1 10 x 10 on A (top plate) and VSS (bottom), in r0c3 above the start-up's place,
+# below MN5 whose gate line (A) it loads; 1.34 um from every other metal3.
 set ca_x 121.5
 set ca_y 50.0
 proc draw_ca {} {

@@ -80,6 +80,14 @@ The tests: pytest on the measurement code, then `signoff run` on each configurat
     make test
 
 `make netlist` writes the leaf netlists from the xschem sources into build/netlist/.
+
+The layout (one Magic script, layout/lasvor.tcl) and its sign-off of kind analog (DRC, LVS of each
+drawn cell, VREF on the top cell's extraction):
+
+    make netlist layout
+    signoff run signoff/lasvor_layout.toml
+    make pg-cap          # PG's capacitance to ground from the extraction, budget 50 fF
+    make layout-plot     # doc/layout.png
 `bash .ci/run` installs what is used, builds, runs `make test` and prints signoff/pending.
 
 ## Sign-off
@@ -102,6 +110,8 @@ signoff/lasvor.toml.
 - `lasvor/`: the measurement code (raw files, box TC, PSRR, settling, threshold extraction) and
   `make sim`; `tests/`: its tests, with inputs in tests/cases/ and the planted faults in
   tests/faults/.
+- `layout/`: lasvor.tcl, the Magic script that draws lasvor_core, lasvor_startup, lasvor_out and
+  the top cell lasvor into build/layout/; plot.py (doc/layout.png) and pg_cap.py.
 - `docs/`: failures.md (each design failure, cause and fix), review.md (the design-review
   findings, each with the test or run that shows it), datasheet.md.
 
