@@ -42,7 +42,7 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lasvor.gds doc/layout.png
 
 pg-cap: netlist layout
-	signoff extract signoff/lasvor_layout.toml lasvor
+	signoff extract signoff/lasvor_layout.toml lasvor -j $(SIGNOFF_JOBS)
 	$(PYTHON_EXE) layout/pg_cap.py build/extracted/lasvor.spice build/layout/lasvor.gds
 
 sim: netlist
@@ -51,10 +51,12 @@ sim: netlist
 pytest:
 	$(PYTHON) -m pytest -q
 
-# every configuration in signoff/ (the locked limits files are included, not run)
+# every configuration in signoff/ (the locked limits files are included, not run), on at most
+# three cores
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= 3
 signoff: netlist layout
-	@set -e; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c -j $(SIGNOFF_JOBS); done
 
 test: pytest signoff
 
