@@ -18,10 +18,12 @@
 vsrc vsrc 0 {vdd}
 vam  vsrc vsrc_a 0
 rsrc vsrc_a vdd 10
-xdut vdd 0 vref lasvor_nominal
+xtrim vdd 0 t0 t1 t2 nominal_trim
+xdut vdd 0 vref t0 t1 t2 lasvor
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 rsrcd vsrc vddd 10
-xdiag vddd 0 vrefd lasvor_probed_nominal
+xtrimd vddd 0 t0d t1d t2d nominal_trim
+xdiag vddd 0 vrefd t0d t1d t2d lasvor_probed
 xloadd vrefd 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 * replicas, set by alter from the operating point (their sources are 0 until then)
 vr_s  r_s  0 0
@@ -34,7 +36,7 @@ xrepb r_db r_g r_s r_s sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29
 xrep6 r_v r_v 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 .control
 set num_threads=1
-save v(vref) i(vam) v(vdd) v(xdut.xdut.pg) v(xdut.xdut.xcore.a) v(xdut.xdut.xcore.g) v.xdiag.xdut.vp_i5s#branch v.xdiag.xdut.vp_ic#branch v.xdiag.xdut.vp_ib3#branch i(vr_da) i(vr_db) i(vr_v) @m.xrepa.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xrepb.msky130_fd_pr__pfet_01v8_lvt[gds]
+save v(vref) i(vam) v(vdd) v(xdut.pg) v(xdut.xcore.a) v(xdut.xcore.g) v.xdiag.vp_i5s#branch v.xdiag.vp_ic#branch v.xdiag.vp_ib3#branch i(vr_da) i(vr_db) i(vr_v) @m.xrepa.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xrepb.msky130_fd_pr__pfet_01v8_lvt[gds]
 dc vsrc 1.62 1.98 0.01
 meas dc v_lo find v(vref) at=1.62
 meas dc v_hi find v(vref) at=1.98
@@ -55,11 +57,11 @@ foreach vv 1.62 1.98
   alter vsrc dc = $vv
   op
   set vs = $&v(vdd)
-  set vg = $&v(xdut.xdut.pg)
-  set va = $&v(xdut.xdut.xcore.a)
-  set vb = $&v(xdut.xdut.xcore.g)
+  set vg = $&v(xdut.pg)
+  set va = $&v(xdut.xcore.a)
+  set vb = $&v(xdut.xcore.g)
   set vr = $&v(vref)
-  let i4v = v.xdiag.xdut.vp_i5s#branch + v.xdiag.xdut.vp_ic#branch + v.xdiag.xdut.vp_ib3#branch
+  let i4v = v.xdiag.vp_i5s#branch + v.xdiag.vp_ic#branch + v.xdiag.vp_ib3#branch
   set i4_$tag = $&i4v
   set amg_$tag = "$va - $vb"
   alter vr_s dc = $vs

@@ -1,23 +1,16 @@
 * The nominal die: LASVOR at trim code 4 (trim2 high, trim1 and trim0 low). nominal_trim is
 * the one place that names the nominal code; every bench but tc reaches it through this file
-* (benches/benchutil.py reads it from here for the command benches).
+* (benches/benchutil.py reads it from here for the command benches). A bench places it beside
+* the reference at the deck's top level,
+*   xtrim vdd 0 t0 t1 t2 nominal_trim
+*   xdut  vdd 0 vref t0 t1 t2 lasvor
+* so that an inner net is probed as in the schematic, v(xdut.xcore.a), on the extraction too.
 .subckt nominal_trim vdd vss trim0 trim1 trim2
 * the trim register's static outputs, about 1 kohm each: code 4 = 100
 rt0 trim0 vss 1k
 rt1 trim1 vss 1k
 rt2 trim2 vdd 1k
 .ends nominal_trim
-
-.subckt lasvor_nominal vdd vss vref
-xtrim vdd vss t0 t1 t2 nominal_trim
-xdut  vdd vss vref t0 t1 t2 lasvor
-.ends lasvor_nominal
-
-* the same die with 0 V ammeters at its cell edges (benches/probed.inc)
-.subckt lasvor_probed_nominal vdd vss vref
-xtrim vdd vss t0 t1 t2 nominal_trim
-xdut  vdd vss vref t0 t1 t2 lasvor_probed
-.ends lasvor_probed_nominal
 
 * The live window every bench checks before it prints a figure (DR6): VREF within
 * 0.70 to 0.90 V and the supply current within 30% of its design, 2.95 uA at code 4

@@ -5,5 +5,6 @@
 .include benches/nominal.inc
 vsrc vsrc 0 pwl(0 0 10u {vdd})
 rsrc vsrc vdd 10
-xdut vdd 0 vref lasvor_nominal
+xtrim vdd 0 t0 t1 t2 nominal_trim
+xdut vdd 0 vref t0 t1 t2 lasvor
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1

@@ -7,7 +7,8 @@
 .include benches/nominal.inc
 vsrc vsrc 0 dc {vdd} ac 1
 rsrc vsrc vdd 10
-xdut vdd 0 vref lasvor_nominal
+xtrim vdd 0 t0 t1 t2 nominal_trim
+xdut vdd 0 vref t0 t1 t2 lasvor
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 .control
 set num_threads=1
@@ -22,7 +23,7 @@ if live
 end
 ac dec 20 10 10meg
 let h = mag(v(vref) / v(vdd))
-let hpg = mag(v(xdut.xdut.pg) / v(vdd))
+let hpg = mag(v(xdut.pg) / v(vdd))
 meas ac h100k find vm(vref) at=100e3
 meas ac d100k find vm(vdd) at=100e3
 meas ac pg100k find hpg at=100e3

@@ -5,10 +5,10 @@
 * Two dies of the whole reference (lasvor, the top cell): the nominal code (the figure) and
 * code 0 (trim2..0 low, the die whose VREF sits lowest above the release point).
 * DR12: VREF's peak above its final value, in percent, for both dies (peak_pct, the larger),
-* and how far the gate line PG sits below its final value at release. DR5: VREF at release, when the injector's gate X falls
-* through 0.2 V for the last time, and (from a second pair of dies with the core's break pins
-* apart, benches/probed.inc) I4, the feeders' current into D3, at release. Not judged but the
-* figure startup_us.
+* and how far the gate line PG sits below its final value at release. DR5: VREF at release, when
+* the injector's gate X falls through 0.2 V for the last time, and I4, the feeders' current into
+* D3, at that moment, read on a twin of each die with the core's break pins apart
+* (benches/probed.inc). Only startup_us and peak_pct are judged.
 .include spice/lasvor_core.spice
 .include spice/lasvor.spice
 .include benches/nominal.inc
@@ -18,14 +18,16 @@
 vsrc vsrc 0 pwl(0 0 {tramp} {vdd})
 vam  vsrc vsrc_a 0
 rsrc vsrc_a vdd 10
-xdut vdd 0 vref lasvor_nominal
+xtrim vdd 0 t0 t1 t2 nominal_trim
+xdut vdd 0 vref t0 t1 t2 lasvor
 xload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 rsrc0 vsrc vdd0 10
 xdut0 vdd0 0 vref0 0 0 0 lasvor
 xload0 vref0 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-* the probed pair, for I4 only
+* the probed twins, for I4 only, read at the release of the die of their code
 rsrcp vsrc vddp 10
-xprb vddp 0 vrefp lasvor_probed_nominal
+xtrimp vddp 0 t0p t1p t2p nominal_trim
+xprb vddp 0 vrefp t0p t1p t2p lasvor_probed
 xloadp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 rsrcp0 vsrc vddp0 10
 xprb0 vddp0 0 vrefp0 0 0 0 lasvor_probed
@@ -37,13 +39,13 @@ let tstep = tr / 200
 if tstep gt 0.2e-6
   let tstep = 0.2e-6
 end
-save v(vref) v(vref0) v(vdd) v(xdut.xdut.pg) v(xdut.xdut.xstartup.x) v(xdut0.xstartup.x) v(xdut0.pg) v.xprb.xdut.vp_i5s#branch v.xprb.xdut.vp_ic#branch v.xprb.xdut.vp_ib3#branch v.xprb0.vp_i5s#branch v.xprb0.vp_ic#branch v.xprb0.vp_ib3#branch v(xprb.xdut.xsplit.xstartup.x) v(xprb0.xsplit.xstartup.x) i(vam)
+save v(vref) v(vref0) v(vdd) v(xdut.pg) v(xdut.xstartup.x) v(xdut0.xstartup.x) v.xprb.vp_i5s#branch v.xprb.vp_ic#branch v.xprb.vp_ib3#branch v.xprb0.vp_i5s#branch v.xprb0.vp_ic#branch v.xprb0.vp_ib3#branch i(vam)
 tran $&tstep $&tstop
 let tcross = tr * 1.62 / vsup
 let tend = tstop * 0.999
 meas tran vfin find v(vref) at=$&tend
 meas tran vfin0 find v(vref0) at=$&tend
-meas tran pgfin find v(xdut.xdut.pg) at=$&tend
+meas tran pgfin find v(xdut.pg) at=$&tend
 meas tran ifin find i(vam) at=$&tend
 meas tran vpeak max v(vref)
 meas tran vpeak0 max v(vref0)
@@ -61,19 +63,15 @@ end
 * release: the injector's gate X falls through 0.2 V for the last time
 let t_rel = 0
 let t_rel0 = 0
-let t_relp = 0
-let t_relp0 = 0
-meas tran t_rel when v(xdut.xdut.xstartup.x)=0.2 fall=LAST
+meas tran t_rel when v(xdut.xstartup.x)=0.2 fall=LAST
 meas tran t_rel0 when v(xdut0.xstartup.x)=0.2 fall=LAST
-meas tran t_relp when v(xprb.xdut.xsplit.xstartup.x)=0.2 fall=LAST
-meas tran t_relp0 when v(xprb0.xsplit.xstartup.x)=0.2 fall=LAST
-let i4 = v.xprb.xdut.vp_i5s#branch + v.xprb.xdut.vp_ic#branch + v.xprb.xdut.vp_ib3#branch
+let i4 = v.xprb.vp_i5s#branch + v.xprb.vp_ic#branch + v.xprb.vp_ib3#branch
 let i40 = v.xprb0.vp_i5s#branch + v.xprb0.vp_ic#branch + v.xprb0.vp_ib3#branch
 meas tran vref_release_v find v(vref) at=$&t_rel
-meas tran pg_release_v find v(xdut.xdut.pg) at=$&t_rel
+meas tran pg_release_v find v(xdut.pg) at=$&t_rel
 meas tran vref_release_code0_v find v(vref0) at=$&t_rel0
-meas tran i4_release find i4 at=$&t_relp
-meas tran i4_release_code0 find i40 at=$&t_relp0
+meas tran i4_release find i4 at=$&t_rel
+meas tran i4_release_code0 find i40 at=$&t_rel0
 let i4_release_ua = i4_release * 1e6
 let i4_release_code0_ua = i4_release_code0 * 1e6
 let release_margin_code0_mv = (vfin0 - vref_release_code0_v) * 1000
