@@ -6,6 +6,9 @@
 #   make layout                         the drawn cells' GDS (layout/lasvor.tcl) into build/layout/
 #   make layout-plot                    doc/layout.png, a picture of the top cell
 #   make pg-cap                         PG's capacitance to ground from the top cell's extraction
+#   make pex                            extract the drawn cells, print PG's capacitance and the area,
+#                                       and re-simulate the (E) benches on the extraction at the
+#                                       three locked corners
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 CORNER   ?= tt
@@ -16,7 +19,7 @@ CODE     ?= 4
 LEAVES   := lasvor_startup lasvor_ptat lasvor_loops lasvor_sum lasvor_out
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap
+.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex
 all: netlist
 
 netlist: $(NETLISTS)
@@ -44,6 +47,13 @@ layout-plot: layout
 pg-cap: netlist layout
 	signoff extract signoff/lasvor_layout.toml lasvor -j $(SIGNOFF_JOBS)
 	$(PYTHON_EXE) layout/pg_cap.py build/extracted/lasvor.spice build/layout/lasvor.gds
+
+# the (E) rows' benches and vref on the extracted cells, one corner at a time (signoff sim)
+PEX_BENCHES := vref tc line psrr startup
+pex: pg-cap
+	signoff extract signoff/lasvor_layout.toml -j $(SIGNOFF_JOBS)
+	@set -e; for b in $(PEX_BENCHES); do for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/lasvor.toml $$b --corner $$c -j $(SIGNOFF_JOBS); done; done
 
 sim: netlist
 	$(PYTHON) -m lasvor.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)

@@ -36,6 +36,22 @@ every row met at every crossing.
 | ss_cold_rc_low | 0.791 | 18.0 (4) | 0.77 | 0.87 | 38.5 | 97.6 / 132.4 / 67.6 | 22.6 | 39.8 / 0 | 0 | 67 |
 | ff_hot_rc_high | 0.757 | 17.0 (4) | 0.89 | 1.07 | 40.1 | 96.6 / 129.8 / 69.4 | 25.6 | 16.7 / 0 | 4.86 | 42 |
 
+## Extracted run
+
+The same command once the four cells were drawn (signoff/lasvor_crossings.toml lists them
+with their layout, so every bench simulates their extraction; CI runs it); SIGNOFF PASS.
+
+| corner | VREF (V) | TC, best code (ppm/C) | line (mV/V) | largest local slope (mV/V) | PSRR 100 kHz, 1.8 V (dB) | PM L1 / L2 / L3 (deg) | L3 at DC (dB) | start-up 10 us / 1 ms (us) | peak, 10 us ramp (%) | release margin, code 0 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.774 | 13.6 (4) | 0.81 | 0.83 | 40.2 | 98.0 / 129.5 / 67.2 | 23.8 | 29.7 / 0 | 0.80 | 57 |
+| sf_cold | 0.742 | 14.7 (4) | 0.57 | 0.85 | 40.8 | 101.0 / 124.0 / 66.1 | 17.0 | 66.6 / 0 | 0 | 117 |
+| fs_cold | 0.807 | 14.1 (4) | 0.61 | 0.80 | 40.5 | 99.8 / 137.7 / 68.9 | 23.7 | 32.7 / 0 | 0.44 | 50 |
+| sf_hot | 0.742 | 15.2 (4) | 0.91 | 1.03 | 40.0 | 97.5 / 124.0 / 66.4 | 22.5 | 28.4 / 0 | 0.83 | 58 |
+| fs_hot | 0.807 | 14.8 (4) | 1.17 | 1.94 | 40.0 | 96.0 / 131.9 / 68.3 | 29.0 | 12.6 / 0 | 8.31 | 9 |
+| ff_hot_low | 0.757 | 19.3 (4) | 0.89 | 1.07 | 40.2 | 96.7 / 131.0 / 68.3 | 25.5 | 39.0 / 0 | 0 | 129 |
+| ss_cold_rc_low | 0.792 | 17.0 (4) | 0.72 | 0.87 | 40.0 | 99.6 / 130.7 / 66.3 | 22.5 | 44.9 / 0 | 0 | 67 |
+| ff_hot_rc_high | 0.757 | 17.4 (4) | 0.88 | 1.05 | 40.5 | 97.5 / 128.3 / 68.1 | 25.4 | 20.3 / 0 | 4.28 | 41 |
+
 Every code was live at every crossing (the tc bench's live_codes = 8), and code 4 was the best
 one everywhere. A start-up of 0 us on the 1 ms ramp means VREF had settled before the source
 crossed 1.62 V. The release margin of DR5 is a rule at ss_cold alone; the crossings show where
@@ -51,5 +67,6 @@ What the crossings found in the first circuit, and the fix of each (doc/failures
   ceiling were taken for dead and voided the figure. Mended in the tc bench (a code other than
   the nominal one is dead only outside its current window or 0.6 to 1.0 V); the fs_hot row of
   signoff/lasvor_crossings.toml keeps it.
-- The start-up at sf_cold takes 60.5 us (row 100 us, the plan's design target 40 us): the
-  release comes early at the slow corners and the core climbs the rest alone (failures F12).
+- The start-up at sf_cold takes 60.5 us on the schematic and 66.6 us extracted (row 100 us,
+  the plan's design target 40 us): the release comes early at the slow corners and the core
+  climbs the rest alone (failures F12). Listed in signoff/pending as a missed design target.
