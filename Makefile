@@ -61,10 +61,10 @@ sim: netlist
 pytest:
 	$(PYTHON) -m pytest -q
 
-# every configuration in signoff/ (the locked limits files are included, not run), on at most
-# three cores
+# every configuration in signoff/ (the locked limits files are included, not run), on
+# SIGNOFF_JOBS cores (all of them unless set; set it lower on a shared machine)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_JOBS ?= 3
+SIGNOFF_JOBS ?= $(shell nproc)
 signoff: netlist layout
 	@set -e; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c -j $(SIGNOFF_JOBS); done
 

@@ -2,7 +2,7 @@
 
 - vref_vs_temp.png: VREF over -20 to 85 C at the eight trim codes, tt, 1.8 V, read from the
   raw files that the tc bench of the last `signoff run signoff/lasvor.toml` left in
-  build/signoff/lasvor/spec/tc/tt/ (schematic).
+  build/signoff/lasvor/spec/tc/tt/ (the drawn cells' extraction).
 - trim_table.md: VREF at 27 C and the box TC of each code at tt, 1.8 V, from the same raw files.
 - startup.png: the source, VREF and the gate line PG during a 10 us ramp at tt, 27 C, 1.8 V,
   code 4: the deck of `make sim` (lasvor.sim) run here with its waveform written (schematic).
@@ -42,7 +42,7 @@ def vref_vs_temp():
         f.write("\n".join(rows) + "\n")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VREF (mV)")
-    ax.set_title("VREF, tt, 1.8 V, schematic (tc bench)")
+    ax.set_title("VREF, tt, 1.8 V, extracted (tc bench)")
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
@@ -62,7 +62,7 @@ def startup():
     fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
     for name, label in [("v(vsrc)", "source"), ("v(vref)", "VREF"), ("v(xdut.pg)", "PG")]:
         ax.plot(t, plot.vec(name).real, label=label)
-    ax.set_xlim(0, 40)
+    ax.set_xlim(0, 80)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
     ax.set_title("Start-up, 10 us ramp, tt, 27 C, code 4, schematic")

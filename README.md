@@ -2,72 +2,86 @@
 
 LASVOR is a resistorless, op-amp-free voltage reference for the always-on domain of a wearable
 ECG chip, on SKY130. Its output VREF is the zero-kelvin extrapolated threshold of the kit's
-nfet_01v8 (0.852 V at the nominal trim code, schematic, tt), flat over -20 to 85 C, from a
-1.8 V rail (1.62 to 1.98 V) shared with logic, so supply rejection sets every choice. It
-draws 4.95 uA (schematic, tt, iq bench). It is the saturated-MOS reference of Zhou, Deng, Ma
+nfet_01v8 (0.774 V at the nominal trim code, tt, extracted layout), flat over -20 to 85 C, from
+a 1.8 V rail (1.62 to 1.98 V) shared with logic, so supply rejection sets every choice. It
+draws 2.96 uA (tt, iq bench, extracted). It is the saturated-MOS reference of Zhou, Deng, Ma
 and Huang (*A novel voltage reference without the operational amplifier and resistors*,
 section II) carried over to 1.8 V devices and vertical PNPs.
 
-Status: first whole circuit at transistor level (schematic). Layout, extraction, the
-error-and-noise model and the ripple aggressor's logic are not built yet; signoff/pending
-lists them with every row not yet met.
+Status: the whole reference is drawn (layout/lasvor.tcl, 0.0118 mm2) and every row of the
+specification on transistors is met on the drawn cells' extraction at the three locked corners
+and at the crossings. The error-and-noise model and the ripple aggressor's logic are not built
+yet; signoff/pending lists them with every row and design target not yet met.
 
 ## Block diagram
 
 ```
- vdd ──┬───────────────────┬──────────────────────────────────────┬──────────────────┐
-       │ lasvor_startup    │ lasvor_loops                         │ lasvor_sum       │
-       │  pull-up (gate    │  MP1 diode ══ PG ══ MPa   MPb   MPc  │  MP4: 43 units   │
-       │  on VREF) -> X    │   │ mn5d          │A    │G    │d3i  │  + trim 1, 2, 4  │
-       │  MNS senses VREF  │  MN5 <── A        │     │     │     │  (trim2..trim0)  │
-       │  MNI pulls PG ────┼─> PG   │ d3f      │     │     │     │        │ VREF    │
-       │                   │        └──────────┼─────┼─────┴──> D3        v         │
-       │                   │ lasvor_ptat       v     v          │      MN6 (diode)  │
-       │                   │  MN1 ── E2 ─ Q2 x1 (base on MN4b)  │                   │
-       │                   │  MN2 ── E3 ─ Q3 x8 (base on D3) ───┘  lasvor_out:      │
-       │                   │  MN4 (triode, gate VREF) on D3: VD3 = VT ln 8          │
-       │                   │                                          MIM 9 pF on VREF
- vss ──┴───────────────────┴───────────────────────────────────────────────────────────
+ vdd ──┬──────────────────────┬───────────────────────────────────────┬──────────────────┐
+       │ lasvor_startup       │ lasvor_loops                          │ lasvor_sum       │
+       │  kick MPU1-4 (gates  │  MP1 diode ══ PG ══ MPa   MPb   MPc   │  MP4: 32 units   │
+       │  on VREF) and MPJ    │   │ mn5d          │A    │G    │d3i   │  + trim 1, 2, 4  │
+       │  (gate on PG) -> X   │  MN5 <── A        │     │     │      │  (trim2..trim0)  │
+       │  MND : MNI = 1 : 2.5 │  MN5L (lvt diode) │     │     │      │        │ VREF    │
+       │  MNI pulls PG ───────┼─> PG   │ d3f      │     │     │      │        v         │
+       │  MNS (VREF) releases │        └──────────┼─────┼─────┴───> D3   MN6: 2 x 2     │
+       │                      │ lasvor_ptat       v     v           │   stacked fingers │
+       │                      │  MN1 ── E2 ─ Q2 x1 (base on MN4b)   │                   │
+       │                      │  MN2 ── E3 ─ Q3 x8 (base b3 -> D3) ─┘  lasvor_out:      │
+       │                      │  MN4 (triode, gate VREF) on D3: VD3 = VT ln 8           │
+       │                      │                                          MIM 9 pF on VREF
+ vss ──┴──────────────────────┴────────────────────────────────────────────────────────────
 ```
 
 VREF = VTH + Vov(MN6). MN4, in deep triode with its gate on VREF, carries
 I4 = uCox K4 (Vov - VD/2) VD with VD = VT ln 8 (the PNPs' delta-VBE); MP4 mirrors m·I4 into
-MN6, so Vov = n VD [m r + sqrt(m^2 r^2 - m r)] (r = K4/K6) rises with T as fast as VTH falls,
+MN6, so Vov = VD [m r + sqrt(m^2 r^2 - m r)] (r = K4/K6) rises with T as fast as VTH falls,
 and VREF = VTH0. The error node A (MN1 against MPa) drives MN5, which sets the gate line PG
-through the diode MP1: three negative feedback loops (L1 through D3, L2 through PG, L3 through
-MPc) hold I4 against VDD. Trim (trim2..trim0, static) moves m, which sets the slope; the
-0 K intercept stays near VTH0 (about 2 mV a code), while VREF at 27 C moves about 8 mV a code.
+through the diode MP1: three negative feedback loops (L1 through MN5's source and D3, L2
+through PG, L3 through Q3's base) hold I4 against VDD. MN5's level shifter MN5L keeps A on G's
+level, so MPa and MPb see equal drain voltages. Trim (trim2..trim0, static) moves m, which sets
+the slope; VREF at 27 C moves about 9 mV a code with it.
 
 ## Results
 
-Figures from one `signoff run signoff/lasvor.toml` on this tree (SIGNOFF OPEN; its report in
-build/signoff/lasvor/), all on the schematic: xschem leaves with junction areas and the
-estimated wire loads of the SPICE levels, at the three locked corners (tt 1.8 V 27 C, ss 1.62 V
--20 C, ff 1.98 V 85 C), nominal code 4 unless a row says otherwise. The datasheet,
-docs/datasheet.md, has the curves and the trim table.
+Extracted: one `signoff run signoff/lasvor.toml` on this tree, which simulates the four drawn
+cells' extraction (Magic, capacitance; its report in build/signoff/lasvor/), at the three
+locked corners (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C), nominal code 4 unless a row
+says otherwise. Schematic: the same run before the layout was drawn (xschem leaves with junction
+areas, SPICE levels with estimated wire loads). Crossings: `signoff run
+signoff/lasvor_crossings.toml` (doc/crossings.md). The datasheet, doc/datasheet.md, has the
+curves and the trim table.
 
-| row (locked limit) | figure, worst corner | range over the corners | status |
-|---|---|---|---|
-| vref_typical (0.74 to 0.86 V) | 0.852 V, tt | | met, schematic |
-| vref_corners (0.70 to 0.90 V) | 0.872 V, ss_cold | 0.836 to 0.872 V | met, schematic |
-| tc, best of eight codes (80 ppm/C, E) | 30.5 ppm/C, ff_hot | 20.8 to 30.5; best code 4 everywhere | met, schematic only |
-| line_regulation, -20 and 85 C (4 mV/V, E) | 1.36 mV/V, ss_cold -20 C | 0.87 to 1.36 | met, schematic only |
-| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 40.0 dB, ff_hot | 40.0 to 40.8 dB | met, schematic only |
-| supply_current, tt (12 uA) | 4.95 uA | | met, schematic |
-| startup, 10 us and 1 ms ramps (100 us, E) | 13.2 us, ss_cold 85 C 10 us | 0 to 13.2 us | met, schematic only |
-| process_tracking, ss and ff (0.8 to 1.2) | 0.951 | 0.951 to 0.952 | met, schematic |
-| loop1_phase_margin (45 deg) | 113 deg, ff_hot | 113 to 130 | met, schematic |
-| loop2_phase_margin (45 deg) | 124 deg, ff_hot | 124 to 126 | met, schematic |
-| loop3_phase_margin (45 deg) | none: a positive remainder at the plan's break (printed -180) | | missed, pending (docs/failures.md F7) |
-| model_agreement (2 mV) | model not built | | pending |
-| noise_1k, stretch (1 uV/rtHz) | 1.95 uV/rtHz, ff_hot (.noise, an estimate) | 1.83 to 1.95 | missed, stretch, listed in pending |
-| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 30.1 ppm/C | 19.7 to 30.1 | met, schematic |
-| logic_bench, logic_reset, logic_route, setup and hold slack | aggressor logic not built | | pending |
+| row (locked limit) | extracted, worst corner | extracted, range | schematic, range | status |
+|---|---|---|---|---|
+| vref_typical (0.74 to 0.86 V) | 0.774 V, tt | | 0.773 | met |
+| vref_corners (0.70 to 0.90 V) | 0.757 V, ff_hot | 0.757 to 0.792 | 0.757 to 0.792 | met; crossings 0.742 to 0.807 |
+| tc, best of eight codes (80 ppm/C, E) | 17.5 ppm/C, ff_hot | 13.6 to 17.5; best code 4 everywhere | 14.4 to 18.1 | met; crossings at most 19.3 |
+| line_regulation, -20 and 85 C (4 mV/V, E) | 1.04 mV/V, ss_cold 85 C | 0.38 to 1.04 | 0.41 to 1.04 | met; crossings at most 1.17 |
+| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 39.7 dB, ff_hot | 39.7 to 40.8 | 38.9 to 39.7 | met; crossings at least 40.0 |
+| supply_current, tt (12 uA) | 2.96 uA | | 2.95 | met |
+| startup, 10 us and 1 ms ramps (100 us, E) | 51.4 us, ss_cold -20 C, 10 us | 0 to 51.4 | 0 to 46.7 | met; crossings at most 66.6 (sf_cold) |
+| process_tracking, ss and ff (0.8 to 1.2) | 0.937 | 0.937 | 0.939 | met |
+| loop1_phase_margin (45 deg) | 95.6 deg, ff_hot | 95.6 to 101.8 | 94.0 to 100.5 | met |
+| loop2_phase_margin (45 deg) | 122.9 deg, ss_cold | 122.9 to 132.5 | 123.8 to 134.5 | met |
+| loop3_phase_margin (45 deg) | 66.2 deg, ss_cold | 66.2 to 68.4; +22 to +26 dB at DC | 67.4 to 69.8 | met |
+| model_agreement (2 mV) | model not built | | | pending |
+| noise_1k, stretch (1 uV/rtHz) | 1.28 uV/rtHz, ss_cold (.noise, an estimate) | 1.27 to 1.28 | 1.26 to 1.27 | missed, stretch, listed |
+| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 32.9 ppm/C | 13.2 to 32.9 | 13.5 to 26.2 | met |
+| logic_bench, logic_reset, logic_route, setup and hold slack | aggressor logic not built | | | pending |
 
-"Schematic only" marks the (E) rows, which the specification judges on the extracted layout:
-they stand met on the schematic until `make layout` and `make pex` exist (signoff/pending).
-Design targets of the plan not met yet: line regulation 1 mV/V (1.36 at ss_cold, -20 C), L1's
-return ratio of 20 dB at DC (it reads -7 dB at 1 Hz and crosses unity near 200 kHz).
+The project's own rows in signoff/lasvor.toml, from the plan's budgets (LASVOR architecture,
+section 5): VREF's start-up peak at most 10% (extracted: at most 7.8%, ff_hot, -20 C, 10 us
+ramp, code 0) and the largest local slope of line regulation at most 2 mV/V (extracted: at most
+1.46 mV/V). The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC errors
+(the kit's KLayout deck and Magic's full rules) and an LVS match in each of the four cells,
+vref_drawn 0.757 to 0.792 V; PG's capacitance to ground 8.75 fF (budget 50 fF) and the area
+0.0118 mm2 against the published design's 0.012 mm2 (`make pg-cap`). Under mismatch (tc_mc,
+30 seeds, extracted) VREF spans 0.748 to 0.795 V (sigma 11 mV; the absolute value is untrimmed)
+and the best code of a die is 3, 4 or 5.
+
+Design targets of the plan not met (extracted): start-up within 40 us (51.4 us at ss_cold,
+66.6 us at sf_cold), line regulation 1 mV/V between the ends (1.04 at ss_cold, 85 C), PSRR
+40 dB (39.7 at ff_hot).
 
 ## Commands
 
@@ -79,24 +93,32 @@ The tests: pytest on the measurement code, then `signoff run` on each configurat
 
     make test
 
-`make netlist` writes the leaf netlists from the xschem sources into build/netlist/.
+`make netlist` writes the leaf netlists from the xschem sources into build/netlist/, and
+`make layout` draws the four cells into build/layout/ (one Magic script, layout/lasvor.tcl).
+`make test` builds both first.
 
-The layout (one Magic script, layout/lasvor.tcl) and its sign-off of kind analog (DRC, LVS of each
-drawn cell, VREF on the top cell's extraction):
+The layout's own sign-off of kind analog (DRC, LVS of each drawn cell, VREF on the top cell's
+extraction), and the extraction's figures:
 
-    make netlist layout
     signoff run signoff/lasvor_layout.toml
-    make pg-cap          # PG's capacitance to ground from the extraction, budget 50 fF
+    make pg-cap          # PG's capacitance to ground from the top's extraction (budget 50 fF), area
+    make pex             # the same, then the (E) benches and vref on the extraction, per corner
     make layout-plot     # doc/layout.png
+
+The crossings (doc/crossings.md): `signoff run signoff/lasvor_crossings.toml`.
 `bash .ci/run` installs what is used, builds, runs `make test` and prints signoff/pending.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command (`signoff help`): it runs the benches at the
-locked corners and judges every row of the specification. Only a last line of SIGNOFF PASS is
-signed off; SIGNOFF OPEN means everything that failed stands in signoff/pending, which CI
-prints. The locked limits are a copy, signoff/lasvor.limits.toml, included by
-signoff/lasvor.toml.
+locked corners and judges every row of the specification, and DRC and LVS for the drawn cells.
+Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that failed stands
+in signoff/pending, which CI prints. Three configurations: signoff/lasvor.toml (kind models,
+every locked row, on the drawn cells' extraction), signoff/lasvor_layout.toml (kind analog,
+DRC and LVS of lasvor, lasvor_core, lasvor_startup and lasvor_out, and vref_drawn) and
+signoff/lasvor_crossings.toml (the project's own, the crossings). The locked limits are copies,
+signoff/lasvor.limits.toml and signoff/lasvor_layout.limits.toml, each included by the
+configuration of its name.
 
 ## Layout of the project
 
@@ -106,14 +128,16 @@ signoff/lasvor.toml.
 - `spice/`: the hand-written levels lasvor_core (ptat + loops + sum) and lasvor (the reference).
 - `benches/`: one ngspice deck (or command bench) a row: vref, iq, line, psrr, startup,
   stability, noise, tc, tracking, tc_mc; nominal.inc holds the nominal code and the live window,
-  split.inc and probed.inc the reference with its split nets brought out (loop breaks, ammeters).
+  probed.inc the reference with the core's break pins apart (loop breaks, feeder ammeters),
+  leaves.inc a diagnostic die of the schematic leaves (Ia and Ib).
 - `lasvor/`: the measurement code (raw files, box TC, PSRR, settling, threshold extraction) and
   `make sim`; `tests/`: its tests, with inputs in tests/cases/ and the planted faults in
   tests/faults/.
 - `layout/`: lasvor.tcl, the Magic script that draws lasvor_core, lasvor_startup, lasvor_out and
   the top cell lasvor into build/layout/; plot.py (doc/layout.png) and pg_cap.py.
-- `docs/`: failures.md (each design failure, cause and fix), review.md (the design-review
-  findings, each with the test or run that shows it), datasheet.md.
+- `doc/`: failures.md (each design failure, cause and fix), design_review.rst (the
+  design-review findings, each with the test or run that shows it), crossings.md,
+  datasheet.md, layout.png.
 
 ## Changes from the published design
 
@@ -123,8 +147,13 @@ signoff/lasvor.toml.
   MN4 moves from the emitter to Q3's base, with the replica MN4b under Q2's base; E2 = E3 is
   forced by a common-gate pair (MN1, MN2) with no amplifier.
 - N = 8 to fit a 3x3 common-centroid PNP array.
-- MN5 drives D3 and the gate line rather than the bipolar bases; MPc injects 87.5% of I4 into D3 (the plan asks for at least 75%).
-- Three-bit slope trim on m (43 fixed units + 1, 2, 4), which moves the slope only.
+- MN5 drives D3 (through its level shifter MN5L, doc/failures.md F9) and the gate line rather
+  than the bipolar bases; MPc injects 87.5% of I4 into D3 (the plan asks for at least 75%).
+- Three-bit slope trim on m (32 fixed units + 1, 2, 4), which moves the slope only.
+- MN4, MN4b and MN6 are two-high stacks of the unit finger, for four times the gate area at the
+  same W/L (noise, doc/failures.md F11).
+- The start-up injects a current limited by a 2.5:1 mirror and by the core's own share
+  through MPJ, so VREF does not overshoot (doc/failures.md F12).
 - The current mirror is pfet_01v8_lvt, not pfet_01v8 as the plan had it: pfet_01v8's |VGS|
   (about 1.2 V at these currents, -20 C) would leave the gate line too low for MN5 at 1.62 V
-  (docs/failures.md, F1). MN1/MN2 sit in isolated p-wells with body to source, for headroom.
+  (doc/failures.md, F1). MN1/MN2 sit in isolated p-wells with body to source, for headroom.

@@ -1,9 +1,8 @@
-# LASVOR datasheet (preliminary: schematic)
+# LASVOR datasheet (preliminary)
 
 Resistorless, op-amp-free voltage reference, SKY130, for always-on domains. Every figure below
-is from the schematic (xschem leaves with junction areas, estimated wire loads), and names its
-bench of `signoff run signoff/lasvor.toml` or the command that made it. No figure is from an
-extracted layout yet: the layout is not drawn.
+names its bench of `signoff run signoff/lasvor.toml` or the command that made it, and says
+whether it is from the extracted layout or the schematic.
 
 ## Pins
 
@@ -11,47 +10,54 @@ extracted layout yet: the layout is not drawn.
 |---|---|
 | vdd | supply, 1.62 to 1.98 V |
 | vss | ground (the PNP collectors are the substrate) |
-| vref | output, about 0.85 V; drive 1/gm of MN6, about 50 kohm; 9.1 pF on chip; designed for a 2 pF capacitive next stage, no DC load |
+| vref | output, about 0.77 V; 9 pF on chip (lasvor_out); designed for a 2 pF capacitive next stage, no DC load |
 | trim0, trim1, trim2 | static slope trim, CMOS levels from a trim register (trim2 the MSB); code 4 (100) is the nominal die |
 
 ## Operating conditions
 
 VDD 1.62 to 1.98 V, -20 to 85 C.
 
-## Characteristics (nominal code 4, schematic)
+## Characteristics (nominal code 4)
+
+Extracted: `signoff run signoff/lasvor.toml`, which simulates the four drawn cells'
+extraction, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C).
+Crossings: `signoff run signoff/lasvor_crossings.toml` (doc/crossings.md), extracted.
 
 | parameter | condition | value | source |
 |---|---|---|---|
-| VREF | tt, 1.8 V, 27 C | 0.852 V | vref bench |
-| VREF | ss, 1.62 V, -20 C / ff, 1.98 V, 85 C | 0.872 / 0.836 V | vref bench |
-| temperature coefficient, box, -20 to 85 C | best code (4 at every corner) | 20.8 (tt), 21.3 (ss_cold), 30.5 (ff_hot) ppm/C | tc bench |
-| line regulation, 1.62 to 1.98 V | -20 and 85 C, three corners | 0.87 to 1.36 mV/V | line bench |
-| PSRR | 100 kHz, 1.8 V, 2 pF load | 40.0 to 40.8 dB | psrr bench |
-| PSRR | 1 kHz, 1.8 V | 61 to 70 dB | psrr bench (psrr_1k_db) |
-| supply current | tt, 1.8 V, 27 C | 4.95 uA | iq bench |
-| start-up | 10 us ramp, from the source crossing 1.62 V to 1% | 11 to 13.2 us | startup bench |
-| start-up | 1 ms ramp | settled before VDD reaches 1.62 V | startup bench |
-| VREF shift / VTH shift of nfet_01v8 | ss and ff against tt, 27 C | 0.951, 0.952 | tracking bench |
-| output noise | 1 kHz, .noise (an estimate) | 1.83 to 1.95 uV/rtHz | noise bench |
-| box TC under mismatch | 30 fixed seeds, code 4, tt | 19.7 to 30.1 ppm/C | tc_mc bench |
-| VREF under mismatch | 30 fixed seeds, 27 C, code 4 | 0.824 to 0.883 V, sigma 15 mV (the absolute value is untrimmed) | tc_mc bench (vref_27c_v) |
-
-VREF overshoots to about 1.3 V for about 2 us during a 10 us ramp, while the injector charges
-the output (startup.png): a next stage on VREF must tolerate it.
+| VREF | tt, 1.8 V, 27 C | 0.774 V | vref bench, extracted |
+| VREF | ss_cold / ff_hot | 0.792 / 0.757 V | vref bench, extracted |
+| VREF | crossings (sf, fs, passives against transistors) | 0.742 to 0.807 V | vref bench, extracted |
+| temperature coefficient, box, -20 to 85 C | best code (4 at every corner) | 13.6 (tt), 17.1 (ss_cold), 17.5 (ff_hot) ppm/C | tc bench, extracted |
+| line regulation, 1.62 to 1.98 V | -20 and 85 C, three corners | 0.38 to 1.04 mV/V; local slope at most 1.46 mV/V | line bench, extracted |
+| PSRR | 100 kHz, 1.8 V, 2 pF load | 39.7 to 40.8 dB | psrr bench, extracted |
+| PSRR | 1 kHz, 1.8 V | 60.7 to 61.6 dB | psrr bench (psrr_1k_db), extracted |
+| supply current | tt, 1.8 V, 27 C | 2.96 uA | iq bench, extracted |
+| start-up | 10 us ramp, from the source crossing 1.62 V to 1% | 13.8 to 51.4 us (66.6 us at sf_cold) | startup bench, extracted |
+| start-up | 1 ms ramp | settled before VDD reaches 1.62 V | startup bench, extracted |
+| VREF's start-up peak above final | 10 us and 1 ms ramps, codes 4 and 0 | at most 7.8% | startup bench, extracted |
+| VREF shift / VTH shift of nfet_01v8 | ss and ff against tt, 27 C | 0.937 | tracking bench, extracted |
+| output noise | 1 kHz, .noise (an estimate) | 1.27 to 1.28 uV/rtHz | noise bench, extracted |
+| box TC under mismatch | 30 fixed seeds, code 4, tt | 13.2 to 32.9 ppm/C | tc_mc bench, extracted |
+| VREF under mismatch | 30 fixed seeds, 27 C, code 4 | 0.748 to 0.795 V, sigma 11 mV (the absolute value is untrimmed) | tc_mc bench (vref_27c_v), extracted |
+| best trim code under mismatch | 30 fixed seeds, tt | 3 (7 dies), 4 (20), 5 (3) | tc_mc bench (best_code), extracted |
+| area | whole reference, MIMs included | 0.0118 mm2 | `make pg-cap` |
 
 ## Trim
 
-Each code adds one unit to MP4's 43 (one LSB is 2.1% of m, about 20 ppm/C of slope). It
-moves VREF at 27 C by about 8.3 mV a code as well, since the slope pivots near 0 K.
+Each code adds one unit to MP4's 32 (one LSB is 2.8% of m, about 20 ppm/C of slope). It
+moves VREF at 27 C by about 9 mV a code as well, since the slope pivots near 0 K. A die is
+trimmed by reading VREF at two temperatures and taking the code whose slope is nearest zero.
 
-The table is generated by doc/plots.py from the tc bench at tt, 1.8 V:
-
-The table stands in doc/trim_table.md (generated by doc/plots.py).
+The table, generated by doc/plots.py from the tc bench at tt, 1.8 V (extracted), stands in
+doc/trim_table.md.
 
 ## Curves
 
-- vref_vs_temp.png: VREF over temperature at the eight codes, tt, 1.8 V (tc bench, schematic).
+- vref_vs_temp.png: VREF over temperature at the eight codes, tt, 1.8 V (tc bench, extracted).
 - startup.png: the source, VREF and the gate line PG during a 10 us ramp, tt, 27 C (make-sim deck, schematic).
+- layout.png: the top cell lasvor (layout/plot.py, `make layout-plot`).
 
 ![VREF over temperature](vref_vs_temp.png)
 ![Start-up](startup.png)
+![Layout](layout.png)

@@ -130,6 +130,7 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
   corners and 60.5 us at sf_cold (`signoff run` on lasvor.toml and lasvor_crossings.toml,
   schematic).
 - Open: the plan's design target of 40 us is missed at ss_cold and sf_cold (the row's limit is
-  100 us). At 85 C the sense device releases 100 mV or more below the final VREF, and the core
+  100 us); on the extraction 51.4 us at ss_cold and 66.6 us at sf_cold, peaks at most 7.8% at
+  the corners and 8.3% at the crossings. At 85 C the sense device releases 100 mV or more below the final VREF, and the core
   climbs the rest alone in about 20 us; a trip that drifts less with temperature would shorten
   it.
