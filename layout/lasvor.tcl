@@ -5,7 +5,7 @@
 #
 # Devices come from the kit's own generators (magic::gencell_makecell with sky130::*_draw) and
 # from the kit's fixed PNP cell; wires, vias, taps and wells are hand-placed boxes. Floorplan and
-# the reasons for it: LASVOR architecture, sections 5 and 6, and the LASVOR design review, first
+# the reasons for it: LASVOR architecture, sections 5 and 6, and the LASVOR design review, second
 # round (DR17, DR19 to DR21). All coordinates are in um, on the 5 nm grid, and all four cells
 # share the top cell's frame: the core's lower-left corner is the origin, and lasvor_out and
 # lasvor_startup are drawn where the top cell lays them (each cell is placed at (0, 0)).

@@ -5,7 +5,7 @@
 Reads the flat netlist that `signoff extract signoff/lasvor_layout.toml lasvor` writes, sums
 every wiring capacitor between the gate line pg (or one of its pieces, pg__*, where resistance
 is extracted) and ground (vss, 0 or gnd), and prints it against the 50 fF budget of PG to
-ground (LASVOR architecture, section 5; first design review, DR21). It also prints the top
+ground (LASVOR architecture, section 5; LASVOR design review, second round, DR21). It also prints the top
 cell's area against the published design's 0.012 mm2, from the GDS's bounding box. It exits
 non-zero when a file, the top cell or the net pg is missing, and when the budget is exceeded.
 """

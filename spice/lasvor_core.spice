@@ -1,7 +1,7 @@
 * lasvor_core: the drawn core of LASVOR, lasvor_ptat + lasvor_loops + lasvor_sum.
 * Hand-written level above the xschem leaves. The loop breaks are pins of this cell, joined in
-* the top cell lasvor by short straps (architecture, section 6): mn5d to pg (L2), d3f, d3i and
-* b3 to d3 (L1, MPc's feeder, L3). A bench that opens a loop or reads a feeder current
+* the top cell lasvor by short straps (LASVOR architecture, section 6): mn5d to pg (L2), d3f,
+* d3i and b3 to d3 (L1, MPc's feeder, L3). A bench that opens a loop or reads a feeder current
 * instantiates this cell with those pins apart (benches/probed.inc).
 * Pins: vdd vss vref trim0 trim1 trim2, then pg (the gate line), mn5d (MN5's drain), d3 (MN4's
 * drain), d3f (MN5's source side, through MN5L), d3i (MPc's drain), b3 (Q3's base).
