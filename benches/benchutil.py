@@ -105,6 +105,18 @@ def run_ngspice(deck_path, workdir):
     return text
 
 
+def one_plot(path):
+    """The one plot of a raw file written by a bench's deck; BenchError otherwise."""
+    from lasvor.raw import RawError, read_raw
+    try:
+        plots = read_raw(path)
+    except (OSError, RawError) as e:
+        raise BenchError(str(e))
+    if len(plots) != 1:
+        raise BenchError("%s: %d plots, 1 expected" % (path, len(plots)))
+    return plots[0]
+
+
 def _nominal_text():
     with open(NOMINAL_INC) as f:
         return f.read()

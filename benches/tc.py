@@ -33,7 +33,6 @@ import benchutil as bu
 from benchutil import BenchError, fig, note
 
 from lasvor.measure import box_tc_ppm
-from lasvor.raw import RawError, read_raw
 
 T_LO, T_HI, T_STEP = -20, 85, 5
 T_NOM = 27.0
@@ -43,6 +42,18 @@ IDD_OTHER = (1.53e-6, 4.52e-6)
 VREF_OTHER = (0.6, 1.0)          # live VREF window of the other codes over the sweep (DR13)
 NCODES = 8
 FAIL = 9999
+
+
+def is_live(nominal, win, vref, v27, i27):
+    """DR6, DR13. The nominal code: the live window of benches/nominal.inc at 27 C (VREF and
+    the supply current) and, over the sweep, only its floor (a core that collapses at one end;
+    a live code may come near the 0.90 V ceiling at -20 C). Any other code: dead only when its
+    current at 27 C leaves IDD_OTHER or its VREF leaves VREF_OTHER at some sweep point."""
+    if nominal:
+        return (win["vref_min"] < v27 < win["vref_max"]
+                and win["idd_min"] < i27 < win["idd_max"] and vref.min() > win["vref_min"])
+    return (IDD_OTHER[0] < i27 < IDD_OTHER[1]
+            and VREF_OTHER[0] < vref.min() and vref.max() < VREF_OTHER[1])
 
 
 def deck_text(code, vdd, header, netlist):
@@ -74,13 +85,7 @@ def run_code(code, vdd, header, netlist, workdir):
     log = bu.run_ngspice(deck, workdir)
     if "transient op" in log.lower():
         note("code %d: ngspice fell back to a transient operating point" % code)
-    try:
-        plots = read_raw(os.path.join(workdir, "code%d.raw" % code))
-    except (OSError, RawError) as e:
-        raise BenchError("code %d: %s" % (code, e))
-    if len(plots) != 1:
-        raise BenchError("code %d: %d plots in the raw file, 1 expected" % (code, len(plots)))
-    p = plots[0]
+    p = bu.one_plot(os.path.join(workdir, "code%d.raw" % code))
     try:
         temp, vref, ivsrc = p.data[p.names[0]], p.vec("v(vref)"), p.vec("i(vsrc)")
     except KeyError as e:
@@ -107,15 +112,7 @@ def main():
         temp, vref, idd = run_code(code, vdd, header, netlist, workdir)
         v27 = float(np.interp(T_NOM, temp, vref))
         i27 = float(np.interp(T_NOM, temp, idd))
-        if code == nominal:
-            # DR6: the window at 27 C; over the sweep only the floor (a core that collapses at
-            # one end). A live code may come near the 0.90 V ceiling at -20 C.
-            live = (win["vref_min"] < v27 < win["vref_max"]
-                    and win["idd_min"] < i27 < win["idd_max"]
-                    and vref.min() > win["vref_min"])
-        else:
-            live = (IDD_OTHER[0] < i27 < IDD_OTHER[1]
-                    and VREF_OTHER[0] < vref.min() and vref.max() < VREF_OTHER[1])
+        live = is_live(code == nominal, win, vref, v27, i27)
         tc = box_tc_ppm(temp, vref, t_nom=T_NOM)
         note("code %d: box %.2f ppm/C, VREF(27 C) %.5f V, VREF %.5f..%.5f V, IDD(27 C) %.3f uA%s"
              % (code, tc, v27, vref.min(), vref.max(), i27 * 1e6, "" if live else ", DEAD"))

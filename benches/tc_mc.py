@@ -30,10 +30,9 @@ import numpy as np
 
 import benchutil as bu
 from benchutil import BenchError, fig, note
-from tc import IDD_OTHER, NCODES, T_LO, T_HI, T_NOM, T_STEP, VREF_OTHER, FAIL
+from tc import NCODES, T_LO, T_HI, T_NOM, T_STEP, FAIL, is_live
 
 from lasvor.measure import box_tc_ppm
-from lasvor.raw import RawError, read_raw
 
 LEAVES_INC = os.path.join(bu.ROOT, "benches", "leaves.inc")
 
@@ -76,16 +75,6 @@ def deck_text(vdd, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def one_plot(path):
-    try:
-        plots = read_raw(path)
-    except (OSError, RawError) as e:
-        raise BenchError(str(e))
-    if len(plots) != 1:
-        raise BenchError("%s: %d plots, 1 expected" % (path, len(plots)))
-    return plots[0]
-
-
 def main():
     bu.check_root()
     header = bu.need_env("SIGNOFF_HEADER")
@@ -102,18 +91,13 @@ def main():
     want = np.arange(T_LO, T_HI + T_STEP / 2, T_STEP)
     res, dead = {}, []
     for code in range(NCODES):
-        p = one_plot(os.path.join(workdir, "code%d.raw" % code))
+        p = bu.one_plot(os.path.join(workdir, "code%d.raw" % code))
         temp, vref, idd = p.data[p.names[0]].real, p.vec("v(vref)"), -p.vec("i(vsrc)")
         if temp.size != want.size or np.max(np.abs(temp - want)) > 1e-6:
             raise BenchError("code %d: the sweep stopped early (%d points)" % (code, temp.size))
         v27 = float(np.interp(T_NOM, temp, vref))
         i27 = float(np.interp(T_NOM, temp, idd))
-        if code == nominal:
-            live = (win["vref_min"] < v27 < win["vref_max"]
-                    and win["idd_min"] < i27 < win["idd_max"] and vref.min() > win["vref_min"])
-        else:
-            live = (IDD_OTHER[0] < i27 < IDD_OTHER[1]
-                    and VREF_OTHER[0] < vref.min() and vref.max() < VREF_OTHER[1])
+        live = is_live(code == nominal, win, vref, v27, i27)
         tc = box_tc_ppm(temp, vref, t_nom=T_NOM)
         note("code %d: box %.2f ppm/C, VREF(27 C) %.5f V, IDD(27 C) %.3f uA%s"
              % (code, tc, v27, i27 * 1e6, "" if live else ", DEAD"))
@@ -121,7 +105,7 @@ def main():
             res[code] = (tc, v27, i27)
         else:
             dead.append(code)
-    leaf = one_plot(os.path.join(workdir, "leaf.raw"))
+    leaf = bu.one_plot(os.path.join(workdir, "leaf.raw"))
     ia, ib = float(leaf.vec("v.xleaf.vp_ia#branch")[0]), float(leaf.vec("v.xleaf.vp_ib#branch")[0])
     if not (ia > 0 and ib > 0):
         raise BenchError("the leaf die is not live: Ia %g A, Ib %g A" % (ia, ib))

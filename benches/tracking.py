@@ -33,7 +33,6 @@ import benchutil as bu
 from benchutil import BenchError, fig, note
 
 from lasvor.measure import tracking_ratio, vth_linear_extrapolation
-from lasvor.raw import RawError, read_raw
 
 VDD = 1.8
 TEMP = 27
@@ -117,16 +116,6 @@ def vth_deck(corner, models, model, params):
     return "\n".join(lines) + "\n"
 
 
-def one_plot(path):
-    try:
-        plots = read_raw(path)
-    except (OSError, RawError) as e:
-        raise BenchError(str(e))
-    if len(plots) != 1:
-        raise BenchError("%s: %d plots, 1 expected" % (path, len(plots)))
-    return plots[0]
-
-
 def run_corner(corner, models, netlist, model, params, workdir, win):
     t0 = time.time()
     decks = (("op_%s.sp" % corner, op_deck(corner, models, netlist)),
@@ -138,9 +127,9 @@ def run_corner(corner, models, netlist, model, params, workdir, win):
         log = bu.run_ngspice(path, workdir)
         if "transient op" in log.lower():
             note("%s: ngspice fell back to a transient operating point in %s" % (corner, name))
-    op = one_plot(os.path.join(workdir, "op_%s.raw" % corner))
+    op = bu.one_plot(os.path.join(workdir, "op_%s.raw" % corner))
     vref, idd = float(op.vec("v(vref)")[0]), -float(op.vec("i(vsrc)")[0])
-    dc = one_plot(os.path.join(workdir, "vth_%s.raw" % corner))
+    dc = bu.one_plot(os.path.join(workdir, "vth_%s.raw" % corner))
     vgs = dc.data[dc.names[0]]
     if vgs.size < 100 or abs(vgs[-1] - VDD) > 1e-6:
         raise BenchError("%s: the VGS sweep stopped early (%d points)" % (corner, vgs.size))
