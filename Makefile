@@ -30,7 +30,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat $(@D)/$*.log; exit 1; }
 
 # The layout: one Magic script draws lasvor_core, lasvor_startup, lasvor_out and the top cell
-# lasvor; it runs every time (it takes about half a minute) and must write all four GDS files.
+# lasvor; it runs every time (a few seconds). Magic's exit status is not its verdict: the run
+# fails unless it wrote all four GDS files afresh (a script that stops early leaves one out).
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := lasvor_core lasvor_startup lasvor_out lasvor
 PYTHON_EXE   ?= python3
