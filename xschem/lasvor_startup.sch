@@ -13,8 +13,8 @@ final, DR12: the charge that restores PG reaches VREF multiplied by MP4/MP1). On
 running level the sense device MNS pulls X low and MNI lets go (DR5). Running, the pull-up sees only
 VDD - VREF and MPJ's 35 nA flows through MNS to ground.} -40 -560 0 0 0.3 0.3 {}
 T {MPU1-4: the kick, four pfet_01v8 W 0.42 L 16 in series (L 64 in all; the W 0.42 L 20 bin fails
-BSIM's check at ss, failures F4). About 0.2 uA into X at VREF = 0 at ss_cold, so the slew of PG and
-its 3.6 pF bypass takes about 8 us there; longer would slow ss_cold, shorter raises ff_hot's peak.} 40 -360 0 0 0.2 0.2 {}
+BSIM's check at ss, failures F4). About 70 nA into X at VREF = 0 at ss_cold, 0.18 uA out of PG through
+MNI: PG and its 3.6 pF bypass slew in about 8 us there; longer slows ss_cold, shorter raises ff_hot's peak.} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPU1
 W=0.42
 L=16
