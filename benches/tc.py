@@ -77,14 +77,9 @@ def deck_text(code, vdd, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def run_code(code, vdd, header, netlist, workdir):
-    """Simulate one code; returns (temp, vref, idd) arrays. Raises BenchError on failure."""
-    deck = os.path.join(workdir, "code%d.sp" % code)
-    with open(deck, "w") as f:
-        f.write(deck_text(code, vdd, header, netlist))
-    log = bu.run_ngspice(deck, workdir)
-    if "transient op" in log.lower():
-        note("code %d: ngspice fell back to a transient operating point" % code)
+def read_sweep(workdir, code):
+    """The raw file code<N>.raw of one code's temperature sweep: (temp, vref, idd) arrays.
+    Raises BenchError if it is missing, garbled or not the whole sweep."""
     p = bu.one_plot(os.path.join(workdir, "code%d.raw" % code))
     try:
         temp, vref, ivsrc = p.data[p.names[0]], p.vec("v(vref)"), p.vec("i(vsrc)")
@@ -95,6 +90,28 @@ def run_code(code, vdd, header, netlist, workdir):
         raise BenchError("code %d: the sweep stopped early or is not -20..85 C (%d points)"
                          % (code, temp.size))
     return temp, vref, -ivsrc
+
+
+def judge_code(code, nominal, win, temp, vref, idd):
+    """One code's sweep: (live, (box TC, VREF at 27 C, IDD at 27 C)), with a note for the log."""
+    v27 = float(np.interp(T_NOM, temp, vref))
+    i27 = float(np.interp(T_NOM, temp, idd))
+    live = is_live(code == nominal, win, vref, v27, i27)
+    tc = box_tc_ppm(temp, vref, t_nom=T_NOM)
+    note("code %d: box %.2f ppm/C, VREF(27 C) %.5f V, VREF %.5f..%.5f V, IDD(27 C) %.3f uA%s"
+         % (code, tc, v27, vref.min(), vref.max(), i27 * 1e6, "" if live else ", DEAD"))
+    return live, (tc, v27, i27)
+
+
+def run_code(code, vdd, header, netlist, workdir):
+    """Simulate one code; returns (temp, vref, idd) arrays. Raises BenchError on failure."""
+    deck = os.path.join(workdir, "code%d.sp" % code)
+    with open(deck, "w") as f:
+        f.write(deck_text(code, vdd, header, netlist))
+    log = bu.run_ngspice(deck, workdir)
+    if "transient op" in log.lower():
+        note("code %d: ngspice fell back to a transient operating point" % code)
+    return read_sweep(workdir, code)
 
 
 def main():
@@ -109,15 +126,9 @@ def main():
 
     res, dead = {}, []
     for code in range(NCODES):
-        temp, vref, idd = run_code(code, vdd, header, netlist, workdir)
-        v27 = float(np.interp(T_NOM, temp, vref))
-        i27 = float(np.interp(T_NOM, temp, idd))
-        live = is_live(code == nominal, win, vref, v27, i27)
-        tc = box_tc_ppm(temp, vref, t_nom=T_NOM)
-        note("code %d: box %.2f ppm/C, VREF(27 C) %.5f V, VREF %.5f..%.5f V, IDD(27 C) %.3f uA%s"
-             % (code, tc, v27, vref.min(), vref.max(), i27 * 1e6, "" if live else ", DEAD"))
+        live, r = judge_code(code, nominal, win, *run_code(code, vdd, header, netlist, workdir))
         if live:
-            res[code] = (tc, v27, i27)
+            res[code] = r
         else:
             dead.append(code)
 

@@ -26,13 +26,9 @@ import sys
 
 sys.dont_write_bytecode = True    # benches write no cache (kit notes), not even __pycache__
 
-import numpy as np
-
 import benchutil as bu
-from benchutil import BenchError, fig, note
-from tc import NCODES, T_LO, T_HI, T_NOM, T_STEP, FAIL, is_live
-
-from lasvor.measure import box_tc_ppm
+from benchutil import BenchError, fig
+from tc import NCODES, T_LO, T_HI, T_STEP, FAIL, judge_code, read_sweep
 
 LEAVES_INC = os.path.join(bu.ROOT, "benches", "leaves.inc")
 
@@ -88,23 +84,11 @@ def main():
         f.write(deck_text(vdd, header, netlist))
     bu.run_ngspice(deck, workdir)
 
-    want = np.arange(T_LO, T_HI + T_STEP / 2, T_STEP)
-    res, dead = {}, []
+    res = {}
     for code in range(NCODES):
-        p = bu.one_plot(os.path.join(workdir, "code%d.raw" % code))
-        temp, vref, idd = p.data[p.names[0]].real, p.vec("v(vref)"), -p.vec("i(vsrc)")
-        if temp.size != want.size or np.max(np.abs(temp - want)) > 1e-6:
-            raise BenchError("code %d: the sweep stopped early (%d points)" % (code, temp.size))
-        v27 = float(np.interp(T_NOM, temp, vref))
-        i27 = float(np.interp(T_NOM, temp, idd))
-        live = is_live(code == nominal, win, vref, v27, i27)
-        tc = box_tc_ppm(temp, vref, t_nom=T_NOM)
-        note("code %d: box %.2f ppm/C, VREF(27 C) %.5f V, IDD(27 C) %.3f uA%s"
-             % (code, tc, v27, i27 * 1e6, "" if live else ", DEAD"))
+        live, r = judge_code(code, nominal, win, *read_sweep(workdir, code))
         if live:
-            res[code] = (tc, v27, i27)
-        else:
-            dead.append(code)
+            res[code] = r
     leaf = bu.one_plot(os.path.join(workdir, "leaf.raw"))
     ia, ib = float(leaf.vec("v.xleaf.vp_ia#branch")[0]), float(leaf.vec("v.xleaf.vp_ib#branch")[0])
     if not (ia > 0 and ib > 0):
