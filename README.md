@@ -116,7 +116,8 @@ Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means everything th
 in signoff/pending, which CI prints. Three configurations: signoff/lasvor.toml (kind models,
 every locked row, on the drawn cells' extraction), signoff/lasvor_layout.toml (kind analog,
 DRC and LVS of lasvor, lasvor_core, lasvor_startup and lasvor_out, and vref_drawn) and
-signoff/lasvor_crossings.toml (the project's own, the crossings). The locked limits are copies,
+signoff/lasvor_crossings.toml (the project's own, the crossings); all three include the four
+drawn cells from signoff/cells/lasvor_drawn.toml. The locked limits are copies,
 signoff/lasvor.limits.toml and signoff/lasvor_layout.limits.toml, each included by the
 configuration of its name.
 
