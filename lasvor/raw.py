@@ -1,9 +1,9 @@
 """Readers for ngspice output: raw files (binary and ASCII) and .meas log text.
 
-Everything here fails loudly: a raw file that is empty, has a missing or
-garbled header field, a truncated payload, a wrong point count, a value
-that does not parse, or a NaN/inf value raises RawError. No partial data is
-ever returned.
+spicelib's RawRead (dialect ngspice) decodes the raw files. Around it, everything here fails
+loudly: a raw file that is empty, has a missing or garbled header field, a truncated payload,
+a payload longer or shorter than its header's point count, a value that does not parse, or a
+NaN/inf value raises RawError. No partial data is ever returned.
 
 Raw file layout (per plot, several plots may follow each other):
 
@@ -66,151 +66,122 @@ class Plot:
         return len(self.data[self.names[0]])
 
 
-_KEY_RE = re.compile(r"^([A-Za-z][A-Za-z0-9. ]{0,30}):(.*)$")
-_REQUIRED = ("plotname", "flags", "no. variables", "no. points")
+_FIELD_RE = re.compile(rb"^(Plotname|Flags|No\. Variables|No\. Points):[ \t]*([^\r\n]*)\r?$",
+                       re.M)
+_DATA_RE = re.compile(rb"^(Binary|Values):[ \t]*\r?\n", re.M)
+_TITLE_RE = re.compile(rb"^Title:", re.M)
 
 
-def _line(buf, pos):
-    """Next line of buf from pos (without EOL) and the position after it."""
-    end = buf.find(b"\n", pos)
-    if end < 0:
-        end = len(buf)
-    return buf[pos:end].decode("latin-1").rstrip("\r"), end + 1
-
-
-def _header(buf, pos, path):
-    """Parse one plot header. Returns (fields, names, kind, pos_after)."""
-    fields, names = {}, None
-    while True:
-        if pos >= len(buf):
-            raise RawError("%s: header ends before Binary:/Values: (fields %s)"
-                           % (path, sorted(fields)))
-        text, pos = _line(buf, pos)
-        if not text.strip():
-            continue
-        m = _KEY_RE.match(text)
+def _layout(buf, path):
+    """Walk the plots' headers and payloads as ngspice lays them out, without decoding a
+    value: [(plotname, points, complex)]. Each header must give Plotname, Flags, No. Variables
+    and No. Points, and each payload must end exactly where the next plot's 'Title:' (or the
+    file) begins: a binary one holds points x variables values of 8 bytes (16 if complex), an
+    ASCII one points x (variables + 1) fields. spicelib reads a shorter payload than the file
+    holds without complaint; this walk is what catches it."""
+    out, pos = [], 0
+    while buf[pos:].strip():
+        m = _DATA_RE.search(buf, pos)
         if not m:
-            raise RawError("%s: garbled header line %r" % (path, text[:60]))
-        key, val = m.group(1).strip().lower(), m.group(2).strip()
-        if key in ("binary", "values"):
-            break
-        if key == "variables":
-            if "no. variables" not in fields:
-                raise RawError("%s: 'Variables:' before 'No. Variables:'" % path)
-            nvar = _int_field(fields, "no. variables", path)
-            lines = [val] if val else []
-            while len(lines) < nvar:
-                if pos >= len(buf):
-                    raise RawError("%s: file ends inside the variable list" % path)
-                text, pos = _line(buf, pos)
-                if text.strip():
-                    lines.append(text)
-            names = []
-            for i, text in enumerate(lines):
-                tok = text.split()
-                if len(tok) < 3 or tok[0] != str(i):
-                    raise RawError("%s: garbled variable line %d: %r" % (path, i, text))
-                names.append(tok[1].lower())
-            if len(set(names)) != len(names):
-                raise RawError("%s: duplicate vector names %s" % (path, names))
-            continue
-        fields[key] = val
-    missing = [k for k in _REQUIRED if k not in fields]
-    if names is None:
-        missing.append("variables")
-    if missing:
-        raise RawError("%s: header of plot %r lacks %s"
-                       % (path, fields.get("plotname", "?"), ", ".join(missing)))
-    return fields, names, key, pos
-
-
-def _int_field(fields, key, path):
-    try:
-        n = int(fields[key])
-    except ValueError:
-        raise RawError("%s: bad '%s' value %r" % (path, key, fields[key])) from None
-    if n <= 0:
-        raise RawError("%s: '%s' is %d" % (path, key, n))
-    return n
-
-
-def _parse_ascii(buf, pos, npts, nvar, cplx, path):
-    """Read npts ASCII points of nvar values. Returns (array, pos_after)."""
-    need = npts * (nvar + 1)            # each point: index + nvar values
-    tok = []
-    while len(tok) < need:
-        if pos >= len(buf):
-            break
-        start = pos
-        text, pos = _line(buf, pos)
-        if _KEY_RE.match(text.strip()):  # next plot header already
-            pos = start
-            break
-        tok.extend(text.split())
-    if len(tok) != need:
-        raise RawError("%s: No. Points %d with %d variables needs %d values, found %d "
-                       "(point count does not match)" % (path, npts, nvar, need, len(tok)))
-    out = np.empty((npts, nvar), complex if cplx else float)
-    for p in range(npts):
-        row = tok[p * (nvar + 1):(p + 1) * (nvar + 1)]
-        if row[0] != str(p):
-            raise RawError("%s: point index %r where %d expected" % (path, row[0], p))
-        for j, s in enumerate(row[1:]):
-            try:
-                if cplx:
-                    re_, im_ = s.split(",")
-                    out[p, j] = complex(float(re_), float(im_))
-                else:
-                    out[p, j] = float(s)
-            except ValueError:
-                raise RawError("%s: value %r at point %d, vector %d does not parse"
-                               % (path, s, p, j)) from None
-    return out, pos
+            raise RawError("%s: plot %d has no 'Binary:' or 'Values:' section" % (path, len(out)))
+        head = dict((k.decode().lower(), v.decode("latin-1").strip())
+                    for k, v in _FIELD_RE.findall(buf[pos:m.start()]))
+        missing = [k for k in ("plotname", "flags", "no. variables", "no. points")
+                   if k not in head]
+        if missing:
+            raise RawError("%s: header of plot %d lacks %s" % (path, len(out), ", ".join(missing)))
+        try:
+            nvar, npts = int(head["no. variables"]), int(head["no. points"])
+        except ValueError:
+            raise RawError("%s: plot %d: bad count in its header" % (path, len(out))) from None
+        if nvar <= 0 or npts <= 0:
+            raise RawError("%s: plot %d: %d variables, %d points" % (path, len(out), nvar, npts))
+        flags = head["flags"].lower().split()
+        if "complex" not in flags and "real" not in flags:
+            raise RawError("%s: unknown Flags %r" % (path, head["flags"]))
+        cplx = "complex" in flags
+        pos = m.end()
+        if m.group(1) == b"Binary":
+            nbytes = npts * nvar * (16 if cplx else 8)
+            if len(buf) - pos < nbytes:
+                raise RawError("%s: truncated binary payload in plot %r: %d bytes expected, "
+                               "%d present" % (path, head["plotname"], nbytes, len(buf) - pos))
+            pos += nbytes
+            rest = buf[pos:].lstrip()
+            if rest and not rest.startswith(b"Title:"):
+                raise RawError("%s: data after plot %r's %d points (point count does not "
+                               "match)" % (path, head["plotname"], npts))
+            pos = len(buf) - len(rest)
+        else:
+            t = _TITLE_RE.search(buf, pos)
+            end = t.start() if t else len(buf)
+            fields = len(buf[pos:end].split())
+            if fields != npts * (nvar + 1):
+                raise RawError("%s: plot %r: %d points of %d variables need %d fields, %d "
+                               "found (point count does not match)"
+                               % (path, head["plotname"], npts, nvar, npts * (nvar + 1), fields))
+            pos = end
+        out.append((head["plotname"], npts, cplx))
+    return out
 
 
 def read_raw(path):
-    """Read an ngspice raw file (binary or ASCII, one or more plots) -> list[Plot]."""
+    """Read an ngspice raw file (binary or ASCII, one or more plots) -> list[Plot].
+
+    The file is parsed by spicelib's RawRead (dialect ngspice). Every vector of every plot is
+    read at once (spicelib reads lazily) and must hold the header's point count; its values
+    must be finite."""
+    from spicelib import RawRead
+    from spicelib.raw.raw_classes import SpiceReadException
+
+    path = str(path)
     with open(path, "rb") as f:
         buf = f.read()
     if not buf.strip():
         raise RawError("%s: empty raw file" % path)
-    plots, pos = [], 0
-    while buf[pos:].strip():
-        fields, names, kind, pos = _header(buf, pos, path)
-        nvar = _int_field(fields, "no. variables", path)
-        npts = _int_field(fields, "no. points", path)
-        if len(names) != nvar:
-            raise RawError("%s: %d variables listed, header says %d"
-                           % (path, len(names), nvar))
-        flags = fields["flags"].lower().split()
-        cplx = "complex" in flags
-        if not cplx and "real" not in flags:
-            raise RawError("%s: unknown Flags %r" % (path, fields["flags"]))
-        if kind == "binary":
-            width = 16 if cplx else 8
-            nbytes = npts * nvar * width
-            if len(buf) - pos < nbytes:
-                raise RawError("%s: truncated binary payload in plot %r: %d bytes "
-                               "expected, %d present" % (path, fields["plotname"],
-                                                         nbytes, len(buf) - pos))
-            arr = np.frombuffer(buf, "<c16" if cplx else "<f8",
-                                npts * nvar, pos).reshape(npts, nvar)
-            pos += nbytes
-        else:
-            arr, pos = _parse_ascii(buf, pos, npts, nvar, cplx, path)
-        # whatever follows must be the next header (or nothing)
-        rest = buf[pos:].lstrip()
-        if rest and not _KEY_RE.match(_line(rest, 0)[0]):
-            raise RawError("%s: trailing data after plot %r (point count does not "
-                           "match or payload corrupted)" % (path, fields["plotname"]))
-        bad = ~np.isfinite(arr)
-        if bad.any():
-            p, j = np.argwhere(bad)[0]
-            raise RawError("%s: non-finite value (NaN/inf) in %s at point %d"
-                           % (path, names[j], p))
-        data = {n: arr[:, j].copy() for j, n in enumerate(names)}
-        plots.append(Plot(fields.get("title", ""), fields["plotname"],
-                          "complex" if cplx else "real", names, data))
+    heads = _layout(buf, path)
+    plots = []
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        if len(raw.plots) != len(heads):
+            raise RawError("%s: %d plot headers, spicelib read %d plots"
+                           % (path, len(heads), len(raw.plots)))
+        for p, (_, npts, cplx) in zip(raw.plots, heads):
+            names = [n.lower() for n in p.get_trace_names()]
+            if len(set(names)) != len(names):
+                raise RawError("%s: duplicate vector names %s" % (path, names))
+            if p.get_len() != npts:
+                raise RawError("%s: plot %r holds %d points, its header says %d (point "
+                               "count does not match)" % (path, p.get_plot_name(), p.get_len(),
+                                                          npts))
+            data = {}
+            for name, trace in zip(names, p.get_trace_names()):
+                w = np.asarray(p.get_trace(trace).get_wave(0))
+                w = w.astype(complex if cplx else float)
+                if w.size != npts:
+                    raise RawError("%s: %s holds %d points, the header says %d (truncated)"
+                                   % (path, name, w.size, npts))
+                bad = ~np.isfinite(w)
+                if bad.any():
+                    raise RawError("%s: non-finite value (NaN/inf) in %s at point %d"
+                                   % (path, name, int(np.argmax(bad))))
+                data[name] = w.copy()
+            flags = "complex" if cplx else "real"
+            plots.append(Plot(str(p.get_raw_property("Title")) if "Title" in
+                              p.get_raw_properties() else "", p.get_plot_name(), flags,
+                              names, data))
+    except RawError:
+        raise
+    except SpiceReadException as e:
+        msg = str(e)
+        if "Not enough data" in msg:
+            msg = "truncated payload: " + msg
+        raise RawError("%s: %s" % (path, msg)) from None
+    except ValueError as e:
+        raise RawError("%s: a value does not parse (%s)" % (path, e)) from None
+    except (KeyError, IndexError, EOFError, UnicodeDecodeError) as e:
+        raise RawError("%s: spicelib could not read it (%s: %s)"
+                       % (path, type(e).__name__, str(e).lower())) from None
     return plots
 
 

@@ -133,7 +133,13 @@ configuration of its name.
   leaves.inc a diagnostic die of the schematic leaves (Ia and Ib).
 - `lasvor/`: the measurement code (raw files, box TC, PSRR, settling, threshold extraction) and
   `make sim`; `tests/`: its tests, with inputs in tests/cases/ and the planted faults in
-  tests/faults/.
+  tests/faults/. Raw files are decoded by spicelib's RawRead (dialect ngspice), which reads
+  every raw file the benches write (DC sweeps, operating points, .noise with its 2,164
+  vectors, and the tests' binary and ASCII files of a transient and an AC plot in one file)
+  with the same values as the earlier hand-written reader. spicelib reads a payload shorter
+  than the file holds without complaint and reads lazily, so lasvor/raw.py walks each plot's
+  header and payload extent first and reads every vector at once; the tests of garbled,
+  truncated and miscounted files stand as before.
 - `layout/`: lasvor.tcl, the Magic script that draws lasvor_core, lasvor_startup, lasvor_out and
   the top cell lasvor into build/layout/; plot.py (doc/layout.png) and pg_cap.py.
 - `doc/`: failures.md (each design failure, cause and fix), design_review.rst (the
