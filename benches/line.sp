@@ -38,6 +38,8 @@ xrep6 r_v r_v 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 set num_threads=1
 save v(vref) i(vam) v(vdd) v(xdut.pg) v(xdut.xcore.a) v(xdut.xcore.g) v.xdiag.vp_i5s#branch v.xdiag.vp_ic#branch v.xdiag.vp_ib3#branch i(vr_da) i(vr_db) i(vr_v) @m.xrepa.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xrepb.msky130_fd_pr__pfet_01v8_lvt[gds]
 dc vsrc 1.62 1.98 0.01
+* the sweep, for the datasheet's curve (doc/plots.py)
+write line.raw v(vref) v(vdd)
 meas dc v_lo find v(vref) at=1.62
 meas dc v_hi find v(vref) at=1.98
 meas dc v_mid find v(vref) at=1.8

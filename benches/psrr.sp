@@ -22,6 +22,8 @@ if live
   set liveop = 1
 end
 ac dec 20 10 10meg
+* the sweep, for the datasheet's curve (doc/plots.py)
+write psrr.raw v(vref) v(vdd)
 let h = mag(v(vref) / v(vdd))
 let hpg = mag(v(xdut.pg) / v(vdd))
 meas ac h100k find vm(vref) at=100e3

@@ -39,8 +39,10 @@ let tstep = tr / 200
 if tstep gt 0.2e-6
   let tstep = 0.2e-6
 end
-save v(vref) v(vref0) v(vdd) v(xdut.pg) v(xdut.xstartup.x) v(xdut0.xstartup.x) v.xprb.vp_i5s#branch v.xprb.vp_ic#branch v.xprb.vp_ib3#branch v.xprb0.vp_i5s#branch v.xprb0.vp_ic#branch v.xprb0.vp_ib3#branch i(vam)
+save v(vsrc) v(vref) v(vref0) v(vdd) v(xdut.pg) v(xdut.xstartup.x) v(xdut0.xstartup.x) v.xprb.vp_i5s#branch v.xprb.vp_ic#branch v.xprb.vp_ib3#branch v.xprb0.vp_i5s#branch v.xprb0.vp_ic#branch v.xprb0.vp_ib3#branch i(vam)
 tran $&tstep $&tstop
+* the waveforms, for the datasheet's curve (doc/plots.py)
+write startup.raw v(vsrc) v(vdd) v(vref) v(vref0) v(xdut.pg)
 let tcross = tr * 1.62 / vsup
 let tend = tstop * 0.999
 meas tran vfin find v(vref) at=$&tend
