@@ -9,6 +9,11 @@
 #   make pex                            extract the drawn cells, print PG's capacitance and the area,
 #                                       and re-simulate the (E) benches on the extraction at the
 #                                       three locked corners
+#   make logic                          the ripple aggressor's Icarus benches: the self-checking
+#                                       bench and the reset test (logic/sim.sh)
+#   make flow                           the aggressor through the stock OpenROAD flow on sky130hd into
+#                                       build/flow/, timed at the slow and fast corners (logic/flow.sh;
+#                                       FLOW_CORES cores, all of them unless set)
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 CORNER   ?= tt
@@ -19,7 +24,7 @@ CODE     ?= 4
 LEAVES   := lasvor_startup lasvor_ptat lasvor_loops lasvor_sum lasvor_out
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex
+.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex logic flow
 all: netlist
 
 netlist: $(NETLISTS)
@@ -55,6 +60,17 @@ pex: pg-cap
 	signoff extract signoff/lasvor_layout.toml -j $(SIGNOFF_JOBS)
 	@set -e; for b in $(PEX_BENCHES); do for c in tt ss_cold ff_hot; do \
 	  signoff sim signoff/lasvor.toml $$b --corner $$c -j $(SIGNOFF_JOBS); done; done
+
+# The aggressor's benches: each prints its figure, which must be 0.
+logic:
+	@mkdir -p build/logic
+	logic/sim.sh bench >build/logic/bench.out; s=$$?; cat build/logic/bench.out; \
+	  [ $$s -eq 0 ] && grep -qx 'failures = 0' build/logic/bench.out
+	logic/sim.sh reset >build/logic/reset.out; s=$$?; cat build/logic/reset.out; \
+	  [ $$s -eq 0 ] && grep -qx 'unknown_outputs = 0' build/logic/reset.out
+
+flow:
+	logic/flow.sh
 
 sim: netlist
 	$(PYTHON) -m lasvor.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)
