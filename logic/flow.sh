@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ripple_lfsr through the stock OpenROAD flow on sky130hd (logic/config.mk), then its routed
-# netlist timed with its extracted parasitics at each corner of CORNERS, one OpenROAD session a
+# netlist timed with its extracted parasitics at each corner of CORNERS, one OpenROAD run a
 # corner, with a 5% derate (logic/sta.tcl). From the project's root; writes build/flow/.
 # Prints route_violations = N (detailed router), setup_slack_ns = X and hold_slack_ns = X (the
 # worst over the corners). Any failed step, missing report or unparsed number prints failing
@@ -59,7 +59,7 @@ echo "flow: die $("${orfs[@]}" -s print-DIE_AREA | sed -n 's/^DIE_AREA: //p') um
 sed -n '/^Cell type report/,/^  Total/p' "$logs/6_report.log" | sed 's/^/flow: /'
 grep '^Design area' "$logs/6_report.log" | sed 's/^/flow: /'
 
-# Timing at each corner, one session a corner.
+# Timing at each corner, one OpenROAD run a corner.
 corners=$("${orfs[@]}" -s print-CORNERS | sed -n 's/^CORNERS: //p')
 [ -n "$corners" ] || fail "no CORNERS in logic/config.mk"
 setup=""; hold=""
