@@ -1,4 +1,5 @@
-# ripple_lfsr: one clock at 50 MHz, the rate of an always-on domain; rst_n is released
+# ripple_lfsr: one clock at 50 MHz, faster than an always-on domain runs, so the block closes
+# with margin at any slower clock it is given; rst_n is released
 # synchronously to clk by its source, and q drives the next block. 5% derate, early and late.
 current_design ripple_lfsr
 
