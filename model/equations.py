@@ -1,0 +1,159 @@
+"""LASVOR's equations (LASVOR architecture, sections 1, 2 and 5).
+
+    I4 = b4 (VREF - VTH4 - VD/2) VD                  MN4 in deep triode, gate on VREF
+    I6 = m I4 = b6/2 (VREF - VTH6)^alpha             MN6 saturated, gate = drain = VREF
+    VD = VT ln N + (n+1) VT ln(Ia/Ib) + offset       the PNP pair through MN1/MN2
+    VTH(T) = VTH0 - k T,  b(T) = b0 (T/T0)^-mu       T in kelvin
+
+With alpha = 2 and VTH4 = VTH6 the pair of laws has the closed form
+
+    Vov = VD [m r + sqrt(m^2 r^2 - m r)],  r = b4/b6 = K4/K6
+
+and VREF = VTH0 - k T + c T with c = (kB/q) ln N [m r + sqrt(m^2 r^2 - m r)]: zero TC where c = k.
+"""
+
+import numpy as np
+
+KB_Q = 1.380649e-23 / 1.602176634e-19      # V/K
+T0 = 300.15                                 # K, reference of the mobility law
+ZERO_C = 273.15
+
+
+def vt(temp_c):
+    """Thermal voltage kT/q at temp_c (C)."""
+    return KB_Q * (np.asarray(temp_c, float) + ZERO_C)
+
+
+def closed_form_g(x):
+    """g(x) = x + sqrt(x^2 - x), x = m r: Vov = VD g(m r). Needs x >= 1 (a real root)."""
+    x = np.asarray(x, float)
+    if np.any(x < 1):
+        raise ValueError("m r = %s < 1: no operating point" % np.min(x))
+    return x + np.sqrt(x * x - x)
+
+
+def closed_form_vov(vd, m, r):
+    """Vov = VD [m r + sqrt(m^2 r^2 - m r)] (square laws, one threshold)."""
+    return np.asarray(vd, float) * closed_form_g(np.asarray(m, float) * r)
+
+
+def slope_c(n_ratio, m, r):
+    """c = (kB/q) ln N [m r + sqrt(m^2 r^2 - m r)] in V/K: Vov's slope with VD = VT ln N."""
+    return KB_Q * np.log(n_ratio) * closed_form_g(m * r)
+
+
+def zero_tc_mr(n_ratio, k):
+    """The m r at which c = k (zero TC): g(m r) = k / ((kB/q) ln N), solved for m r."""
+    g = k / (KB_Q * np.log(n_ratio))
+    if g < 1:
+        raise ValueError("k = %g V/K is below (kB/q) ln N: no zero-TC m r" % k)
+    # g = x + sqrt(x^2 - x)  =>  (g - x)^2 = x^2 - x  =>  x = g^2 / (2 g - 1)
+    return g * g / (2 * g - 1)
+
+
+def m_sensitivity(x):
+    """d ln Vov / d ln m = x g'(x) / g(x) (about 1.155 at m r = 2.4)."""
+    x = np.asarray(x, float)
+    s = np.sqrt(x * x - x)
+    return x * (1 + (2 * x - 1) / (2 * s)) / closed_form_g(x)
+
+
+def line_gain(vov, mr, dm_rel, dab_rel, vd, temp_c, n):
+    """dVREF/dVDD (V/V) of section 5:
+        Vov (S_m dm/m + (n+1) (VT/VD) d(Ia/Ib)/(Ia/Ib)),  S_m = m_sensitivity(m r),
+    with dm_rel and dab_rel the relative drifts per volt of m and Ia/Ib. The second term is
+    VD's drift (n+1) VT d ln(Ia/Ib) through S_VD = d ln Vov / d ln VD = 1."""
+    return vov * (m_sensitivity(mr) * dm_rel + (n + 1) * vt(temp_c) / vd * dab_rel)
+
+
+def vth_line(p, temp_c, which):
+    tk = np.asarray(temp_c, float) + ZERO_C
+    return p["vth%s0_v" % which] - p["k%s_v_per_k" % which] * tk
+
+
+def beta(p, temp_c, which):
+    tk = np.asarray(temp_c, float) + ZERO_C
+    return p["beta%s0" % which] * (tk / T0) ** (-p["mu%s" % which])
+
+
+def i4_law(p, v, vd, temp_c):
+    """MN4's triode law: b4 (V - VTH4 - VD/2) VD."""
+    return beta(p, temp_c, "4") * (v - vth_line(p, temp_c, "4") - vd / 2) * vd
+
+
+def i6_law(p, v, temp_c, dvth=0.0):
+    """MN6's saturation law: b6/2 (V - VTH6)^alpha (0 below threshold)."""
+    ov = np.maximum(v - vth_line(p, temp_c, "6") - dvth, 0.0)
+    return 0.5 * beta(p, temp_c, "6") * ov ** p["alpha6"]
+
+
+def solve_vref(p, temp_c, vd, m, e4=0.0, dvth6=0.0, iters=40):
+    """VREF from m I4(VREF, VD) = I6(VREF): the larger root (the live state), elementwise
+    (numpy broadcasting). The root is bracketed on a grid of Vov6 from 10 mV to 0.6 V (the last
+    grid point where m I4 still exceeds I6), then bisected. e4 is a relative error of MN4's law
+    and dvth6 a threshold offset of MN6 (mismatch)."""
+    temp_c, vd, m, e4, dvth6 = np.broadcast_arrays(*(np.asarray(a, float)
+                                                     for a in (temp_c, vd, m, e4, dvth6)))
+    base = vth_line(p, temp_c, "6") + dvth6
+
+    def f(v):
+        return m * (1 + e4) * i4_law(p, v, vd, temp_c) - i6_law(p, v, temp_c, dvth6)
+
+    grid = np.linspace(0.01, 0.6, 60)
+    fg = np.array([f(base + g) for g in grid])          # (grid, ...)
+    pos = fg > 0
+    if np.any(~pos.any(axis=0)) or np.any(pos[-1]):
+        raise ValueError("no live root of m I4 = I6 for Vov6 in 10 mV..0.6 V (m %s..%s, VD "
+                         "%s..%s V)" % (m.min(), m.max(), vd.min(), vd.max()))
+    last = pos.shape[0] - 1 - np.argmax(pos[::-1], axis=0)   # last grid index with f > 0
+    lo, hi = base + grid[last], base + grid[last + 1]
+    for _ in range(iters):
+        mid = 0.5 * (lo + hi)
+        up = f(mid) > 0
+        lo = np.where(up, mid, lo)
+        hi = np.where(up, hi, mid)
+    return 0.5 * (lo + hi)
+
+
+def m_of(p, j, vref):
+    """m at temperature index j with MP4's drain at vref: the mirror's array ratio (MP4 at its
+    drain, MPc at D3) times the share Ic/I4 of the core."""
+    i4arr = np.interp(vref, p["vr4_v"], p["imp4_a"][j])
+    return i4arr / p["impc_a"][j] * p["ic_a"][j] / p["i4_a"][j]
+
+
+def vref_of_t(p, vdd=None):
+    """The model's VREF over the sweep p['temp_c'] at the nominal code, at the corner's supply
+    or at vdd (through the supply gains of VD and m). m follows VREF through MP4's drain."""
+    temp = np.asarray(p["temp_c"], float)
+    dv = 0.0 if vdd is None else vdd - p["vdd_v"]
+    vd = np.asarray(p["vd_v"], float) * (1 + p["gain_vd_per_v"] * dv)
+    v = np.full(temp.shape, 0.78)
+    for _ in range(4):
+        m = np.array([m_of(p, j, v[j]) for j in range(temp.size)]) * (1 + p["gain_m_per_v"] * dv)
+        v = solve_vref(p, temp, vd, m)
+    return v
+
+
+def vref_closed_form(p):
+    """The first, simple form: VTH6's line plus the closed-form Vov, r from the finger counts."""
+    temp = np.asarray(p["temp_c"], float)
+    v = np.full(temp.shape, 0.78)
+    for _ in range(3):
+        m = np.array([m_of(p, j, v[j]) for j in range(temp.size)])
+        v = p["vth_sq0_v"] - p["k_sq_v_per_k"] * (temp + ZERO_C) + closed_form_vov(
+            p["vd_v"], m, p["r_counts"])
+    return v
+
+
+def psrr_db(p, freq):
+    """PSRR (positive dB) of VREF against VDD from the summing node's balance:
+        vref (gm6 + gds4 + j w C) = gm4 (vdd - vpg) + gds4 vdd
+    with PG's response vpg/vdd from the probed core, MP4's gm4 and gds4 from its replica, gm6
+    from MN6's law at its current and C = the output MIM plus the 2 pF next stage."""
+    f = np.asarray(freq, float)
+    h_pg = np.interp(np.log10(f), np.log10(p["ac_freq_hz"]), p["pg_ac_re"]) + 1j * np.interp(
+        np.log10(f), np.log10(p["ac_freq_hz"]), p["pg_ac_im"])
+    num = p["gm4_s"] * (1 - h_pg) + p["gds4_s"]
+    den = p["gm6_s"] + p["gds4_s"] + 2j * np.pi * f * p["cout_f"]
+    return -20 * np.log10(np.abs(num / den))
