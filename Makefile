@@ -6,6 +6,8 @@
 #   make layout                         the drawn cells' GDS (layout/lasvor.tcl) into build/layout/
 #   make layout-plot                    doc/layout.png, a picture of the top cell
 #   make pg-cap                         PG's capacitance to ground from the top cell's extraction
+#   make model                          the error-and-noise model at the three locked corners and its
+#                                       mismatch yield record (build/model/), after make netlist layout
 #   make pex                            extract the drawn cells, print PG's capacitance and the area,
 #                                       and re-simulate the (E) benches on the extraction at the
 #                                       three locked corners
@@ -19,7 +21,7 @@ CODE     ?= 4
 LEAVES   := lasvor_startup lasvor_ptat lasvor_loops lasvor_sum lasvor_out
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex
+.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex model
 all: netlist
 
 netlist: $(NETLISTS)
@@ -55,6 +57,13 @@ pex: pg-cap
 	signoff extract signoff/lasvor_layout.toml -j $(SIGNOFF_JOBS)
 	@set -e; for b in $(PEX_BENCHES); do for c in tt ss_cold ff_hot; do \
 	  signoff sim signoff/lasvor.toml $$b --corner $$c -j $(SIGNOFF_JOBS); done; done
+
+# the model's block runs (bench model, one corner at a time through signoff), its predictions
+# (build/model/report.txt) and the long mismatch record (build/model/yield.txt)
+MODEL_DIES ?= 10000
+MODEL_SEED ?= 1
+model: netlist layout
+	$(PYTHON) -m model --dies $(MODEL_DIES) --seed $(MODEL_SEED) -j $(SIGNOFF_JOBS)
 
 sim: netlist
 	$(PYTHON) -m lasvor.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)
