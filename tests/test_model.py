@@ -1,0 +1,165 @@
+"""The model's equations against hand values, and its inputs that must fail."""
+
+import json
+
+import numpy as np
+import pytest
+
+from model import equations as eq
+from model import params as mp
+from model import yield_mc
+from model.fit import FitError, fit_sat_law
+from lasvor.raw import RawError, read_raw
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_closed_form_hand_value():
+    # m r = 2.4, VD = 54 mV: Vov = 0.054 (2.4 + sqrt(5.76 - 2.4)) = 0.054 * 4.23303 V
+    assert eq.closed_form_vov(0.054, 1.2, 2.0) == pytest.approx(0.054 * 4.233030, rel=1e-6)
+
+
+def test_closed_form_is_a_root_of_both_laws():
+    # b4 (Vov - VD/2) VD m = b6/2 Vov^2 with b4 = r b6 (one threshold, square laws)
+    vd, m, r = 0.05, 1.1, 2.2
+    vov = eq.closed_form_vov(vd, m, r)
+    assert m * r * (vov - vd / 2) * vd == pytest.approx(0.5 * vov ** 2, rel=1e-12)
+
+
+def test_closed_form_needs_mr_above_one():
+    with pytest.raises(ValueError):
+        eq.closed_form_vov(0.05, 0.4, 2.0)
+
+
+def test_zero_tc_condition_c_equals_k():
+    k = 0.76e-3
+    x = eq.zero_tc_mr(8, k)
+    assert eq.slope_c(8, x, 1.0) == pytest.approx(k, rel=1e-12)
+    assert 2.0 < x < 3.0                      # about 2.4 at N = 8 (section 1)
+
+
+def test_m_sensitivity_section5():
+    # d ln Vov / d ln m at m r = 2.4 is the line-gain formula's 1.155 (section 5)
+    assert eq.m_sensitivity(2.4) == pytest.approx(1.155, abs=2e-3)
+    h = 1e-6
+    num = (np.log(eq.closed_form_vov(0.05, 2.4 * (1 + h), 1.0))
+           - np.log(eq.closed_form_vov(0.05, 2.4 * (1 - h), 1.0))) / (2 * h)
+    assert eq.m_sensitivity(2.4) == pytest.approx(num, rel=1e-6)
+
+
+def test_line_gain_formula():
+    # 1.155 Vov (dm/m + (n+1) (VT/VD) d(Ia/Ib)/(Ia/Ib)) per volt, each term by hand
+    vov, vd, n = 0.23, 0.054, 1.5
+    vt27 = eq.vt(27.0)
+    assert vt27 == pytest.approx(0.025865, rel=1e-4)
+    g_m = eq.line_gain(vov, 2.4, 1e-3, 0.0, vd, 27.0, n)
+    assert g_m == pytest.approx(1.155 * 0.23 * 1e-3, rel=2e-3)
+    g_ab = eq.line_gain(vov, 2.4, 0.0, 1e-3, vd, 27.0, n)
+    assert g_ab == pytest.approx(0.23 * 2.5 * vt27 / vd * 1e-3, rel=1e-9)
+    assert g_ab > 0 and eq.line_gain(vov, 2.4, 0.0, -1e-3, vd, 27.0, n) == pytest.approx(-g_ab)
+
+
+def _square_law_params():
+    # square laws with one threshold line and b4 = 2 b6: solve_vref must equal the closed form
+    return dict(vth60_v=0.78, k6_v_per_k=0.76e-3, beta60=4e-5, mu6=1.5, alpha6=2.0,
+                vth40_v=0.78, k4_v_per_k=0.76e-3, beta40=8e-5, mu4=1.5)
+
+
+def test_solve_vref_reduces_to_closed_form():
+    p = _square_law_params()
+    t = np.array([-20.0, 27.0, 85.0])
+    vd = eq.vt(t) * np.log(8)
+    v = eq.solve_vref(p, t, vd, 1.2)
+    want = 0.78 - 0.76e-3 * (t + 273.15) + eq.closed_form_vov(vd, 1.2, 2.0)
+    assert v == pytest.approx(want, abs=1e-9)
+
+
+def test_solve_vref_gain_of_mn6_offset():
+    # a higher MN6 threshold raises VREF through the positive self-bias loop (VREF -> MN4 ->
+    # I4 -> MP4 -> VREF, section 4): dVREF/dVTH6 = 1 / (1 - m r VD / Vov), about 2.3
+    p = _square_law_params()
+    vd, m = 0.054, 1.2
+    v0 = eq.solve_vref(p, 27.0, vd, m)
+    v1 = eq.solve_vref(p, 27.0, vd, m, dvth6=1e-6)
+    vov = eq.closed_form_vov(vd, m, 2.0)
+    assert (v1 - v0) / 1e-6 == pytest.approx(1 / (1 - m * 2.0 * vd / vov), rel=1e-3)
+
+
+def test_solve_vref_no_root_raises():
+    with pytest.raises(ValueError):
+        eq.solve_vref(_square_law_params(), 27.0, 0.054, 0.3)
+
+
+def test_sat_law_fit_recovers_known_law():
+    t = np.arange(-20.0, 86.0, 5.0)
+    vg = np.arange(0.4, 1.0, 0.002)
+    tk = t[:, None] + 273.15
+    i6 = 0.5 * 5e-5 * (tk / eq.T0) ** -1.4 * np.maximum(vg - (0.77 - 0.78e-3 * tk), 1e-9) ** 2.15
+    iop = np.full(t.size, 1.2e-6)
+    s = fit_sat_law(t, vg, i6, iop)
+    assert s["vth0_v"] == pytest.approx(0.77, abs=1e-6)
+    assert s["k_v_per_k"] == pytest.approx(0.78e-3, rel=1e-5)
+    assert s["alpha"] == pytest.approx(2.15, rel=1e-5)
+
+
+def test_sat_law_fit_nan_raises():
+    t = np.arange(-20.0, 86.0, 5.0)
+    vg = np.arange(0.4, 1.0, 0.002)
+    i6 = np.full((t.size, vg.size), np.nan)
+    with pytest.raises(FitError):
+        fit_sat_law(t, vg, i6, np.full(t.size, 1e-6))
+
+
+def _record():
+    with open(CASES / "model_params.json") as f:
+        return json.load(f)
+
+
+def test_record_case_is_complete():
+    mp.check(_record())
+
+
+def test_record_lacking_a_field_raises():
+    p = _record()
+    del p["sigma_unit_rel"]
+    with pytest.raises(mp.ParamError, match="sigma_unit_rel"):
+        mp.check(p)
+
+
+def test_record_with_nan_raises(tmp_path):
+    p = _record()
+    p["vd_v"][3] = float("nan")
+    with pytest.raises(mp.ParamError, match="vd_v"):
+        mp.check(p)
+    bad = tmp_path / "p.json"
+    bad.write_text(json.dumps(_record())[:-40])
+    with pytest.raises(mp.ParamError):
+        mp.load(bad)
+
+
+def test_record_short_list_raises():
+    p = _record()
+    p["i4_a"] = p["i4_a"][:-1]
+    with pytest.raises(mp.ParamError, match="i4_a"):
+        mp.check(p)
+
+
+def test_model_on_record_case():
+    # the committed tt record: VREF near 0.774 V, flat to a few mV, PSRR finite
+    p = _record()
+    v = eq.vref_of_t(p)
+    assert 0.76 < v.min() and v.max() < 0.79 and v.max() - v.min() < 0.005
+    assert 20 < eq.psrr_db(p, [1e5])[0] < 120
+
+
+def test_yield_record_fixed_seed():
+    p = _record()
+    a = yield_mc.run(p, 200, 7)
+    b = yield_mc.run(p, 200, 7)
+    assert np.array_equal(a["tc_best"], b["tc_best"])
+    assert np.all(a["tc_best"] <= a["tc_nominal"] + 1e-12)    # trim never worsens the box
+
+
+def test_raw_cut_short_raises(raw_dir):
+    with pytest.raises(RawError):
+        read_raw(raw_dir / "garbled.raw")
