@@ -360,6 +360,9 @@ def main():
     fig("psrr_100k_top_db", float(-20 * np.log10(np.abs(np.interp(
         np.log10(f100), np.log10(fa), np.abs(core["vref_ac_top"]))))))
     fig("vref_err_at_c", float(core["temp"][np.argmax(err)]))
+    if not live:
+        note("largest |model - extracted| %.3f mV, not judged: a die is outside the live window"
+             % (err.max() * 1e3))
     fig("vref_err_mv", err.max() * 1e3 if live else FAIL)
     note("model %s: %.1f s" % (corner, time.time() - t0))
     return 0
