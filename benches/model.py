@@ -58,6 +58,7 @@ LEAVES_INC = os.path.join(bu.ROOT, "benches", "leaves.inc")
 MIM_2PF = "sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1"
 VG = (0.2, 1.0, 0.002)             # replicas' VGS sweep
 VR4 = (0.70, 0.90)                 # MP4's drain at two voltages; the model interpolates at VREF
+F_NOISE = 1e3                      # Hz, the noise row's frequency
 DPG = 1e-3                         # PG's step for MP4's transconductance
 N_MM = 100                         # separate instances of each replica under mismatch
 
@@ -92,6 +93,9 @@ def core_deck(vdd, header, netlist):
               "save v(xprb.pg) v(vddp) v(vref) v(vdd) i(vcx)",
               "ac dec 10 10 10meg",
               "write core_ac.raw",
+              "save all",
+              "noise v(xprb.pg) vsrc lin 1 %g %g" % (F_NOISE, F_NOISE),
+              "write core_noise.raw onoise_spectrum",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -149,6 +153,23 @@ def mir_deck(vdd, header, core):
                   "alter vpg dc = %.9g" % pg, "alter vpgg dc = %.9g" % (pg - DPG),
                   "op", "write mir.raw"]
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(vdd, temp, header, p):
+    """The drain-current noise at F_NOISE of MN6 (gate and drain on VREF) and of MP4 (gate on
+    PG, drain on VREF), each read through a noiseless current-controlled source (1 V/A)."""
+    lines = ["* LASVOR bench model: drain-current noise of MN6 and MP4 at their operating point",
+             ".include %s" % header, replicas(), ".include %s" % bu.NOMINAL_INC,
+             "vr r 0 dc %.9g ac 1" % p["vref_op_v"], "vdr rvdd 0 dc %g" % vdd,
+             "vpg rpg 0 dc %.9g" % p["pg_op_v"], "xtr rvdd 0 r0 r1 r2 nominal_trim",
+             "va6 r r6 0", "x6 r6 0 rep_mn6", "h6 h6 0 va6 1",
+             "vap r rp 0", "xmp4 rvdd 0 rpg rp r0 r1 r2 rep_mp4", "hp hp 0 vap 1",
+             ".control", "set num_threads=1", "option temp = %g" % temp, "save all",
+             "noise v(h6) vr lin 1 %g %g" % (F_NOISE, F_NOISE),
+             "write noise6.raw onoise_spectrum",
+             "noise v(hp) vr lin 1 %g %g" % (F_NOISE, F_NOISE),
+             "write noisep.raw onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -218,7 +239,9 @@ def read_core(workdir):
                ib_v=pv.vec("v.xleaf.vp_ib#branch"), vref_top_v=pv.vec("v(vref)"),
                freq=np.real(pa.data[pa.names[0]]), pg_ac=pa.vec("v(xprb.pg)"),
                vdd_ac=pa.vec("v(vddp)"), vref_ac_top=pa.vec("v(vref)"),
-               vsrc_ac=pa.vec("v(vdd)"), icx_ac=pa.vec("i(vcx)"))
+               vsrc_ac=pa.vec("v(vdd)"), icx_ac=pa.vec("i(vcx)"),
+               pg_noise=float(bu.one_plot(os.path.join(workdir, "core_noise.raw"))
+                              .vec("onoise_spectrum")[0]))
     return out
 
 
@@ -331,6 +354,10 @@ def main():
     dev = read_dev(workdir, core)
     p = fit_corner(core, dev, vdd, temp, corner, counts())
     small_signal(p, core, dev, temp)
+    run(workdir, "noise.sp", noise_deck(vdd, temp, header, p))
+    p["in6_a"] = float(bu.one_plot(os.path.join(workdir, "noise6.raw")).vec("onoise_spectrum")[0])
+    p["inp4_a"] = float(bu.one_plot(os.path.join(workdir, "noisep.raw")).vec("onoise_spectrum")[0])
+    p["vn_pg_v"] = core["pg_noise"]
     run(workdir, "mm.sp", mm_deck(vdd, temp, header, p, workdir))
     p.update(read_mm(workdir))
     mp.check(p)
@@ -359,6 +386,7 @@ def main():
     fa = core["freq"]
     fig("psrr_100k_top_db", float(-20 * np.log10(np.abs(np.interp(
         np.log10(f100), np.log10(fa), np.abs(core["vref_ac_top"]))))))
+    fig("noise_1k_model_uv", float(eq.noise_density(p)) * 1e6)
     fig("vref_err_at_c", float(core["temp"][np.argmax(err)]))
     if not live:
         note("largest |model - extracted| %.3f mV, not judged: a die is outside the live window"

@@ -157,3 +157,17 @@ def psrr_db(p, freq):
     num = p["gm4_s"] * (1 - h_pg) + p["gds4_s"]
     den = p["gm6_s"] + p["gds4_s"] + 2j * np.pi * f * p["cout_f"]
     return -20 * np.log10(np.abs(num / den))
+
+
+def noise_density(p):
+    """Output noise density (V/rtHz) at the noise row's frequency, an estimate from .noise of
+    the blocks: MN6's and MP4's drain-current noise and PG's noise on the probed core (through
+    MP4's gm), all into the summing node, whose impedance is 1 / (gm6 - m b4 VD) with the
+    self-bias loop VREF -> MN4 -> I4 -> MP4 -> VREF closed (section 4):
+        S_vref = (i_n6^2 + i_n4p^2 + gm4^2 v_n,pg^2) Z^2."""
+    j = int(np.argmin(np.abs(np.asarray(p["temp_c"]) - p["temp_op_c"])))
+    g_sb = p["m_op"] * beta(p, p["temp_op_c"], "4") * p["vd_v"][j]
+    z = 1.0 / (p["gm6_s"] - g_sb)
+    if z <= 0:
+        raise ValueError("the self-bias loop's gain is not below 1: no noise estimate")
+    return z * np.sqrt(p["in6_a"] ** 2 + p["inp4_a"] ** 2 + (p["gm4_s"] * p["vn_pg_v"]) ** 2)

@@ -18,7 +18,8 @@ SCALARS = ("vdd_v", "temp_op_c", "vth60_v", "k6_v_per_k", "beta60", "mu6", "alph
            "gain_vd_per_v", "gain_m_per_v", "gain_ia_ib_per_v", "gain_i4_per_v",
            "vref_op_v", "vd_op_v", "pg_op_v", "i6_op_a", "ia_op_a", "m_op", "n1",
            "gm4_s", "gds4_s", "gm6_s", "cout_f", "sigma_vgs6_v", "sigma_i4_rel",
-           "sigma_unit_rel", "sigma_vgs1_v", "sigma_veb_v", "mm_instances")
+           "sigma_unit_rel", "sigma_vgs1_v", "sigma_veb_v", "mm_instances", "in6_a",
+           "inp4_a", "vn_pg_v")
 LISTS = ("temp_c", "vd_v", "pg_v", "i4_a", "ic_a", "ia_ib", "impc_a")
 TABLES = ("imp4_a",)               # one row of MP4's currents (at vr4_v) per temperature
 OTHER = ("vr4_v", "ac_freq_hz", "pg_ac_re", "pg_ac_im")
