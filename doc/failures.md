@@ -134,3 +134,19 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
   the corners and 8.3% at the crossings. At 85 C the sense device releases 100 mV or more below the final VREF, and the core
   climbs the rest alone in about 20 us; a trip that drifts less with temperature would shorten
   it.
+
+## F13. The model's closed form missed the extracted VREF by 16.5 mV
+- Seen: model bench, extracted, nominal code: the closed form of LASVOR architecture, section 1
+  (square laws, one threshold, r = 2 from the finger counts) was 16.5 mV off at tt, 16.3 at
+  ss_cold and 16.6 at ff_hot (row model_agreement: at most 2 mV). With MN6's exponent left free
+  (a prototype on the tt data) it was 32 to 39 mV off.
+- Cause: MN4 in deep triode and MN6 in saturation do not share one threshold line: MN4's
+  low-VDS intercept sits about 16 mV above MN6's saturation-law intercept (0.783 against
+  0.767 V at tt), the effective r is 2.23 rather than 2, and MN6's law has an exponent of
+  about 2.16 (kit notes: the intercept of a device's saturation law sits above the low-VDS
+  extrapolation).
+- Fix: two laws, each fitted on the kit device as drawn at its own bias (MN4 in triode at the
+  core's VD, MN6 saturated at its own current), each with its own threshold line VTH0 - kT and
+  mobility term; VREF solves m I4 = I6. Now 1.02 / 0.98 / 1.02 mV at tt / ss_cold / ff_hot
+  (model bench, extracted). The bench still prints the closed form's error
+  (closed_form_err_mv).
