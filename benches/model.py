@@ -11,11 +11,17 @@ runs at the corner being run, never from the VREF curve it is compared with:
            (model/netlist.py): MN6 (two stacks of two fingers) and MN4 (four stacks) swept in
            VGS at each temperature, MN4 at the core's VD; MP4 (the sum leaf without MN6, at
            the nominal code) and MPc at the core's PG, for m; MN1 for its slope factor n.
+  held.sp  the extracted core and start-up with VREF held at the probed die's operating
+           point: with PG held as well, the admittance from VDD into VREF with PG following
+           VDD (Y_dv) and VREF's own (Y_n); with PG free, PG's noise with the self-bias loop
+           open. With noise.sp (MN6's and MP4's drain-current noise) these feed the model's
+           PSRR and output noise (model/equations.py).
   mm.sp    the same replicas under the kit's mismatch (signoff's header with MC_MM_SWITCH=1,
            one seed, many separate instances): the sigmas the yield record uses.
 The comparison: the whole reference (lasvor, the top cell: its flat extraction) at the nominal
 code (benches/nominal.inc), VDD from the corner's supply through 10 ohm, the 2 pF next stage,
-'dc temp -20 85 5', in core.sp beside the probed die.
+'dc temp -20 85 5', its AC response to VDD and its output noise at 1 kHz, in core.sp beside the
+probed die.
 
 Live check (DR6): the top die's VREF(27 C) and supply current within the live window of
 benches/nominal.inc and VREF above its floor over the sweep; the probed die likewise. A dead
@@ -23,7 +29,10 @@ die prints vref_err_mv = 9999 (with the fitted parameters); a failed simulation 
 vref_err_mv = 9999 and exits 1.
 
 Prints vref_err_mv (largest |model - extracted| over the sweep), the parameters (vth0_v, k_mv_per_k,
-alpha6, vd_27c_mv, i4_27c_ua, m_27c, r, ia_ib_27c, n1, ...) and the model's PSRR at 100 kHz.
+alpha6, vd_27c_mv, i4_27c_ua, m_27c, r, ia_ib_27c, n1, ...), the model's PSRR at 100 kHz and
+noise at 1 kHz beside the top cell's (psrr_100k_db_model, psrr_100k_db_top, vn_1k_uv_model,
+vn_1k_uv_top, their differences), and self_bias_eq_over_ac, m b4 VD over -gm4 dPG/dVREF of the
+held core.
 Writes params.json (the fitted parameters, model.params) into $SIGNOFF_DIR for make model.
 """
 
@@ -61,6 +70,8 @@ VR4 = (0.70, 0.90)                 # MP4's drain at two voltages; the model inte
 F_NOISE = 1e3                      # Hz, the noise row's frequency
 DPG = 1e-3                         # PG's step for MP4's transconductance
 N_MM = 100                         # separate instances of each replica under mismatch
+AC_SWEEP = "dec 10 10 10meg"       # the AC runs' frequencies (core and held core)
+PG_HELD_TOL = 0.02                 # V, the held core's PG against the probed die's
 
 CORE_SAVE = ("v(vref) i(vam) i(vamp) v(xprb.d3) v(xprb.pg) v(vrefp) i(vaml) "
              "v.xprb.vp_i5s#branch v.xprb.vp_ic#branch v.xprb.vp_ib3#branch "
@@ -91,10 +102,10 @@ def core_deck(vdd, header, netlist):
               "dc vsrc %g %g %g" % (V_LO, V_HI, V_STEP),
               "write core_v.raw",
               "save v(xprb.pg) v(vddp) v(vref) v(vdd) i(vcx)",
-              "ac dec 10 10 10meg",
+              "ac %s" % AC_SWEEP,
               "write core_ac.raw",
               "save all",
-              "noise v(xprb.pg) vsrc lin 1 %g %g" % (F_NOISE, F_NOISE),
+              "noise v(vref) vsrc lin 1 %g %g" % (F_NOISE, F_NOISE),
               "write core_noise.raw onoise_spectrum",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -173,6 +184,57 @@ def noise_deck(vdd, temp, header, p):
     return "\n".join(lines) + "\n"
 
 
+def held_deck(vdd, temp, header, netlist, v_ref, v_pg):
+    """The extracted core and start-up with VREF held at the probed die's operating point: die
+    a with PG held too (VDD into VREF with PG following VDD, then VREF's own admittance), die b
+    with PG free (PG's noise with the self-bias loop open, and PG's response to VREF)."""
+    lines = ["* LASVOR bench model: the core and start-up with VREF held",
+             ".include %s" % header, ".include %s" % netlist]
+    lines += bu.includes_beyond(netlist, bu.LEVELS + bu.LEAVES)
+    lines += [".include %s" % bu.NOMINAL_INC,
+              "vdh vdd 0 dc %g ac 1" % vdd, "xtrim vdd 0 t0 t1 t2 nominal_trim",
+              "vpga pga 0 dc %.9g ac 1" % v_pg, "vha vra 0 dc %.9g ac 0" % v_ref,
+              "xcorea vdd 0 vra t0 t1 t2 pga pga d3a d3a d3a d3a lasvor_core",
+              "xsua vdd 0 vra pga lasvor_startup",
+              "vhb vrb 0 dc %.9g ac 0" % v_ref,
+              "xcoreb vdd 0 vrb t0 t1 t2 pgb pgb d3b d3b d3b d3b lasvor_core",
+              "xsub vdd 0 vrb pgb lasvor_startup",
+              ".nodeset v(pgb)=%.9g" % v_pg,
+              ".control", "set num_threads=1", "option temp = %g" % temp,
+              "save i(vha) v(pgb)", "op", "write held_op.raw",
+              "ac %s" % AC_SWEEP, "write held_dv.raw",
+              "alter vdh ac = 0", "alter vpga ac = 0", "alter vha ac = 1", "alter vhb ac = 1",
+              "ac %s" % AC_SWEEP, "write held_n.raw",
+              "alter vha ac = 0", "alter vhb ac = 0", "alter vdh ac = 1", "save all",
+              "noise v(pgb) vdh lin 1 %g %g" % (F_NOISE, F_NOISE),
+              "write held_noise.raw onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_held(workdir, p, core, v_pg):
+    """Y_dv and Y_n (lists over the core's AC sweep), PG's noise with VREF held, and PG's gain
+    from VREF at F_NOISE (for the self-bias loop's check)."""
+    op = bu.one_plot(os.path.join(workdir, "held_op.raw"))
+    if abs(op.vec("v(pgb)")[0] - v_pg) > PG_HELD_TOL:
+        raise BenchError("held core: PG settles at %.4f V, not the probed die's %.4f V"
+                         % (op.vec("v(pgb)")[0], v_pg))
+    dv = bu.one_plot(os.path.join(workdir, "held_dv.raw"))
+    yn = bu.one_plot(os.path.join(workdir, "held_n.raw"))
+    for pl in (dv, yn):
+        f = np.real(pl.data[pl.names[0]])
+        if f.size != core["freq"].size or np.max(np.abs(f / core["freq"] - 1)) > 1e-9:
+            raise BenchError("held core: the AC sweep is not the core's")
+    y_dv = dv.vec("i(vha)")               # the current the block drives into the held VREF
+    y_n = -yn.vec("i(vha)")
+    p.update(ydv_re=np.real(y_dv).tolist(), ydv_im=np.imag(y_dv).tolist(),
+             yn_re=np.real(y_n).tolist(), yn_im=np.imag(y_n).tolist(),
+             vn_pg_held_v=float(bu.one_plot(os.path.join(workdir, "held_noise.raw"))
+                                .vec("onoise_spectrum")[0]),
+             noise_f_hz=F_NOISE)
+    k = int(np.argmin(np.abs(np.log10(core["freq"] / F_NOISE))))
+    return complex(yn.vec("v(pgb)")[k])
+
+
 def mm_header(header, workdir):
     """signoff's header with the kit's mismatch switched on (one seed: the header's)."""
     with open(header) as f:
@@ -240,8 +302,8 @@ def read_core(workdir):
                freq=np.real(pa.data[pa.names[0]]), pg_ac=pa.vec("v(xprb.pg)"),
                vdd_ac=pa.vec("v(vddp)"), vref_ac_top=pa.vec("v(vref)"),
                vsrc_ac=pa.vec("v(vdd)"), icx_ac=pa.vec("i(vcx)"),
-               pg_noise=float(bu.one_plot(os.path.join(workdir, "core_noise.raw"))
-                              .vec("onoise_spectrum")[0]))
+               noise_top=float(bu.one_plot(os.path.join(workdir, "core_noise.raw"))
+                               .vec("onoise_spectrum")[0]))
     return out
 
 
@@ -318,7 +380,7 @@ def counts():
 def small_signal(p, core, dev, t_op):
     """MP4's gm and gds at the corner's temperature (its replicas), gm6 from MN6's law, the
     output capacitance (lasvor_out and the 2 pF next stage, from the AC run) and PG's response
-    to VDD on the probed core."""
+    to VDD on the probed core (every loop closed)."""
     from model import equations as eq
     j = int(np.argmin(np.abs(core["temp"] - t_op)))
     p["gm4_s"] = float((dev["imp4g"][j] - dev["imp4"][j][0]) / DPG)
@@ -357,7 +419,10 @@ def main():
     run(workdir, "noise.sp", noise_deck(vdd, temp, header, p))
     p["in6_a"] = float(bu.one_plot(os.path.join(workdir, "noise6.raw")).vec("onoise_spectrum")[0])
     p["inp4_a"] = float(bu.one_plot(os.path.join(workdir, "noisep.raw")).vec("onoise_spectrum")[0])
-    p["vn_pg_v"] = core["pg_noise"]
+    v_ref = float(np.interp(temp, core["temp"], core["vref_prb"]))
+    v_pg = float(np.interp(temp, core["temp"], core["pg"]))
+    run(workdir, "held.sp", held_deck(vdd, temp, header, netlist, v_ref, v_pg))
+    a_pg = read_held(workdir, p, core, v_pg)
     run(workdir, "mm.sp", mm_deck(vdd, temp, header, p, workdir))
     p.update(read_mm(workdir))
     mp.check(p)
@@ -382,11 +447,18 @@ def main():
     fig("vref_top_27c_v", core["vref_top"][j27])
     fig("closed_form_err_mv", np.abs(vc - core["vref_top"]).max() * 1e3)
     f100 = 1e5
-    fig("psrr_100k_model_db", float(eq.psrr_db(p, [f100])[0]))
+    ps_model = float(eq.psrr_db(p, [f100])[0])
     fa = core["freq"]
-    fig("psrr_100k_top_db", float(-20 * np.log10(np.abs(np.interp(
-        np.log10(f100), np.log10(fa), np.abs(core["vref_ac_top"]))))))
-    fig("noise_1k_model_uv", float(eq.noise_density(p)) * 1e6)
+    ps_top = float(-20 * np.log10(np.abs(np.interp(
+        np.log10(f100), np.log10(fa), np.abs(core["vref_ac_top"] / core["vsrc_ac"])))))
+    fig("psrr_100k_db_model", ps_model)
+    fig("psrr_100k_db_top", ps_top)
+    fig("psrr_100k_diff_db", ps_model - ps_top)
+    vn_model = float(eq.noise_density(p))
+    fig("vn_1k_uv_model", vn_model * 1e6)
+    fig("vn_1k_uv_top", core["noise_top"] * 1e6)
+    fig("vn_1k_diff_pct", (vn_model / core["noise_top"] - 1) * 100)
+    fig("self_bias_eq_over_ac", eq.self_bias_g(p) / np.real(-p["gm4_s"] * a_pg))
     fig("vref_err_at_c", float(core["temp"][np.argmax(err)]))
     if not live:
         note("largest |model - extracted| %.3f mV, not judged: a die is outside the live window"

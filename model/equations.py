@@ -10,6 +10,12 @@ With alpha = 2 and VTH4 = VTH6 the pair of laws has the closed form
     Vov = VD [m r + sqrt(m^2 r^2 - m r)],  r = b4/b6 = K4/K6
 
 and VREF = VTH0 - k T + c T with c = (kB/q) ln N [m r + sqrt(m^2 r^2 - m r)]: zero TC where c = k.
+
+Small signal at VREF (sections 4 and 5):
+
+    vref/vdd = [gm4 (1 - H_pg) + Y_dv] / (gm6 + gds4 + j w C_n)      PSRR, every loop closed
+    v_n = sqrt(i_n6^2 + i_n4p^2 + gm4^2 v_n,pg^2) / |gm6 + gds4 - m b4 VD + j w C_n|
+                                                                      noise, PG's with VREF held
 """
 
 import numpy as np
@@ -146,28 +152,57 @@ def vref_closed_form(p):
     return v
 
 
-def psrr_db(p, freq):
-    """PSRR (positive dB) of VREF against VDD from the summing node's balance:
-        vref (gm6 + gds4 + j w C) = gm4 (vdd - vpg) + gds4 vdd
-    with PG's response vpg/vdd from the probed core, MP4's gm4 and gds4 from its replica, gm6
-    from MN6's law at its current and C = the output MIM plus the 2 pF next stage."""
-    f = np.asarray(freq, float)
-    h_pg = np.interp(np.log10(f), np.log10(p["ac_freq_hz"]), p["pg_ac_re"]) + 1j * np.interp(
-        np.log10(f), np.log10(p["ac_freq_hz"]), p["pg_ac_im"])
-    num = p["gm4_s"] * (1 - h_pg) + p["gds4_s"]
-    den = p["gm6_s"] + p["gds4_s"] + 2j * np.pi * f * p["cout_f"]
-    return -20 * np.log10(np.abs(num / den))
+def _interp_ac(p, key, freq):
+    """p[key + '_re'] + j p[key + '_im'] at freq, interpolated in log frequency."""
+    lf, lx = np.log10(np.asarray(freq, float)), np.log10(p["ac_freq_hz"])
+    return np.interp(lf, lx, p[key + "_re"]) + 1j * np.interp(lf, lx, p[key + "_im"])
 
 
-def noise_density(p):
-    """Output noise density (V/rtHz) at the noise row's frequency, an estimate from .noise of
-    the blocks: MN6's and MP4's drain-current noise and PG's noise on the probed core (through
-    MP4's gm), all into the summing node, whose impedance is 1 / (gm6 - m b4 VD) with the
-    self-bias loop VREF -> MN4 -> I4 -> MP4 -> VREF closed (section 4):
-        S_vref = (i_n6^2 + i_n4p^2 + gm4^2 v_n,pg^2) Z^2."""
+def self_bias_g(p):
+    """The self-bias loop's conductance at VREF, g_sb = m b4 VD (section 4): VREF -> MN4
+    (dI4/dVREF = b4 VD in triode) -> the mirror (m) -> MP4 -> VREF, positive."""
     j = int(np.argmin(np.abs(np.asarray(p["temp_c"]) - p["temp_op_c"])))
-    g_sb = p["m_op"] * beta(p, p["temp_op_c"], "4") * p["vd_v"][j]
-    z = 1.0 / (p["gm6_s"] - g_sb)
-    if z <= 0:
+    return p["m_op"] * beta(p, p["temp_op_c"], "4") * p["vd_v"][j]
+
+
+def psrr_transfer(gm4, h_pg, y_dv, g_n, c_n, freq):
+    """vref/vdd from the balance of VREF's node, PG given (every loop closed):
+        vref (g_n + j w C_n) = gm4 (vdd - vpg) + Y_dv vdd,   vpg = H_pg vdd
+        vref/vdd = [gm4 (1 - H_pg) + Y_dv] / (g_n + j w C_n)
+    g_n = gm6 + gds4; C_n all the capacitance on VREF; Y_dv the direct admittance from VDD
+    into VREF with PG following VDD (gds4, MP4's drain junctions and gate-drain overlap, the
+    start-up's gates on VREF, the routes)."""
+    w = 2 * np.pi * np.asarray(freq, float)
+    return (gm4 * (1 - h_pg) + y_dv) / (g_n + 1j * w * c_n)
+
+
+def psrr_db(p, freq):
+    """PSRR (positive dB) of VREF against VDD, psrr_transfer with H_pg from the probed core;
+    Y_dv and C_n from the extracted core and start-up with VREF and PG held at their operating
+    point (C_n = Im Y_n / w plus the output MIM and the 2 pF next stage); gm4 and gds4 from
+    MP4's replica, gm6 from MN6's law."""
+    f = np.asarray(freq, float)
+    c_n = np.imag(_interp_ac(p, "yn", f)) / (2 * np.pi * f) + p["cout_f"]
+    h = psrr_transfer(p["gm4_s"], _interp_ac(p, "pg_ac", f), _interp_ac(p, "ydv", f),
+                      p["gm6_s"] + p["gds4_s"], c_n, f)
+    return -20 * np.log10(np.abs(h))
+
+
+def output_noise(i_n6, i_n4p, gm4, vn_pg, g_n, g_sb, c_n, freq):
+    """Output noise density (V/rtHz) at freq: the drain-current noise of MN6 and MP4 and PG's
+    noise with VREF held (the self-bias loop open, so the loop is counted once, in Z):
+        S_vref = (i_n6^2 + i_n4p^2 + gm4^2 v_n,pg^2) |Z|^2,  Z = 1 / (g_n - g_sb + j w C_n)"""
+    y = g_n - g_sb + 2j * np.pi * np.asarray(freq, float) * c_n
+    if np.any(np.real(y) <= 0):
         raise ValueError("the self-bias loop's gain is not below 1: no noise estimate")
-    return z * np.sqrt(p["in6_a"] ** 2 + p["inp4_a"] ** 2 + (p["gm4_s"] * p["vn_pg_v"]) ** 2)
+    return np.sqrt(i_n6 ** 2 + i_n4p ** 2 + (gm4 * vn_pg) ** 2) / np.abs(y)
+
+
+def noise_density(p, freq=None):
+    """output_noise at the noise row's frequency (p['noise_f_hz']) from .noise of the blocks:
+    MN6 and MP4 replicas at the operating point, PG on the extracted core with VREF held;
+    g_sb = m b4 VD; C_n as in psrr_db."""
+    f = p["noise_f_hz"] if freq is None else freq
+    c_n = np.imag(_interp_ac(p, "yn", f)) / (2 * np.pi * f) + p["cout_f"]
+    return output_noise(p["in6_a"], p["inp4_a"], p["gm4_s"], p["vn_pg_held_v"],
+                        p["gm6_s"] + p["gds4_s"], self_bias_g(p), c_n, f)

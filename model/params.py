@@ -19,10 +19,12 @@ SCALARS = ("vdd_v", "temp_op_c", "vth60_v", "k6_v_per_k", "beta60", "mu6", "alph
            "vref_op_v", "vd_op_v", "pg_op_v", "i6_op_a", "ia_op_a", "m_op", "n1",
            "gm4_s", "gds4_s", "gm6_s", "cout_f", "sigma_vgs6_v", "sigma_i4_rel",
            "sigma_unit_rel", "sigma_vgs1_v", "sigma_veb_v", "mm_instances", "in6_a",
-           "inp4_a", "vn_pg_v")
+           "inp4_a", "vn_pg_held_v", "noise_f_hz")
 LISTS = ("temp_c", "vd_v", "pg_v", "i4_a", "ic_a", "ia_ib", "impc_a")
+AC = ("pg_ac_re", "pg_ac_im", "ydv_re", "ydv_im", "yn_re", "yn_im")   # one value per ac_freq_hz
 TABLES = ("imp4_a",)               # one row of MP4's currents (at vr4_v) per temperature
-OTHER = ("vr4_v", "ac_freq_hz", "pg_ac_re", "pg_ac_im")
+OTHER = ("vr4_v", "ac_freq_hz") + AC
+
 
 # the figures the bench prints: name -> (field, scale)
 FIGURES = {
@@ -64,7 +66,7 @@ def check(p):
     if _num("imp4_a", p["imp4_a"]).shape != (n, _num("vr4_v", p["vr4_v"]).size):
         raise ParamError("field imp4_a is not one row per temperature")
     nf = _num("ac_freq_hz", p["ac_freq_hz"]).size
-    for k in ("pg_ac_re", "pg_ac_im"):
+    for k in AC:
         if _num(k, p[k]).size != nf:
             raise ParamError("field %s has not %d values" % (k, nf))
     return p
