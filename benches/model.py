@@ -16,8 +16,9 @@ runs at the corner being run, never from the VREF curve it is compared with:
            VDD (Y_dv) and VREF's own (Y_n); with PG free, PG's noise with the self-bias loop
            open. With noise.sp (MN6's and MP4's drain-current noise) these feed the model's
            PSRR and output noise (model/equations.py).
-  mm.sp    the same replicas under the kit's mismatch (signoff's header with MC_MM_SWITCH=1,
-           one seed, many separate instances): the sigmas the yield record uses.
+  mm.sp    the same replicas under the kit's mismatch (signoff's header, then
+           '.param MC_MM_SWITCH=1'; one seed, many separate instances): the sigmas the yield
+           record uses.
 The comparison: the whole reference (lasvor, the top cell: its flat extraction) at the nominal
 code (benches/nominal.inc), VDD from the corner's supply through 10 ohm, the 2 pF next stage,
 'dc temp -20 85 5', its AC response to VDD and its output noise at 1 kHz, in core.sp beside the
@@ -72,6 +73,7 @@ DPG = 1e-3                         # PG's step for MP4's transconductance
 N_MM = 100                         # separate instances of each replica under mismatch
 AC_SWEEP = "dec 10 10 10meg"       # the AC runs' frequencies (core and held core)
 PG_HELD_TOL = 0.02                 # V, the held core's PG against the probed die's
+MM_SPREAD_MIN = 1e-5               # V, least sigma of MN6's VGS with the mismatch on (about 1 mV)
 
 CORE_SAVE = ("v(vref) i(vam) i(vamp) v(xprb.d3) v(xprb.pg) v(vrefp) i(vaml) "
              "v.xprb.vp_i5s#branch v.xprb.vp_ic#branch v.xprb.vp_ib3#branch "
@@ -235,24 +237,21 @@ def read_held(workdir, p, core, v_pg):
     return complex(yn.vec("v(pgb)")[k])
 
 
-def mm_header(header, workdir):
-    """signoff's header with the kit's mismatch switched on (one seed: the header's)."""
+def mm_switch(header):
+    """The line that switches the kit's mismatch on after signoff's header, unchanged (ngspice
+    keeps the last top-level .param of a name); the header must set MC_MM_SWITCH=0 once."""
     with open(header) as f:
         text = f.read()
     if text.count(".param MC_MM_SWITCH=0") != 1:
         raise BenchError("%s: no single '.param MC_MM_SWITCH=0' line to switch" % header)
-    path = os.path.join(workdir, "header_mm.spice")
-    with open(path, "w") as f:
-        f.write("* signoff's header with the kit's mismatch on (model bench)\n"
-                + text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
-    return path
+    return ".param MC_MM_SWITCH=1"
 
 
-def mm_deck(vdd, temp, header, p, workdir):
+def mm_deck(vdd, temp, header, p):
     """N_MM separate instances of each replica at the corner's operating point, mismatch on:
     MN6 fed by I6, MN4 at VREF and VD, one MP4 unit at PG, MN1 fed by Ia, Q2 fed by Ia."""
     lines = ["* LASVOR bench model: replicas under mismatch, %d instances each" % N_MM,
-             ".include %s" % mm_header(header, workdir), replicas(),
+             ".include %s" % header, mm_switch(header), replicas(),
              "vg4 g4 0 dc %.9g" % p["vref_op_v"], "vd4 d4 0 dc %.9g" % p["vd_op_v"],
              "vdr rvdd 0 dc %g" % vdd, "vpg rpg 0 dc %.9g" % p["pg_op_v"],
              "vru ru 0 dc %.9g" % p["vref_op_v"]]
@@ -348,6 +347,8 @@ def read_mm(workdir):
     i4, iu = vals("i(va4_%d)"), vals("i(vau_%d)", -1)
     if np.any(i4 <= 0) or np.any(iu <= 0):
         raise BenchError("mm.raw: a replica under mismatch carries no current")
+    if np.std(vals("v(g6_%d)"), ddof=1) < MM_SPREAD_MIN:
+        raise BenchError("mm.raw: MN6's instances do not spread: the kit's mismatch is off")
     return dict(sigma_vgs6_v=float(np.std(vals("v(g6_%d)"), ddof=1)),
                 sigma_i4_rel=float(np.std(i4, ddof=1) / np.mean(i4)),
                 sigma_unit_rel=float(np.std(iu, ddof=1) / np.mean(iu)),
@@ -423,7 +424,7 @@ def main():
     v_pg = float(np.interp(temp, core["temp"], core["pg"]))
     run(workdir, "held.sp", held_deck(vdd, temp, header, netlist, v_ref, v_pg))
     a_pg = read_held(workdir, p, core, v_pg)
-    run(workdir, "mm.sp", mm_deck(vdd, temp, header, p, workdir))
+    run(workdir, "mm.sp", mm_deck(vdd, temp, header, p))
     p.update(read_mm(workdir))
     mp.check(p)
     with open(os.path.join(workdir, "params.json"), "w") as f:

@@ -39,14 +39,30 @@ def corner_run(corner, jobs):
                          % (corner, proc.returncode, out))
     dst = os.path.join(OUT, "params_%s.json" % corner)
     shutil.copy(src, dst)
-    return mp.load(dst), proc.stdout
+    log = os.path.join(out, "spec", "model", corner, "command.log")
+    try:
+        with open(log, errors="replace") as f:
+            figures = bench_figures(f.read())
+    except OSError as e:
+        raise SystemExit("model: %s" % e)
+    return mp.load(dst), figures
 
 
-def bench_figure(stdout, name):
-    for ln in stdout.splitlines():
-        if ln.startswith("model ") and "%s=" % name in ln:
-            return ln.split("%s=" % name)[1].split(",")[0].strip()
-    return "not printed"
+def bench_figures(text):
+    """The bench's figures, 'name = value' lines of its log."""
+    out = {}
+    for ln in text.splitlines():
+        k, eq_, v = ln.partition(" = ")
+        if eq_ and k.strip() and " " not in k.strip():
+            out[k.strip()] = v.strip()
+    return out
+
+
+def bench_figure(figures, name):
+    """A figure of the bench as printed; a missing one stops make model."""
+    if name not in figures:
+        raise SystemExit("model: the bench printed no %s" % name)
+    return figures[name]
 
 
 def main():
@@ -65,11 +81,11 @@ def main():
            "made by: %s (make model)" % command, ""]
     params = {}
     for c in CORNERS:
-        p, stdout = corner_run(c, a.j)
+        p, figures = corner_run(c, a.j)
         params[c] = p
         t = np.asarray(p["temp_c"])
         rep.append("corner %s (%g V, %g C): vref_err_mv %s against the extracted top cell"
-                   % (c, p["vdd_v"], p["temp_op_c"], bench_figure(stdout, "vref_err_mv")))
+                   % (c, p["vdd_v"], p["temp_op_c"], bench_figure(figures, "vref_err_mv")))
         rep.append("  VTH0 %.4f V, k %.4f mV/K, alpha %.3f; MN4: VTH0 %.4f V, k %.4f mV/K; "
                    "m %.4f, r (counts) %g, n %.3f"
                    % (p["vth60_v"], p["k6_v_per_k"] * 1e3, p["alpha6"], p["vth40_v"],
@@ -84,6 +100,12 @@ def main():
         ps = eq.psrr_db(p, PSRR_F)
         rep.append("  PSRR (model) %s" % ", ".join("%.1f dB at %g Hz" % (x, f)
                                                     for x, f in zip(ps, PSRR_F)))
+        rep.append("  PSRR at 100 kHz: model %.2f dB, extracted top cell %s dB (bench model's "
+                   "AC run)" % (eq.psrr_db(p, [1e5])[0],
+                                bench_figure(figures, "psrr_100k_db_top")))
+        rep.append("  output noise at %g Hz: model %.3f uV/rtHz, extracted top cell %s uV/rtHz "
+                   "(bench model's .noise run)" % (p["noise_f_hz"], eq.noise_density(p) * 1e6,
+                                                   bench_figure(figures, "vn_1k_uv_top")))
         rep.append("")
     with open(os.path.join(OUT, "report.txt"), "w") as f:
         f.write("\n".join(rep) + "\n")
@@ -98,7 +120,8 @@ def main():
         "made by: %s (make model)" % command,
         "dies: %d, numpy default_rng seed %d" % (a.dies, a.seed),
         "sigmas (bench model, tt, mm.sp: %d separate instances of each replica, the kit's "
-        "mismatch switched on in signoff's header, its seed):" % p["mm_instances"],
+        "mismatch switched on by '.param MC_MM_SWITCH=1' after signoff's header, its seed):"
+        % p["mm_instances"],
         "  MN6 (as drawn) VGS at I6: %.3f mV" % (p["sigma_vgs6_v"] * 1e3),
         "  MN4 (as drawn) current at VREF and VD: %.3f %%" % (p["sigma_i4_rel"] * 100),
         "  one mirror unit (MP4's finger) current at PG: %.3f %%; MP4, MPc, MPa and MPb are "

@@ -85,6 +85,39 @@ def test_solve_vref_gain_of_mn6_offset():
     assert (v1 - v0) / 1e-6 == pytest.approx(1 / (1 - m * 2.0 * vd / vov), rel=1e-3)
 
 
+def test_psrr_transfer_hand_value():
+    # 100 kHz, w = 6.2832e5: num = 10 uS (1 - 0.999) + 10 nS + j w 100 fF = 20 + j 62.83 nS,
+    # den = 10 uS + j w 10 pF = 10 + j 6.283 uS: |H| = 65.94 nS / 11.81 uS, 45.06 dB
+    w = 2 * np.pi * 1e5
+    h = eq.psrr_transfer(10e-6, 0.999, 10e-9 + 1j * w * 100e-15, 10e-6, 10e-12, 1e5)
+    assert -20 * np.log10(abs(h)) == pytest.approx(45.062, abs=0.01)
+    # PG that follows VDD exactly leaves only the direct path
+    h1 = eq.psrr_transfer(10e-6, 1.0, 10e-9, 10e-6, 0.0, 1e5)
+    assert h1 == pytest.approx(1e-3, rel=1e-12)
+
+
+def test_self_bias_g_hand_value():
+    # m b4 VD at 27 C (T0, so b4 = beta40): 1.1 * 1e-4 * 0.05 = 5.5 uS, VD of the nearest point
+    p = dict(m_op=1.1, beta40=1e-4, mu4=1.5, temp_op_c=eq.T0 - eq.ZERO_C,
+             temp_c=[20.0, 25.0, 30.0], vd_v=[0.04, 0.05, 0.06])
+    assert eq.self_bias_g(p) == pytest.approx(5.5e-6, rel=1e-12)
+
+
+def test_output_noise_hand_value():
+    # sqrt(2^2 + 1^2 + (10 uS * 0.2 uV)^2) pA = 3 pA into 1 / (10 uS - 6 uS): 0.75 uV/rtHz;
+    # the loop's conductance subtracts (0.1875 uV were it added)
+    assert eq.output_noise(2e-12, 1e-12, 10e-6, 0.2e-6, 10e-6, 6e-6, 0.0, 1e3) == \
+        pytest.approx(0.75e-6, rel=1e-12)
+    # 10 pF at 1 kHz adds j 62.8 nS to 4 uS: |Z| falls by 0.012 %
+    assert eq.output_noise(2e-12, 1e-12, 10e-6, 0.2e-6, 10e-6, 6e-6, 10e-12, 1e3) == \
+        pytest.approx(0.75e-6 / np.hypot(1, 2 * np.pi * 1e3 * 10e-12 / 4e-6), rel=1e-12)
+
+
+def test_output_noise_loop_gain_one_raises():
+    with pytest.raises(ValueError):
+        eq.output_noise(2e-12, 1e-12, 10e-6, 0.2e-6, 10e-6, 10e-6, 0.0, 1e3)
+
+
 def test_solve_vref_no_root_raises():
     with pytest.raises(ValueError):
         eq.solve_vref(_square_law_params(), 27.0, 0.054, 0.3)
@@ -145,11 +178,12 @@ def test_record_short_list_raises():
 
 
 def test_model_on_record_case():
-    # the committed tt record: VREF near 0.774 V, flat to a few mV, PSRR finite
+    # the committed tt record: VREF near 0.774 V, flat to a few mV, PSRR and noise finite
     p = _record()
     v = eq.vref_of_t(p)
     assert 0.76 < v.min() and v.max() < 0.79 and v.max() - v.min() < 0.005
     assert 20 < eq.psrr_db(p, [1e5])[0] < 120
+    assert 0.1e-6 < eq.noise_density(p) < 10e-6
 
 
 def test_yield_record_fixed_seed():
