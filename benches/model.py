@@ -32,8 +32,8 @@ vref_err_mv = 9999 and exits 1.
 Prints vref_err_mv (largest |model - extracted| over the sweep), the parameters (vth0_v, k_mv_per_k,
 alpha6, vd_27c_mv, i4_27c_ua, m_27c, r, ia_ib_27c, n1, ...), the model's PSRR at 100 kHz and
 noise at 1 kHz beside the top cell's (psrr_100k_db_model, psrr_100k_db_top, vn_1k_uv_model,
-vn_1k_uv_top, their differences), and self_bias_eq_over_ac, m b4 VD over -gm4 dPG/dVREF of the
-held core.
+vn_1k_uv_top, their differences), self_bias_eq_over_ac (m b4 VD over -gm4 dPG/dVREF of the
+held core) and g_n_held_over_law (Re Y_n over gm6 + gds4).
 Writes params.json (the fitted parameters, model.params) into $SIGNOFF_DIR for make model.
 """
 
@@ -460,6 +460,8 @@ def main():
     fig("vn_1k_uv_top", core["noise_top"] * 1e6)
     fig("vn_1k_diff_pct", (vn_model / core["noise_top"] - 1) * 100)
     fig("self_bias_eq_over_ac", eq.self_bias_g(p) / np.real(-p["gm4_s"] * a_pg))
+    k = int(np.argmin(np.abs(np.log10(fa / F_NOISE))))
+    fig("g_n_held_over_law", p["yn_re"][k] / (p["gm6_s"] + p["gds4_s"]))
     fig("vref_err_at_c", float(core["temp"][np.argmax(err)]))
     if not live:
         note("largest |model - extracted| %.3f mV, not judged: a die is outside the live window"

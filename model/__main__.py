@@ -100,12 +100,12 @@ def main():
         ps = eq.psrr_db(p, PSRR_F)
         rep.append("  PSRR (model) %s" % ", ".join("%.1f dB at %g Hz" % (x, f)
                                                     for x, f in zip(ps, PSRR_F)))
-        rep.append("  PSRR at 100 kHz: model %.2f dB, extracted top cell %s dB (bench model's "
+        rep.append("  PSRR at 100 kHz: model %.2f dB, extracted top cell %.2f dB (bench model's "
                    "AC run)" % (eq.psrr_db(p, [1e5])[0],
-                                bench_figure(figures, "psrr_100k_db_top")))
-        rep.append("  output noise at %g Hz: model %.3f uV/rtHz, extracted top cell %s uV/rtHz "
+                                float(bench_figure(figures, "psrr_100k_db_top"))))
+        rep.append("  output noise at %g Hz: model %.3f uV/rtHz, extracted top cell %.3f uV/rtHz "
                    "(bench model's .noise run)" % (p["noise_f_hz"], eq.noise_density(p) * 1e6,
-                                                   bench_figure(figures, "vn_1k_uv_top")))
+                                                   float(bench_figure(figures, "vn_1k_uv_top"))))
         rep.append("")
     with open(os.path.join(OUT, "report.txt"), "w") as f:
         f.write("\n".join(rep) + "\n")

@@ -170,8 +170,8 @@ def psrr_transfer(gm4, h_pg, y_dv, g_n, c_n, freq):
         vref (g_n + j w C_n) = gm4 (vdd - vpg) + Y_dv vdd,   vpg = H_pg vdd
         vref/vdd = [gm4 (1 - H_pg) + Y_dv] / (g_n + j w C_n)
     g_n = gm6 + gds4; C_n all the capacitance on VREF; Y_dv the direct admittance from VDD
-    into VREF with PG following VDD (gds4, MP4's drain junctions and gate-drain overlap, the
-    start-up's gates on VREF, the routes)."""
+    into VREF with PG following VDD: gds4, and capacitance, most of it the start-up's gates on
+    VREF over their n-well, then the routes and MP4's drain junctions and gate-drain overlap."""
     w = 2 * np.pi * np.asarray(freq, float)
     return (gm4 * (1 - h_pg) + y_dv) / (g_n + 1j * w * c_n)
 
@@ -198,11 +198,11 @@ def output_noise(i_n6, i_n4p, gm4, vn_pg, g_n, g_sb, c_n, freq):
     return np.sqrt(i_n6 ** 2 + i_n4p ** 2 + (gm4 * vn_pg) ** 2) / np.abs(y)
 
 
-def noise_density(p, freq=None):
+def noise_density(p):
     """output_noise at the noise row's frequency (p['noise_f_hz']) from .noise of the blocks:
     MN6 and MP4 replicas at the operating point, PG on the extracted core with VREF held;
     g_sb = m b4 VD; C_n as in psrr_db."""
-    f = p["noise_f_hz"] if freq is None else freq
+    f = p["noise_f_hz"]
     c_n = np.imag(_interp_ac(p, "yn", f)) / (2 * np.pi * f) + p["cout_f"]
     return output_noise(p["in6_a"], p["inp4_a"], p["gm4_s"], p["vn_pg_held_v"],
                         p["gm6_s"] + p["gds4_s"], self_bias_g(p), c_n, f)
