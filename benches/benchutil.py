@@ -13,8 +13,9 @@ import subprocess
 import sys
 
 ROOT = os.getcwd()
-if ROOT not in sys.path:            # 'python3 benches/x.py' puts benches/ first, not the root
-    sys.path.insert(0, ROOT)
+# 'python3 benches/x.py' puts benches/ first: the root goes before it, even where PYTHONPATH
+# already holds it, so that the package model/ is found before the bench benches/model.py
+sys.path[:] = [ROOT] + [p for p in sys.path if os.path.abspath(p or ".") != ROOT]
 
 NOMINAL_INC = os.path.join(ROOT, "benches", "nominal.inc")
 LEVELS = [os.path.join(ROOT, "spice", "lasvor_core.spice"),
