@@ -9,6 +9,7 @@ build/model/params_C.json. A failed run, a missing record or a failed fit exits 
 """
 
 import argparse
+import json
 import os
 import shutil
 import subprocess
@@ -146,6 +147,12 @@ def main():
     ]
     with open(os.path.join(OUT, "yield.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
+    # the dies themselves, for the datasheet's histograms (doc/plots.py)
+    with open(os.path.join(OUT, "yield_dies.json"), "w") as f:
+        json.dump({"made_by": "%s (make model): the model's mismatch record, tt" % command,
+                   "vref_27c_v": [round(float(x), 7) for x in r["vref_nominal"]],
+                   "tc_trimmed_ppm": [round(float(x), 4) for x in r["tc_best"]],
+                   "best_code": [int(x) for x in r["best_code"]]}, f)
     print("\n".join(lines))
     return 0
 
