@@ -9,7 +9,8 @@ runs at the corner being run, never from the VREF curve it is compared with:
            (schematic only: A and G are not brought out of the drawn core).
   dev.sp   replicas of the kit devices, built from the leaf netlists' own instance lines
            (model/netlist.py): MN6 (two stacks of two fingers) and MN4 (four stacks) swept in
-           VGS at each temperature, MN4 at the core's VD; MP4 (the sum leaf without MN6, at
+           VGS at each temperature, MN4 at the core's VD (their laws fitted at each
+           temperature, model/fit.py); MP4 (the sum leaf without MN6, at
            the nominal code) and MPc at the core's PG, for m; MN1 for its slope factor n.
   held.sp  the extracted core and start-up with VREF held at the probed die's operating
            point: with PG held as well, the admittance from VDD into VREF with PG following
@@ -29,8 +30,11 @@ benches/nominal.inc and VREF above its floor over the sweep; the probed die like
 die prints vref_err_mv = 9999 (with the fitted parameters); a failed simulation or fit prints
 vref_err_mv = 9999 and exits 1.
 
-Prints vref_err_mv (largest |model - extracted| over the sweep), the parameters (vth0_v, k_mv_per_k,
-alpha6, vd_27c_mv, i4_27c_ua, m_27c, r, ia_ib_27c, n1, ...), the model's PSRR at 100 kHz and
+Prints vref_err_mv (largest |model - extracted| over the sweep), the box TC at the nominal code
+of the model and of the top cell (tc_model_ppm, tc_top_ppm), VREF on the replicas' own sweeps
+with no law against the top cell (vref_err_replicas_mv, tc_replicas_ppm: the error of m and VD
+alone), the parameters (vth0_v and k_mv_per_k of VTH6's line, alpha6, vd_27c_mv, i4_27c_ua,
+m_27c, r, ia_ib_27c, n1, ...), the model's PSRR at 100 kHz and
 noise at 1 kHz beside the top cell's (psrr_100k_db_model, psrr_100k_db_top, vn_1k_uv_model,
 vn_1k_uv_top, their differences), self_bias_eq_over_ac (m b4 VD over -gm4 dPG/dVREF of the
 held core) and g_n_held_over_law (Re Y_n over gm6 + gds4).
@@ -50,9 +54,10 @@ import numpy as np
 import benchutil as bu
 from benchutil import BenchError, fig, note
 
+from lasvor.measure import box_tc_ppm
 from model import params as mp
 from model.fit import FitError
-from model.fit import fit_corner
+from model.fit import fit_corner, replica_vref
 from model.netlist import NetlistError
 from model.params import ParamError
 
@@ -387,7 +392,7 @@ def small_signal(p, core, dev, t_op):
     p["gm4_s"] = float((dev["imp4g"][j] - dev["imp4"][j][0]) / DPG)
     p["gds4_s"] = float((dev["imp4"][j][0] - dev["imp4"][j][1]) / (VR4[1] - VR4[0]))
     v, i6 = p["vref_op_v"], p["i6_op_a"]
-    p["gm6_s"] = float(p["alpha6"] * i6 / (v - eq.vth_line(p, t_op, "6")))
+    p["gm6_s"] = float(eq.at_t(p, "alpha6", t_op) * i6 / (v - eq.vth(p, t_op, "6")))
     f = core["freq"]
     k = int(np.argmin(np.abs(np.log10(f) - 5)))
     p["cout_f"] = float(np.abs(core["icx_ac"][k]) / (2 * np.pi * f[k]))
@@ -447,6 +452,11 @@ def main():
     fig("vref_model_27c_v", vm[j27])
     fig("vref_top_27c_v", core["vref_top"][j27])
     fig("closed_form_err_mv", np.abs(vc - core["vref_top"]).max() * 1e3)
+    fig("tc_model_ppm", box_tc_ppm(core["temp"], vm))
+    fig("tc_top_ppm", box_tc_ppm(core["temp"], core["vref_top"]))
+    vr = replica_vref(p, dev)
+    fig("vref_err_replicas_mv", np.abs(vr - core["vref_top"]).max() * 1e3)
+    fig("tc_replicas_ppm", box_tc_ppm(core["temp"], vr))
     f100 = 1e5
     ps_model = float(eq.psrr_db(p, [f100])[0])
     fa = core["freq"]

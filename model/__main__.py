@@ -87,10 +87,20 @@ def main():
         t = np.asarray(p["temp_c"])
         rep.append("corner %s (%g V, %g C): vref_err_mv %s against the extracted top cell"
                    % (c, p["vdd_v"], p["temp_op_c"], bench_figure(figures, "vref_err_mv")))
-        rep.append("  VTH0 %.4f V, k %.4f mV/K, alpha %.3f; MN4: VTH0 %.4f V, k %.4f mV/K; "
-                   "m %.4f, r (counts) %g, n %.3f"
-                   % (p["vth60_v"], p["k6_v_per_k"] * 1e3, p["alpha6"], p["vth40_v"],
-                      p["k4_v_per_k"] * 1e3, p["m_op"], p["r_counts"], p["n1"]))
+        tk = t + eq.ZERO_C
+        bow6 = np.abs(np.asarray(p["vth6_v"]) - (p["vth60_v"] - p["k6_v_per_k"] * tk)).max()
+        bow4 = np.abs(np.asarray(p["vth4_v"]) - (p["vth40_v"] - p["k4_v_per_k"] * tk)).max()
+        rep.append("  box TC at the nominal code: model %.2f ppm/C, extracted top cell %.2f ppm/C; "
+                   "VREF on the replicas' own sweeps (no law) %s mV from the top cell"
+                   % (float(bench_figure(figures, "tc_model_ppm")),
+                      float(bench_figure(figures, "tc_top_ppm")),
+                      bench_figure(figures, "vref_err_replicas_mv")))
+        rep.append("  MN6: VTH0 %.4f V, k %.4f mV/K (line of its table, %.2f mV off at most), "
+                   "alpha %.3f at %g C; MN4: VTH0 %.4f V, k %.4f mV/K (%.2f mV off), c4 %.3f..%.3f "
+                   "/V; m %.4f, r (counts) %g, n %.3f"
+                   % (p["vth60_v"], p["k6_v_per_k"] * 1e3, bow6 * 1e3, p["alpha6_op"],
+                      p["temp_op_c"], p["vth40_v"], p["k4_v_per_k"] * 1e3, bow4 * 1e3,
+                      min(p["c4_per_v"]), max(p["c4_per_v"]), p["m_op"], p["r_counts"], p["n1"]))
         rep.append("  VREF (V) over T (C) at %s V:" % ", ".join("%g" % v for v in VDDS))
         vt = {v: eq.vref_of_t(p, v) for v in VDDS}
         for j in range(0, t.size, 3):

@@ -1,11 +1,16 @@
 """LASVOR's equations (LASVOR architecture, sections 1, 2 and 5).
 
-    I4 = b4 (VREF - VTH4 - VD/2) VD                  MN4 in deep triode, gate on VREF
-    I6 = m I4 = b6/2 (VREF - VTH6)^alpha             MN6 saturated, gate = drain = VREF
-    VD = VT ln N + (n+1) VT ln(Ia/Ib) + offset       the PNP pair through MN1/MN2
-    VTH(T) = VTH0 - k T,  b(T) = b0 (T/T0)^-mu       T in kelvin
+    I4 = b4 (VREF - VTH4 - VD/2) VD [1 + c4 (VREF - VTH4)]   MN4 in deep triode, gate on VREF
+    I6 = m I4 = b6/2 (VREF - VTH6)^alpha6                    MN6 saturated, gate = drain = VREF
+    VD = VT ln N + (n+1) VT ln(Ia/Ib) + offset               the PNP pair through MN1/MN2
 
-With alpha = 2 and VTH4 = VTH6 the pair of laws has the closed form
+VTH4, b4, c4, VTH6, b6 and alpha6 are fitted at each temperature of the sweep on the kit-device
+replicas at their own bias (model.fit) and held as tables over p['temp_c'], linear between
+points: the kit's threshold is not a line in T over -20..85 C, and the triode and saturation
+currents curve apart. c4 is the triode law's own curvature at VD (positive where the current
+bends up). The threshold line VTH0 - k T is a linear fit of the tables, a figure only.
+
+With alpha = 2, c4 = 0 and VTH4 = VTH6 the pair of laws has the closed form
 
     Vov = VD [m r + sqrt(m^2 r^2 - m r)],  r = b4/b6 = K4/K6
 
@@ -14,14 +19,14 @@ and VREF = VTH0 - k T + c T with c = (kB/q) ln N [m r + sqrt(m^2 r^2 - m r)]: ze
 Small signal at VREF (sections 4 and 5):
 
     vref/vdd = [gm4 (1 - H_pg) + Y_dv] / (gm6 + gds4 + j w C_n)      PSRR, every loop closed
-    v_n = sqrt(i_n6^2 + i_n4p^2 + gm4^2 v_n,pg^2) / |gm6 + gds4 - m b4 VD + j w C_n|
+    v_n = sqrt(i_n6^2 + i_n4p^2 + gm4^2 v_n,pg^2) / |gm6 + gds4 - m dI4/dVREF + j w C_n|
                                                                       noise, PG's with VREF held
 """
 
 import numpy as np
 
 KB_Q = 1.380649e-23 / 1.602176634e-19      # V/K
-T0 = 300.15                                 # K, reference of the mobility law
+T0 = 300.15                                 # K, reference of the closed form's mobility law
 ZERO_C = 273.15
 
 
@@ -72,25 +77,57 @@ def line_gain(vov, mr, dm_rel, dab_rel, vd, temp_c, n):
     return vov * (m_sensitivity(mr) * dm_rel + (n + 1) * vt(temp_c) / vd * dab_rel)
 
 
+def at_t(p, key, temp_c):
+    """The table p[key] over p['temp_c'] at temp_c (C), linear between points."""
+    return np.interp(np.asarray(temp_c, float), p["temp_c"], p[key])
+
+
+def vth(p, temp_c, which):
+    """VTH4 or VTH6 (which = '4' or '6') at temp_c."""
+    return at_t(p, "vth%s_v" % which, temp_c)
+
+
+def beta(p, temp_c, which):
+    """b4 or b6 at temp_c."""
+    return at_t(p, "beta%s" % which, temp_c)
+
+
 def vth_line(p, temp_c, which):
+    """The threshold line VTH0 - k T (T in kelvin), the linear fit of VTH's table."""
     tk = np.asarray(temp_c, float) + ZERO_C
     return p["vth%s0_v" % which] - p["k%s_v_per_k" % which] * tk
 
 
-def beta(p, temp_c, which):
-    tk = np.asarray(temp_c, float) + ZERO_C
-    return p["beta%s0" % which] * (tk / T0) ** (-p["mu%s" % which])
+def triode(v, vd, vth4, b4, c4):
+    """b4 (V - VTH4 - VD/2) VD [1 + c4 (V - VTH4)]."""
+    return b4 * (v - vth4 - vd / 2) * vd * (1 + c4 * (v - vth4))
+
+
+def saturation(v, vth6, b6, alpha6):
+    """b6/2 (V - VTH6)^alpha6, 0 below threshold."""
+    return 0.5 * b6 * np.maximum(v - vth6, 0.0) ** alpha6
 
 
 def i4_law(p, v, vd, temp_c):
-    """MN4's triode law: b4 (V - VTH4 - VD/2) VD."""
-    return beta(p, temp_c, "4") * (v - vth_line(p, temp_c, "4") - vd / 2) * vd
+    """MN4's triode law at temp_c."""
+    return triode(v, vd, vth(p, temp_c, "4"), beta(p, temp_c, "4"), at_t(p, "c4_per_v", temp_c))
 
 
 def i6_law(p, v, temp_c, dvth=0.0):
-    """MN6's saturation law: b6/2 (V - VTH6)^alpha (0 below threshold)."""
-    ov = np.maximum(v - vth_line(p, temp_c, "6") - dvth, 0.0)
-    return 0.5 * beta(p, temp_c, "6") * ov ** p["alpha6"]
+    """MN6's saturation law at temp_c, threshold offset dvth."""
+    return saturation(v, vth(p, temp_c, "6") + dvth, beta(p, temp_c, "6"),
+                      at_t(p, "alpha6", temp_c))
+
+
+def gm4_law(p, v, vd, temp_c):
+    """dI4/dVREF of MN4's law: b4 VD [1 + c4 (2 (V - VTH4) - VD/2)]."""
+    x = v - vth(p, temp_c, "4")
+    return beta(p, temp_c, "4") * vd * (1 + at_t(p, "c4_per_v", temp_c) * (2 * x - vd / 2))
+
+
+def gm6_law(p, v, temp_c):
+    """dI6/dVREF of MN6's law: alpha6 I6 / (V - VTH6)."""
+    return at_t(p, "alpha6", temp_c) * i6_law(p, v, temp_c) / (v - vth(p, temp_c, "6"))
 
 
 def solve_vref(p, temp_c, vd, m, e4=0.0, dvth6=0.0, iters=40):
@@ -100,10 +137,12 @@ def solve_vref(p, temp_c, vd, m, e4=0.0, dvth6=0.0, iters=40):
     and dvth6 a threshold offset of MN6 (mismatch)."""
     temp_c, vd, m, e4, dvth6 = np.broadcast_arrays(*(np.asarray(a, float)
                                                      for a in (temp_c, vd, m, e4, dvth6)))
-    base = vth_line(p, temp_c, "6") + dvth6
+    vth4, b4, c4 = vth(p, temp_c, "4"), beta(p, temp_c, "4"), at_t(p, "c4_per_v", temp_c)
+    base = vth(p, temp_c, "6") + dvth6
+    b6, a6 = beta(p, temp_c, "6"), at_t(p, "alpha6", temp_c)
 
     def f(v):
-        return m * (1 + e4) * i4_law(p, v, vd, temp_c) - i6_law(p, v, temp_c, dvth6)
+        return m * (1 + e4) * triode(v, vd, vth4, b4, c4) - saturation(v, base, b6, a6)
 
     grid = np.linspace(0.01, 0.6, 60)
     fg = np.array([f(base + g) for g in grid])          # (grid, ...)
@@ -159,10 +198,10 @@ def _interp_ac(p, key, freq):
 
 
 def self_bias_g(p):
-    """The self-bias loop's conductance at VREF, g_sb = m b4 VD (section 4): VREF -> MN4
-    (dI4/dVREF = b4 VD in triode) -> the mirror (m) -> MP4 -> VREF, positive."""
-    j = int(np.argmin(np.abs(np.asarray(p["temp_c"]) - p["temp_op_c"])))
-    return p["m_op"] * beta(p, p["temp_op_c"], "4") * p["vd_v"][j]
+    """The self-bias loop's conductance at VREF, g_sb = m dI4/dVREF (section 4; b4 VD in deep
+    triode with c4 = 0): VREF -> MN4 -> the mirror (m) -> MP4 -> VREF, positive. At the
+    operating point of the corner's temperature."""
+    return p["m_op"] * gm4_law(p, p["vref_op_v"], p["vd_op_v"], p["temp_op_c"])
 
 
 def psrr_transfer(gm4, h_pg, y_dv, g_n, c_n, freq):
@@ -201,7 +240,7 @@ def output_noise(i_n6, i_n4p, gm4, vn_pg, g_n, g_sb, c_n, freq):
 def noise_density(p):
     """output_noise at the noise row's frequency (p['noise_f_hz']) from .noise of the blocks:
     MN6 and MP4 replicas at the operating point, PG on the extracted core with VREF held;
-    g_sb = m b4 VD; C_n as in psrr_db."""
+    g_sb = m dI4/dVREF; C_n as in psrr_db."""
     f = p["noise_f_hz"]
     c_n = np.imag(_interp_ac(p, "yn", f)) / (2 * np.pi * f) + p["cout_f"]
     return output_noise(p["in6_a"], p["inp4_a"], p["gm4_s"], p["vn_pg_held_v"],

@@ -1,5 +1,9 @@
 """The model's parameters from block runs at one corner (LASVOR architecture, section 7).
 
+MN6's and MN4's laws are fitted at each temperature of the sweep on the replicas at their own
+bias (MN6 at I6 = m I4, MN4 at VREF and the core's VD) and kept as tables over temperature;
+the threshold lines VTH0 - k T are linear fits of the tables, for the report.
+
 Inputs (arrays over the temperature sweep unless named): the probed core's VD, PG, I4 and Ic;
 the leaf die's Ia and Ib; the same over the supply sweep at the corner's temperature; the
 replicas' sweeps (MN6 and MN4 in VGS, MN4 at the core's VD; MP4 at two drain voltages and MPc
@@ -29,9 +33,10 @@ def _finite(name, a):
 
 
 def fit_sat_law(temp_c, vg, i6, i_op, alpha=None):
-    """MN6's saturation law b6/2 (V - VTH0 + k T)^alpha, b6 = b0 (T/T0)^-mu, fitted in log
-    current over I_op/WIN6 .. I_op*WIN6 at each temperature (its own current). alpha free, or
-    fixed (2 for the square law). Returns dict vth0_v, k_v_per_k, beta0, mu, alpha, rms."""
+    """MN6's law with one threshold line over the sweep, b6/2 (V - VTH0 + k T)^alpha,
+    b6 = b0 (T/T0)^-mu, fitted in log current over I_op/WIN6 .. I_op*WIN6 at each temperature
+    (its own current): with alpha = 2, the square law of the closed form. alpha free, or fixed.
+    Returns dict vth0_v, k_v_per_k, beta0, mu, alpha, rms."""
     tk, v, i = [], [], []
     for j, t in enumerate(temp_c):
         sel = (i6[j] > i_op[j] / WIN6) & (i6[j] < i_op[j] * WIN6)
@@ -57,29 +62,75 @@ def fit_sat_law(temp_c, vg, i6, i_op, alpha=None):
                 alpha=float(r.x[4]) if alpha is None else float(alpha), rms=rms)
 
 
-def fit_triode_law(temp_c, vg, i4, vd, v_op):
-    """MN4's triode law b4 (V - VTH40 + k4 T - VD/2) VD at the core's VD, b4 = b40 (T/T0)^-mu4,
-    fitted over v_op +- WIN4 at each temperature. Returns dict vth0_v, k_v_per_k, beta0, mu, rms."""
-    tk, v, i, d = [], [], [], []
-    for j, t in enumerate(temp_c):
-        sel = np.abs(vg - v_op[j]) < WIN4
-        if sel.sum() < 5:
-            raise FitError("MN4's sweep has %d points near %g V at %g C" % (sel.sum(), v_op[j], t))
-        tk.append(np.full(sel.sum(), t + eq.ZERO_C))
-        v.append(vg[sel])
-        i.append(i4[j][sel])
-        d.append(np.full(sel.sum(), vd[j]))
-    tk, v, i, d = (np.concatenate(a) for a in (tk, v, i, d))
+def fit_sat_point(vg, i6, i_op, temp_c):
+    """MN6's saturation law b6/2 (V - VTH6)^alpha6 at one temperature, fitted in log current
+    over I_op/WIN6 .. I_op*WIN6. Returns dict vth_v, beta, alpha, rms."""
+    i6 = _finite("MN6's sweep at %g C" % temp_c, i6)
+    sel = (i6 > i_op / WIN6) & (i6 < i_op * WIN6)
+    if sel.sum() < 5:
+        raise FitError("MN6's sweep has %d points near %g A at %g C" % (sel.sum(), i_op, temp_c))
+    v, i = vg[sel], i6[sel]
+    v_op = np.interp(np.log(i_op), np.log(i), v)
 
     def model(q):
-        vth0, k, lb, mu = q
-        return np.exp(lb) * (tk / eq.T0) ** (-mu) * (v - (vth0 - k * tk) - d / 2) * d
+        return np.log(0.5 * np.exp(q[1])) + q[2] * np.log(np.maximum(v - q[0], 1e-4))
 
-    r = least_squares(lambda q: model(q) / i - 1, [0.78, 7.5e-4, np.log(8e-5), 1.5])
+    q0 = [v_op - 0.25, np.log(2 * i_op / 0.25 ** 2), 2.0]
+    r = least_squares(lambda q: model(q) - np.log(i), q0)
     rms = float(np.sqrt(np.mean(r.fun ** 2)))
-    if not r.success or rms > RESID_MAX:
-        raise FitError("MN4's law does not fit (rms %.3g)" % rms)
-    return dict(vth0_v=r.x[0], k_v_per_k=r.x[1], beta0=float(np.exp(r.x[2])), mu=r.x[3], rms=rms)
+    if not r.success or rms > RESID_MAX or not v_op - 0.6 < r.x[0] < v_op - 0.02:
+        raise FitError("MN6's law does not fit at %g C (rms %.3g, VTH %.4f V)"
+                       % (temp_c, rms, r.x[0]))
+    return dict(vth_v=float(r.x[0]), beta=float(np.exp(r.x[1])), alpha=float(r.x[2]), rms=rms)
+
+
+def fit_triode_point(vg, i4, vd, v_op, temp_c):
+    """MN4's triode law b4 (V - VTH4 - VD/2) VD [1 + c4 (V - VTH4)] at one temperature and the
+    core's VD, fitted in relative current over v_op +- WIN4. Returns dict vth_v, beta, c4, rms."""
+    i4 = _finite("MN4's sweep at %g C" % temp_c, i4)
+    sel = np.abs(vg - v_op) < WIN4
+    if sel.sum() < 5:
+        raise FitError("MN4's sweep has %d points near %g V at %g C" % (sel.sum(), v_op, temp_c))
+    v, i = vg[sel], i4[sel]
+    i_op = np.interp(v_op, v, i)
+
+    def model(q):
+        return eq.triode(v, vd, q[0], np.exp(q[1]), q[2])
+
+    q0 = [v_op - 0.2, np.log(i_op / (0.2 * vd)), 0.0]
+    r = least_squares(lambda q: model(q) / i - 1, q0)
+    rms = float(np.sqrt(np.mean(r.fun ** 2)))
+    if not r.success or rms > RESID_MAX or not v_op - 0.6 < r.x[0] < v_op - 0.02:
+        raise FitError("MN4's law does not fit at %g C (rms %.3g, VTH %.4f V)"
+                       % (temp_c, rms, r.x[0]))
+    if 1 + r.x[2] * 0.8 <= 0:
+        raise FitError("MN4's law turns negative within 0.8 V above VTH4 at %g C (c4 %.3g /V)"
+                       % (temp_c, r.x[2]))
+    return dict(vth_v=float(r.x[0]), beta=float(np.exp(r.x[1])), c4=float(r.x[2]), rms=rms)
+
+
+def threshold_line(temp_c, vth):
+    """VTH0 and k of the line VTH0 - k T (T in kelvin) fitted to a threshold table."""
+    slope, vth0 = np.polyfit(np.asarray(temp_c, float) + eq.ZERO_C, vth, 1)
+    return float(vth0), float(-slope)
+
+
+def replica_vref(p, dev):
+    """VREF on the replicas' own sweeps, no law: the larger crossing of m I4 (MN4's replica at
+    the core's VD) and I6 (MN6's replica) at each temperature, m at that VREF. Separates the
+    laws' error from m's and VD's."""
+    vg, out = dev["vg"], []
+    for j in range(len(p["temp_c"])):
+        v = 0.78
+        for _ in range(6):
+            f = eq.m_of(p, j, v) * dev["i4"][j] - dev["i6"][j]
+            k = np.nonzero((f[:-1] > 0) & (f[1:] <= 0))[0]
+            if k.size == 0:
+                raise FitError("the replicas have no live crossing at %g C" % p["temp_c"][j])
+            k = k[-1]
+            v = vg[k] + (vg[k + 1] - vg[k]) * f[k] / (f[k] - f[k + 1])
+        out.append(v)
+    return np.array(out)
 
 
 def slope_factor(vg, i1, i_op, temp_c):
@@ -106,21 +157,25 @@ def fit_corner(core, dev, vdd, temp, corner, counts):
     p.update(counts)
     p["r_counts"] = counts["mn4_stacks"] / counts["mn6_stacks"]
 
-    # MN6's law at its own current I6 = m I4, m at a first VREF (a 0.78 V guess, then the
-    # threshold line plus the closed form's Vov), refined once with the fitted laws
+    # the replicas' bias: I6 = m I4 (the core's I4), m at a first VREF (a 0.78 V guess, then
+    # MN6's replica VGS at that current), refined once
     v_guess = np.full(t.size, 0.78)
     for _ in range(2):
         m = np.array([eq.m_of(p, j, v_guess[j]) for j in range(t.size)])
-        s6 = fit_sat_law(t, dev["vg"], dev["i6"], m * core["i4"])
         v_guess = np.array([np.interp(m[j] * core["i4"][j], dev["i6"][j], dev["vg"])
                             for j in range(t.size)])
     sq = fit_sat_law(t, dev["vg"], dev["i6"], m * core["i4"], alpha=2.0)
-    s4 = fit_triode_law(t, dev["vg"], dev["i4"], core["vd"], v_guess)
-    p.update(vth60_v=s6["vth0_v"], k6_v_per_k=s6["k_v_per_k"], beta60=s6["beta0"],
-             mu6=s6["mu"], alpha6=s6["alpha"], rms6=s6["rms"],
-             vth_sq0_v=sq["vth0_v"], k_sq_v_per_k=sq["k_v_per_k"],
-             vth40_v=s4["vth0_v"], k4_v_per_k=s4["k_v_per_k"], beta40=s4["beta0"],
-             mu4=s4["mu"], rms4=s4["rms"])
+    s6 = [fit_sat_point(dev["vg"], dev["i6"][j], m[j] * core["i4"][j], t[j])
+          for j in range(t.size)]
+    s4 = [fit_triode_point(dev["vg"], dev["i4"][j], core["vd"][j], v_guess[j], t[j])
+          for j in range(t.size)]
+    p.update(vth6_v=[s["vth_v"] for s in s6], beta6=[s["beta"] for s in s6],
+             alpha6=[s["alpha"] for s in s6], rms6=max(s["rms"] for s in s6),
+             vth4_v=[s["vth_v"] for s in s4], beta4=[s["beta"] for s in s4],
+             c4_per_v=[s["c4"] for s in s4], rms4=max(s["rms"] for s in s4),
+             vth_sq0_v=sq["vth0_v"], k_sq_v_per_k=sq["k_v_per_k"])
+    p["vth60_v"], p["k6_v_per_k"] = threshold_line(t, p["vth6_v"])
+    p["vth40_v"], p["k4_v_per_k"] = threshold_line(t, p["vth4_v"])
 
     # supply gains at the corner's temperature (relative drift per volt, end points)
     vs = _finite("supply sweep", core["vsup"])
@@ -137,6 +192,7 @@ def fit_corner(core, dev, vdd, temp, corner, counts):
     jop = int(np.argmin(np.abs(t - temp)))
     mop = eq.m_of(p, jop, vm[jop])
     p.update(vref_op_v=float(vm[jop]), vd_op_v=float(core["vd"][jop]),
+             alpha6_op=float(eq.at_t(p, "alpha6", temp)),
              pg_op_v=float(core["pg"][jop]), i6_op_a=float(mop * core["i4"][jop]),
              ia_op_a=float(core["ia"][jop]), m_op=float(mop))
     p["n1"] = slope_factor(dev["vg"], dev["i1"][jop], core["ia"][jop], t[jop])

@@ -11,8 +11,8 @@ class ParamError(ValueError):
 
 
 # scalar fields, then the per-temperature lists (all the same length as temp_c)
-SCALARS = ("vdd_v", "temp_op_c", "vth60_v", "k6_v_per_k", "beta60", "mu6", "alpha6",
-           "vth_sq0_v", "k_sq_v_per_k", "vth40_v", "k4_v_per_k", "beta40", "mu4",
+SCALARS = ("vdd_v", "temp_op_c", "vth60_v", "k6_v_per_k", "alpha6_op", "rms6",
+           "vth_sq0_v", "k_sq_v_per_k", "vth40_v", "k4_v_per_k", "rms4",
            "r_counts", "mn4_stacks", "mn6_stacks", "mp4_fixed", "mp4_seg0", "mp4_seg1",
            "mp4_seg2", "mpc_units", "mpa_units", "mpb_units", "q3_units", "code",
            "gain_vd_per_v", "gain_m_per_v", "gain_ia_ib_per_v", "gain_i4_per_v",
@@ -20,7 +20,8 @@ SCALARS = ("vdd_v", "temp_op_c", "vth60_v", "k6_v_per_k", "beta60", "mu6", "alph
            "gm4_s", "gds4_s", "gm6_s", "cout_f", "sigma_vgs6_v", "sigma_i4_rel",
            "sigma_unit_rel", "sigma_vgs1_v", "sigma_veb_v", "mm_instances", "in6_a",
            "inp4_a", "vn_pg_held_v", "noise_f_hz")
-LISTS = ("temp_c", "vd_v", "pg_v", "i4_a", "ic_a", "ia_ib", "impc_a")
+LISTS = ("temp_c", "vd_v", "pg_v", "i4_a", "ic_a", "ia_ib", "impc_a",
+         "vth6_v", "beta6", "alpha6", "vth4_v", "beta4", "c4_per_v")   # the laws' tables
 AC = ("pg_ac_re", "pg_ac_im", "ydv_re", "ydv_im", "yn_re", "yn_im")   # one value per ac_freq_hz
 TABLES = ("imp4_a",)               # one row of MP4's currents (at vr4_v) per temperature
 OTHER = ("vr4_v", "ac_freq_hz") + AC
@@ -28,7 +29,7 @@ OTHER = ("vr4_v", "ac_freq_hz") + AC
 
 # the figures the bench prints: name -> (field, scale)
 FIGURES = {
-    "vth0_v": ("vth60_v", 1), "k_mv_per_k": ("k6_v_per_k", 1e3), "alpha6": ("alpha6", 1),
+    "vth0_v": ("vth60_v", 1), "k_mv_per_k": ("k6_v_per_k", 1e3), "alpha6": ("alpha6_op", 1),
     "vth4_0_v": ("vth40_v", 1), "k4_mv_per_k": ("k4_v_per_k", 1e3),
     "r_counts": ("r_counts", 1), "m_op": ("m_op", 1), "n1": ("n1", 1),
     "gain_vd_ppm_per_v": ("gain_vd_per_v", 1e6), "gain_m_ppm_per_v": ("gain_m_per_v", 1e6),
@@ -60,6 +61,8 @@ def check(p):
         if _num(k, p[k]).shape != ():
             raise ParamError("field %s is not a scalar" % k)
     n = _num("temp_c", p["temp_c"]).size
+    if n < 3 or np.any(np.diff(_num("temp_c", p["temp_c"])) <= 0):
+        raise ParamError("field temp_c is not a rising sweep of 3 or more temperatures")
     for k in LISTS:
         if _num(k, p[k]).shape != (n,):
             raise ParamError("field %s has not %d values" % (k, n))

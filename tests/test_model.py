@@ -8,7 +8,7 @@ import pytest
 from model import equations as eq
 from model import params as mp
 from model import yield_mc
-from model.fit import FitError, fit_sat_law
+from model.fit import FitError, fit_sat_law, fit_sat_point, fit_triode_point, threshold_line
 from lasvor.raw import RawError, read_raw
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -59,10 +59,16 @@ def test_line_gain_formula():
     assert g_ab > 0 and eq.line_gain(vov, 2.4, 0.0, -1e-3, vd, 27.0, n) == pytest.approx(-g_ab)
 
 
-def _square_law_params():
-    # square laws with one threshold line and b4 = 2 b6: solve_vref must equal the closed form
-    return dict(vth60_v=0.78, k6_v_per_k=0.76e-3, beta60=4e-5, mu6=1.5, alpha6=2.0,
-                vth40_v=0.78, k4_v_per_k=0.76e-3, beta40=8e-5, mu4=1.5)
+def _square_law_params(bow=0.0):
+    # square laws with one threshold and b4 = 2 b6, as tables over -20..85 C: VTH = 0.78 V -
+    # 0.76 mV/K T + bow (T - 300.15 K)^2, b = b0 (T/T0)^-1.5
+    t = np.arange(-20.0, 86.0, 5.0)
+    tk = t + 273.15
+    vth = 0.78 - 0.76e-3 * tk + bow * (tk - eq.T0) ** 2
+    b = (tk / eq.T0) ** -1.5
+    return dict(temp_c=t.tolist(), vth6_v=vth.tolist(), beta6=(4e-5 * b).tolist(),
+                alpha6=[2.0] * t.size, vth4_v=vth.tolist(), beta4=(8e-5 * b).tolist(),
+                c4_per_v=[0.0] * t.size)
 
 
 def test_solve_vref_reduces_to_closed_form():
@@ -72,6 +78,38 @@ def test_solve_vref_reduces_to_closed_form():
     v = eq.solve_vref(p, t, vd, 1.2)
     want = 0.78 - 0.76e-3 * (t + 273.15) + eq.closed_form_vov(vd, 1.2, 2.0)
     assert v == pytest.approx(want, abs=1e-9)
+
+
+def test_threshold_table_carries_its_curvature():
+    # a bowed threshold (+2 uV/K^2 about T0 = 27 C: 4.42 mV at -20 C, 6.61 mV at 85 C) moves
+    # VREF by the bow itself at the table's points
+    p = _square_law_params(bow=2e-6)
+    t = np.array([-20.0, 25.0, 85.0])
+    vd = eq.vt(t) * np.log(8)
+    v = eq.solve_vref(p, t, vd, 1.2)
+    want = (0.78 - 0.76e-3 * (t + 273.15) + 2e-6 * (t + 273.15 - eq.T0) ** 2
+            + eq.closed_form_vov(vd, 1.2, 2.0))
+    assert v == pytest.approx(want, abs=1e-9)
+    assert (v - (0.78 - 0.76e-3 * (t + 273.15) + eq.closed_form_vov(vd, 1.2, 2.0)))[0] == \
+        pytest.approx(4.418e-3, rel=1e-4)
+
+
+def test_triode_law_hand_value():
+    # b4 = 1e-4, V - VTH4 = 0.2, VD = 0.05, c4 = 0.5 /V:
+    # 1e-4 (0.2 - 0.025) 0.05 (1 + 0.1) = 9.625e-7 A; dI/dV = 1e-4 0.05 (1 + 0.5 (0.4 - 0.025))
+    assert eq.triode(0.8, 0.05, 0.6, 1e-4, 0.5) == pytest.approx(9.625e-7, rel=1e-12)
+    assert eq.triode(0.8, 0.05, 0.6, 1e-4, -0.5) == pytest.approx(7.875e-7, rel=1e-12)
+    p = dict(temp_c=[0.0, 50.0], vth4_v=[0.6, 0.6], beta4=[1e-4, 1e-4], c4_per_v=[0.5, 0.5])
+    assert eq.gm4_law(p, 0.8, 0.05, 25.0) == pytest.approx(5e-6 * 1.1875, rel=1e-12)
+    h = 1e-6
+    num = (eq.i4_law(p, 0.8 + h, 0.05, 25.0) - eq.i4_law(p, 0.8 - h, 0.05, 25.0)) / (2 * h)
+    assert eq.gm4_law(p, 0.8, 0.05, 25.0) == pytest.approx(num, rel=1e-8)
+
+
+def test_tables_interpolate_linearly_in_t():
+    p = dict(temp_c=[0.0, 10.0, 20.0], vth6_v=[0.60, 0.59, 0.57])
+    assert eq.vth(p, 15.0, "6") == pytest.approx(0.58, abs=1e-12)
+    assert eq.vth(p, [0.0, 5.0], "6") == pytest.approx([0.60, 0.595], abs=1e-12)
 
 
 def test_solve_vref_gain_of_mn6_offset():
@@ -97,10 +135,14 @@ def test_psrr_transfer_hand_value():
 
 
 def test_self_bias_g_hand_value():
-    # m b4 VD at 27 C (T0, so b4 = beta40): 1.1 * 1e-4 * 0.05 = 5.5 uS, VD of the nearest point
-    p = dict(m_op=1.1, beta40=1e-4, mu4=1.5, temp_op_c=eq.T0 - eq.ZERO_C,
-             temp_c=[20.0, 25.0, 30.0], vd_v=[0.04, 0.05, 0.06])
+    # m dI4/dVREF at the operating point: with c4 = 0, m b4 VD = 1.1 * 1e-4 * 0.05 = 5.5 uS
+    # (b4 between the table's points 0.9e-4 and 1.1e-4); with c4 = 0.5 /V, V - VTH4 = 0.2 V,
+    # times 1 + 0.5 (0.4 - 0.025) = 1.1875
+    p = dict(m_op=1.1, temp_op_c=25.0, vref_op_v=0.8, vd_op_v=0.05, temp_c=[20.0, 30.0],
+             vth4_v=[0.6, 0.6], beta4=[0.9e-4, 1.1e-4], c4_per_v=[0.0, 0.0])
     assert eq.self_bias_g(p) == pytest.approx(5.5e-6, rel=1e-12)
+    p["c4_per_v"] = [0.5, 0.5]
+    assert eq.self_bias_g(p) == pytest.approx(5.5e-6 * 1.1875, rel=1e-12)
 
 
 def test_output_noise_hand_value():
@@ -133,6 +175,38 @@ def test_sat_law_fit_recovers_known_law():
     assert s["vth0_v"] == pytest.approx(0.77, abs=1e-6)
     assert s["k_v_per_k"] == pytest.approx(0.78e-3, rel=1e-5)
     assert s["alpha"] == pytest.approx(2.15, rel=1e-5)
+
+
+def test_sat_point_fit_recovers_known_law():
+    vg = np.arange(0.2, 1.0, 0.002)
+    i6 = 0.5 * 5.2e-5 * np.maximum(vg - 0.531, 0) ** 2.19
+    s = fit_sat_point(vg, i6, 1.2e-6, 25.0)
+    assert s["vth_v"] == pytest.approx(0.531, abs=1e-6)
+    assert s["beta"] == pytest.approx(5.2e-5, rel=1e-4)
+    assert s["alpha"] == pytest.approx(2.19, rel=1e-5)
+
+
+def test_triode_point_fit_recovers_known_law():
+    # the curvature's sign and size come back (c4 = +0.3 /V, and -0.3 /V)
+    vg = np.arange(0.2, 1.0, 0.002)
+    for c4 in (0.3, -0.3):
+        i4 = eq.triode(vg, 0.055, 0.567, 1.1e-4, c4)
+        s = fit_triode_point(vg, i4, 0.055, 0.774, 25.0)
+        assert s["vth_v"] == pytest.approx(0.567, abs=1e-6)
+        assert s["beta"] == pytest.approx(1.1e-4, rel=1e-5)
+        assert s["c4"] == pytest.approx(c4, abs=1e-5)
+
+
+def test_threshold_line_of_a_table():
+    t = np.arange(-20.0, 86.0, 5.0)
+    vth0, k = threshold_line(t, 0.69 - 0.55e-3 * (t + 273.15))
+    assert vth0 == pytest.approx(0.69, abs=1e-9) and k == pytest.approx(0.55e-3, rel=1e-9)
+
+
+def test_triode_point_fit_nan_raises():
+    vg = np.arange(0.2, 1.0, 0.002)
+    with pytest.raises(FitError):
+        fit_triode_point(vg, np.full(vg.size, np.nan), 0.055, 0.774, 25.0)
 
 
 def test_sat_law_fit_nan_raises():
@@ -177,11 +251,44 @@ def test_record_short_list_raises():
         mp.check(p)
 
 
+def test_record_garbled_law_tables_raise():
+    # a table cut short, a text value, a scalar where a table belongs, a record of the former
+    # threshold lines only (no tables), temperatures out of order
+    p = _record()
+    p["vth6_v"] = p["vth6_v"][:-2]
+    with pytest.raises(mp.ParamError, match="vth6_v"):
+        mp.check(p)
+    p = _record()
+    p["c4_per_v"][5] = "0.3"
+    p["c4_per_v"][6] = "x"
+    with pytest.raises(mp.ParamError, match="c4_per_v"):
+        mp.check(p)
+    p = _record()
+    p["alpha6"] = 2.19
+    with pytest.raises(mp.ParamError, match="alpha6"):
+        mp.check(p)
+    p = _record()
+    for k in ("vth6_v", "beta6", "vth4_v", "beta4"):
+        del p[k]
+    p.update(beta60=5e-5, mu6=1.5, beta40=1e-4, mu4=1.5)
+    with pytest.raises(mp.ParamError, match="vth6_v"):
+        mp.check(p)
+    p = _record()
+    p["temp_c"] = p["temp_c"][::-1]
+    with pytest.raises(mp.ParamError, match="temp_c"):
+        mp.check(p)
+
+
 def test_model_on_record_case():
     # the committed tt record: VREF near 0.774 V, flat to a few mV, PSRR and noise finite
     p = _record()
     v = eq.vref_of_t(p)
     assert 0.76 < v.min() and v.max() < 0.79 and v.max() - v.min() < 0.005
+    # a cup, as the extracted top cell's (0.7748, 0.7737, 0.7748 V at -20, 25, 85 C, tc
+    # bench): both ends above the middle by 0.5 to 2 mV
+    t = np.asarray(p["temp_c"])
+    mid = v[np.argmin(np.abs(t - 25))]
+    assert 0.5e-3 < v[0] - mid < 2e-3 and 0.5e-3 < v[-1] - mid < 2e-3
     assert 20 < eq.psrr_db(p, [1e5])[0] < 120
     assert 0.1e-6 < eq.noise_density(p) < 10e-6
 
