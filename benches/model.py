@@ -36,7 +36,7 @@ with no law against the top cell (vref_err_replicas_mv, tc_replicas_ppm: the err
 alone), the parameters (vth0_v and k_mv_per_k of VTH6's line, alpha6, vd_27c_mv, i4_27c_ua,
 m_27c, r, ia_ib_27c, n1, ...), the model's PSRR at 100 kHz and
 noise at 1 kHz beside the top cell's (psrr_100k_db_model, psrr_100k_db_top, vn_1k_uv_model,
-vn_1k_uv_top, their differences), self_bias_eq_over_ac (m b4 VD over -gm4 dPG/dVREF of the
+vn_1k_uv_top, their differences), self_bias_eq_over_ac (m dI4/dVREF over -gm4 dPG/dVREF of the
 held core) and g_n_held_over_law (Re Y_n over gm6 + gds4).
 Writes params.json (the fitted parameters, model.params) into $SIGNOFF_DIR for make model.
 """
@@ -56,8 +56,7 @@ from benchutil import BenchError, fig, note
 
 from lasvor.measure import box_tc_ppm
 from model import params as mp
-from model.fit import FitError
-from model.fit import fit_corner, replica_vref
+from model.fit import FitError, fit_corner, replica_vref
 from model.netlist import NetlistError
 from model.params import ParamError
 

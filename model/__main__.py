@@ -87,9 +87,8 @@ def main():
         t = np.asarray(p["temp_c"])
         rep.append("corner %s (%g V, %g C): vref_err_mv %s against the extracted top cell"
                    % (c, p["vdd_v"], p["temp_op_c"], bench_figure(figures, "vref_err_mv")))
-        tk = t + eq.ZERO_C
-        bow6 = np.abs(np.asarray(p["vth6_v"]) - (p["vth60_v"] - p["k6_v_per_k"] * tk)).max()
-        bow4 = np.abs(np.asarray(p["vth4_v"]) - (p["vth40_v"] - p["k4_v_per_k"] * tk)).max()
+        bow6 = np.abs(eq.vth(p, t, "6") - eq.vth_line(p, t, "6")).max()
+        bow4 = np.abs(eq.vth(p, t, "4") - eq.vth_line(p, t, "4")).max()
         rep.append("  box TC at the nominal code: model %.2f ppm/C, extracted top cell %.2f ppm/C; "
                    "VREF on the replicas' own sweeps (no law) %s mV from the top cell"
                    % (float(bench_figure(figures, "tc_model_ppm")),

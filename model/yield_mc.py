@@ -5,7 +5,8 @@ One die (LASVOR architecture, sections 2 and 5):
     m'    = m(code) * mean(MP4's on units) / mean(MPc's units)
     Ia/Ib' = Ia/Ib * mean(MPa's units) / mean(MPb's units)
     MN4's law times (1 + e4), MN6's threshold plus dvth6
-and VREF solves m' I4(VREF, VD') = I6(VREF) at each temperature and code. The best code is the
+and VREF solves m' I4(VREF, VD') = I6(VREF) at each temperature and code, with the laws'
+tables of the record (model.equations). The best code is the
 one of least box TC, as the tc bench picks it; the rows are tc (after trim) and vref_typical
 (the nominal code, at tt).
 """
