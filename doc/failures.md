@@ -147,6 +147,26 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
   extrapolation).
 - Fix: two laws, each fitted on the kit device as drawn at its own bias (MN4 in triode at the
   core's VD, MN6 saturated at its own current), each with its own threshold line VTH0 - kT and
-  mobility term; VREF solves m I4 = I6. Now 1.02 / 0.98 / 1.02 mV at tt / ss_cold / ff_hot
-  (model bench, extracted). The bench still prints the closed form's error
-  (closed_form_err_mv).
+  mobility term; VREF solves m I4 = I6: 1.02 / 0.98 / 1.02 mV at tt / ss_cold / ff_hot (model
+  bench, extracted), but with the wrong curvature (F14). The bench still prints the closed
+  form's error (closed_form_err_mv).
+
+## F14. The model's VREF(T) had the wrong curvature
+- Seen: model bench, extracted, tt, 1.8 V: the model's VREF(T) was a cap 0.45 mV deep, the
+  top cell's a cup 1.1 mV deep, so the 1 mV error of F13 was the whole curvature; the model's
+  box TC read 5.7 / 8.0 / 9.7 ppm/C against the top cell's 13.6 / 17.1 / 17.5 at tt / ss_cold /
+  ff_hot, and the mismatch record's trimmed TC had a median of 9.9 ppm/C against tc_mc's 16.3
+  (30 seeds, extracted).
+- Cause: the kit's threshold is not a line in T, and the triode and saturation currents curve
+  apart; straight threshold lines and a power-law mobility missed both. VD and m from the core
+  already carried the right curvature (VREF solved on the replicas' own sweeps, with no law,
+  tracks the top cell's TC within 0.1 ppm/C).
+- Attempts: per-temperature fits with the plain triode law (0.28 mV, but TC up to 3.5 ppm/C
+  off); narrower fit windows (0.8 to 0.9 mV off when m moves by 10%, the range of trim and
+  mismatch); one exponent for all temperatures (0.33 mV, TC 2 ppm/C off); wider windows
+  (0.66 mV); a curvature term in the denominator (a pole in the law).
+- Fix: MN6's law b6/2 (V - VTH6)^alpha6 and MN4's b4 (V - VTH4 - VD/2) VD [1 + c4 (V - VTH4)],
+  each parameter fitted at every temperature of the sweep on the replicas at their own bias and
+  held as tables; the printed threshold lines are a fit of the tables. 0.167 / 0.163 /
+  0.173 mV, box TC 13.52 / 17.10 / 17.44 ppm/C against 13.59 / 17.12 / 17.54 (model bench,
+  extracted); the record's trimmed TC median 17.1 ppm/C, 99th percentile 21.6 (make model).
