@@ -54,14 +54,14 @@ largest figure over them.
 
 | parameter | condition | extracted | schematic | model | limit | run |
 |---|---|---|---|---|---|---|
-| VREF | tt, 1.8 V, 27 C | 0.7737 V | 0.7733 V | MODEL_VREF_TT | 0.74 to 0.86 V | vref bench; model bench |
-| VREF | corners | 0.7569 (ff_hot) to 0.7922 V (ss_cold) | 0.7565 to 0.7917 V | MODEL_VREF_CORNERS | 0.70 to 0.90 V | vref bench |
-| VREF, model against extracted | -20 to 85 C, corners | | | MODEL_ERR | at most 2 mV | model bench (model_agreement) |
-| box TC, best of the 8 codes | -20 to 85 C, corners | 13.6 (tt), 17.1 (ss_cold), 17.5 ppm/C (ff_hot); best code 4 | 14.4, 18.1, 17.1 ppm/C | MODEL_TC | at most 80 ppm/C | tc bench; model bench |
-| line regulation | 1.62 to 1.98 V, -20 and 85 C, corners | 0.38 to 1.04 mV/V | 0.41 to 1.04 mV/V | MODEL_LINE | at most 4 mV/V | line bench; make model |
+| VREF | tt, 1.8 V, 27 C | 0.7737 V | 0.7733 V | 0.7736 V | 0.74 to 0.86 V | vref bench; model bench |
+| VREF | corners | 0.7569 (ff_hot) to 0.7922 V (ss_cold) | 0.7565 to 0.7917 V | 0.7568 to 0.7920 V | 0.70 to 0.90 V | vref bench |
+| VREF, model against extracted | -20 to 85 C, corners | | | at most 0.17 mV (0.167 tt, 0.163 ss_cold, 0.173 ff_hot) | at most 2 mV | model bench (model_agreement) |
+| box TC, best of the 8 codes | -20 to 85 C, corners | 13.6 (tt), 17.1 (ss_cold), 17.5 ppm/C (ff_hot); best code 4 | 14.4, 18.1, 17.1 ppm/C | 13.5, 17.1, 17.4 ppm/C (code 4) | at most 80 ppm/C | tc bench; model bench |
+| line regulation | 1.62 to 1.98 V, -20 and 85 C, corners | 0.38 to 1.04 mV/V | 0.41 to 1.04 mV/V | 0.53 to 0.77 mV/V | at most 4 mV/V | line bench; make model |
 | largest local slope of VREF(VDD) | same | at most 1.46 mV/V | at most 1.48 mV/V | | at most 2 mV/V (design) | line bench |
-| PSRR | 100 kHz, 1.8 V, 2 pF, corners | 39.7 (ff_hot) to 40.8 dB | 41.7 to 42.9 dB | MODEL_PSRR | at least 26 dB | psrr bench; model bench |
-| PSRR | 1 kHz, 1.8 V, corners | 60.7 to 61.6 dB | 60.8 to 61.4 dB | MODEL_PSRR1K | | psrr bench (psrr_1k_db); make model |
+| PSRR | 100 kHz, 1.8 V, 2 pF, corners | 39.7 (ff_hot) to 40.8 dB | 41.7 to 42.9 dB | 40.5 (tt), 43.4 (ss_cold at 1.62 V), 39.7 dB (ff_hot at 1.98 V); the top cell in the same runs 40.2, 42.9, 39.4 dB | at least 26 dB | psrr bench; model bench |
+| PSRR | 1 kHz, 1.8 V, corners | 60.7 to 61.6 dB | 60.8 to 61.4 dB | 61.2 dB (tt) | | psrr bench (psrr_1k_db); make model |
 | PSRR, least over frequency | 10 Hz to 10 MHz, 1.8 V | 34.5 dB at 355 kHz (ff_hot), 35.7 dB at 316 kHz (tt) | | | | psrr bench (psrr.raw) |
 | supply current | tt, 1.8 V, 27 C | 2.96 uA | 2.95 uA | | at most 12 uA | iq bench |
 | start-up, 10 us ramp | from the source crossing 1.62 V to within 1%, -20 and 85 C, corners | 13.8 to 51.4 us (ss_cold) | 14.4 to 46.4 us | | at most 100 us | startup bench |
@@ -69,7 +69,7 @@ largest figure over them.
 | VREF's peak above its final value | both ramps, codes 4 and 0, -20 and 85 C | at most 7.8% (ff_hot, -20 C, 10 us) | at most 8.5% | | at most 10% (design) | startup bench |
 | process tracking, VREF shift / VTH shift | ss and ff against tt, 27 C | 0.937 | 0.939 | | 0.8 to 1.2 | tracking bench |
 | phase margin L1 / L2 / L3 | corners, other loops closed | 95.6 to 101.8 / 122.9 to 132.5 / 66.2 to 68.4 deg | 94.0 to 100.2 / 123.8 to 135.1 / 68.1 to 70.6 deg | | at least 45 deg | stability bench |
-| output noise | 1 kHz, .noise (an estimate) | 1.27 to 1.28 uV/rtHz | 1.26 to 1.27 uV/rtHz | MODEL_NOISE | at most 1 uV/rtHz (stretch): missed | noise bench; model bench |
+| output noise | 1 kHz, .noise (an estimate) | 1.27 to 1.28 uV/rtHz | 1.26 to 1.27 uV/rtHz | 1.26 to 1.27 uV/rtHz (an estimate); the top cell in the same runs 1.27 to 1.28 | at most 1 uV/rtHz (stretch): missed | noise bench; model bench |
 | box TC under mismatch | 30 fixed seeds, tt, code 4 | 13.2 to 32.9 ppm/C | 13.5 to 26.2 ppm/C | | at most 120 ppm/C (stretch) | tc_mc bench |
 | area | the whole reference, MIMs included | 0.0118 mm2 | | | 0.012 mm2 (the published design's) | `make pg-cap` |
 
@@ -124,7 +124,7 @@ same at every code.
 
 A single-temperature trim is not possible: mismatch moves VREF's offset (sigma about 11 mV)
 and its slope independently. Over 30 mismatch seeds the best code is 3, 4 or 5 (extracted
-tc_mc: 7, 20 and 3 dies); over the model's 10,000 dies it is 2 to 6 (MODEL_CODES).
+tc_mc: 7, 20 and 3 dies); over the model's 10,000 dies it is 2 to 6 (2,322, 5,377 and 2,037 dies at codes 3, 4 and 5, 263 at 2 and 6, one at 1).
 
 ## Start-up
 
@@ -154,11 +154,32 @@ RIPPLE
 
 Output noise at 1 kHz is 1.27 to 1.28 uV/rtHz (extracted, noise bench, .noise: an estimate, as
 ngspice has no noise in transient), missing the stretch row of 1 uV/rtHz. The shares of the
-power at tt: MN6 32%, Q2/Q3 28%, MN1/MN2 21%, MPa/MPb 9%, MN4/MN4b 8%. NOISE_MODEL
+power at tt: MN6 32%, Q2/Q3 28%, MN1/MN2 21%, MPa/MPb 9%, MN4/MN4b 8%. The model's estimate, from .noise of the device replicas and the held core at their operating points combined through the equations' gains, is 1.26 to 1.27 uV/rtHz at the corners (`make model`, build/model/report.txt).
 
 ## Mismatch and yield
 
-YIELD
+The absolute value of VREF is untrimmed, so its spread under mismatch is the die's; the slope
+is trimmed. Two records, both at tt, 1.8 V:
+
+| figure | tc_mc, 30 fixed seeds, extracted | tc_mc, 30 seeds, schematic | model, 10,000 dies |
+|---|---|---|---|
+| VREF at 27 C, code 4 | 0.748 to 0.795 V, sigma 11.2 mV | 0.749 to 0.793 V, sigma 8.9 mV | mean 0.7735 V, sigma 12.1 mV, 0.725 to 0.825 V |
+| box TC at code 4 | 13.2 to 32.9 ppm/C | 13.5 to 26.2 ppm/C | median 20.6, 99th percentile 48.3 ppm/C |
+| box TC at the best code | 11.2 to 21.4 ppm/C, median 16.3 | 13.5 to 21.3 ppm/C | median 17.1, 99th percentile 21.6, largest 23.1 ppm/C |
+| best code | 3, 4, 5: 7, 20, 3 dies | 3, 4, 5: 5, 24, 1 dies | 3, 4, 5: 2,322, 5,377, 2,037 dies; 2 and 6: 263; 1: one |
+| Ia/Ib | sigma 1.40% (schematic leaves beside each die) | sigma 1.28% | from the mirror units' sigma |
+| yield, tc row (80 ppm/C after trim) | 30 of 30 | 30 of 30 | 1.0000 |
+| yield, vref_typical (0.74 to 0.86 V at code 4) | 30 of 30 | 30 of 30 | 0.9970 |
+
+The extracted and schematic records are the tc_mc bench (`signoff run signoff/lasvor.toml`; the
+schematic one `signoff sim signoff/lasvor.toml tc_mc --schematic`). The model's record is
+build/model/yield.txt, made by `make model` (`python3 -m model --dies 10000 --seed 1`): each die
+draws the mismatch of MN6 (VGS sigma 1.07 mV), MN4 (current sigma 0.44%), every mirror unit of
+MP4, MPc, MPa and MPb (current sigma 2.35% a unit), MN1/MN2 (VGS sigma 1.56 mV each) and the
+PNPs (VEB sigma 0.07 mV), sigmas from 100 separate instances of each replica under the kit's
+mismatch in the model bench at tt; VREF(T) of each die is solved at the eight codes and the die
+takes the code of least box TC, as the tc bench does. The 30 dies of 10,000 outside 0.74 to 0.86 V all lie
+below the floor, 2.8 sigma or more under the mean of the untrimmed VREF.
 
 ## Layout
 
