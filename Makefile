@@ -2,7 +2,7 @@
 #   make netlist                        leaf netlists from the xschem sources into build/netlist/
 #   make sim CORNER=tt TEMP=27 VDD=1.8  the whole reference at transistor level at one corner
 #   make test                           the measurement code's tests, then signoff on each configuration
-#   make plots                          the datasheet's plots, after make test
+#   make plots                          the datasheet's plots and trim table, after make test and make model
 #   make layout                         the drawn cells' GDS (layout/lasvor.tcl) into build/layout/
 #   make layout-plot                    doc/layout.png, a picture of the top cell
 #   make pg-cap                         PG's capacitance to ground from the top cell's extraction
@@ -96,7 +96,8 @@ signoff: netlist layout
 
 test: pytest signoff
 
-# the datasheet's plots (doc/*.png), from the last signoff run and one make-sim deck
+# the datasheet's plots (doc/*.png) and its trim table, from the raw files and logs of the last
+# `signoff run signoff/lasvor.toml` (make test) and the dies of make model
 plots: netlist
 	$(PYTHON) doc/plots.py
 

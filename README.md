@@ -8,10 +8,12 @@ draws 2.96 uA (tt, iq bench, extracted). It is the saturated-MOS reference of Zh
 and Huang (*A novel voltage reference without the operational amplifier and resistors*,
 section II) carried over to 1.8 V devices and vertical PNPs.
 
-Status: the whole reference is drawn (layout/lasvor.tcl, 0.0118 mm2) and every row of the
-specification on transistors is met on the drawn cells' extraction at the three locked corners
-and at the crossings. The error-and-noise model and the ripple aggressor's logic are not built
-yet; signoff/pending lists them with every row and design target not yet met.
+Status: the whole reference is drawn (layout/lasvor.tcl, 0.0118 mm2) and every binding row of
+the specification is met on the drawn cells' extraction at the three locked corners and at the
+crossings, the model's agreement included. The error-and-noise model (model/, `make model`), the
+ripple aggressor's logic with its OpenROAD flow (logic/, `make logic`, `make flow`) and `make
+ripple` are built. signoff/pending lists what is still missed: the noise stretch row and the
+plan's 40 us start-up target. The datasheet, doc/datasheet.md, is the user guide.
 
 ## Block diagram
 
@@ -43,13 +45,14 @@ the slope; VREF at 27 C moves about 9 mV a code with it.
 
 ## Results
 
-Extracted: one `signoff run signoff/lasvor.toml` on this tree, which simulates the four drawn
-cells' extraction (Magic, capacitance; its report in build/signoff/lasvor/), at the three
-locked corners (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C), nominal code 4 unless a row
-says otherwise. Schematic: the same run before the layout was drawn (xschem leaves with junction
-areas, SPICE levels with estimated wire loads). Crossings: `signoff run
-signoff/lasvor_crossings.toml` (doc/crossings.md). The datasheet, doc/datasheet.md, has the
-curves and the trim table.
+Extracted: `signoff run signoff/lasvor.toml` on this tree, which simulates the four drawn cells'
+extraction (Magic, capacitance; its report in build/signoff/lasvor/), at the three locked
+corners (tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C), nominal code 4 unless a row says
+otherwise. Schematic: `signoff sim signoff/lasvor.toml BENCH --schematic` on the same tree (the
+xschem leaves with junction areas). Model: the bench `model` in the same run, and `make model`
+(build/model/). Crossings: `signoff run signoff/lasvor_crossings.toml` (doc/crossings.md). The
+datasheet, doc/datasheet.md, has every figure with its run, the curves, the trim table and the
+mismatch record.
 
 | row (locked limit) | extracted, worst corner | extracted, range | schematic, range | status |
 |---|---|---|---|---|
@@ -57,17 +60,27 @@ curves and the trim table.
 | vref_corners (0.70 to 0.90 V) | 0.757 V, ff_hot | 0.757 to 0.792 | 0.757 to 0.792 | met; crossings 0.742 to 0.807 |
 | tc, best of eight codes (80 ppm/C, E) | 17.5 ppm/C, ff_hot | 13.6 to 17.5; best code 4 everywhere | 14.4 to 18.1 | met; crossings at most 19.3 |
 | line_regulation, -20 and 85 C (4 mV/V, E) | 1.04 mV/V, ss_cold 85 C | 0.38 to 1.04 | 0.41 to 1.04 | met; crossings at most 1.17 |
-| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 39.7 dB, ff_hot | 39.7 to 40.8 | 38.9 to 39.7 | met; crossings at least 40.0 |
+| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 39.7 dB, ff_hot | 39.7 to 40.8 | 41.7 to 42.9 | met; crossings at least 40.0 |
 | supply_current, tt (12 uA) | 2.96 uA | | 2.95 | met |
-| startup, 10 us and 1 ms ramps (100 us, E) | 51.4 us, ss_cold -20 C, 10 us | 0 to 51.4 | 0 to 46.7 | met; crossings at most 66.6 (sf_cold) |
+| startup, 10 us and 1 ms ramps (100 us, E) | 51.4 us, ss_cold -20 C, 10 us | 0 to 51.4 | 0 to 46.4 | met; crossings at most 66.6 (sf_cold) |
 | process_tracking, ss and ff (0.8 to 1.2) | 0.937 | 0.937 | 0.939 | met |
-| loop1_phase_margin (45 deg) | 95.6 deg, ff_hot | 95.6 to 101.8 | 94.0 to 100.5 | met |
-| loop2_phase_margin (45 deg) | 122.9 deg, ss_cold | 122.9 to 132.5 | 123.8 to 134.5 | met |
-| loop3_phase_margin (45 deg) | 66.2 deg, ss_cold | 66.2 to 68.4; +22 to +26 dB at DC | 67.4 to 69.8 | met |
-| model_agreement (2 mV) | model not built | | | pending |
+| loop1_phase_margin (45 deg) | 95.6 deg, ff_hot | 95.6 to 101.8 | 94.0 to 100.2 | met |
+| loop2_phase_margin (45 deg) | 122.9 deg, ss_cold | 122.9 to 132.5 | 123.8 to 135.1 | met |
+| loop3_phase_margin (45 deg) | 66.2 deg, ss_cold | 66.2 to 68.4; +22 to +26 dB at DC | 68.1 to 70.6 | met |
+| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.173 mV, ff_hot | 0.163 to 0.173 | | met |
 | noise_1k, stretch (1 uV/rtHz) | 1.28 uV/rtHz, ss_cold (.noise, an estimate) | 1.27 to 1.28 | 1.26 to 1.27 | missed, stretch, listed |
 | tc_mismatch, stretch, 30 seeds (120 ppm/C) | 32.9 ppm/C | 13.2 to 32.9 | 13.5 to 26.2 | met |
-| logic_bench, logic_reset, logic_route, setup and hold slack | aggressor logic not built | | | pending |
+| logic_bench, failures (0) | 0 | | | met (Icarus, RTL) |
+| logic_reset, unknown outputs (0) | 0 | | | met (Icarus, RTL) |
+| logic_route, violations after detailed routing (0) | 0 | | | met (stock OpenROAD flow, sky130hd) |
+| logic_setup_slack, slow and fast, 5% derate (0 ns) | 13.073 ns, slow | 13.073 (slow), 15.010 (fast) | | met (routed, its SPEF) |
+| logic_hold_slack, slow and fast, 5% derate (0 ns) | 0.167 ns, fast | 0.617 (slow), 0.167 (fast) | | met (routed, its SPEF) |
+
+The model (`make model`, fitted at each corner to block runs of the drawn cells) predicts the
+extracted box TC at code 4 within 0.1 ppm/C (13.5 / 17.1 / 17.4 against 13.6 / 17.1 / 17.5
+ppm/C), PSRR at 100 kHz within 0.6 dB and the noise at 1 kHz within 1% of the top cell in the
+same runs; its 10,000-die mismatch record gives a yield of 1.0000 on the tc row and 0.9970 on
+vref_typical (doc/datasheet.md, "Mismatch and yield").
 
 The project's own rows in signoff/lasvor.toml, from the plan's budgets (LASVOR architecture,
 section 5): VREF's start-up peak at most 10% (extracted: at most 7.8%, ff_hot, -20 C, 10 us
@@ -78,6 +91,8 @@ vref_drawn 0.757 to 0.792 V; PG's capacitance to ground 8.75 fF (budget 50 fF) a
 0.0118 mm2 against the published design's 0.012 mm2 (`make pg-cap`). Under mismatch (tc_mc,
 30 seeds, extracted) VREF spans 0.748 to 0.795 V (sigma 11 mV; the absolute value is untrimmed)
 and the best code of a die is 3, 4 or 5.
+
+RIPPLE_README
 
 Design targets of the plan not met (extracted): start-up within 40 us (51.4 us at ss_cold,
 66.6 us at sf_cold), line regulation 1 mV/V between the ends (1.04 at ss_cold, 85 C), PSRR
@@ -106,6 +121,16 @@ extraction), and the extraction's figures:
     make layout-plot     # doc/layout.png
 
 The crossings (doc/crossings.md): `signoff run signoff/lasvor_crossings.toml`.
+
+The model, the aggressor and the records that the datasheet quotes:
+
+    make model           # the model at the three corners (bench model through signoff) and its
+                         # 10,000-die mismatch record: build/model/report.txt, yield.txt
+    make logic           # the aggressor's self-checking bench and reset test (Icarus)
+    make flow            # the aggressor through the stock OpenROAD flow on sky130hd (build/flow/)
+    make ripple          # the routed aggressor on LASVOR's rail: build/ripple/CORNER/ripple.txt
+    make plots           # doc/*.png and the datasheet's trim table, after make test and make model
+
 `bash .ci/run` installs what is used, builds, runs `make test` and prints signoff/pending.
 
 ## Sign-off
@@ -128,7 +153,7 @@ configuration of its name.
   its reason beside it.
 - `spice/`: the hand-written levels lasvor_core (ptat + loops + sum) and lasvor (the reference).
 - `benches/`: one ngspice deck (or command bench) a row: vref, iq, line, psrr, startup,
-  stability, noise, tc, tracking, tc_mc; nominal.inc holds the nominal code and the live window,
+  stability, noise, tc, tracking, tc_mc, model; nominal.inc holds the nominal code and the live window,
   probed.inc the reference with the core's break pins apart (loop breaks, feeder ammeters),
   leaves.inc a diagnostic die of the schematic leaves (Ia and Ib).
 - `lasvor/`: the measurement code (raw files, box TC, PSRR, settling, threshold extraction) and
@@ -140,11 +165,18 @@ configuration of its name.
   than the file holds without complaint and reads lazily, so lasvor/raw.py walks each plot's
   header and payload extent first and reads every vector at once; the tests of garbled,
   truncated and miscounted files stand as before.
+- `model/`: the error-and-noise model (equations.py holds its equations; fit.py the fits to the
+  block runs; yield_mc.py the mismatch record; `python3 -m model` is `make model`), with its
+  bench benches/model.py.
+- `logic/`: the ripple aggressor ripple_lfsr (SystemVerilog), its self-checking bench and reset
+  test (sim.sh, Icarus), and its flow (flow.sh, config.mk, ripple_lfsr.sdc, sta.tcl).
+- `ripple/`: `make ripple`: the routed netlist to SPICE, the deck with the supply network, and
+  the analysis of VREF's ripple.
 - `layout/`: lasvor.tcl, the Magic script that draws lasvor_core, lasvor_startup, lasvor_out and
   the top cell lasvor into build/layout/; plot.py (doc/layout.png) and pg_cap.py.
-- `doc/`: failures.md (each design failure, cause and fix), design_review.rst (the
-  design-review findings, each with the test or run that shows it), crossings.md,
-  datasheet.md, layout.png.
+- `doc/`: datasheet.md (the user guide), failures.md (each design failure, cause and fix),
+  design_review.rst (the design-review findings, each with the test or run that shows it),
+  crossings.md, and the datasheet's plots with their generator plots.py.
 
 ## Changes from the published design
 
