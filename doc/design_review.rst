@@ -82,9 +82,12 @@ architecture, section 5 is at stake, *stretch* for a stretch row.
    * - DR9
      - zero-TC VREF above the vref_typical window
      - binding
-     - the slope re-centred on code 4 (MP4 32 + 4 units)
-     - tc bench over the eight codes
-     - met: best code 4 at every corner; VREF 0.774 V at tt
+     - the slope re-centred on code 4 (MP4 32 + 4 units); the model reads VTH and the laws from
+       MN6's and MN4's devices as drawn, at their own bias, at each temperature
+     - tc bench over the eight codes; model bench (its printed VTH0, k and alpha of MN6's
+       law, model_agreement)
+     - met: best code 4 at every corner; VREF 0.774 V at tt; the model within 0.17 mV of the
+       extracted VREF over -20 to 85 C
    * - DR10
      - trim LSB too coarse
      - budget
