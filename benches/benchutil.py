@@ -43,6 +43,12 @@ def need_env(name):
     return val
 
 
+def command_env():
+    """The three paths signoff gives a command bench: (SIGNOFF_HEADER, SIGNOFF_NETLIST,
+    SIGNOFF_DIR), each required."""
+    return tuple(need_env(v) for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+
+
 _SUBCKT_RE = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 
 

@@ -405,9 +405,7 @@ def small_signal(p, core, dev, t_op):
 def main():
     t0 = time.time()
     bu.check_root()
-    header = bu.need_env("SIGNOFF_HEADER")
-    netlist = bu.need_env("SIGNOFF_NETLIST")
-    workdir = bu.need_env("SIGNOFF_DIR")
+    header, netlist, workdir = bu.command_env()
     vdd = float(bu.need_env("SIGNOFF_VDD"))
     temp = float(bu.need_env("SIGNOFF_TEMP"))
     corner = bu.need_env("SIGNOFF_CORNER")

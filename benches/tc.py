@@ -117,9 +117,7 @@ def run_code(code, vdd, header, netlist, workdir):
 def main():
     t0 = time.time()
     bu.check_root()
-    header = bu.need_env("SIGNOFF_HEADER")
-    netlist = bu.need_env("SIGNOFF_NETLIST")
-    workdir = bu.need_env("SIGNOFF_DIR")
+    header, netlist, workdir = bu.command_env()
     vdd = float(bu.need_env("SIGNOFF_VDD"))
     nominal = bu.nominal_code()
     win = bu.live_window()

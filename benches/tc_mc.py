@@ -73,9 +73,7 @@ def deck_text(vdd, header, netlist):
 
 def main():
     bu.check_root()
-    header = bu.need_env("SIGNOFF_HEADER")
-    netlist = bu.need_env("SIGNOFF_NETLIST")
-    workdir = bu.need_env("SIGNOFF_DIR")
+    header, netlist, workdir = bu.command_env()
     vdd = float(bu.need_env("SIGNOFF_VDD"))
     nominal = bu.nominal_code()
     win = bu.live_window()

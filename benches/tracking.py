@@ -145,9 +145,7 @@ def run_corner(corner, models, netlist, model, params, workdir, win):
 
 def main():
     bu.check_root()
-    header = bu.need_env("SIGNOFF_HEADER")
-    netlist = bu.need_env("SIGNOFF_NETLIST")
-    workdir = bu.need_env("SIGNOFF_DIR")
+    header, netlist, workdir = bu.command_env()
     process = bu.need_env("SIGNOFF_PROCESS").lower()
     if process != "tt":
         raise BenchError("tracking compares ss and ff with tt and runs at corner tt only "
