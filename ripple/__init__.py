@@ -1,0 +1,1 @@
+"""make ripple: the routed aggressor at transistor level on LASVOR's rail."""
