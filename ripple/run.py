@@ -1,0 +1,319 @@
+"""make ripple: VREF's ripple with the routed aggressor on LASVOR's rail, and its record.
+
+    python3 -m ripple.run [--corner tt] [--fclk 1e6] [--periods 64]
+
+Fills ripple/ripple.sp into build/ripple/<corner>/ripple.sp: the kit's models at the corner's
+process (combined sky130.lib.spice; passives typical), its supply and temperature from
+signoff/lasvor.limits.toml, LASVOR's flat extraction (build/extracted/lasvor.spice) at the
+nominal code, the aggressor (build/ripple/ripple_lfsr.spice, from ripple/netlist.py) with each
+q on a kit inverter. One ngspice run: the rail ramps in 10 us, LASVOR settles with the logic in
+reset and the clock off, the clock starts, reset is released two periods later, and after
+SKIP periods the figures are taken over PERIODS whole periods (ripple/analysis.py).
+
+The record, build/ripple/ripple.txt (and ripple.txt in the run folder), gives the command, the corner,
+the supply network, the clock, the window and every figure with its source. The run exits
+non-zero, after writing a failing record where it can, when ngspice fails, the raw file is
+missing, garbled or short, LASVOR is not live or not settled before the clock starts, or a
+rejection is under the psrr row's minimum.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from lasvor.measure import settling_time
+from lasvor.raw import RawError, read_raw
+from ripple.analysis import rejection_db, ripple
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "ripple" / "ripple.sp"
+LIMITS = ROOT / "signoff" / "lasvor.limits.toml"
+NOMINAL = ROOT / "benches" / "nominal.inc"
+EXTRACTED = ROOT / "build" / "extracted" / "lasvor.spice"
+AGGRESSOR = ROOT / "build" / "ripple" / "ripple_lfsr.spice"
+OUT = ROOT / "build" / "ripple"
+
+# the supply network (reasons in ripple/ripple.sp)
+RSUP = 2.0                   # ohm
+LSUP = 5e-9                  # H
+DEC_M = 50                   # kit MIMs of 30 x 30 um
+MIM_PF = 1.818               # one 30 x 30 um cap_mim_m3_1, pF: 2 fF/um2 on 30.15 um a side
+HARMONICS = (1, 2, 3, 4, 5)
+SETTLED_REL = 0.01           # VREF within 1% of its value at the clock's start ...
+SETTLED_BEFORE = 10e-6       # ... from at least 10 us before it
+T_QUIET = 60e-6              # clock off and logic in reset until here
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             "set ngbehavior=hsa\n")
+
+
+class RunError(RuntimeError):
+    """The run cannot stand behind a figure."""
+
+
+def corner_of(name):
+    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise RunError("corner %s is not in %s (%s)" % (name, LIMITS.name, ", ".join(corners)))
+    return corners[name]
+
+
+def psrr_min_db():
+    for row in tomllib.loads(LIMITS.read_text())["spec"]:
+        if row["name"] == "psrr_100k":
+            return float(row["min"])
+    raise RunError("%s has no psrr_100k row" % LIMITS)
+
+
+def live_window():
+    vals = dict((k, float(v)) for k, v in re.findall(
+        r"^\s*\.csparam\s+live_(\w+)\s*=\s*([-+0-9.eE]+)", NOMINAL.read_text(), re.M))
+    need = ("vref_min", "vref_max", "idd_min", "idd_max")
+    if any(k not in vals for k in need):
+        raise RunError("%s lacks .csparam live_%s" % (NOMINAL, "/".join(need)))
+    return vals
+
+
+def aggressor_pins():
+    text = AGGRESSOR.read_text()
+    m = re.search(r"^\.subckt\s+ripple_lfsr\s+(.*)$", text, re.M)
+    if not m:
+        raise RunError("%s has no .subckt ripple_lfsr" % AGGRESSOR)
+    pins = m.group(1).split()
+    if pins[-2:] != ["vpwr", "vgnd"] or not {"clk", "rst_n"} <= set(pins):
+        raise RunError("%s: pins %s are not clk, rst_n, q..., vpwr, vgnd" % (AGGRESSOR, pins))
+    q = [p for p in pins[:-2] if p not in ("clk", "rst_n")]
+    if not q or any(not re.fullmatch(r"q_\d+_", p) for p in q):
+        raise RunError("%s: outputs %s are not q[...]" % (AGGRESSOR, q))
+    decaps = sum(int(n) for n, c in re.findall(r"^\*\s+(\d+)\s+(sky130_\w+__decap_\w+)", text, re.M))
+    return pins[:-2], q, decaps
+
+
+def timing(fclk, skip, periods):
+    tclk = 1.0 / fclk
+    t_clk0 = T_QUIET
+    t_rst = t_clk0 + 2 * tclk + tclk / 4          # released a quarter period after an edge
+    t0 = t_clk0 + (2 + skip) * tclk
+    return {"tclk": tclk, "t_clk0": t_clk0, "t_rst": t_rst, "t0": t0,
+            "t1": t0 + periods * tclk, "tstop": t0 + periods * tclk + tclk / 10}
+
+
+def deck(corner, fclk, tm, reltol):
+    pins, q, _ = aggressor_pins()
+    fields = {
+        "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "ROOT": str(ROOT),
+        "PROCESS": corner["process"], "TEMP": "%g" % corner["temp"], "VDD": "%g" % corner["vdd"],
+        "RSUP": "%g" % RSUP, "LSUP": "%g" % LSUP, "DEC_M": "%d" % DEC_M,
+        "DEC_PF": "%.0f" % (DEC_M * MIM_PF),
+        "FCLK_TEXT": "%g MHz" % (fclk / 1e6) if fclk >= 1e6 else "%g kHz" % (fclk / 1e3),
+        "TCLK0": "%.9g" % tm["t_clk0"], "TCLK": "%.9g" % tm["tclk"],
+        "THIGH": "%.9g" % (tm["tclk"] / 2 - 1e-9),
+        "TRST": "%.9g" % tm["t_rst"], "TRST1": "%.9g" % (tm["t_rst"] + 1e-9),
+        "AGG_PINS": " ".join(pins),
+        "Q_LOADS": "\n".join("xn%s %s 0 0 vdd vdd qn%s sky130_fd_sc_hd__inv_1" % (p, p, p) for p in q),
+        "Q_SAVE": "v(%s)" % q[0],
+        "RELTOL": "%g" % reltol,
+        "TSTEP": "%.9g" % (tm["tclk"] / 100), "TSTOP": "%.9g" % tm["tstop"],
+        "TMAX": "%.9g" % (tm["tclk"] / 50),
+    }
+    text = TEMPLATE.read_text()
+    for k, v in fields.items():
+        text = text.replace("@%s@" % k, v)
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise RunError("%s: fields %s not filled" % (TEMPLATE, ", ".join(sorted(set(left)))))
+    return text
+
+
+def simulate(workdir, text):
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / "ripple.sp").write_text(text)
+    raw = workdir / "ripple.raw"
+    if raw.exists():
+        raw.unlink()
+    with open(workdir / "ripple.log", "w") as log:
+        proc = subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=workdir, stdout=log,
+                              stderr=subprocess.STDOUT)
+    logtext = (workdir / "ripple.log").read_text(errors="replace")
+    bad = [ln.strip() for ln in logtext.splitlines() if re.match(r"^\s*(error|fatal)\b", ln, re.I)]
+    if proc.returncode or bad:
+        raise RunError("ngspice failed (exit %d)%s; log %s"
+                       % (proc.returncode, (": " + bad[0]) if bad else "", workdir / "ripple.log"))
+    return raw
+
+
+def read_run(raw, tm):
+    """time, vref, vdd, i(vreg) (negative: the source delivers) and i(vlas) (LASVOR's current,
+    positive) from the run's raw file."""
+    if not raw.is_file():
+        raise RunError("%s is missing" % raw)
+    try:
+        plots = read_raw(raw)
+    except RawError as e:
+        raise RunError(str(e)) from None
+    if len(plots) != 1 or not plots[0].plotname.lower().startswith("transient"):
+        raise RunError("%s: one transient plot expected, found %s"
+                       % (raw, [p.plotname for p in plots]))
+    p = plots[0]
+    try:
+        vecs = [p.vec(n) for n in ("time", "v(vref)", "v(vdd)", "i(vreg)", "i(vlas)")]
+    except KeyError as e:
+        raise RunError("%s: %s" % (raw, e)) from None
+    t = vecs[0]
+    if t[-1] < tm["t1"]:
+        raise RunError("%s is short: it ends at %.6g s, the window at %.6g s" % (raw, t[-1], tm["t1"]))
+    return vecs
+
+
+def analyse(raw, tm, periods, live):
+    """The figures of one run: a dict; RunError when a figure can't be trusted."""
+    t, vref, vdd, ireg, ilas = read_run(raw, tm)
+    quiet = t <= tm["t_clk0"]
+    if (quiet & (t > 10e-6)).sum() < 10:
+        raise RunError("%s: too few points before the clock starts" % raw)
+    v_clk0 = float(np.interp(tm["t_clk0"], t, vref))
+    i_clk0 = float(np.interp(tm["t_clk0"], t, ilas))
+    try:
+        ts = settling_time(t[quiet], vref[quiet], 10e-6, v_clk0, SETTLED_REL)
+        vr = ripple(t, vref, tm["t0"], tm["tclk"], periods, HARMONICS)
+        vd = ripple(t, vdd, tm["t0"], tm["tclk"], periods, HARMONICS)
+        ir = ripple(t, -ireg, tm["t0"], tm["tclk"], periods, ())
+        il = ripple(t, ilas, tm["t0"], tm["tclk"], periods, ())
+    except ValueError as e:
+        raise RunError("%s: %s" % (raw, e)) from None
+    fig = {"vref_clk0_v": v_clk0, "ilas_clk0_a": i_clk0, "settled_at_s": 10e-6 + ts,
+           "vref": vr, "vdd": vd, "isup_mean_a": ir["mean"], "ilas_mean_a": il["mean"]}
+    fig["live"] = (live["vref_min"] < v_clk0 < live["vref_max"]
+                   and live["idd_min"] < i_clk0 < live["idd_max"]
+                   and live["vref_min"] < vr["mean"] < live["vref_max"])
+    fig["settled"] = fig["settled_at_s"] <= tm["t_clk0"] - SETTLED_BEFORE
+    fig["rejection_db"] = {}
+    for k in HARMONICS:
+        try:
+            fig["rejection_db"][k] = rejection_db(vd["amp"][k], vr["amp"][k])
+        except ValueError as e:
+            raise RunError("harmonic %d: %s" % (k, e)) from None
+    return fig
+
+
+def record(workdir, args, corner, fclk, tm, periods, skip, reltol, elapsed, fig=None, error=None):
+    pins, q, decaps = aggressor_pins()
+    lim = psrr_min_db()
+    src = "extracted"
+    lines = [
+        "LASVOR ripple record (make ripple)",
+        "command: %s" % " ".join(args),
+        "corner: %s (process %s, %g V, %g C); models: sky130A combined sky130.lib.spice section %s, "
+        "passives typical" % (corner["name"], corner["process"], corner["vdd"], corner["temp"],
+                              corner["process"]),
+        "LASVOR: extracted layout, build/extracted/lasvor.spice (signoff extract, Magic, "
+        "capacitance only), nominal trim code, VREF loaded by 2 pF (cap_mim_m3_1 31.5 x 31.5 um)",
+        "aggressor: ripple_lfsr, routed netlist at transistor level (build/ripple/ripple_lfsr.spice "
+        "from 6_final.v, 6_final.spef and 6_final.def; the kit's sky130_fd_sc_hd cells; routed "
+        "capacitance lumped per net), %d outputs each on a kit inv_1, %d decap cells" % (len(q), decaps),
+        "supply network: ideal source %g V (10 us ramp), rsup %g ohm, lsup %g nH, on-chip "
+        "decoupling %d x cap_mim_m3_1 30 x 30 um (about %.0f pF)"
+        % (corner["vdd"], RSUP, LSUP * 1e9, DEC_M, DEC_M * MIM_PF),
+        "clock: %g Hz, 1 ns edges, 100 ohm into a kit clkbuf_2 on the rail, from %.6g us; reset "
+        "released at %.6g us" % (fclk, tm["t_clk0"] * 1e6, tm["t_rst"] * 1e6),
+        "window: %d periods, %.6g to %.6g us (%d periods after the release); reltol %g, gear"
+        % (periods, tm["t0"] * 1e6, tm["t1"] * 1e6, skip, reltol),
+        "run time: %.0f s (ngspice, one thread)" % elapsed,
+        "",
+    ]
+    misses = []
+    if error:
+        lines += ["FAILED: %s" % error, ""]
+        misses.append(error)
+    if fig:
+        vr, vd = fig["vref"], fig["vdd"]
+        lines += [
+            "settling (%s): VREF %.5f V and LASVOR's current %.4g uA when the clock starts; within "
+            "%g%% from %.4g us; live %s; settled %s"
+            % (src, fig["vref_clk0_v"], fig["ilas_clk0_a"] * 1e6, SETTLED_REL * 100,
+               fig["settled_at_s"] * 1e6, "yes" if fig["live"] else "NO",
+               "yes" if fig["settled"] else "NO"),
+            "figures over the window (%s):" % src,
+            "  vref_mean_v = %.6f" % vr["mean"],
+            "  vref_drift_uv = %.4g  (removed line, whole window)" % (vr["drift"] * 1e6),
+            "  vref_ripple_peak_mv = %.5g" % (vr["peak"] * 1e3),
+            "  vref_ripple_pp_mv = %.5g" % (vr["pp"] * 1e3),
+            "  rail_mean_v = %.6f" % vd["mean"],
+            "  rail_ripple_peak_mv = %.5g" % (vd["peak"] * 1e3),
+            "  rail_ripple_pp_mv = %.5g" % (vd["pp"] * 1e3),
+            "  supply_current_ua = %.4g  (LASVOR %.4g, the rest the aggressor and its loads)"
+            % (fig["isup_mean_a"] * 1e6, fig["ilas_mean_a"] * 1e6),
+            "spectrum (%s), peak amplitudes; rejection = 20 log10(rail / VREF), against the psrr "
+            "row's %g dB (the row is at 100 kHz):" % (src, lim),
+            "  %-4s %12s %14s %14s %14s %15s  %s" % ("k", "f_hz", "rail_mv", "vref_mv", "vref_db_rail",
+                                                    "rejection_db", ""),
+        ]
+        for k in HARMONICS:
+            rej = fig["rejection_db"][k]
+            ok = rej >= lim
+            lines.append("  %-4d %12.6g %14.5g %14.5g %14.2f %15.2f  %s"
+                         % (k, k * fclk, vd["amp"][k] * 1e3, vr["amp"][k] * 1e3, -rej, rej,
+                            "met" if ok else "MISSED"))
+            if not ok:
+                misses.append("rejection at %d f (%g Hz) %.2f dB, under %g dB" % (k, k * fclk, rej, lim))
+        if not fig["live"]:
+            misses.append("LASVOR is not live (VREF %.4f V, current %.4g uA at the clock's start)"
+                          % (fig["vref_clk0_v"], fig["ilas_clk0_a"] * 1e6))
+        if not fig["settled"]:
+            misses.append("VREF not within %g%% by %g us before the clock starts"
+                          % (SETTLED_REL * 100, SETTLED_BEFORE * 1e6))
+    lines.append("")
+    lines.append("verdict: %s" % ("MISSED: " + "; ".join(misses) if misses else "met"))
+    text = "\n".join(lines) + "\n"
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "ripple.txt").write_text(text)
+    if workdir == OUT / corner["name"]:
+        (OUT / "ripple.txt").write_text(text)
+    return text, misses
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--fclk", type=float, default=1e6, help="clock, Hz")
+    ap.add_argument("--periods", type=int, default=64, help="periods in the window")
+    ap.add_argument("--skip", type=int, default=10, help="periods after the release, before the window")
+    ap.add_argument("--reltol", type=float, default=1e-4)
+    ap.add_argument("--workdir", help="run folder (default build/ripple/CORNER; only that one "
+                    "writes build/ripple/ripple.txt)")
+    a = ap.parse_args(argv)
+    args = ["python3", "-m", "ripple.run"] + list(argv)
+    for path in (TEMPLATE, LIMITS, NOMINAL, EXTRACTED, AGGRESSOR):
+        if not path.is_file():
+            sys.exit("ripple: %s is missing (make ripple builds it)" % path)
+    try:
+        corner = corner_of(a.corner)
+        tm = timing(a.fclk, a.skip, a.periods)
+        text = deck(corner, a.fclk, tm, a.reltol)
+    except RunError as e:
+        sys.exit("ripple: %s" % e)
+    workdir = Path(a.workdir).resolve() if a.workdir else OUT / corner["name"]
+    t_start = time.time()
+    fig, error = None, None
+    try:
+        raw = simulate(workdir, text)
+        fig = analyse(raw, tm, a.periods, live_window())
+    except RunError as e:
+        error = str(e)
+    text, misses = record(workdir, args, corner, a.fclk, tm, a.periods, a.skip, a.reltol,
+                          time.time() - t_start, fig, error)
+    print(text, end="")
+    if misses:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,181 @@
+"""make ripple's converter (ripple/netlist.py), analysis (ripple/analysis.py) and raw reading
+(ripple/run.py), on the small inputs in tests/cases/ (ripple_small.*, ripple_raw.sp)."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ripple import run
+from ripple.analysis import rejection_db, ripple
+from ripple.netlist import POWER_PINS, NetlistError, convert, read_cells
+
+CASES = Path(__file__).parent / "cases"
+V, SPEF, DEF = CASES / "ripple_small.v", CASES / "ripple_small.spef", CASES / "ripple_small.def"
+CELLS = CASES / "ripple_cells.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
+           "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def body(text):
+    return [ln for ln in text.splitlines() if ln and not ln.startswith("*")]
+
+
+def test_known_answer():
+    text, s = convert(V, SPEF, CELLS, DEF)
+    assert body(text) == [
+        ".subckt ripple_small clk rst_n q_1_ q_0_ vpwr vgnd",
+        "xu1 q_1_ vgnd vgnd vpwr vpwr n1 sky130_fd_sc_hd__inv_1",
+        "xr_0___DFF_PN0_ clk n1 rst_n vgnd vgnd vpwr vpwr q_0_ sky130_fd_sc_hd__dfrtp_1",
+        "xr_1___DFF_PN0_ clk q_0_ rst_n vgnd vgnd vpwr vpwr q_1_ sky130_fd_sc_hd__dfrtp_1",
+        "xu2 q_1_ vgnd vgnd vpwr vpwr u2__y sky130_fd_sc_hd__inv_1",
+        "xclkload0 clk vgnd vgnd vpwr vpwr clkload0__y sky130_fd_sc_hd__clkinv_1",
+        "xDECAP_0 vgnd vgnd vpwr vpwr sky130_fd_sc_hd__decap_4",
+        "xFILLER_0 vgnd vgnd vpwr vpwr sky130_fd_sc_hd__fill_1",
+        "xTAP_0 vgnd vpwr sky130_fd_sc_hd__tapvpwrvgnd_1",
+        "xTAP_1 vgnd vpwr sky130_fd_sc_hd__tapvpwrvgnd_1",
+        # femtofarads from the SPEF's *C_UNIT 1 FF; q[1] and odd$net are one net (assign)
+        "cw0 clk vgnd 3.5e-15",
+        "cw1 n1 vgnd 2.5e-15",
+        "cw2 q_0_ vgnd 7.5e-16",
+        "cw3 q_1_ vgnd 1.5e-15",
+        "cw4 rst_n vgnd 1.25e-15",
+        ".ends ripple_small",
+    ]
+    assert s["cells"] == 9 and s["physical"] == 4
+    assert s["total_c"] == pytest.approx(9.5e-15)
+    assert s["inputs"] == ["clk", "rst_n"] and s["outputs"] == ["q_1_", "q_0_"]
+
+
+def test_without_def_no_physical_cells():
+    text, s = convert(V, SPEF, CELLS)
+    assert s["cells"] == 5 and s["physical"] == 0
+    assert not [ln for ln in body(text) if "TAP" in ln or "DECAP" in ln]
+
+
+def test_garbled_spef_fails():
+    with pytest.raises(NetlistError, match="ends inside"):
+        convert(V, CASES / "ripple_small_garbled.spef", CELLS, DEF)
+
+
+def _variant(tmp_path, src, old, new):
+    text = src.read_text()
+    assert old in text
+    out = tmp_path / src.name
+    out.write_text(text.replace(old, new, 1))
+    return out
+
+
+@pytest.mark.parametrize("src, old, new, why", [
+    (V, "sky130_fd_sc_hd__inv_1 u1", "sky130_fd_sc_hd__inv_7 u1", "not in"),
+    (V, " wire n1;", " wire n1;\n always @(posedge clk) n1 <= 1;", "cannot parse"),
+    (V, ".D(n1),", "", "left open"),
+    (V, ".Y(n1));", ".Y(n1), .Z(n1));", "no pin Z"),
+    (V, "assign q[1] = \\odd$net ;", "assign q[1] = 1'b0;", "constant"),
+    (SPEF, "*5 n1", "*5 n9", "not a net"),
+    (SPEF, "*D_NET *5 2.5", "*D_NET *5 4.5", "add up"),
+    (SPEF, "1 rst_n 1.25", "1 rst_n 1.25 garbage here", "cannot read"),
+    (SPEF, "*D_NET *3 0.75", "*D_NET *77 0.75", "name map"),
+    (DEF, "- FILLER_0 sky130_fd_sc_hd__fill_1", "- u9 sky130_fd_sc_hd__inv_1", "signal pins"),
+    (DEF, "- u2 sky130_fd_sc_hd__inv_1", "- u2 sky130_fd_sc_hd__clkinv_1", "in the Verilog"),
+])
+def test_bad_input_fails(tmp_path, src, old, new, why):
+    paths = {V: V, SPEF: SPEF, DEF: DEF}
+    paths[src] = _variant(tmp_path, src, old, new)
+    with pytest.raises(NetlistError, match=why):
+        convert(paths[V], paths[SPEF], CELLS, paths[DEF])
+
+
+def test_spef_net_missing_fails(tmp_path):
+    text = SPEF.read_text()
+    cut = text[:text.index("*D_NET *5")] + text[text.index("*D_NET *6"):]
+    (tmp_path / "cut.spef").write_text(cut)
+    with pytest.raises(NetlistError, match="no \\*D_NET"):
+        convert(V, tmp_path / "cut.spef", CELLS, DEF)
+
+
+def test_test_cells_follow_the_kit():
+    """The test cells carry the kit's pin orders, and the kit's netlist parses."""
+    kit, mine = read_cells(KIT), read_cells(CELLS)
+    for name, cell in mine.items():
+        assert kit[name].pins == cell.pins, name
+        assert kit[name].driven == cell.driven, name
+    assert kit["sky130_fd_sc_hd__dfrtp_1"].driven - set(POWER_PINS) == {"Q"}
+    assert len(kit) > 400
+
+
+# ------------------------------------------------------------------ analysis
+
+def _tones(t, drift=0.0):
+    return (0.77 + drift * t + 1e-3 * np.sin(2 * np.pi * 1e6 * t + 0.3)
+            + 2e-4 * np.cos(2 * np.pi * 2e6 * t) + 5e-5 * np.sin(2 * np.pi * 3e6 * t))
+
+
+def test_harmonics_known_answer():
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate((np.linspace(0, 60e-6, 40001), rng.uniform(0, 60e-6, 4000))))
+    r = ripple(t, _tones(t, drift=0.5), 10e-6, 1e-6, 32, (1, 2, 3, 4))
+    assert r["amp"][1] == pytest.approx(1e-3, rel=1e-4)
+    assert r["amp"][2] == pytest.approx(2e-4, rel=1e-4)
+    assert r["amp"][3] == pytest.approx(5e-5, rel=1e-3)
+    assert r["amp"][4] < 1e-9
+    assert r["drift"] == pytest.approx(0.5 * 32e-6, rel=1e-3)
+    assert r["pp"] == pytest.approx(np.ptp(_tones(np.linspace(0, 1e-6, 100001))), rel=1e-3)
+    assert rejection_db(1e-3, 1e-5) == pytest.approx(40.0)
+
+
+def test_window_outside_or_sparse_fails():
+    t = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(ValueError, match="outside"):
+        ripple(t, _tones(t), 10e-6, 1e-6, 16)
+    with pytest.raises(ValueError, match="fewer than"):
+        ripple(t[::10], _tones(t[::10]), 2e-6, 1e-6, 8)
+    with pytest.raises(ValueError):
+        rejection_db(1e-3, 0.0)
+
+
+# ------------------------------------------------------- the run's raw file
+
+TM = run.timing(1e6, 4, 8)
+
+
+@pytest.fixture(scope="module")
+def raw_file(tmp_path_factory):
+    d = tmp_path_factory.mktemp("ripple_raw")
+    shutil.copy(CASES / "ripple_raw.sp", d)
+    out = subprocess.run(["ngspice", "-b", "ripple_raw.sp"], cwd=d, capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    return d / "ripple.raw"
+
+
+def test_run_figures_from_raw(raw_file):
+    fig = run.analyse(raw_file, TM, 8, run.live_window())
+    assert fig["live"] and fig["settled"]
+    assert fig["ilas_mean_a"] == pytest.approx(3e-6, rel=1e-6)
+    assert fig["vdd"]["amp"][1] == pytest.approx(1e-3 * 1000 / 1001, rel=1e-3)
+    assert fig["vref"]["amp"][1] == pytest.approx(1e-5, rel=1e-3)
+    # the piecewise-linear curve through 10 ns steps loses (w h)^2 / 12 = 0.13% at 2 MHz
+    assert fig["vref"]["amp"][2] == pytest.approx(5e-6, rel=3e-3)
+    assert fig["rejection_db"][1] == pytest.approx(39.99, abs=0.02)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(run.RunError, match="missing"):
+        run.analyse(tmp_path / "ripple.raw", TM, 8, run.live_window())
+
+
+def test_garbled_raw_fails(raw_file, tmp_path):
+    data = raw_file.read_bytes()
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    (tmp_path / "ripple.raw").write_bytes(data[:start + 5000])
+    with pytest.raises(run.RunError, match="truncated"):
+        run.analyse(tmp_path / "ripple.raw", TM, 8, run.live_window())
+
+
+def test_short_raw_fails(raw_file):
+    long_tm = run.timing(1e6, 4, 64)
+    with pytest.raises(run.RunError, match="short"):
+        run.analyse(raw_file, long_tm, 64, run.live_window())
