@@ -2,19 +2,22 @@
 
     python3 -m ripple.run [--corner tt] [--fclk 1e6] [--periods 64]
 
-Fills ripple/ripple.sp into build/ripple/<corner>/ripple.sp: the kit's models at the corner's
-process (combined sky130.lib.spice; passives typical), its supply and temperature from
-signoff/lasvor.limits.toml, LASVOR's flat extraction (build/extracted/lasvor.spice) at the
+Fills ripple/ripple.sp twice into the run folder (build/ripple/<corner>/): the kit's models at
+the corner's process (combined sky130.lib.spice; passives typical), its supply and temperature
+from signoff/lasvor.limits.toml, LASVOR's flat extraction (build/extracted/lasvor.spice) at the
 nominal code, the aggressor (build/ripple/ripple_lfsr.spice, from ripple/netlist.py) with each
-q on a kit inverter. One ngspice run: the rail ramps in 10 us, LASVOR settles with the logic in
-reset and the clock off, the clock starts, reset is released two periods later, and after
-SKIP periods the figures are taken over PERIODS whole periods (ripple/analysis.py).
+q on a kit inverter.
+- ripple.sp, the transient: the rail ramps in 10 us, LASVOR settles with the logic in reset and
+  the clock off, the clock starts at 60 us, reset is released two periods later, and after SKIP
+  periods the figures are taken over PERIODS whole periods (ripple/analysis.py).
+- ripple_ac.sp, the small-signal check: the operating point with the logic in reset and the
+  clock low, then AC from the regulator at the clock's harmonics and at the psrr row's 100 kHz.
 
-The record, build/ripple/ripple.txt (and ripple.txt in the run folder), gives the command, the corner,
-the supply network, the clock, the window and every figure with its source. The run exits
-non-zero, after writing a failing record where it can, when ngspice fails, the raw file is
-missing, garbled or short, LASVOR is not live or not settled before the clock starts, or a
-rejection is under the psrr row's minimum.
+The record, build/ripple/ripple.txt (and ripple.txt in the run folder), gives the command, the
+corner, the supply network, the clock, the window and every figure with its source. The run
+exits non-zero, after writing the record, when ngspice fails, a raw file is missing, garbled or
+short, LASVOR is not live or not settled before the clock starts, or a rejection is under the
+psrr row's minimum.
 """
 
 import argparse
@@ -29,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from lasvor.measure import settling_time
-from lasvor.raw import RawError, read_raw
+from lasvor.raw import RawError, read_meas_log, read_raw
 from ripple.analysis import rejection_db, ripple
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +49,7 @@ LSUP = 5e-9                  # H
 DEC_M = 50                   # kit MIMs of 30 x 30 um
 MIM_PF = 1.818               # one 30 x 30 um cap_mim_m3_1, pF: 2 fF/um2 on 30.15 um a side
 HARMONICS = (1, 2, 3, 4, 5)
+F_ROW = 100e3                # the psrr row's frequency
 SETTLED_REL = 0.01           # VREF within 1% of its value at the clock's start ...
 SETTLED_BEFORE = 10e-6       # ... from at least 10 us before it
 T_QUIET = 60e-6              # clock off and logic in reset until here
@@ -104,24 +108,37 @@ def timing(fclk, skip, periods):
             "t1": t0 + periods * tclk, "tstop": t0 + periods * tclk + tclk / 10}
 
 
-def deck(corner, fclk, tm, reltol):
+def deck(corner, fclk, tm, reltol, small_signal=False):
+    """The transient deck, or with small_signal the operating point (logic in reset, clock low)
+    and AC from the regulator at the clock's harmonics and at 100 kHz."""
     pins, q, _ = aggressor_pins()
+    if small_signal:
+        n = max(HARMONICS)
+        source = {"VREG": "dc {vdd} ac 1", "VCLK": "dc 0", "VRST": "dc 0", "ANALYSIS": "\n".join([
+            "op", "let vref_op = v(vref)", "let ilas_op = i(vlas)", "print vref_op ilas_op",
+            "ac lin %d %.9g %.9g" % (n, fclk, n * fclk), "write ripple_ac.raw v(vref) v(vdd)",
+            "ac lin 1 %.9g %.9g" % (F_ROW, F_ROW), "write ripple_ac_row.raw v(vref) v(vdd)"])}
+    else:
+        source = {
+            "VREG": "pwl(0 0 10u {vdd})",
+            "VCLK": "pulse(0 {vdd} %.9g 1n 1n %.9g %.9g)" % (tm["t_clk0"], tm["tclk"] / 2 - 1e-9, tm["tclk"]),
+            "VRST": "pwl(0 0 %.9g 0 %.9g {vdd})" % (tm["t_rst"], tm["t_rst"] + 1e-9),
+            "ANALYSIS": "\n".join([
+                "save v(vref) v(vdd) v(clk) v(rst_n) i(vreg) i(vlas) v(%s)" % q[0],
+                "tran %.9g %.9g 0 %.9g" % (tm["tclk"] / 100, tm["tstop"], tm["tclk"] / 50),
+                "write ripple.raw"])}
     fields = {
         "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "ROOT": str(ROOT),
         "PROCESS": corner["process"], "TEMP": "%g" % corner["temp"], "VDD": "%g" % corner["vdd"],
         "RSUP": "%g" % RSUP, "LSUP": "%g" % LSUP, "DEC_M": "%d" % DEC_M,
         "DEC_PF": "%.0f" % (DEC_M * MIM_PF),
         "FCLK_TEXT": "%g MHz" % (fclk / 1e6) if fclk >= 1e6 else "%g kHz" % (fclk / 1e3),
-        "TCLK0": "%.9g" % tm["t_clk0"], "TCLK": "%.9g" % tm["tclk"],
-        "THIGH": "%.9g" % (tm["tclk"] / 2 - 1e-9),
-        "TRST": "%.9g" % tm["t_rst"], "TRST1": "%.9g" % (tm["t_rst"] + 1e-9),
+        "TCLK0": "%.9g" % tm["t_clk0"], "TRST": "%.9g" % tm["t_rst"],
         "AGG_PINS": " ".join(pins),
         "Q_LOADS": "\n".join("xn%s %s 0 0 vdd vdd qn%s sky130_fd_sc_hd__inv_1" % (p, p, p) for p in q),
-        "Q_SAVE": "v(%s)" % q[0],
         "RELTOL": "%g" % reltol,
-        "TSTEP": "%.9g" % (tm["tclk"] / 100), "TSTOP": "%.9g" % tm["tstop"],
-        "TMAX": "%.9g" % (tm["tclk"] / 50),
     }
+    fields.update(source)
     text = TEMPLATE.read_text()
     for k, v in fields.items():
         text = text.replace("@%s@" % k, v)
@@ -131,22 +148,24 @@ def deck(corner, fclk, tm, reltol):
     return text
 
 
-def simulate(workdir, text):
+def simulate(workdir, name, text, raws):
+    """Run workdir/name.sp in ngspice; the log's text. The raw files it writes are removed first."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / "ripple.sp").write_text(text)
-    raw = workdir / "ripple.raw"
-    if raw.exists():
-        raw.unlink()
-    with open(workdir / "ripple.log", "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=workdir, stdout=log,
+    (workdir / (name + ".sp")).write_text(text)
+    for r in raws:
+        if (workdir / r).exists():
+            (workdir / r).unlink()
+    log_path = workdir / (name + ".log")
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir, stdout=log,
                               stderr=subprocess.STDOUT)
-    logtext = (workdir / "ripple.log").read_text(errors="replace")
+    logtext = log_path.read_text(errors="replace")
     bad = [ln.strip() for ln in logtext.splitlines() if re.match(r"^\s*(error|fatal)\b", ln, re.I)]
     if proc.returncode or bad:
         raise RunError("ngspice failed (exit %d)%s; log %s"
-                       % (proc.returncode, (": " + bad[0]) if bad else "", workdir / "ripple.log"))
-    return raw
+                       % (proc.returncode, (": " + bad[0]) if bad else "", log_path))
+    return logtext
 
 
 def read_run(raw, tm):
@@ -203,7 +222,43 @@ def analyse(raw, tm, periods, live):
     return fig
 
 
-def record(workdir, args, corner, fclk, tm, periods, skip, reltol, elapsed, fig=None, error=None):
+def analyse_ac(workdir, logtext, fclk, live):
+    """The small-signal check: the operating point's VREF and LASVOR's current (live window),
+    and 20 log10(|v(vdd)| / |v(vref)|) at each harmonic and at the psrr row's frequency."""
+    try:
+        op = read_meas_log(logtext, strict_names=["vref_op", "ilas_op"])
+    except RawError as e:
+        raise RunError("small-signal check: %s" % e) from None
+    out = {"vref_op": op["vref_op"], "ilas_op": op["ilas_op"]}
+    out["live"] = (live["vref_min"] < op["vref_op"] < live["vref_max"]
+                   and live["idd_min"] < op["ilas_op"] < live["idd_max"])
+    rej = {}
+    for name, want in (("ripple_ac.raw", [k * fclk for k in HARMONICS]), ("ripple_ac_row.raw", [F_ROW])):
+        path = workdir / name
+        if not path.is_file():
+            raise RunError("%s is missing" % path)
+        try:
+            plots = read_raw(path)
+            if len(plots) != 1 or not plots[0].plotname.lower().startswith("ac"):
+                raise RunError("%s: one AC plot expected" % path)
+            f = plots[0].vec("frequency").real
+            vref, vdd = plots[0].vec("v(vref)"), plots[0].vec("v(vdd)")
+        except (RawError, KeyError) as e:
+            raise RunError("%s: %s" % (path, e)) from None
+        if len(f) != len(want) or not np.allclose(f, want, rtol=1e-9):
+            raise RunError("%s: frequencies %s, %s expected" % (path, f, want))
+        for fk, a, b in zip(want, vdd, vref):
+            try:
+                rej[fk] = rejection_db(abs(a), abs(b))
+            except ValueError as e:
+                raise RunError("%s: %s" % (path, e)) from None
+    out["rejection_db"] = {k: rej[k * fclk] for k in HARMONICS}
+    out["row_db"] = rej[F_ROW]
+    return out
+
+
+def record(workdir, args, corner, fclk, tm, periods, skip, reltol, elapsed, fig=None, ac=None,
+           errors=()):
     pins, q, decaps = aggressor_pins()
     lim = psrr_min_db()
     src = "extracted"
@@ -225,13 +280,23 @@ def record(workdir, args, corner, fclk, tm, periods, skip, reltol, elapsed, fig=
         "released at %.6g us" % (fclk, tm["t_clk0"] * 1e6, tm["t_rst"] * 1e6),
         "window: %d periods, %.6g to %.6g us (%d periods after the release); reltol %g, gear"
         % (periods, tm["t0"] * 1e6, tm["t1"] * 1e6, skip, reltol),
-        "run time: %.0f s (ngspice, one thread)" % elapsed,
+        "run time: %.0f s (ngspice, one thread, both decks)" % elapsed,
         "",
     ]
-    misses = []
-    if error:
-        lines += ["FAILED: %s" % error, ""]
-        misses.append(error)
+    misses = list(errors)
+    for e in errors:
+        lines += ["FAILED: %s" % e, ""]
+    if ac:
+        lines.append("small-signal check (%s; operating point with the logic in reset and the clock "
+                     "low, then AC from the regulator): VREF %.5f V, LASVOR's current %.4g uA, live "
+                     "%s; rejection %.2f dB at %g Hz, the psrr row's frequency"
+                     % (src, ac["vref_op"], ac["ilas_op"] * 1e6, "yes" if ac["live"] else "NO",
+                        ac["row_db"], F_ROW))
+        if not ac["live"]:
+            misses.append("the small-signal check's operating point is not live (VREF %.4f V, "
+                          "current %.4g uA)" % (ac["vref_op"], ac["ilas_op"] * 1e6))
+        elif ac["row_db"] < lim:
+            misses.append("small-signal rejection at %g Hz %.2f dB, under %g dB" % (F_ROW, ac["row_db"], lim))
     if fig:
         vr, vd = fig["vref"], fig["vdd"]
         lines += [
@@ -252,15 +317,16 @@ def record(workdir, args, corner, fclk, tm, periods, skip, reltol, elapsed, fig=
             % (fig["isup_mean_a"] * 1e6, fig["ilas_mean_a"] * 1e6),
             "spectrum (%s), peak amplitudes; rejection = 20 log10(rail / VREF), against the psrr "
             "row's %g dB (the row is at 100 kHz):" % (src, lim),
-            "  %-4s %12s %14s %14s %14s %15s  %s" % ("k", "f_hz", "rail_mv", "vref_mv", "vref_db_rail",
-                                                    "rejection_db", ""),
+            "  %-4s %12s %14s %14s %14s %15s  %-7s %18s" % (
+                "k", "f_hz", "rail_mv", "vref_mv", "vref_db_rail", "rejection_db", "", "ac_rejection_db"),
         ]
         for k in HARMONICS:
             rej = fig["rejection_db"][k]
             ok = rej >= lim
-            lines.append("  %-4d %12.6g %14.5g %14.5g %14.2f %15.2f  %s"
+            lines.append("  %-4d %12.6g %14.5g %14.5g %14.2f %15.2f  %-7s %18s"
                          % (k, k * fclk, vd["amp"][k] * 1e3, vr["amp"][k] * 1e3, -rej, rej,
-                            "met" if ok else "MISSED"))
+                            "met" if ok else "MISSED",
+                            "%.2f" % ac["rejection_db"][k] if ac else "not run"))
             if not ok:
                 misses.append("rejection at %d f (%g Hz) %.2f dB, under %g dB" % (k, k * fclk, rej, lim))
         if not fig["live"]:
@@ -297,19 +363,26 @@ def main(argv=None):
     try:
         corner = corner_of(a.corner)
         tm = timing(a.fclk, a.skip, a.periods)
-        text = deck(corner, a.fclk, tm, a.reltol)
+        tran = deck(corner, a.fclk, tm, a.reltol)
+        small = deck(corner, a.fclk, tm, a.reltol, small_signal=True)
+        live = live_window()
     except RunError as e:
         sys.exit("ripple: %s" % e)
     workdir = Path(a.workdir).resolve() if a.workdir else OUT / corner["name"]
     t_start = time.time()
-    fig, error = None, None
+    fig, ac, errors = None, None, []
     try:
-        raw = simulate(workdir, text)
-        fig = analyse(raw, tm, a.periods, live_window())
+        log = simulate(workdir, "ripple_ac", small, ["ripple_ac.raw", "ripple_ac_row.raw"])
+        ac = analyse_ac(workdir, log, a.fclk, live)
     except RunError as e:
-        error = str(e)
+        errors.append(str(e))
+    try:
+        simulate(workdir, "ripple", tran, ["ripple.raw"])
+        fig = analyse(workdir / "ripple.raw", tm, a.periods, live)
+    except RunError as e:
+        errors.append(str(e))
     text, misses = record(workdir, args, corner, a.fclk, tm, a.periods, a.skip, a.reltol,
-                          time.time() - t_start, fig, error)
+                          time.time() - t_start, fig, ac, errors)
     print(text, end="")
     if misses:
         sys.exit(1)

@@ -179,3 +179,29 @@ def test_short_raw_fails(raw_file):
     long_tm = run.timing(1e6, 4, 64)
     with pytest.raises(run.RunError, match="short"):
         run.analyse(raw_file, long_tm, 64, run.live_window())
+
+
+def _ac_run(tmp_path):
+    shutil.copy(CASES / "ripple_ac.sp", tmp_path)
+    out = subprocess.run(["ngspice", "-b", "ripple_ac.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    return out.stdout
+
+
+def test_small_signal_known_answer(tmp_path):
+    ac = run.analyse_ac(tmp_path, _ac_run(tmp_path), 1e6, run.live_window())
+    assert ac["ilas_op"] == pytest.approx(3e-6, rel=1e-6)
+    assert not ac["live"]                       # VREF at 18 mV is outside the live window
+    assert ac["row_db"] == pytest.approx(40.0, abs=1e-6)
+    assert all(v == pytest.approx(40.0, abs=1e-6) for v in ac["rejection_db"].values())
+
+
+def test_small_signal_wrong_frequencies_fail(tmp_path):
+    log = _ac_run(tmp_path)
+    with pytest.raises(run.RunError, match="frequencies"):
+        run.analyse_ac(tmp_path, log, 2e6, run.live_window())
+    (tmp_path / "ripple_ac_row.raw").unlink()
+    with pytest.raises(run.RunError, match="missing"):
+        run.analyse_ac(tmp_path, log, 1e6, run.live_window())
+    with pytest.raises(run.RunError, match="ilas_op"):
+        run.analyse_ac(tmp_path, "vref_op = 0.77\n", 1e6, run.live_window())
