@@ -14,6 +14,12 @@
 #   make flow                           the aggressor through the stock OpenROAD flow on sky130hd into
 #                                       build/flow/, timed at the slow and fast corners (logic/flow.sh;
 #                                       FLOW_CORES cores, all of them unless set)
+#   make ripple                         the routed aggressor (make flow) at transistor level drawing its
+#                                       current from LASVOR's rail (the top cell's extraction, as make
+#                                       pg-cap makes it) through the supply's R and L and the on-chip
+#                                       decoupling: VREF's ripple and its rejection of the rail's at the
+#                                       clock's harmonics, recorded in build/ripple/ripple.txt
+#                                       (ripple/run.py; RIPPLE_CORNER, tt unless set; RIPPLE_ARGS)
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 CORNER   ?= tt
@@ -24,7 +30,7 @@ CODE     ?= 4
 LEAVES   := lasvor_startup lasvor_ptat lasvor_loops lasvor_sum lasvor_out
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex logic flow
+.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex logic flow ripple
 all: netlist
 
 netlist: $(NETLISTS)
@@ -71,6 +77,18 @@ logic:
 
 flow:
 	logic/flow.sh
+
+# The aggressor's routed netlist to the kit's cells (ripple/netlist.py), then the two ngspice
+# runs and the record (ripple/run.py). A make target, not part of make test.
+RIPPLE_FLOW   := build/flow/results/sky130hd/ripple_lfsr/base
+RIPPLE_CELLS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RIPPLE_CORNER ?= tt
+RIPPLE_ARGS   ?=
+ripple: flow netlist layout
+	signoff extract signoff/lasvor_layout.toml lasvor -j $(SIGNOFF_JOBS)
+	$(PYTHON) -m ripple.netlist $(RIPPLE_FLOW)/6_final.v --spef $(RIPPLE_FLOW)/6_final.spef \
+	  --def $(RIPPLE_FLOW)/6_final.def --cells $(RIPPLE_CELLS) -o build/ripple/ripple_lfsr.spice
+	$(PYTHON) -m ripple.run --corner $(RIPPLE_CORNER) $(RIPPLE_ARGS)
 
 sim: netlist
 	$(PYTHON) -m lasvor.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)

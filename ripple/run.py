@@ -1,6 +1,6 @@
 """make ripple: VREF's ripple with the routed aggressor on LASVOR's rail, and its record.
 
-    python3 -m ripple.run [--corner tt] [--fclk 1e6] [--periods 64]
+    python3 -m ripple.run [--corner tt] [--fclk 1e6] [--periods 32] [--skip 4] [--reltol 1e-4]
 
 Fills ripple/ripple.sp twice into the run folder (build/ripple/<corner>/): the kit's models at
 the corner's process (combined sky130.lib.spice; passives typical), its supply and temperature
@@ -350,8 +350,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--fclk", type=float, default=1e6, help="clock, Hz")
-    ap.add_argument("--periods", type=int, default=64, help="periods in the window")
-    ap.add_argument("--skip", type=int, default=10, help="periods after the release, before the window")
+    ap.add_argument("--periods", type=int, default=32, help="periods in the window")
+    ap.add_argument("--skip", type=int, default=4, help="periods after the release, before the window")
     ap.add_argument("--reltol", type=float, default=1e-4)
     ap.add_argument("--workdir", help="run folder (default build/ripple/CORNER; only that one "
                     "writes build/ripple/ripple.txt)")
