@@ -2,14 +2,14 @@
 
 Every waveform is taken as the piecewise-linear curve through ngspice's time points (no
 resampling), so the Fourier coefficients are exact integrals of that curve and nothing aliases.
-Before the figures, the least-squares line through each period's mean is taken out of each
-waveform (a slow drift of the reference's last settling would otherwise leak into the clock's
-bins); the drift it removed is reported.
+Before the figures, a least-squares polynomial through the period means is taken out of each
+waveform (the slow drift of the reference's last settling would otherwise leak into the
+clock's bins); the drift it removed is reported.
 
     harmonic amplitude  |c_k| = |(2/T) * integral over T of v(t) exp(-j 2 pi k f t) dt|,
                         T = n / f, so a sinusoid of peak A at k f gives A
     rejection_k         20 log10(|rail_k| / |vref_k|), dB, positive when VREF moves less
-    ripple peak         max |v - line|;  peak to peak  max(v - line) - min(v - line)
+    ripple peak         max |v - drift|;  peak to peak  max(v - drift) - min(v - drift)
 
 Raises ValueError on a vector that is short, not finite, or too sparse for the window.
 """
@@ -18,6 +18,10 @@ import numpy as np
 
 MIN_POINTS_PER_PERIOD = 20
 MIN_PERIODS = 4
+# A line through the period means left the settling tail's curvature in the window: as a step
+# between the window's ends it leaked into every harmonic as 1/k (123 nV at 1 MHz on a flat
+# rail, tt). Degree 6 brings a flat rail's tones under 1 nV at 1 to 3 MHz.
+DRIFT_DEGREE = 6
 
 
 def window(t, v, t0, period, n):
@@ -71,16 +75,25 @@ def fourier(t, v, f, k):
 
 
 def detrend(t, v, period, n):
-    """v less the least-squares line through its period means (a line is what a slow drift
-    looks like; whole periods of a periodic ripple add nothing to the means), and the line's
-    rise over the window. t must hold each period's edges (window() puts them in)."""
+    """v less the least-squares polynomial through its period means, and the polynomial's rise
+    over the window. Whole periods of a periodic ripple give equal means, so only the slow drift
+    (the reference's settling tail) is taken out. t must hold each period's edges (window()
+    puts them in). Degree: drift_degree(n)."""
     h = np.diff(t)
     area = h * (v[:-1] + v[1:]) / 2
     k = np.minimum(((t[:-1] + h / 2 - t[0]) / period).astype(int), n - 1)
     means = np.bincount(k, area, n) / np.bincount(k, h, n)
-    centres = period * (np.arange(n) + 0.5)
-    b, a = np.polyfit(centres, means, 1)
-    return v - (a + b * (t - t[0])), b * n * period
+    span = n * period
+    x = 2 * (np.arange(n) + 0.5) / n - 1
+    c = np.polynomial.legendre.legfit(x, means, drift_degree(n))
+    curve = np.polynomial.legendre.legval(2 * (t - t[0]) / span - 1, c)
+    leg = np.polynomial.legendre.legval
+    return v - curve, float(leg(1.0, c) - leg(-1.0, c))
+
+
+def drift_degree(n):
+    """DRIFT_DEGREE, or n // 4 for a short window."""
+    return min(DRIFT_DEGREE, n // 4)
 
 
 def ripple(t, v, t0, period, n, harmonics=(1, 2, 3)):

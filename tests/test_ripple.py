@@ -205,3 +205,15 @@ def test_small_signal_wrong_frequencies_fail(tmp_path):
         run.analyse_ac(tmp_path, log, 1e6, run.live_window())
     with pytest.raises(run.RunError, match="ilas_op"):
         run.analyse_ac(tmp_path, "vref_op = 0.77\n", 1e6, run.live_window())
+
+
+def test_settling_tail_does_not_leak():
+    """An exponential tail of 50 uV under 10 nV tones: the drift's polynomial keeps the tones
+    within 1 nV (a line left a 1/k leak of tens of nV)."""
+    t = np.linspace(0, 100e-6, 200001)
+    tones = 1e-8 * np.sin(2 * np.pi * 1e6 * t) + 1e-8 * np.sin(2 * np.pi * 3e6 * t)
+    v = 0.77 - 50e-6 * np.exp(-t / 15e-6) + tones
+    r = ripple(t, v, 66e-6, 1e-6, 32, (1, 2, 3))
+    assert abs(r["amp"][1] - 1e-8) < 1e-9
+    assert r["amp"][2] < 1e-9
+    assert abs(r["amp"][3] - 1e-8) < 1e-9
