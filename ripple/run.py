@@ -124,7 +124,7 @@ def deck(corner, fclk, tm, reltol, small_signal=False):
             "VCLK": "pulse(0 {vdd} %.9g 1n 1n %.9g %.9g)" % (tm["t_clk0"], tm["tclk"] / 2 - 1e-9, tm["tclk"]),
             "VRST": "pwl(0 0 %.9g 0 %.9g {vdd})" % (tm["t_rst"], tm["t_rst"] + 1e-9),
             "ANALYSIS": "\n".join([
-                "save v(vref) v(vdd) v(clk) v(rst_n) i(vreg) i(vlas) v(%s)" % q[0],
+                "save v(vref) v(vdd) v(clk) v(rst_n) i(vreg) i(vlas) %s" % " ".join("v(%s)" % b for b in q),
                 "tran %.9g %.9g 0 %.9g" % (tm["tclk"] / 100, tm["tstop"], tm["tclk"] / 50),
                 "write ripple.raw"])}
     fields = {
@@ -191,8 +191,42 @@ def read_run(raw, tm):
     return vecs
 
 
-def analyse(raw, tm, periods, live):
-    """The figures of one run: a dict; RunError when a figure can't be trusted."""
+def shifts(raw, tm, periods, q, vdd_nom):
+    """The aggressor's outputs a quarter period before each rising edge, from the first edge
+    after the release to the window's end: (cycles, mean bits toggling a cycle). RunError when
+    a level is undecided (not within 10% of a rail) or a word is not the last one shifted up
+    by one bit (q[i+1] now = q[i] before), the mark of an LFSR that toggles."""
+    p = read_raw(raw)[0]
+    try:
+        bits = [p.vec("v(%s)" % b) for b in q]          # q[W-1] first, as the subckt's pins
+    except KeyError as e:
+        raise RunError("%s: %s" % (raw, e)) from None
+    t = p.vec("time")
+    first = int(np.ceil((tm["t_rst"] - tm["t_clk0"]) / tm["tclk"]))
+    last = int(round((tm["t1"] - tm["t_clk0"]) / tm["tclk"]))
+    words = []
+    for k in range(first, last + 1):
+        ts = tm["t_clk0"] + k * tm["tclk"] - tm["tclk"] / 4
+        lv = np.array([np.interp(ts, t, b) for b in bits]) / vdd_nom
+        if np.any((lv > 0.1) & (lv < 0.9)):
+            raise RunError("%s: an output of the aggressor is undecided at %.6g us" % (raw, ts * 1e6))
+        words.append(lv > 0.5)
+    if len(words) < periods:
+        raise RunError("%s: %d words of the aggressor, fewer than the window's %d" % (raw, len(words), periods))
+    toggles = []
+    for a, b in zip(words, words[1:]):
+        if not np.array_equal(b[:-1], a[1:]):
+            raise RunError("%s: the aggressor's outputs do not shift at %.6g us"
+                           % (raw, (tm["t_clk0"] + (first + len(toggles)) * tm["tclk"]) * 1e6))
+        toggles.append(int(np.sum(a != b)))
+    if sum(toggles) == 0:
+        raise RunError("%s: the aggressor's outputs never toggle" % raw)
+    return len(toggles), float(np.mean(toggles))
+
+
+def analyse(raw, tm, periods, live, q=(), vdd_nom=None):
+    """The figures of one run: a dict; RunError when a figure can't be trusted. With q (the
+    aggressor's outputs, q[W-1] first) the outputs must shift every cycle (shifts())."""
     t, vref, vdd, ireg, ilas = read_run(raw, tm)
     quiet = t <= tm["t_clk0"]
     if (quiet & (t > 10e-6)).sum() < 10:
@@ -209,6 +243,8 @@ def analyse(raw, tm, periods, live):
         raise RunError("%s: %s" % (raw, e)) from None
     fig = {"vref_clk0_v": v_clk0, "ilas_clk0_a": i_clk0, "settled_at_s": 10e-6 + ts,
            "vref": vr, "vdd": vd, "isup_mean_a": ir["mean"], "ilas_mean_a": il["mean"]}
+    if q:
+        fig["cycles"], fig["toggles"] = shifts(raw, tm, periods, q, vdd_nom)
     fig["live"] = (live["vref_min"] < v_clk0 < live["vref_max"]
                    and live["idd_min"] < i_clk0 < live["idd_max"]
                    and live["vref_min"] < vr["mean"] < live["vref_max"])
@@ -305,6 +341,10 @@ def record(workdir, args, corner, fclk, tm, periods, skip, reltol, elapsed, fig=
             % (src, fig["vref_clk0_v"], fig["ilas_clk0_a"] * 1e6, SETTLED_REL * 100,
                fig["settled_at_s"] * 1e6, "yes" if fig["live"] else "NO",
                "yes" if fig["settled"] else "NO"),
+            "aggressor (routed, transistor level): its %d outputs shift by one bit at each of %d "
+            "cycles from the release to the window's end, %.1f of them toggling a cycle"
+            % (len(q), fig.get("cycles", 0), fig.get("toggles", 0.0)) if "cycles" in fig else
+            "aggressor: its outputs not checked",
             "figures over the window (%s):" % src,
             "  vref_mean_v = %.6f" % vr["mean"],
             "  vref_drift_uv = %.4g  (removed line, whole window)" % (vr["drift"] * 1e6),
@@ -378,7 +418,7 @@ def main(argv=None):
         errors.append(str(e))
     try:
         simulate(workdir, "ripple", tran, ["ripple.raw"])
-        fig = analyse(workdir / "ripple.raw", tm, a.periods, live)
+        fig = analyse(workdir / "ripple.raw", tm, a.periods, live, aggressor_pins()[1], corner["vdd"])
     except RunError as e:
         errors.append(str(e))
     text, misses = record(workdir, args, corner, a.fclk, tm, a.periods, a.skip, a.reltol,

@@ -151,15 +151,26 @@ def raw_file(tmp_path_factory):
     return d / "ripple.raw"
 
 
+Q = ["q_2_", "q_1_", "q_0_"]
+
+
 def test_run_figures_from_raw(raw_file):
-    fig = run.analyse(raw_file, TM, 8, run.live_window())
+    fig = run.analyse(raw_file, TM, 8, run.live_window(), Q, 1.8)
     assert fig["live"] and fig["settled"]
+    assert fig["cycles"] == 11 and fig["toggles"] == pytest.approx(2.0)
     assert fig["ilas_mean_a"] == pytest.approx(3e-6, rel=1e-6)
     assert fig["vdd"]["amp"][1] == pytest.approx(1e-3 * 1000 / 1001, rel=1e-3)
     assert fig["vref"]["amp"][1] == pytest.approx(1e-5, rel=1e-3)
     # the piecewise-linear curve through 10 ns steps loses (w h)^2 / 12 = 0.13% at 2 MHz
     assert fig["vref"]["amp"][2] == pytest.approx(5e-6, rel=3e-3)
     assert fig["rejection_db"][1] == pytest.approx(39.99, abs=0.02)
+
+
+def test_outputs_that_do_not_shift_fail(raw_file):
+    with pytest.raises(run.RunError, match="do not shift"):
+        run.analyse(raw_file, TM, 8, run.live_window(), Q[::-1], 1.8)
+    with pytest.raises(run.RunError, match="not in plot"):
+        run.analyse(raw_file, TM, 8, run.live_window(), ["q_3_"] + Q, 1.8)
 
 
 def test_missing_raw_fails(tmp_path):
