@@ -396,6 +396,9 @@ def main(argv=None):
     ap.add_argument("--workdir", help="run folder (default build/ripple/CORNER; only that one "
                     "writes build/ripple/ripple.txt)")
     a = ap.parse_args(argv)
+    if a.skip < 1 or a.periods < 4 or a.fclk <= 0:
+        ap.error("--skip must be at least 1 (the window starts after the release), --periods at "
+                 "least 4 and --fclk positive")
     args = ["python3", "-m", "ripple.run"] + list(argv)
     for path in (TEMPLATE, LIMITS, NOMINAL, EXTRACTED, AGGRESSOR):
         if not path.is_file():
