@@ -33,7 +33,7 @@ import numpy as np
 
 from lasvor.measure import settling_time
 from lasvor.raw import RawError, read_meas_log, read_raw
-from ripple.analysis import rejection_db, ripple
+from ripple.analysis import drift_degree, rejection_db, ripple
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "ripple" / "ripple.sp"
@@ -347,7 +347,8 @@ def record(workdir, args, corner, fclk, tm, periods, skip, reltol, elapsed, fig=
             "aggressor: its outputs not checked",
             "figures over the window (%s):" % src,
             "  vref_mean_v = %.6f" % vr["mean"],
-            "  vref_drift_uv = %.4g  (removed line, whole window)" % (vr["drift"] * 1e6),
+            "  vref_drift_uv = %.4g  (the settling drift taken out: a degree-%d polynomial through the "
+            "period means, its rise over the window)" % (vr["drift"] * 1e6, drift_degree(periods)),
             "  vref_ripple_peak_mv = %.5g" % (vr["peak"] * 1e3),
             "  vref_ripple_pp_mv = %.5g" % (vr["pp"] * 1e3),
             "  rail_mean_v = %.6f" % vd["mean"],
