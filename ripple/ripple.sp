@@ -20,9 +20,9 @@ vreg vreg 0 @VREG@
 rsup vreg vsup @RSUP@
 lsup vsup vdd @LSUP@
 * On-chip decoupling of the domain: @DEC_M@ kit MIMs of 30 x 30 um (1.82 pF each, @DEC_PF@ pF in
-* all, 0.045 mm2 under metal 4). Sized so that the aggressor's charge at a clock edge (about
-* 0.5 pC at tt) moves the rail by well under 1% (about 6 mV); with lsup it rings near 200 MHz,
-* far above LASVOR's loops. The flow's decap cells, if any, sit inside the aggressor.
+* all, 0.045 mm2 under metal 4). Sized so that the aggressor's charge at a clock edge (0.8 pC
+* at a rising edge, 0.5 pC at a falling one, tt) moves the rail by under 1% (9.3 mV peak, tt);
+* with lsup it rings near 200 MHz, far above LASVOR's loops. The flow's decap cells, if any, sit inside the aggressor.
 xdec vdd 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=@DEC_M@
 
 * LASVOR at the nominal code on the same rail (vlas reads its current); VREF carries the 2 pF
