@@ -170,3 +170,22 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
   held as tables; the printed threshold lines are a fit of the tables. 0.167 / 0.163 /
   0.173 mV, box TC 13.52 / 17.10 / 17.44 ppm/C against 13.59 / 17.12 / 17.54 (model bench,
   extracted); the record's trimmed TC median 17.1 ppm/C, 99th percentile 21.6 (make model).
+
+## F15. The ripple record first read 21.7 dB at the clock, from its own drift removal
+- Seen: `make ripple`, tt, extracted: rejection at 1 MHz 21.7 dB against the AC check's 37.8 dB
+  in the same deck; on a flat rail the analysis still found a 123 nV "tone" at 1 MHz.
+- Cause: a straight line through the period means left the curvature of LASVOR's settling tail
+  in the window, and it leaked into every harmonic, falling as 1/k.
+- Fix: the drift is a degree-6 polynomial through the period means (ripple/analysis.py), which
+  leaves the flat-rail tones under 1 nV (tests/test_ripple.py); the record then reads 39.1 dB at
+  1 MHz, within 1.3 dB of the AC check.
+
+## F16. At reltol 1e-3 the transistor-level aggressor left its sequence
+- Seen: `make ripple` at reltol 1e-3: the routed LFSR on transistors left the RTL's sequence
+  after 33 cycles; the aggressor's current read 24% low and the rail's odd harmonics about three
+  times too small.
+- Cause: the integration tolerance let the flops' internal nodes err past their switching
+  thresholds near the clock edges.
+- Fix: reltol 1e-4 by default, and every run checks that the 32 outputs shift by one bit each
+  cycle (ripple/run.py); reltol 1e-4 and 3e-5 agree within 3% on the rail's harmonics and about
+  1% on VREF's 2 MHz tone (8 periods, tt).
