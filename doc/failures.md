@@ -184,8 +184,8 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
 - Seen: `make ripple` at reltol 1e-3: the routed LFSR on transistors left the RTL's sequence
   after 33 cycles; the aggressor's current read 24% low and the rail's odd harmonics about three
   times too small.
-- Cause: the integration tolerance let the flops' internal nodes err past their switching
-  thresholds near the clock edges.
+- Cause: the time steps that reltol 1e-3 allows are too coarse for the flops' edges; which
+  flop erred first was not traced.
 - Fix: reltol 1e-4 by default, and every run checks that the 32 outputs shift by one bit each
   cycle (ripple/run.py); reltol 1e-4 and 3e-5 agree within 3% on the rail's harmonics and about
   1% on VREF's 2 MHz tone (8 periods, tt).
