@@ -8,7 +8,7 @@ from signoff/lasvor.limits.toml, LASVOR's flat extraction (build/extracted/lasvo
 nominal code, the aggressor (build/ripple/ripple_lfsr.spice, from ripple/netlist.py) with each
 q on a kit inverter.
 - ripple.sp, the transient: the rail ramps in 10 us, LASVOR settles with the logic in reset and
-  the clock off, the clock starts at 60 us, reset is released two periods later, and after SKIP
+  the clock off, the clock starts at 120 us, reset is released two periods later, and after SKIP
   periods the figures are taken over PERIODS whole periods (ripple/analysis.py).
 - ripple_ac.sp, the small-signal check: the operating point with the logic in reset and the
   clock low, then AC from the regulator at the clock's harmonics and at the psrr row's 100 kHz.
@@ -52,7 +52,9 @@ HARMONICS = (1, 2, 3, 4, 5)
 F_ROW = 100e3                # the psrr row's frequency
 SETTLED_REL = 0.01           # VREF within 1% of its value at the clock's start ...
 SETTLED_BEFORE = 10e-6       # ... from at least 10 us before it
-T_QUIET = 60e-6              # clock off and logic in reset until here
+T_QUIET = 120e-6             # clock off and logic in reset until here: the start-up row's
+                             # 100 us after the rail's 10 us ramp, and 10 us to spare (at
+                             # ss_cold, 1.62 V, LASVOR settles about 55 us after the ramp)
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
 

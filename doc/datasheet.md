@@ -148,7 +148,27 @@ capacitance to ground 8.75 fF, extracted, against CB, about 3.6 pF of MIM to VDD
 capacitor works against 1/gm of MN6. PSRR is 61 dB up to about 1 kHz, falls to 40 dB at
 100 kHz and has its least, 34.5 to 36.9 dB, near 300 kHz (extracted, psrr bench).
 
-RIPPLE
+**Ripple from logic on the same rail** (`make ripple`, record build/ripple/CORNER/ripple.txt).
+The aggressor is ripple_lfsr, 32 sky130_fd_sc_hd flops toggling as an LFSR (logic/), taken
+through the stock OpenROAD flow on sky130hd (`make flow`) and simulated at transistor level from
+the kit's cell netlists, with each routed net's capacitance from its SPEF lumped to ground. It
+draws its current from LASVOR's rail while LASVOR, as extracted, runs at the nominal code with
+its 2 pF load. The supply network, with its values in ripple/ripple.sp: an ideal regulator
+behind 2 ohm and 5 nH (board, bond wires and package), and 50 kit MIMs of 30 x 30 um (91 pF) of
+on-chip decoupling; the clock is 1 MHz with 1 ns edges through 100 ohm into a kit clkbuf_2; each
+q output drives a kit inv_1. The spectrum is taken over 32 whole clock periods after LASVOR has
+settled, with its settling drift removed; rejection is 20 log of the rail's amplitude over
+VREF's at each harmonic.
+
+RIPPLE_TABLE
+
+The rail's ripple is mostly the ringing of the 5 nH with the decoupling near 200 MHz at each
+clock edge; its tones at the clock's harmonics are a few uV, and VREF's tens of nV, under
+ngspice's voltage tolerance (1 uV), so each record carries a small-signal check of the same deck
+(AC from the regulator, the logic in reset): the tones' rejection agrees with it within
+1.3 dB at tt. At reltol 1e-4 and 3e-5 the tones agree within 3% (8 periods, tt; doc/failures.md
+F15 and F16 give the two traps met on the way). Every rejection meets the psrr row's 26 dB,
+which is set at 100 kHz.
 
 ## Noise
 
