@@ -8,7 +8,7 @@ logic. It draws about 3 uA and takes 0.0118 mm2 with its output capacitor.
 - VREF 0.774 V (tt), 0.757 to 0.792 V over the three corners, untrimmed.
 - Box TC after trim 13.6 to 17.5 ppm/C over -20 to 85 C at the corners.
 - Line regulation at most 1.04 mV/V; PSRR at 100 kHz at least 39.7 dB.
-- 2.96 uA at 1.8 V, 27 C; start-up within 52 us of the rail crossing 1.62 V.
+- 2.96 uA at 1.8 V, 27 C; start-up within 52 us of the rail crossing 1.62 V at the corners.
 - No resistor, no amplifier, no clock: three local feedback loops, one 9 pF MIM.
 
 ## How the figures were made
@@ -55,7 +55,7 @@ largest figure over them.
 | parameter | condition | extracted | schematic | model | limit | run |
 |---|---|---|---|---|---|---|
 | VREF | tt, 1.8 V, 27 C | 0.7737 V | 0.7733 V | 0.7736 V | 0.74 to 0.86 V | vref bench; model bench |
-| VREF | corners | 0.7569 (ff_hot) to 0.7922 V (ss_cold) | 0.7565 to 0.7917 V | 0.7568 to 0.7920 V | 0.70 to 0.90 V | vref bench |
+| VREF | corners | 0.7569 (ff_hot) to 0.7922 V (ss_cold) | 0.7565 to 0.7917 V | 0.7568 to 0.7920 V | 0.70 to 0.90 V | vref bench; make model |
 | VREF, model against extracted | -20 to 85 C, corners | | | at most 0.17 mV (0.167 tt, 0.163 ss_cold, 0.173 ff_hot) | at most 2 mV | model bench (model_agreement) |
 | box TC, best of the 8 codes | -20 to 85 C, corners | 13.6 (tt), 17.1 (ss_cold), 17.5 ppm/C (ff_hot); best code 4 | 14.4, 18.1, 17.1 ppm/C | 13.5, 17.1, 17.4 ppm/C (code 4) | at most 80 ppm/C | tc bench; model bench |
 | line regulation | 1.62 to 1.98 V, -20 and 85 C, corners | 0.38 to 1.04 mV/V | 0.41 to 1.04 mV/V | 0.53 to 0.77 mV/V | at most 4 mV/V | line bench; make model |
@@ -114,17 +114,18 @@ it. The absolute value of VREF is not trimmed.
 | 7 (111) | 39 | 0.8000 | +65.0 | 80.1 |
 <!-- end of trim table -->
 
-**How to trim a die.** The slope step is about 21.9 uV/C a code at tt (the table), nearly the
+**How to trim a die.** The slope step is about 21.7 uV/C a code at tt (the table), nearly the
 same at every code.
 
 1. Set code 4. Read VREF at two temperatures T1 and T2 as far apart as the test flow allows
    (for example 27 and 85 C), each after VDD has been up for at least 1 ms.
 2. Slope s = (VREF(T2) - VREF(T1)) / (T2 - T1).
-3. Code = 4 - round(s / 21.9 uV/C), kept within 0 to 7. Write it to the trim register.
+3. Code = 4 - round(s / 21.7 uV/C), kept within 0 to 7. Write it to the trim register.
 
 A single-temperature trim is not possible: mismatch moves VREF's offset (sigma about 11 mV)
 and its slope independently. Over 30 mismatch seeds the best code is 3, 4 or 5 (extracted
-tc_mc: 7, 20 and 3 dies); over the model's 10,000 dies it is 2 to 6 (2,322, 5,377 and 2,037 dies at codes 3, 4 and 5, 263 at 2 and 6, one at 1).
+tc_mc: 7, 20 and 3 dies); over the model's 10,000 dies it is 1 to 6 (2,322, 5,377 and 2,037
+dies at codes 3, 4 and 5, 263 at 2 and 6, one at 1).
 
 ## Start-up
 
@@ -138,8 +139,8 @@ to VREF within 1% of its final value.
   doc/failures.md F12); the row's limit of 100 us is met.
 - 1 ms ramp: settled before the rail reaches 1.62 V.
 - VREF's peak above its final value: at most 7.8% (ff_hot, -20 C, 10 us ramp, code 0).
-- Release: at least 68 mV below the final VREF at code 0, ss_cold (DR5 asks 50 mV); 9 mV at
-  ff_hot, -20 C, code 0, where the core has already taken over.
+- Release: 68 mV below the final VREF at code 0, ss_cold, -20 C (DR5 asks at least 50 mV
+  there); at ff_hot, -20 C, code 0 the release comes 9 mV below it (DR5 sets no rule there).
 
 ## Supply rejection and ripple
 
@@ -174,12 +175,15 @@ which is set at 100 kHz.
 
 Output noise at 1 kHz is 1.27 to 1.28 uV/rtHz (extracted, noise bench, .noise: an estimate, as
 ngspice has no noise in transient), missing the stretch row of 1 uV/rtHz. The shares of the
-power at tt: MN6 32%, Q2/Q3 28%, MN1/MN2 21%, MPa/MPb 9%, MN4/MN4b 8%. The model's estimate, from .noise of the device replicas and the held core at their operating points combined through the equations' gains, is 1.26 to 1.27 uV/rtHz at the corners (`make model`, build/model/report.txt).
+power at tt: MN6 32%, Q2/Q3 28%, MN1/MN2 21%, MPa/MPb 9%, MN4/MN4b 8%. The model's estimate,
+from .noise of the device replicas and the held core at their operating points combined
+through the equations' gains, is 1.26 to 1.27 uV/rtHz at the corners (`make model`,
+build/model/report.txt).
 
 ## Mismatch and yield
 
 The absolute value of VREF is untrimmed, so its spread under mismatch is the die's; the slope
-is trimmed. Two records, both at tt, 1.8 V:
+is trimmed. Three records, all at tt, 1.8 V:
 
 | figure | tc_mc, 30 fixed seeds, extracted | tc_mc, 30 seeds, schematic | model, 10,000 dies |
 |---|---|---|---|
