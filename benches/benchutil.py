@@ -1,4 +1,4 @@
-"""Helpers shared by LASVOR's command benches (tc.py, tracking.py).
+"""Helpers shared by LASVOR's command benches (tc.py, tc_mc.py, tracking.py, model.py).
 
 A command bench runs from the project's root with SIGNOFF_HEADER (models, temperature, seed,
 .param vdd of the corner) and SIGNOFF_NETLIST (the leaf cells) in its environment, writes its
