@@ -161,13 +161,30 @@ q output drives a kit inv_1. The spectrum is taken over 32 whole clock periods a
 settled, with its settling drift removed; rejection is 20 log of the rail's amplitude over
 VREF's at each harmonic.
 
-RIPPLE_TABLE
+| figure | tt (1.8 V, 27 C) | ss_cold (1.62 V, -20 C) | ff_hot (1.98 V, 85 C) |
+|---|---|---|---|
+| rail ripple, peak / peak to peak | 9.34 / 16.5 mV | 6.00 / 11.6 mV | 12.2 / 21.0 mV |
+| VREF ripple, peak / peak to peak | 0.108 / 0.191 mV | 0.068 / 0.133 mV | 0.139 / 0.240 mV |
+| rail at 1, 2, 3 MHz | 1.45, 5.21, 1.45 uV | 1.27, 4.43, 1.27 uV | 1.68, 6.37, 1.68 uV |
+| VREF at 1, 2, 3 MHz | 15.7, 57.9, 14.9 nV | 13.2, 48.1, 13.2 nV | 22.0, 77.1, 17.9 nV |
+| rejection at 1 to 5 MHz | 39.1 to 39.8 dB | 39.3 to 39.7 dB | 37.7 to 39.5 dB |
+| the same deck's AC check, 1 to 5 MHz | 37.8 to 38.7 dB | 38.7 to 39.0 dB | 36.3 to 38.5 dB |
+| the same deck's AC check, 100 kHz | 40.2 dB | 42.6 dB | 39.8 dB |
+| supply current, LASVOR / in all | 2.96 / 4.31 uA | 2.41 / 3.55 uA | 3.61 / 5.28 uA |
+| LASVOR settled (within 1%) from | 38.7 us | 58.0 us | 27.7 us |
+| run time, one ngspice thread | 30 min | 29 min | 28 min |
+
+Each column is one `make ripple RIPPLE_CORNER=CORNER` on a clean clone (the corner's process,
+supply and temperature; passives typical), LASVOR extracted, the aggressor routed; the clock
+starts at 120 us, and its 32 outputs shift by one bit each cycle (11.3 toggling a cycle on
+average), checked in every run. Every figure met: VREF's ripple stays within 0.14 mV peak while
+the rail rings by up to 12 mV.
 
 The rail's ripple is mostly the ringing of the 5 nH with the decoupling near 200 MHz at each
 clock edge; its tones at the clock's harmonics are a few uV, and VREF's tens of nV, under
 ngspice's voltage tolerance (1 uV), so each record carries a small-signal check of the same deck
 (AC from the regulator, the logic in reset): the tones' rejection agrees with it within
-1.3 dB at tt. At reltol 1e-4 and 3e-5 the tones agree within 3% (8 periods, tt; doc/failures.md
+1.5 dB at every corner. At reltol 1e-4 and 3e-5 the tones agree within 3% (8 periods, tt; doc/failures.md
 F15 and F16 give the two traps met on the way). Every rejection meets the psrr row's 26 dB,
 which is set at 100 kHz.
 
