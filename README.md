@@ -95,7 +95,7 @@ and the best code of a die is 3, 4 or 5.
 `make ripple` (the routed aggressor, 32 flops at 1 MHz at transistor level, on LASVOR's rail
 behind 2 ohm and 5 nH with 91 pF of on-chip MIM decoupling; LASVOR extracted): the rail rings by
 6.0 to 12.2 mV peak, VREF by 0.068 to 0.139 mV peak, and the rejection at the clock's first five
-harmonics is 37.7 to 39.8 dB at tt, ss_cold and ff_hot (one run a corner on a clean clone,
+harmonics is 37.7 to 39.8 dB at tt, ss_cold and ff_hot (one run a corner from a clean clone,
 build/ripple/CORNER/ripple.txt; doc/datasheet.md, "Supply rejection and ripple").
 
 Design targets of the plan not met (extracted): start-up within 40 us (51.4 us at ss_cold,

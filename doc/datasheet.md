@@ -174,8 +174,10 @@ VREF's at each harmonic.
 | LASVOR settled (within 1%) from | 38.7 us | 58.0 us | 27.7 us |
 | run time, one ngspice thread | 30 min | 29 min | 28 min |
 
-Each column is one `make ripple RIPPLE_CORNER=CORNER` on a clean clone (the corner's process,
-supply and temperature; passives typical), LASVOR extracted, the aggressor routed; the clock
+The tt column is one `make ripple` on a clean clone; ss_cold and ff_hot are `python3 -m
+ripple.run --corner CORNER` in the same clone after it (the last step of `make ripple
+RIPPLE_CORNER=CORNER`). Each runs at the corner's process, supply and temperature (passives
+typical), LASVOR extracted, the aggressor routed; the clock
 starts at 120 us, and its 32 outputs shift by one bit each cycle (11.3 toggling a cycle on
 average), checked in every run. Every figure met: VREF's ripple stays within 0.14 mV peak while
 the rail rings by up to 12 mV.
