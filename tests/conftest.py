@@ -13,12 +13,25 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 
 
+def run_case(deck, workdir):
+    """Copy tests/cases/DECK into workdir and run it with ngspice -b there; its stdout.
+    A missing or failing ngspice fails the test that needs it."""
+    shutil.copy(CASES / deck, workdir)
+    out = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    return out.stdout
+
+
+@pytest.fixture(scope="session")
+def ngspice_case():
+    """run_case, for the test modules."""
+    return run_case
+
+
 @pytest.fixture(scope="session")
 def raw_dir(tmp_path_factory):
     d = tmp_path_factory.mktemp("raw")
-    shutil.copy(CASES / "make_raw.sp", d)
-    out = subprocess.run(["ngspice", "-b", "make_raw.sp"], cwd=d, capture_output=True, text=True)
-    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    run_case("make_raw.sp", d)
     rc_bin = (d / "rc_bin.raw").read_bytes()
     # garbled.raw: rc_bin.raw cut 1000 bytes into the transient payload
     start = rc_bin.index(b"Binary:\n") + len(b"Binary:\n")

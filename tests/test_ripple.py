@@ -2,8 +2,6 @@
 (ripple/run.py), on the small inputs in tests/cases/ (ripple_small.*, ripple_raw.sp)."""
 
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -56,9 +54,12 @@ def test_without_def_no_physical_cells():
     assert not [ln for ln in body(text) if "TAP" in ln or "DECAP" in ln]
 
 
-def test_garbled_spef_fails():
+def test_garbled_spef_fails(tmp_path):
+    # ripple_small.spef cut inside its second *D_NET, in the middle of a value
+    text = SPEF.read_text()
+    (tmp_path / "cut.spef").write_text(text[:text.index("1 rst_n 1.25") + len("1 rst_n 1.")])
     with pytest.raises(NetlistError, match="ends inside"):
-        convert(V, CASES / "ripple_small_garbled.spef", CELLS, DEF)
+        convert(V, tmp_path / "cut.spef", CELLS, DEF)
 
 
 def _variant(tmp_path, src, old, new):
@@ -143,11 +144,9 @@ TM = run.timing(1e6, 4, 8)
 
 
 @pytest.fixture(scope="module")
-def raw_file(tmp_path_factory):
+def raw_file(tmp_path_factory, ngspice_case):
     d = tmp_path_factory.mktemp("ripple_raw")
-    shutil.copy(CASES / "ripple_raw.sp", d)
-    out = subprocess.run(["ngspice", "-b", "ripple_raw.sp"], cwd=d, capture_output=True, text=True)
-    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    ngspice_case("ripple_raw.sp", d)
     return d / "ripple.raw"
 
 
@@ -192,23 +191,16 @@ def test_short_raw_fails(raw_file):
         run.analyse(raw_file, long_tm, 64, run.live_window())
 
 
-def _ac_run(tmp_path):
-    shutil.copy(CASES / "ripple_ac.sp", tmp_path)
-    out = subprocess.run(["ngspice", "-b", "ripple_ac.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
-    return out.stdout
-
-
-def test_small_signal_known_answer(tmp_path):
-    ac = run.analyse_ac(tmp_path, _ac_run(tmp_path), 1e6, run.live_window())
+def test_small_signal_known_answer(tmp_path, ngspice_case):
+    ac = run.analyse_ac(tmp_path, ngspice_case("ripple_ac.sp", tmp_path), 1e6, run.live_window())
     assert ac["ilas_op"] == pytest.approx(3e-6, rel=1e-6)
     assert not ac["live"]                       # VREF at 18 mV is outside the live window
     assert ac["row_db"] == pytest.approx(40.0, abs=1e-6)
     assert all(v == pytest.approx(40.0, abs=1e-6) for v in ac["rejection_db"].values())
 
 
-def test_small_signal_wrong_frequencies_fail(tmp_path):
-    log = _ac_run(tmp_path)
+def test_small_signal_wrong_frequencies_fail(tmp_path, ngspice_case):
+    log = ngspice_case("ripple_ac.sp", tmp_path)
     with pytest.raises(run.RunError, match="frequencies"):
         run.analyse_ac(tmp_path, log, 2e6, run.live_window())
     (tmp_path / "ripple_ac_row.raw").unlink()
