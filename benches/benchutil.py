@@ -169,12 +169,9 @@ def nominal_code():
 
 def live_window():
     """The live window of the nominal die (DR6) from benches/nominal.inc's .csparam lines:
-    {'vref_min', 'vref_max', 'idd_min', 'idd_max'} in V and A."""
-    vals = {}
-    for m in re.finditer(r"^\s*\.csparam\s+live_(\w+)\s*=\s*([-+0-9.eE]+)\s*$",
-                         _nominal_text(), re.M):
-        vals[m.group(1).lower()] = float(m.group(2))
-    need = ("vref_min", "vref_max", "idd_min", "idd_max")
-    if any(k not in vals for k in need):
-        raise BenchError("%s lacks .csparam live_%s" % (NOMINAL_INC, "/".join(need)))
-    return {k: vals[k] for k in need}
+    {'vref_min', 'vref_max', 'idd_min', 'idd_max'} in V and A (lasvor.nominal)."""
+    from lasvor.nominal import live_window as read_window
+    try:
+        return read_window(NOMINAL_INC)
+    except (OSError, ValueError) as e:
+        raise BenchError(str(e))

@@ -23,7 +23,6 @@ partial run.
 import glob
 import json
 import os
-import re
 import sys
 
 import matplotlib
@@ -33,7 +32,7 @@ import matplotlib.pyplot as plt                                          # noqa:
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from lasvor.raw import read_raw                                          # noqa: E402
+from lasvor.raw import read_meas_log, read_raw                           # noqa: E402
 from lasvor.measure import box_tc_ppm                                   # noqa: E402
 
 SPEC = os.path.join(ROOT, "build", "signoff", "lasvor", "spec")
@@ -186,16 +185,13 @@ def noise():
     save(fig, "noise.png")
 
 
-_FIG_RE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
 def mc_samples():
     """tc_mc's figures per mismatch seed, from its command logs: [{name: value}]."""
     logs = sorted(glob.glob(os.path.join(SPEC, "tc_mc", "*", "command.log")))
     out = []
     for path in logs:
         with open(path, errors="replace") as f:
-            vals = {k: float(v) for k, v in _FIG_RE.findall(f.read())}
+            vals = read_meas_log(f.read())
         if "vref_27c_v" not in vals or "tc_best_ppm" not in vals:
             raise SystemExit("doc/plots.py: %s lacks vref_27c_v or tc_best_ppm"
                              % os.path.relpath(path, ROOT))

@@ -11,9 +11,10 @@ the end. Exits non-zero if ngspice fails or the reference is not live (VREF 0.70
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
+
+from .raw import read_meas_log
 
 LEAVES = ["lasvor_startup", "lasvor_ptat", "lasvor_loops", "lasvor_sum", "lasvor_out"]
 NODES = ["vref", "xdut.pg", "xdut.xcore.a", "xdut.xcore.g", "xdut.d3",
@@ -59,7 +60,7 @@ def main(argv=None):
     out = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=run)
     with open(os.path.join(run, "sim.log"), "w") as f:
         f.write(out.stdout + out.stderr)
-    vals = dict((k, float(v)) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", out.stdout, re.M))
+    vals = read_meas_log(out.stdout)
     need = ["idd_a"] + ["v_" + n.replace(".", "_") for n in NODES]
     if out.returncode or any(k not in vals for k in need):
         sys.exit("ngspice failed or a measure is missing; see %s/sim.log" % run)

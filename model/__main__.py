@@ -17,6 +17,7 @@ import sys
 
 import numpy as np
 
+from lasvor.raw import read_meas_log
 from model import equations as eq
 from model import params as mp
 from model import yield_mc
@@ -43,20 +44,10 @@ def corner_run(corner, jobs):
     log = os.path.join(out, "spec", "model", corner, "command.log")
     try:
         with open(log, errors="replace") as f:
-            figures = bench_figures(f.read())
+            figures = read_meas_log(f.read())
     except OSError as e:
         raise SystemExit("model: %s" % e)
     return mp.load(dst), figures
-
-
-def bench_figures(text):
-    """The bench's figures, 'name = value' lines of its log."""
-    out = {}
-    for ln in text.splitlines():
-        k, eq_, v = ln.partition(" = ")
-        if eq_ and k.strip() and " " not in k.strip():
-            out[k.strip()] = v.strip()
-    return out
 
 
 def bench_figure(figures, name):

@@ -32,6 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from lasvor.measure import settling_time
+from lasvor.nominal import live_window as read_live_window
 from lasvor.raw import RawError, read_meas_log, read_raw
 from ripple.analysis import drift_degree, rejection_db, ripple
 
@@ -78,12 +79,10 @@ def psrr_min_db():
 
 
 def live_window():
-    vals = dict((k, float(v)) for k, v in re.findall(
-        r"^\s*\.csparam\s+live_(\w+)\s*=\s*([-+0-9.eE]+)", NOMINAL.read_text(), re.M))
-    need = ("vref_min", "vref_max", "idd_min", "idd_max")
-    if any(k not in vals for k in need):
-        raise RunError("%s lacks .csparam live_%s" % (NOMINAL, "/".join(need)))
-    return vals
+    try:
+        return read_live_window(NOMINAL)
+    except (OSError, ValueError) as e:
+        raise RunError(str(e)) from None
 
 
 def aggressor_pins():
