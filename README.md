@@ -53,28 +53,31 @@ xschem leaves with junction areas). Model: the bench `model` in the same run, an
 (build/model/). Crossings: `signoff run signoff/lasvor_crossings.toml` (doc/crossings.md). The
 datasheet, doc/datasheet.md, has every figure with its run, the curves, the trim table and the
 mismatch record.
+The worst-corner and range columns come from that `signoff run`; the "run; source" column
+names each row's bench and what it simulates (the extracted layout, the model, the RTL or the
+routed aggressor).
 
-| row (locked limit) | extracted, worst corner | extracted, range | schematic, range | status |
-|---|---|---|---|---|
-| vref_typical (0.74 to 0.86 V) | 0.774 V, tt | | 0.773 | met |
-| vref_corners (0.70 to 0.90 V) | 0.757 V, ff_hot | 0.757 to 0.792 | 0.757 to 0.792 | met; crossings 0.742 to 0.807 |
-| tc, best of eight codes (80 ppm/C, E) | 17.5 ppm/C, ff_hot | 13.6 to 17.5; best code 4 everywhere | 14.4 to 18.1 | met; crossings at most 19.3 |
-| line_regulation, -20 and 85 C (4 mV/V, E) | 1.04 mV/V, ss_cold 85 C | 0.38 to 1.04 | 0.41 to 1.04 | met; crossings at most 1.17 |
-| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 39.7 dB, ff_hot | 39.7 to 40.8 | 41.7 to 42.9 | met; crossings at least 40.0 |
-| supply_current, tt (12 uA) | 2.96 uA | | 2.95 | met |
-| startup, 10 us and 1 ms ramps (100 us, E) | 51.4 us, ss_cold -20 C, 10 us | 0 to 51.4 | 0 to 46.4 | met; crossings at most 66.6 (sf_cold) |
-| process_tracking, ss and ff (0.8 to 1.2) | 0.937 | 0.937 | 0.939 | met |
-| loop1_phase_margin (45 deg) | 95.6 deg, ff_hot | 95.6 to 101.8 | 94.0 to 100.2 | met |
-| loop2_phase_margin (45 deg) | 122.9 deg, ss_cold | 122.9 to 132.5 | 123.8 to 135.1 | met |
-| loop3_phase_margin (45 deg) | 66.2 deg, ss_cold | 66.2 to 68.4; +22 to +26 dB at DC | 68.1 to 70.6 | met |
-| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.173 mV, ff_hot | 0.163 to 0.173 | | met |
-| noise_1k, stretch (1 uV/rtHz) | 1.28 uV/rtHz, ss_cold (.noise, an estimate) | 1.27 to 1.28 | 1.26 to 1.27 | missed, stretch, listed |
-| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 32.9 ppm/C | 13.2 to 32.9 | 13.5 to 26.2 | met |
-| logic_bench, failures (0) | 0 | | | met (Icarus, RTL) |
-| logic_reset, unknown outputs (0) | 0 | | | met (Icarus, RTL) |
-| logic_route, violations after detailed routing (0) | 0 | | | met (stock OpenROAD flow, sky130hd) |
-| logic_setup_slack, slow and fast, 5% derate (0 ns) | 13.073 ns, slow | 13.073 (slow), 15.010 (fast) | | met (routed, its SPEF) |
-| logic_hold_slack, slow and fast, 5% derate (0 ns) | 0.167 ns, fast | 0.617 (slow), 0.167 (fast) | | met (routed, its SPEF) |
+| row (locked limit) | worst corner | range | schematic, range | run; source | status |
+|---|---|---|---|---|---|
+| vref_typical (0.74 to 0.86 V) | 0.774 V, tt |  | 0.773 | vref bench; extracted | met |
+| vref_corners (0.70 to 0.90 V) | 0.757 V, ff_hot | 0.757 to 0.792 | 0.757 to 0.792 | vref bench; extracted | met; crossings 0.742 to 0.807 |
+| tc, best of eight codes (80 ppm/C, E) | 17.5 ppm/C, ff_hot | 13.6 to 17.5; best code 4 everywhere | 14.4 to 18.1 | tc bench; extracted | met; crossings at most 19.3 |
+| line_regulation, -20 and 85 C (4 mV/V, E) | 1.04 mV/V, ss_cold 85 C | 0.38 to 1.04 | 0.41 to 1.04 | line bench; extracted | met; crossings at most 1.17 |
+| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 39.7 dB, ff_hot | 39.7 to 40.8 | 41.7 to 42.9 | psrr bench; extracted | met; crossings at least 40.0 |
+| supply_current, tt (12 uA) | 2.96 uA |  | 2.95 | iq bench; extracted | met |
+| startup, 10 us and 1 ms ramps (100 us, E) | 51.4 us, ss_cold -20 C, 10 us | 0 to 51.4 | 0 to 46.4 | startup bench; extracted | met; crossings at most 66.6 (sf_cold) |
+| process_tracking, ss and ff (0.8 to 1.2) | 0.937 | 0.937 | 0.939 | tracking bench; extracted | met |
+| loop1_phase_margin (45 deg) | 95.6 deg, ff_hot | 95.6 to 101.8 | 94.0 to 100.2 | stability bench; extracted | met |
+| loop2_phase_margin (45 deg) | 122.9 deg, ss_cold | 122.9 to 132.5 | 123.8 to 135.1 | stability bench; extracted | met |
+| loop3_phase_margin (45 deg) | 66.2 deg, ss_cold | 66.2 to 68.4; +22 to +26 dB at DC | 68.1 to 70.6 | stability bench; extracted | met |
+| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.173 mV, ff_hot | 0.163 to 0.173 |  | model bench; the model against the extracted top cell | met |
+| noise_1k, stretch (1 uV/rtHz) | 1.28 uV/rtHz, ss_cold (.noise, an estimate) | 1.27 to 1.28 | 1.26 to 1.27 | noise bench; extracted | missed, stretch, listed |
+| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 32.9 ppm/C | 13.2 to 32.9 | 13.5 to 26.2 | tc_mc bench; extracted | met |
+| logic_bench, failures (0) | 0 |  |  | logic_bench bench; RTL in Icarus | met |
+| logic_reset, unknown outputs (0) | 0 |  |  | logic_reset bench; RTL in Icarus | met |
+| logic_route, violations after detailed routing (0) | 0 |  |  | flow bench; routed layout | met |
+| logic_setup_slack, slow and fast, 5% derate (0 ns) | 13.073 ns, slow | 13.073 (slow), 15.010 (fast) |  | flow bench; routed netlist with its SPEF | met |
+| logic_hold_slack, slow and fast, 5% derate (0 ns) | 0.167 ns, fast | 0.617 (slow), 0.167 (fast) |  | flow bench; routed netlist with its SPEF | met |
 
 The model (`make model`, fitted at each corner to block runs of the drawn cells) predicts the
 extracted box TC at code 4 within 0.1 ppm/C (13.5 / 17.1 / 17.4 against 13.6 / 17.1 / 17.5
