@@ -9,7 +9,6 @@ lasvor.measure and lasvor.raw.
 
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.getcwd()
@@ -22,14 +21,6 @@ LEVELS = [os.path.join(ROOT, "spice", "lasvor_core.spice"),
           os.path.join(ROOT, "spice", "lasvor.spice")]
 LEAVES = [os.path.join(ROOT, "build", "netlist", "%s.spice" % c)
           for c in ("lasvor_startup", "lasvor_ptat", "lasvor_loops", "lasvor_sum", "lasvor_out")]
-
-# the ngspice settings of signoff's own .spiceinit (ngbehavior must be set before parsing)
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 class BenchError(RuntimeError):
@@ -88,28 +79,14 @@ def note(text):
     print("# " + text.replace("=", ":"), flush=True)
 
 
-_ERR_RE = re.compile(r"^\s*(error|fatal)\b", re.I)
-
-
 def run_ngspice(deck_path, workdir):
-    """Run one deck in batch mode in workdir (with signoff's .spiceinit there).
+    """Run one deck in batch mode in workdir (lasvor.ngspice, with signoff's .spiceinit there).
     Returns the log text; raises BenchError on a non-zero exit or an 'Error' line."""
-    init = os.path.join(workdir, ".spiceinit")
-    if not os.path.isfile(init):
-        with open(init, "w") as f:
-            f.write(SPICEINIT)
-    log_path = os.path.splitext(deck_path)[0] + ".log"
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir,
-                              stdout=log, stderr=subprocess.STDOUT, timeout=600)
-    with open(log_path, errors="replace") as f:
-        text = f.read()
-    bad = [ln.strip() for ln in text.splitlines() if _ERR_RE.match(ln)]
-    if proc.returncode != 0 or bad:
-        raise BenchError("ngspice failed on %s (exit %d)%s; log %s"
-                         % (deck_path, proc.returncode,
-                            (": " + bad[0]) if bad else "", log_path))
-    return text
+    from lasvor.ngspice import NgspiceError, run_deck
+    try:
+        return run_deck(deck_path, workdir, timeout=600)
+    except NgspiceError as e:
+        raise BenchError(str(e))
 
 
 def one_plot(path):

@@ -23,7 +23,6 @@ psrr row's minimum.
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -32,6 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from lasvor.measure import settling_time
+from lasvor.ngspice import NgspiceError, run_deck
 from lasvor.nominal import live_window as read_live_window
 from lasvor.raw import RawError, read_meas_log, read_raw
 from ripple.analysis import drift_degree, rejection_db, ripple
@@ -56,8 +56,6 @@ SETTLED_BEFORE = 10e-6       # ... from at least 10 us before it
 T_QUIET = 120e-6             # clock off and logic in reset until here: the start-up row's
                              # 100 us after the rail's 10 us ramp, and 10 us to spare (at
                              # ss_cold, 1.62 V, LASVOR settles about 55 us after the ramp)
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
 
 
 class RunError(RuntimeError):
@@ -150,23 +148,17 @@ def deck(corner, fclk, tm, reltol, small_signal=False):
 
 
 def simulate(workdir, name, text, raws):
-    """Run workdir/name.sp in ngspice; the log's text. The raw files it writes are removed first."""
+    """Run workdir/name.sp in ngspice (lasvor.ngspice); the log's text. The raw files it writes
+    are removed first."""
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     (workdir / (name + ".sp")).write_text(text)
     for r in raws:
         if (workdir / r).exists():
             (workdir / r).unlink()
-    log_path = workdir / (name + ".log")
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir, stdout=log,
-                              stderr=subprocess.STDOUT)
-    logtext = log_path.read_text(errors="replace")
-    bad = [ln.strip() for ln in logtext.splitlines() if re.match(r"^\s*(error|fatal)\b", ln, re.I)]
-    if proc.returncode or bad:
-        raise RunError("ngspice failed (exit %d)%s; log %s"
-                       % (proc.returncode, (": " + bad[0]) if bad else "", log_path))
-    return logtext
+    try:
+        return run_deck(str(workdir / (name + ".sp")), str(workdir))
+    except NgspiceError as e:
+        raise RunError(str(e)) from None
 
 
 def read_run(raw, tm):
