@@ -13,9 +13,9 @@ rt2 trim2 vdd 1k
 .ends nominal_trim
 
 * The live window every bench checks before it prints a figure (DR6): VREF within
-* 0.70 to 0.90 V and the supply current within 30% of its design, 2.95 uA at code 4
-* (vref bench, schematic, tt, 27 C, 1.8 V; 2.40 uA at ss_cold and 3.59 uA at ff_hot).
+* 0.70 to 0.90 V and the supply current within 30% of its design, 4.22 uA at code 4
+* (vref bench, schematic, tt, 27 C, 1.8 V; 3.75 uA at ss_cold and 4.74 uA at ff_hot).
 .csparam live_vref_min = 0.70
 .csparam live_vref_max = 0.90
-.csparam live_idd_min = 2.06e-6
-.csparam live_idd_max = 3.84e-6
+.csparam live_idd_min = 2.95e-6
+.csparam live_idd_max = 5.49e-6

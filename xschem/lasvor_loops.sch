@@ -9,12 +9,13 @@ and its drain current sets the gate line PG through the diode MP1 (L2, mn5d); PG
 MPc (D3, L3, d3i) and, in lasvor_sum, MP4. Mirror unit: pfet_01v8_lvt W 1 L 16 (ratios by count).
 The split nets mn5d, d3f, d3i let a bench open each loop at this cell's edge.} -40 -500 0 0 0.3 0.3 {}
 T {MN5: source follower A -> D3 through the level shifter MN5L, drain to the gate line.
-nfet_01v8 W 1 L 2 in weak inversion at I5 (about 0.2 uA): VGS about 0.6 V, falling about 1.5 mV/K.
-MN5L: a diode of nfet_01v8_lvt W 20 L 0.5 (4 fingers) under MN5's source, about 0.35 V, also falling.
-A = D3 + VGS(MN5L) + VGS(MN5) then follows G = D3 + VEB(Q3) + VGS(MN2) within 0.04 V from -20
-to 85 C, so MPa and MPb see equal drain voltages and Ia/Ib holds against VDD (DR18, failures F9).} 40 -340 0 0 0.2 0.2 {}
+nfet_01v8 W 4 L 2 in weak inversion at I5: a low current density, so its VGS falls faster with T.
+MN5L: a diode of nfet_01v8 W 80 L 0.5 (8 fingers) under MN5's source: the regular threshold lifts A
+to G's level, raised by twice Ia and Ib, and the low density gives A G's slope in T.
+A = D3 + VGS(MN5L) + VGS(MN5) then follows G = D3 + VEB(Q3) + VGS(MN2) within 0.06 V from -20
+to 85 C, so MPa and MPb see equal drain voltages and Ia/Ib holds against VDD (DR18, DR25, F9, F17).} 40 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MN5
-W=1
+W=4
 L=2
 nf=1
 mult=1
@@ -27,10 +28,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -260 0 0 {name=MN5L
-W=20
+C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=MN5L
+W=80
 L=0.5
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -38,7 +39,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -290 0 0 {name=l1 lab=mn5d}
@@ -70,9 +71,10 @@ C {lab_pin.sym} 420 -290 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -260 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 420 -230 0 0 {name=l7 lab=pg}
 C {lab_pin.sym} 420 -260 0 0 {name=l8 lab=vdd}
-T {MPa: Ia into the error node A, 8 units (2 x MP1, 0.4 uA), matched to MPb: Ia/Ib is a slope term
-(1% of it is about 13 ppm/C), so MPa and MPb get the matching that m gets (DR8).} 40 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPa[7:0]
+T {MPa: Ia into the error node A, 16 units (4 x MP1, 0.58 uA), matched to MPb: Ia/Ib is a slope term
+(1% of it is about 13 ppm/C), so MPa and MPb get the matching that m gets (DR8). Twice the first
+8 units: the PNP pair's and MN1/MN2's noise fall with the current (F17, DR22, DR25).} 40 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPa[15:0]
 W=1
 L=16
 nf=1
@@ -90,8 +92,8 @@ C {lab_pin.sym} 20 -90 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=a}
 C {lab_pin.sym} 20 -60 0 0 {name=l12 lab=vdd}
-T {MPb: Ib into G (MN2 and Q3), 8 units.} 440 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=MPb[7:0]
+T {MPb: Ib into G (MN2 and Q3), 16 units.} 440 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=MPb[15:0]
 W=1
 L=16
 nf=1
@@ -137,18 +139,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 140 0 0 {name=CB
 model=cap_mim_m3_1
 W=30
 L=30
-MF=2
+MF=4
 spiceprefix=X
 }
 C {lab_pin.sym} 400 110 0 0 {name=l21 lab=pg}
 C {lab_pin.sym} 400 170 0 0 {name=l22 lab=vdd}
-T {CA: compensation at the error node A, cap_mim_m3_1 10 x 10 (about 0.2 pF) to vss:
-the dominant pole of L1 sits at A (high impedance, ro of MPa against MN1).} 40 250 0 0 0.2 0.2 {}
+T {CA: compensation at the error node A, four cap_mim_m3_1 10 x 10 (about 0.8 pF) to vss:
+the dominant pole of L1 sits at A (high impedance, ro of MPa against MN1). Twice Ia doubles MN1's
+gm and L3's crossover; four units put it back near 200 kHz, L3 63.9 deg or more (DR25, F17).} 40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CA
 model=cap_mim_m3_1
 W=10
 L=10
-MF=1
+MF=4
 spiceprefix=X
 }
 C {lab_pin.sym} 0 290 0 0 {name=l23 lab=a}

@@ -28,90 +28,21 @@ spiceprefix=X
 C {lab_pin.sym} 420 -230 0 0 {name=l4 lab=e3}
 C {lab_pin.sym} 380 -200 0 0 {name=l5 lab=b3}
 C {lab_pin.sym} 420 -170 0 0 {name=l6 lab=vss}
-T {MN4: the resistor. Four stacks of two unit fingers of nfet_01v8 W 1 L 4 in series (the
+T {MN4: the resistor. Four stacks of two unit fingers of nfet_01v8 W 2 L 8 in series (the
 finger and the stack of MN6 and MN4b), gate at VREF, VDS = VD = 55 mV against Vov about 0.2 V.
-r = K4/K6 = 2; with m about 1.17 the slope (kB/q) ln 8 [m r + sqrt(m^2 r^2 - m r)] cancels
-VTH's fall. In deep triode two fingers in series are one of twice the length. I4 about 1.14 uA.} 440 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -20 0 0 {name=MN4T[3:0]
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 -50 0 0 {name=mn4td lab=d3}
-C {lab_pin.sym} 380 -20 0 0 {name=mn4tg lab=vref}
-C {lab_pin.sym} 420 10 0 0 {name=mn4ts lab=n4[3:0]}
-C {lab_pin.sym} 420 -20 0 0 {name=mn4tb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 90 0 0 {name=MN4B[3:0]
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 60 0 0 {name=mn4bd lab=n4[3:0]}
-C {lab_pin.sym} 380 90 0 0 {name=mn4bg lab=vref}
-C {lab_pin.sym} 420 120 0 0 {name=mn4bs lab=vss}
-C {lab_pin.sym} 420 90 0 0 {name=mn4bb lab=vss}
+r = K4/K6 = 2 by count; with m (37 units at code 4) the slope (kB/q) ln 8 [m r + sqrt(m^2 r^2 - m r)]
+cancels VTH's fall. 128 um2 of gate (four times the W 1 L 4 stacks') for its flicker (F17).} 440 -80 0 0 0.2 0.2 {}
 T {MN4b: replica of MN4 (the same four stacks) under Q2's base, so that the base currents,
-Ie/(beta+1) with beta doubling from -20 to 85 C, cancel between D2 and D3.} 40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MN4bT[3:0]
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -50 0 0 {name=mn4btd lab=d2}
-C {lab_pin.sym} -20 -20 0 0 {name=mn4btg lab=vref}
-C {lab_pin.sym} 20 10 0 0 {name=mn4bts lab=n4b[3:0]}
-C {lab_pin.sym} 20 -20 0 0 {name=mn4btb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 90 0 0 {name=MN4bB[3:0]
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 60 0 0 {name=mn4bbd lab=n4b[3:0]}
-C {lab_pin.sym} -20 90 0 0 {name=mn4bbg lab=vref}
-C {lab_pin.sym} 20 120 0 0 {name=mn4bbs lab=vss}
-C {lab_pin.sym} 20 90 0 0 {name=mn4bbb lab=vss}
-T {MN2: diode of the common-gate pair on Q3's emitter. nfet_01v8_lvt W 4 L 4 in weak
-inversion at Ib (about 0.4 uA); body to source in its own isolated p-well, which keeps G
-about 0.15 V lower and leaves MPb 0.35 V at ss, -20 C, 1.62 V. L 4 for offset and DIBL.} 440 120 0 0 0.2 0.2 {}
+Ie/(beta+1) with beta doubling from -20 to 85 C, cancel between D2 and D3. Its triode resistance
+(about 45 kohm) also carries Q2's base-current flicker; at Ia = 0.58 uA Q2's own 1/gm nearly cancels
+it at E2, which took Q2/Q3 from 44% to 8% of the noise power (F17).} 40 -80 0 0 0.2 0.2 {}
+T {MN2: diode of the common-gate pair on Q3's emitter. nfet_01v8_lvt W 16 L 8 in weak
+inversion at Ib (about 0.58 uA): 128 um2 of gate for its flicker (F17), and W/L 2, which keeps G
+(raised by twice Ib) low enough for MPb's headroom at 1.62 V; body to source in its own isolated
+p-well, which keeps G about 0.15 V lower. L 8 for offset and DIBL.} 440 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MN2
-W=4
-L=4
+W=16
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -128,10 +59,10 @@ C {lab_pin.sym} 380 200 0 0 {name=l16 lab=g}
 C {lab_pin.sym} 420 230 0 0 {name=l17 lab=e3}
 C {lab_pin.sym} 420 200 0 0 {name=l18 lab=e3}
 T {MN1: the pair's other half, gate on G, source on Q2's emitter, drain on the error node A.
-Equal to MN2 so that E2 = E3 at Ia = Ib; its offset shifts VREF, not the slope.} 40 120 0 0 0.2 0.2 {}
+Equal to MN2 (W 16 L 8) so that E2 = E3 at Ia = Ib; its offset shifts VREF, not the slope.} 40 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MN1
-W=4
-L=4
+W=16
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -153,3 +84,75 @@ C {iopin.sym} -200 -360 0 0 {name=p3 lab=a}
 C {iopin.sym} -200 -340 0 0 {name=p4 lab=g}
 C {iopin.sym} -200 -320 0 0 {name=p5 lab=d3}
 C {iopin.sym} -200 -300 0 0 {name=p6 lab=b3}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -20 0 0 {name=MN4T[3:0]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -50 0 0 {name=mn4td lab=d3}
+C {lab_pin.sym} 380 -20 0 0 {name=mn4tg lab=vref}
+C {lab_pin.sym} 420 10 0 0 {name=mn4ts lab=n4t[3:0]}
+C {lab_pin.sym} 420 -20 0 0 {name=mn4tb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 90 0 0 {name=MN4B[3:0]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 60 0 0 {name=mn4bd lab=n4t[3:0]}
+C {lab_pin.sym} 380 90 0 0 {name=mn4bg lab=vref}
+C {lab_pin.sym} 420 120 0 0 {name=mn4bs lab=vss}
+C {lab_pin.sym} 420 90 0 0 {name=mn4bb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MN4bT[3:0]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -50 0 0 {name=mn4btd lab=d2}
+C {lab_pin.sym} -20 -20 0 0 {name=mn4btg lab=vref}
+C {lab_pin.sym} 20 10 0 0 {name=mn4bts lab=n4bt[3:0]}
+C {lab_pin.sym} 20 -20 0 0 {name=mn4btb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 90 0 0 {name=MN4bB[3:0]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 60 0 0 {name=mn4bbd lab=n4bt[3:0]}
+C {lab_pin.sym} -20 90 0 0 {name=mn4bbg lab=vref}
+C {lab_pin.sym} 20 120 0 0 {name=mn4bbs lab=vss}
+C {lab_pin.sym} 20 90 0 0 {name=mn4bbb lab=vss}

@@ -6,12 +6,12 @@ S {}
 E {}
 T {lasvor_sum: the VTH0 summing pair. MP4 mirrors m x I4 from the gate line into MN6 (saturated,
 gate = drain = VREF): VREF = VTH + Vov, with Vov rising with T as fast as VTH falls.
-Trim: three static pins add 1, 2 and 4 units to the 32 fixed ones (units of MP1's finger):
-code 4 (36 units, m about 1.17) is the nominal die, the best code at tt, ss_cold and ff_hot; one
-LSB is 2.8% of m, about 20 ppm/C of slope (DR10); the codes span -11% to +8% of m around code 4.
+Trim: three static pins add 1, 2 and 4 units to the 33 fixed ones (units of MP1's finger):
+code 4 (37 units) is the nominal die, the best code at tt, ss_cold and ff_hot (tc bench, schematic);
+one LSB is 2.7% of m, about 25 ppm/C of slope (DR10); the codes span -11% to +8% of m around code 4.
 Trim sets the slope; VREF at 27 C moves with it by about 9 mV a code.} -40 -520 0 0 0.3 0.3 {}
-T {MP4: the fixed 32 units of m, pfet_01v8_lvt W 1 L 16 as MP1 (ratio by count, one draw each).} 40 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -260 0 0 {name=MP4[31:0]
+T {MP4: the fixed 33 units of m (re-centred from a tc sweep after the W 2 L 8 stacks, failures F17), pfet_01v8_lvt W 1 L 16 as MP1 (ratio by count, one draw each).} 40 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -260 0 0 {name=MP4[32:0]
 W=1
 L=16
 nf=1
@@ -29,46 +29,11 @@ C {lab_pin.sym} 20 -290 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=vref}
 C {lab_pin.sym} 20 -260 0 0 {name=l4 lab=vdd}
-T {MN6: the summing device, two stacks of two unit fingers of nfet_01v8 W 1 L 4 in series (the
-finger of MN4): the W/L of one finger with four times its gate area, which cuts MN6's flicker
-noise power by four at the same current (DR16); MN4 and MN4b are stacked the same way, so
-VTH6 = VTH4 over corners and temperature (DR3). Vov about 0.2 V at I6 = 1.3 uA, 27 C.} 440 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=MN6T[1:0]
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 -290 0 0 {name=mn6td lab=vref}
-C {lab_pin.sym} 380 -260 0 0 {name=mn6tg lab=vref}
-C {lab_pin.sym} 420 -230 0 0 {name=mn6ts lab=n6[1:0]}
-C {lab_pin.sym} 420 -260 0 0 {name=mn6tb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MN6B[1:0]
-W=1
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 420 -180 0 0 {name=mn6bd lab=n6[1:0]}
-C {lab_pin.sym} 380 -150 0 0 {name=mn6bg lab=vref}
-C {lab_pin.sym} 420 -120 0 0 {name=mn6bs lab=vss}
-C {lab_pin.sym} 420 -150 0 0 {name=mn6bb lab=vss}
+T {MN6: the summing device, two stacks of two unit fingers of nfet_01v8 W 2 L 8 in series (the
+finger of MN4): W/L 1/4 as before with 64 um2 of gate, four times the W 1 L 4 stacks', which cuts
+MN6's flicker power by four (failures F11, F17). A four-high stack of the W 1 L 4 finger has the
+same area but put zero TC at VREF 0.746 V; the W 2 L 8 finger keeps it at 0.773 V. MN4 and MN4b
+are built of the same finger, so VTH6 = VTH4 over corners and temperature (DR3).} 440 -330 0 0 0.2 0.2 {}
 T {Trim segments: 1, 2 and 4 units of MP4, each with a pfet_01v8 switch W 1 L 0.5 in its drain
 (under 1 mV across it at 0.2 uA; off, it leaves its segment's drain to rise to VDD).} 40 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MP4s0
@@ -296,3 +261,39 @@ C {iopin.sym} -200 -440 0 0 {name=p4 lab=vref}
 C {iopin.sym} -200 -420 0 0 {name=p5 lab=trim0}
 C {iopin.sym} -200 -400 0 0 {name=p6 lab=trim1}
 C {iopin.sym} -200 -380 0 0 {name=p7 lab=trim2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=MN6T[1:0]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -290 0 0 {name=mn6td lab=vref}
+C {lab_pin.sym} 380 -260 0 0 {name=mn6tg lab=vref}
+C {lab_pin.sym} 420 -230 0 0 {name=mn6ts lab=n6t[1:0]}
+C {lab_pin.sym} 420 -260 0 0 {name=mn6tb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MN6B[1:0]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -180 0 0 {name=mn6bd lab=n6t[1:0]}
+C {lab_pin.sym} 380 -150 0 0 {name=mn6bg lab=vref}
+C {lab_pin.sym} 420 -120 0 0 {name=mn6bs lab=vss}
+C {lab_pin.sym} 420 -150 0 0 {name=mn6bb lab=vss}
