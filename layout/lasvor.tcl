@@ -151,15 +151,17 @@ proc write_cell {name} {
 
 # ---------------------------------------------------------------- lasvor_core: the mirror row
 
-# The 87 mirror units in row order. Each device's units are spread along the row by a
-# largest-deficit interleave over the left half, which is then mirrored about the centre unit
-# (MP4s0, the one odd block), so that every device has its centroid on the row's centre:
-# MPa and MPb alternate through the row, and MP4, MP1 and MPc share the same gradient (m and
-# the MPc/MP1 ratio are matched, LASVOR architecture, section 5).
+# The 104 mirror units in row order. Each device's units are spread along the row by a
+# largest-deficit interleave over the left half (51 units), which is then mirrored about the
+# row's centre, so that the even devices have their centroids on it: MPa and MPb alternate
+# through the row, and MP4, MP1 and MPc share the same gradient (m and the MPc/MP1 ratio are
+# matched, LASVOR architecture, section 5). Two devices are odd, MP4s0 (1 unit) and MP4 (33):
+# the centre pair holds MP4s0 and MP4's odd unit, so MP4s0's centroid lies half a pitch left of
+# the centre and MP4's 1/66 of a pitch right of it.
 proc mirror_order {} {
     set names {MP4 MPc MPa MPb MP1 MP4s2 MP4s1}
-    set half  {16  14  4   4   2   2     1}
-    set total 43
+    set half  {16  14  8   8   2   2     1}
+    set total 51
     foreach n $names { set placed($n) 0 }
     set left {}
     for {set k 0} {$k < $total} {incr k} {
@@ -171,7 +173,7 @@ proc mirror_order {} {
         incr placed($best)
         lappend left $best
     }
-    return [concat $left MP4s0 [lreverse $left]]
+    return [concat $left MP4s0 MP4 [lreverse $left]]
 }
 
 # Each mirror device's drain net.
@@ -182,7 +184,7 @@ set bus_names {vdd pg vref d3i a g s0 s1 s2}
 set i 0
 foreach n $bus_names { set bus_y($n) [expr {20.0 + 0.72 * $i}]; incr i }
 set bus_x1 0.6
-set bus_x2 120.6
+set bus_x2 142.19     ;# the row's right tap (xd3 + 2.44, see draw_mirror_row)
 
 set P 1.27         ;# unit pitch: W 1 um diffusions at the least diffusion spacing, 0.27 um
 set YR 10.0        ;# centre line of the row (sources at y 1.74, drains at 18.26)
@@ -191,7 +193,7 @@ proc draw_mirror_row {} {
     global P YR mirror_drain bus_y bus_names bus_x1 bus_x2 unit_x
     set unit [device sky130_fd_pr__pfet_01v8_lvt w 1 l 16 nf 1 guard 0 topc 0 botc 0 full_metal 1]
     set order [mirror_order]
-    # x of the units: two dummies, the slab's gate contact, 87 units, gate contact, two dummies
+    # x of the units: two dummies, the slab's gate contact, 104 units, gate contact, two dummies
     set xd0 2.0
     set xd1 [expr {$xd0 + $P}]
     set xa0 [expr {$xd1 + 2.2}]
@@ -207,14 +209,15 @@ proc draw_mirror_row {} {
     foreach x [concat $xd0 $xd1 $xs $xd2 $xd3] { put $unit $x $YR 270 }
 
     # One n-well over the row and the channel, so that PG's and the drains' wiring lies over it.
-    R nwell 0.0 0.0 121.2 26.6
+    # (x 0 to 142.8: the row sets the core's width)
+    R nwell 0.0 0.0 [expr {$xd3 + 3.04}] 26.6
     # The VDD rail over the sources and the bottom N-tap, and the second N-tap above the drains
     # (no p-diffusion is more than 15 um from a tap, LU.3).
-    tap n 0.6 0.6 120.6 1.0
-    R metal1 0.6 0.5 120.6 [expr {$YR - 8.03}]
-    tap n 0.6 18.9 120.6 19.3
+    tap n 0.6 0.6 $bus_x2 1.0
+    R metal1 0.6 0.5 $bus_x2 [expr {$YR - 8.03}]
+    tap n 0.6 18.9 $bus_x2 19.3
 
-    # The gate slab: one poly sheet over all 87 active units (their gates are all PG), with a
+    # The gate slab: one poly sheet over all 104 active units (their gates are all PG), with a
     # contact strip at each end beyond the last diffusion.
     set ys1 [expr {$YR - 8.0}]; set ys2 [expr {$YR + 8.0}]
     R poly [expr {$xa0 - 1.33}] $ys1 [expr {$xan + 1.33}] $ys2
@@ -249,7 +252,7 @@ proc draw_mirror_row {} {
 
     # The buses, and VDD's feeds from the upper tap strip to its bus.
     foreach n $bus_names { H metal3 $bus_y($n) $bus_x1 $bus_x2 0.42 }
-    foreach i {5 25 43 61 81} {
+    foreach i {5 30 52 76 98} {
         set x [expr {[lindex $xs $i] + $P / 2.0}]
         via1 $x 19.1
         V metal2 $x 19.1 $bus_y(vdd) 0.28
@@ -275,87 +278,90 @@ proc riser {net i y} {
 # ---------------------------------------------------------------- lasvor_core: device region
 
 # MN4 (4 stacks, drain d3), MN4b (4 stacks, drain d2) and MN6 (2 stacks, drain vref): each stack
-# is two nfet_01v8 W 1 L 4 unit fingers in series, as in the netlist (the same unit finger for
-# all three, LASVOR architecture, section 1). Placed under CB, left of the PNP array, with its
-# VREF line on a channel track so that VREF rises straight from its bus. One column of ten
-# stacks in the common-centroid
-# order A B C A B B A C B A (centroid of each device on the column's centre), a shorted dummy
-# stack at each end, one poly sheet per finger column (all gates are VREF), sources on the VSS
-# rail at the right with the substrate tap beside it.
-set stack_xs 39.715   ;# first finger; the VREF line to its left sits on a channel track
-set stack_y0 41.0
+# is two nfet_01v8 W 2 L 8 unit fingers in series, as in the netlist (the same unit finger for
+# all three, LASVOR architecture, section 1). Placed under CB, between the trim and the PNP
+# array, with its VREF line on a channel track so that VREF rises straight from its bus. One
+# column of ten stacks in the common-centroid order A B C A B B A C B A (centroid of each device
+# on the column's centre), a shorted dummy stack at each end, one poly sheet per finger column
+# (all gates are VREF), sources on the VSS rail at the right with the substrate tap beside it.
+# Pitch 2.27 um: W 2 diffusions at the least diffusion spacing, 0.27 um.
+set stack_xs 35.365   ;# first finger; its VREF line (xs - 6.4) sits on channel track 18
+set stack_y0 44.0
+set stack_p 2.27
+set spine_y 39.5    ;# the VSS spine (metal1) under the stacks and the PNP array
 proc draw_stacks {} {
-    global stack_xs stack_y0 P
-    set f [device sky130_fd_pr__nfet_01v8 w 1 l 4 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    global stack_xs stack_y0 stack_p
+    set f [device sky130_fd_pr__nfet_01v8 w 2 l 8 nf 1 guard 0 topc 0 botc 0 full_metal 1]
     set xs $stack_xs
-    set xb [expr {$xs + 4.29}]       ;# second finger: its source/drain overlaps the first's
+    set xb [expr {$xs + 8.29}]       ;# second finger: its source/drain overlaps the first's
     set order {d3 d2 vref d3 d2 d2 d3 vref d2 d3}
-    set line(vref) [expr {$xs - 4.4}]
-    set line(d2)   [expr {$xs - 3.7}]
-    set line(d3)   [expr {$xs - 3.0}]
-    set ytop [expr {$stack_y0 + 9 * $P}]
-    set yd0 [expr {$stack_y0 - 1.5}]
-    set yd1 [expr {$ytop + 1.9}]
-    foreach y [concat $yd0 [lmap k {0 1 2 3 4 5 6 7 8 9} {expr {$stack_y0 + $k * $P}}] $yd1] {
+    # the lines: VREF up from its bus, D3 down to the street, D2 down to the PNP array's D2 line
+    set line(vref) [expr {$xs - 6.4}]
+    set line(d3)   [expr {$xs - 5.7}]
+    set line(d2)   [expr {$xs - 5.0}]
+    set ytop [expr {$stack_y0 + 9 * $stack_p}]
+    set yd0 [expr {$stack_y0 - 2.5}]
+    set yd1 [expr {$ytop + 2.9}]
+    foreach y [concat $yd0 [lmap k {0 1 2 3 4 5 6 7 8 9} {expr {$stack_y0 + $k * $stack_p}}] $yd1] {
         put $f $xs $y
         put $f $xb $y
     }
     # the two gate sheets and their joint contact above the top stack
-    R poly [expr {$xs - 2}] [expr {$stack_y0 - 0.63}] [expr {$xs + 2}] [expr {$ytop + 0.63}]
-    R poly [expr {$xb - 2}] [expr {$stack_y0 - 0.63}] [expr {$xb + 2}] [expr {$ytop + 0.63}]
-    R poly [expr {$xs - 2}] [expr {$ytop + 0.6}] [expr {$xb + 2}] [expr {$ytop + 0.985}]
-    gate_strip [expr {$xs - 1.9}] [expr {$ytop + 0.735}] [expr {$xb + 1.9}] [expr {$ytop + 0.905}]
-    R metal1 [expr {$line(vref) - 0.16}] [expr {$ytop + 0.675}] [expr {$xs - 1.8}] [expr {$ytop + 0.965}]
-    via1 $line(vref) [expr {$ytop + 0.82}]
+    R poly [expr {$xs - 4}] [expr {$stack_y0 - 1.13}] [expr {$xs + 4}] [expr {$ytop + 1.13}]
+    R poly [expr {$xb - 4}] [expr {$stack_y0 - 1.13}] [expr {$xb + 4}] [expr {$ytop + 1.13}]
+    R poly [expr {$xs - 4}] [expr {$ytop + 1.1}] [expr {$xb + 4}] [expr {$ytop + 1.485}]
+    gate_strip [expr {$xs - 3.9}] [expr {$ytop + 1.235}] [expr {$xb + 3.9}] [expr {$ytop + 1.405}]
+    R metal1 [expr {$line(vref) - 0.16}] [expr {$ytop + 1.175}] [expr {$xs - 3.8}] [expr {$ytop + 1.465}]
+    via1 $line(vref) [expr {$ytop + 1.32}]
     # drains: a metal1 stub from each stack to its net's metal2 line
-    set lo(d3) 1e9; set lo(d2) 1e9; set hi(d3) -1e9; set hi(d2) -1e9
+    set hi(d3) -1e9; set hi(d2) -1e9
     foreach net $order k {0 1 2 3 4 5 6 7 8 9} {
-        set y [expr {$stack_y0 + $k * $P}]
-        R metal1 [expr {$line($net) - 0.16}] [expr {$y - 0.15}] [expr {$xs - 2.03}] [expr {$y + 0.15}]
+        set y [expr {$stack_y0 + $k * $stack_p}]
+        R metal1 [expr {$line($net) - 0.16}] [expr {$y - 0.15}] [expr {$xs - 4.03}] [expr {$y + 0.15}]
         via1 $line($net) $y
-        if {$net ne "vref"} {
-            set lo($net) [expr {min($lo($net), $y)}]; set hi($net) [expr {max($hi($net), $y)}]
-        }
+        if {$net ne "vref"} { set hi($net) [expr {max($hi($net), $y)}] }
     }
-    # VREF comes up from its bus; D3 goes down to the street, D2 up to the PNP array's D2 line.
     global bus_y
     via2 $line(vref) $bus_y(vref)
-    V metal2 $line(vref) $bus_y(vref) [expr {$ytop + 0.82}] 0.28
+    V metal2 $line(vref) $bus_y(vref) [expr {$ytop + 1.32}] 0.28
     V metal2 $line(d3) 28.0 $hi(d3) 0.28
     via1 $line(d3) 28.0
-    V metal2 $line(d2) $lo(d2) 77.4 0.28
-    via1 $line(d2) 77.4
+    V metal2 $line(d2) 41.0 $hi(d2) 0.28
     # dummies: both fingers with gate, sources/drains and middle node on VSS
     foreach {y side} [list $yd0 -1 $yd1 1] {
         if {$side > 0} {
-            R poly [expr {$xs - 2}] [expr {$y + 0.6}] [expr {$xb + 2}] [expr {$y + 0.985}]
-            gate_strip [expr {$xs - 1.9}] [expr {$y + 0.735}] [expr {$xb + 1.9}] [expr {$y + 0.905}]
-            R metal1 [expr {$xb + 1.8}] [expr {$y + 0.675}] [expr {$xb + 2.26}] [expr {$y + 0.965}]
+            R poly [expr {$xs - 4}] [expr {$y + 1.1}] [expr {$xb + 4}] [expr {$y + 1.485}]
+            gate_strip [expr {$xs - 3.9}] [expr {$y + 1.235}] [expr {$xb + 3.9}] [expr {$y + 1.405}]
+            R metal1 [expr {$xb + 3.8}] [expr {$y + 1.175}] [expr {$xb + 4.26}] [expr {$y + 1.465}]
         } else {
-            R poly [expr {$xs - 2}] [expr {$y - 0.985}] [expr {$xb + 2}] [expr {$y - 0.6}]
-            gate_strip [expr {$xs - 1.9}] [expr {$y - 0.905}] [expr {$xb + 1.9}] [expr {$y - 0.735}]
-            R metal1 [expr {$xb + 1.8}] [expr {$y - 0.965}] [expr {$xb + 2.26}] [expr {$y - 0.675}]
+            R poly [expr {$xs - 4}] [expr {$y - 1.485}] [expr {$xb + 4}] [expr {$y - 1.1}]
+            gate_strip [expr {$xs - 3.9}] [expr {$y - 1.405}] [expr {$xb + 3.9}] [expr {$y - 1.235}]
+            R metal1 [expr {$xb + 3.8}] [expr {$y - 1.465}] [expr {$xb + 4.26}] [expr {$y - 1.175}]
         }
-        R metal1 [expr {$xs - 2.26}] [expr {$y - 0.15}] [expr {$xb + 2.26}] [expr {$y + 0.15}]
+        R metal1 [expr {$xs - 4.26}] [expr {$y - 0.15}] [expr {$xb + 4.26}] [expr {$y + 0.15}]
     }
-    # sources on the VSS rail, with the substrate tap beside them; VSS goes up to the spine
-    R metal1 [expr {$xb + 2.03}] [expr {$yd0 - 0.965}] [expr {$xb + 3.195}] [expr {$yd1 + 0.965}]
-    tap p [expr {$xb + 2.85}] [expr {$yd0 - 1.0}] [expr {$xb + 3.25}] [expr {$yd1 + 1.0}]
-    set xv [expr {$xb + 3.05}]
-    V metal1 $xv [expr {$yd1 + 0.9}] 79.0 0.29
-    via1 $xv 79.0
+    # sources on the VSS rail, with the substrate tap beside them; the rail goes down to the
+    # VSS spine below the column
+    R metal1 [expr {$xb + 4.03}] [expr {$yd0 - 1.465}] [expr {$xb + 5.195}] [expr {$yd1 + 1.465}]
+    tap p [expr {$xb + 4.85}] [expr {$yd0 - 1.5}] [expr {$xb + 5.25}] [expr {$yd1 + 1.5}]
+    global spine_y
+    R metal1 [expr {$xb + 4.905}] [expr {$spine_y - 0.15}] [expr {$xb + 5.195}] [expr {$yd0 - 1.4}]
+    # a second tap left of the lines, so that the left fingers lie within 15 um of a tap (LU.2)
+    set xt [expr {$line(vref) - 0.765}]
+    tap p [expr {$xt - 0.2}] [expr {$yd0 - 1.5}] [expr {$xt + 0.2}] [expr {$yd1 + 1.5}]
+    R metal1 [expr {$xt - 0.145}] [expr {$spine_y - 0.15}] [expr {$xt + 0.145}] [expr {$yd0 - 1.4}]
 }
 
 # The 5 x 5 array of pnp_05v5 W3p40L3p40 at the cell's own pitch (6.44 um, shared collector
 # rings): Q2 in the centre, the eight Q3 around it (common centroid), and a ring of sixteen
 # dummies with emitter and base on the collector (VSS). Rows carry metal2 emitter and base lines;
-# metal1 strips in the gaps between columns join the rows and leave the array: E3 and E2 down
-# into MN2's and MN1's wells below it, B3 and D2 up over the top. The array stands right over
-# MN1/MN2 so that the emitter strips drop straight into their wells, under lasvor_out's slots.
-set pnp_x0 52.0
-set pnp_y0 42.0
+# metal1 strips in the gaps between columns join the rows and leave the array: E3 and E2 up over
+# the top into MN2's and MN1's wells above it, B3 and D2 down under the bottom. Q2's centre is
+# where the gaps between lasvor_out's four plates over the array cross (x 65.675, y 58.8).
+set pnp_x0 49.445
+set pnp_y0 42.57
 proc draw_pnp_array {} {
-    global pnp_x0 pnp_y0
+    global pnp_x0 pnp_y0 spine_y
     set x0 $pnp_x0; set y0 $pnp_y0; set p 6.44
     set gx(e3L) [expr {$x0 + 5.6}];  set gx(b3L) [expr {$x0 + 7.0}]
     set gx(e2)  [expr {$x0 + 13.44}]; set gx(d2) [expr {$x0 + 18.48}]
@@ -397,101 +403,107 @@ proc draw_pnp_array {} {
     H metal2 $by [expr {$x0 + 3 * $p + 3.6}] $gx(b3R) 0.3
     foreach n {e3L e2 e3R} { via1 $gx($n) $ey }
     foreach n {b3L d2 b3R} { via1 $gx($n) $by }
-    # gap strips (metal1): E3 and E2 down to y 37 (the wells below), B3 to 76.46, D2 to 77.4
+    # gap strips (metal1): E3 and E2 up to y 76.5 (over the top), B3 down to 40.3, D2 to 41.0;
+    # B3's left strip only joins the rows
+    set bot1 [expr {$y0 + $p}]
     set top3 [expr {$y0 + 3 * $p}]
-    V metal1 $gx(e3L) 36.85 [expr {$top3 + 3.5}] 0.3
-    V metal1 $gx(e3R) 36.85 [expr {$top3 + 3.5}] 0.3
-    V metal1 $gx(e2)  36.85 [expr {$ey + 0.15}] 0.3
-    V metal1 $gx(b3L) [expr {$y0 + $p + 0.975}] 76.62 0.3
-    V metal1 $gx(b3R) [expr {$y0 + $p + 0.975}] 76.62 0.3
-    V metal1 $gx(d2)  [expr {$by - 0.15}] 77.56 0.3
-    via1 $gx(b3L) 76.46
-    via1 $gx(b3R) 76.46
-    via1 $gx(d2) 77.4
-    # B3 over the top to its pin's descent at x 99; D2 to the stacks' D2 line
+    V metal1 $gx(e3L) [expr {$bot1 + 3.2}] 76.5 0.3
+    V metal1 $gx(e3R) [expr {$bot1 + 3.2}] 76.5 0.3
+    V metal1 $gx(e2)  [expr {$ey - 0.15}] 76.5 0.3
+    V metal1 $gx(b3L) [expr {$bot1 + 0.975}] [expr {$top3 + 1.275}] 0.3
+    V metal1 $gx(b3R) 40.3 [expr {$top3 + 1.275}] 0.3
+    V metal1 $gx(d2)  41.0 [expr {$by + 0.15}] 0.3
+    foreach n {e3L e2 e3R} { via1 $gx($n) 76.5 }
+    via1 $gx(b3R) 40.3
+    via1 $gx(d2) 41.0
+    # B3 under the bottom to its pin's rise at x 99; D2 to the stacks' D2 line
     global stack_xs
-    H metal2 76.46 $gx(b3L) 99.0 0.3
-    H metal2 77.4 [expr {$stack_xs - 3.7}] $gx(d2) 0.3
-    # the collector rings to VSS: metal1 up both outer edges to the VSS spine
+    H metal2 40.3 $gx(b3R) 99.0 0.3
+    H metal2 41.0 [expr {$stack_xs - 5.0}] $gx(d2) 0.3
+    # the collector rings to VSS: metal1 down both outer edges to the VSS spine
     foreach xc [list [expr {$x0 + 0.375}] [expr {$x0 + 4 * $p + 6.325}]] {
-        V metal1 $xc [expr {$y0 + 0.4}] 79.0 0.29
+        V metal1 $xc $spine_y [expr {$y0 + 32.2}] 0.29
         for {set y [expr {$y0 + 0.6}]} {$y < $y0 + 32.0} {set y [expr {$y + 1.0}]} { mcon $xc $y }
-        via1 $xc 79.0
     }
 }
 
-# MN1 and MN2 (nfet_01v8_lvt, W 4 L 4, each as two W 2 fingers) in one deep n-well, in three
-# isolated p-wells in the order MN2 | MN1 MN1 | MN2 (common centroid under Q2), each p-well
-# with its body tap on its device's source (MN1 body e2, MN2 body e3: LASVOR architecture,
-# section 5, headroom). The wells lie under the PNP array's E2 and E3 strips, 4.5 um from
-# every other n-well (nwell.7).
+# MN1 and MN2 (nfet_01v8_lvt, W 16 L 8 each, as fingers of W 4) in one deep n-well above the
+# PNP array, in three isolated p-wells in the order MN2 | MN1 | MN2 (MN1's four fingers in the
+# middle, two of MN2's on each side: common centroid over Q2), each p-well with its body tap on
+# its device's source (MN1 body e2, MN2 body e3: LASVOR architecture, section 5, headroom). W 4
+# fingers keep the deep n-well 9.1 um high, which is what fits between the array's bases (4.5 um,
+# nwell.7) and the top of the output capacitor's upper row. The array's E2 and E3 strips rise
+# into the wells' taps; G comes over from the left on channel track 16, VDD for the ring on track
+# 17, and A leaves on metal2 to the right, down to MN5's gate and CA.
+set mn12_yb 78.8      ;# the deep n-well's bottom
 proc draw_mn12 {} {
-    global pnp_x0
+    global pnp_x0 mn12_yb a_x
     set xc [expr {$pnp_x0 + 16.23}]
-    set xb1 [expr {$xc - 10.63}]; set xb2 [expr {$xc + 10.63}]
-    set yd 34.6
-    set one [device sky130_fd_pr__nfet_01v8_lvt w 2 l 4 nf 1 guard 0 topc 0 botc 0 full_metal 1]
-    set two [device sky130_fd_pr__nfet_01v8_lvt w 2 l 4 nf 2 guard 0 topc 0 botc 0 full_metal 1]
+    set xb1 [expr {$xc - 29.065}]; set xb2 [expr {$xc + 29.065}]
+    set yb $mn12_yb
+    set yd [expr {$yb + 4.45}]
+    set yg [expr {$yb + 7.25}]      ;# the G line
+    set yt [expr {$yb + 1.6}]       ;# the body taps
+    set two  [device sky130_fd_pr__nfet_01v8_lvt w 4 l 8 nf 2 guard 0 topc 0 botc 0 full_metal 1]
+    set four [device sky130_fd_pr__nfet_01v8_lvt w 4 l 8 nf 4 guard 0 topc 0 botc 0 full_metal 1]
     # deep n-well, its n-well ring (1.03 um inside, 0.4 um outside) and the separators
-    set x1 [expr {$xb1 - 2.79 - 1.03}]; set x2 [expr {$xb2 + 2.79 + 1.03}]
-    R dnwell $x1 31.15 $x2 38.25
-    R nwell [expr {$x1 - 0.4}] 30.75 [expr {$x2 + 0.4}] 32.18
-    R nwell [expr {$x1 - 0.4}] 37.22 [expr {$x2 + 0.4}] 38.65
-    R nwell [expr {$x1 - 0.4}] 30.75 [expr {$xb1 - 2.79}] 38.65
-    R nwell [expr {$xb2 + 2.79}] 30.75 [expr {$x2 + 0.4}] 38.65
-    R nwell [expr {$xb1 + 2.79}] 30.75 [expr {$xc - 4.935}] 38.65
-    R nwell [expr {$xc + 4.935}] 30.75 [expr {$xb2 - 2.79}] 38.65
-    # the ring's N-tap, on VDD
-    tap n [expr {$x1 + 0.2}] 31.2 [expr {$x2 - 0.2}] 31.6
+    set x1 [expr {$xb1 - 8.935 - 1.03}]; set x2 [expr {$xb2 + 8.935 + 1.03}]
+    R dnwell $x1 $yb $x2 [expr {$yb + 9.1}]
+    R nwell [expr {$x1 - 0.4}] [expr {$yb - 0.4}] [expr {$x2 + 0.4}] [expr {$yb + 1.03}]
+    R nwell [expr {$x1 - 0.4}] [expr {$yb + 8.07}] [expr {$x2 + 0.4}] [expr {$yb + 9.5}]
+    R nwell [expr {$x1 - 0.4}] [expr {$yb - 0.4}] [expr {$xb1 - 8.935}] [expr {$yb + 9.5}]
+    R nwell [expr {$xb2 + 8.935}] [expr {$yb - 0.4}] [expr {$x2 + 0.4}] [expr {$yb + 9.5}]
+    R nwell [expr {$xb1 + 8.935}] [expr {$yb - 0.4}] [expr {$xc - 17.225}] [expr {$yb + 9.5}]
+    R nwell [expr {$xc + 17.225}] [expr {$yb - 0.4}] [expr {$xb2 - 8.935}] [expr {$yb + 9.5}]
+    # the ring's N-tap, on VDD from channel track 17
+    tap n [expr {$x1 + 0.2}] [expr {$yb + 0.05}] [expr {$x2 - 0.2}] [expr {$yb + 0.45}]
     global bus_y
-    set xv [track 38]
-    via1 $xv 31.4
+    set xv [track 17]
+    via1 $xv [expr {$yb + 0.25}]
     via2 $xv $bus_y(vdd)
-    V metal2 $xv $bus_y(vdd) 31.4 0.28
-    # G: one metal2 line over the three gates, fed by its riser between MN2's left well and MN1's
-    set xg [track 44]
+    V metal2 $xv $bus_y(vdd) [expr {$yb + 0.25}] 0.28
+    # G: one metal2 line over the three gate contacts, fed from the channel on track 16
+    set xg [track 16]
     via2 $xg $bus_y(g)
-    V metal2 $xg $bus_y(g) 36.4 0.28
-    H metal2 36.4 $xb1 $xb2 0.3
-    # MN2 halves: drain and gate on G (diode), source and body on E3 from the strip above
-    foreach xb [list $xb1 $xb2] s [list 1 -1] {
-        put $one $xb $yd
-        set xsrc [expr {$xb + $s * 2.145}]
-        set xdrn [expr {$xb - $s * 2.145}]
-        R poly [expr {$xb - 2}] [expr {$yd + 1.0}] [expr {$xb + 2}] [expr {$yd + 1.485}]
-        gate_strip [expr {$xb - 1.9}] [expr {$yd + 1.235}] [expr {$xb + 1.9}] [expr {$yd + 1.405}]
-        # gate strip to the drain (diode) and up to the G line
-        R metal1 [expr {min($xdrn, $xb) - 0.115}] [expr {$yd + 1.175}] [expr {max($xdrn, $xb) + 0.115}] [expr {$yd + 1.465}]
-        R metal1 [expr {$xdrn - 0.115}] [expr {$yd + 0.9}] [expr {$xdrn + 0.115}] [expr {$yd + 1.465}]
-        R metal1 [expr {$xb - 0.16}] [expr {$yd + 1.3}] [expr {$xb + 0.16}] 36.56
-        via1 $xb 36.4
-        # body tap below, tied to the source; E3 comes down the strip at the well's centre
-        tap p [expr {$xb - 2.3}] 32.55 [expr {$xb + 2.3}] 32.95
-        R metal1 [expr {$xsrc - 0.115}] 32.75 [expr {$xsrc + 0.115}] [expr {$yd + 0.9}]
-        R metal1 [expr {min($xb, $xsrc) - 0.15}] 36.85 [expr {max($xb, $xsrc) + 0.15}] 37.15
-        R metal1 [expr {$xsrc - 0.115}] [expr {$yd + 1.0}] [expr {$xsrc + 0.115}] 37.15
+    V metal2 $xg $bus_y(g) $yg 0.28
+    H metal2 $yg $xg $xb2 0.3
+    # MN2 halves: drain (middle) and gate on G (diode), sources and body on E3 from below
+    foreach xb [list $xb1 $xb2] {
+        put $two $xb $yd
+        R poly [expr {$xb - 8.145}] [expr {$yd + 2.1}] [expr {$xb + 8.145}] [expr {$yd + 2.485}]
+        gate_strip [expr {$xb - 8.045}] [expr {$yd + 2.235}] [expr {$xb + 8.045}] [expr {$yd + 2.405}]
+        R metal1 [expr {$xb - 0.115}] [expr {$yd + 1.8}] [expr {$xb + 0.115}] [expr {$yd + 2.3}]
+        R metal1 [expr {$xb - 0.16}] [expr {$yd + 2.3}] [expr {$xb + 0.16}] [expr {$yg + 0.16}]
+        via1 $xb $yg
+        tap p [expr {$xb - 8.445}] [expr {$yt - 0.2}] [expr {$xb + 8.445}] [expr {$yt + 0.2}]
+        foreach xs [list [expr {$xb - 8.29}] [expr {$xb + 8.29}]] {
+            R metal1 [expr {$xs - 0.115}] $yt [expr {$xs + 0.115}] [expr {$yd - 1.8}]
+        }
+        via1 $xb $yt
     }
-    # MN1: two fingers, sources out and drain (A) in the middle; gate on G; body and sources on E2
-    put $two $xc $yd
-    R poly [expr {$xc - 4.145}] [expr {$yd + 1.1}] [expr {$xc + 4.145}] [expr {$yd + 1.485}]
-    gate_strip [expr {$xc - 4.045}] [expr {$yd + 1.235}] [expr {$xc + 4.045}] [expr {$yd + 1.405}]
-    R metal1 [expr {$xc - 0.16}] [expr {$yd + 1.3}] [expr {$xc + 0.16}] 36.56
-    via1 $xc 36.4
-    tap p [expr {$xc - 4.5}] 32.55 [expr {$xc + 4.5}] 32.95
-    foreach xs [list [expr {$xc - 4.29}] [expr {$xc + 4.29}]] {
-        R metal1 [expr {$xs - 0.115}] 32.75 [expr {$xs + 0.115}] [expr {$yd + 0.9}]
+    # E3 from the array's outer strips across to the MN2 wells' taps
+    set e3L [expr {$pnp_x0 + 5.6}]; set e3R [expr {$pnp_x0 + 26.86}]
+    H metal2 76.5 $xb1 $e3L 0.3
+    H metal2 76.5 $e3R $xb2 0.3
+    V metal2 $xb1 76.5 $yt 0.3
+    V metal2 $xb2 76.5 $yt 0.3
+    # MN1: four fingers, sources (and body) on E2, drains on A, gates on G
+    put $four $xc $yd
+    R poly [expr {$xc - 16.435}] [expr {$yd + 2.1}] [expr {$xc + 16.435}] [expr {$yd + 2.485}]
+    gate_strip [expr {$xc - 16.335}] [expr {$yd + 2.235}] [expr {$xc + 16.335}] [expr {$yd + 2.405}]
+    R metal1 [expr {$xc - 0.16}] [expr {$yd + 2.3}] [expr {$xc + 0.16}] [expr {$yg + 0.16}]
+    via1 $xc $yg
+    tap p [expr {$xc - 16.79}] [expr {$yt - 0.2}] [expr {$xc + 16.79}] [expr {$yt + 0.2}]
+    foreach dx {-16.58 0 16.58} {
+        set xs [expr {$xc + $dx}]
+        R metal1 [expr {$xs - 0.115}] $yt [expr {$xs + 0.115}] [expr {$yd - 1.8}]
     }
-    # E2 from its strip (x0 + 13.44) across to the left source, above the gate strip
     set xe [expr {$pnp_x0 + 13.44}]
-    set xs [expr {$xc - 4.29}]
-    R metal1 [expr {$xs - 0.15}] 36.85 [expr {$xe + 0.15}] 37.15
-    R metal1 [expr {$xs - 0.115}] [expr {$yd + 1.0}] [expr {$xs + 0.115}] 37.15
-    # A: the middle drain down on metal2 to its bus
-    set xa [track 49]
-    R metal1 [expr {$xc - 0.115}] [expr {$yd - 0.6}] [expr {$xa + 0.16}] [expr {$yd - 0.28}]
-    via1 $xa [expr {$yd - 0.44}]
-    V metal2 $xa $bus_y(a) [expr {$yd - 0.44}] 0.28
-    via2 $xa $bus_y(a)
+    V metal2 $xe 76.5 $yt 0.3
+    via1 $xe $yt
+    # A: both drains on a metal2 line at the fingers' middle height, out to the right
+    foreach dx {-8.29 8.29} { via1 [expr {$xc + $dx}] $yd }
+    H metal2 $yd [expr {$xc - 8.29}] $a_x 0.28
 }
 
 # The trim: for each bit k an inverter MIPk/MINk (W 0.42 L 0.5) on trimk gives tkb, which
@@ -512,8 +524,6 @@ proc draw_trim {} {
     via2 $xv $bus_y(vdd)
     V metal2 $xv $bus_y(vdd) 33.3 0.28
     via1 $xv 33.3
-    V metal1 2.7 27.45 79.0 0.29
-    via1 2.7 79.0
     # VREF line over the three switches
     set xr [track 14]
     via2 $xr $bus_y(vref)
@@ -556,124 +566,138 @@ proc draw_trim {} {
     }
 }
 
-# MN5 (nfet_01v8 W 1 L 2: drain mn5d, gate A, source n5s) above MN5L (nfet_01v8_lvt W 20 L 0.5,
-# four fingers of 5: the diode n5s to d3f that lifts A to follow G), with their substrate tap.
-# Placed above the pins of r0c3, so that mn5d and d3f reach their pads on short metal2 runs
-# and the top cell's straps stay short.
+# MN5 (nfet_01v8 W 4 L 2: drain mn5d, gate A, source n5s) above MN5L (nfet_01v8 W 80 L 0.5,
+# eight fingers of 10: the diode n5s to d3f that lifts A to follow G), with their substrate tap
+# on the left. Placed right of the PNP array, above the start-up, so that mn5d and d3f reach
+# their pads in r0c3 on short metal2 runs and the top cell's straps stay short.
 set mn5_x 104.0
-set mn5_y 64.0
+set mn5_y 62.0
+set a_x 108.2         ;# A's vertical: MN1's drains, MN5's gate and CA meet on it
 proc draw_mn5 {} {
-    global mn5_x mn5_y bus_y
+    global mn5_x mn5_y bus_y spine_y a_x
     set x $mn5_x; set y $mn5_y
-    set l [device sky130_fd_pr__nfet_01v8_lvt w 5 l 0.5 nf 4 guard 0 topc 0 botc 0 full_metal 1]
-    set m [device sky130_fd_pr__nfet_01v8 w 1 l 2 nf 1 guard 0 topc 0 botc 0 full_metal 1]
+    set l [device sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 8 guard 0 topc 0 botc 0 full_metal 1]
+    set m [device sky130_fd_pr__nfet_01v8 w 4 l 2 nf 1 guard 0 topc 0 botc 0 full_metal 1]
     put $l $x $y
-    set y5 [expr {$y + 4.5}]
+    set y5 [expr {$y + 8.0}]
     put $m $x $y5
-    # MN5L: gate contact over all four fingers, drains (fingers' pads 1 and 3) up to it
-    R poly [expr {$x - 1.435}] [expr {$y + 2.6}] [expr {$x + 1.435}] [expr {$y + 2.985}]
-    gate_strip [expr {$x - 1.335}] [expr {$y + 2.735}] [expr {$x + 1.335}] [expr {$y + 2.905}]
-    foreach dx {-0.79 0.79} { R metal1 [expr {$x + $dx - 0.115}] [expr {$y + 2.4}] [expr {$x + $dx + 0.115}] [expr {$y + 2.8}] }
-    # sources (pads 0, 2, 4) on a bar below: d3f
-    foreach dx {-1.58 0 1.58} { R metal1 [expr {$x + $dx - 0.115}] [expr {$y - 3.1}] [expr {$x + $dx + 0.115}] [expr {$y - 2.4}] }
-    R metal1 [expr {$x - 1.695}] [expr {$y - 3.1}] [expr {$x + 1.695}] [expr {$y - 2.8}]
-    via1 [expr {$x - 1.58}] [expr {$y - 2.95}]
+    # MN5L: gate contact over all eight fingers, drains (the odd pads) up to it
+    R poly [expr {$x - 3.015}] [expr {$y + 5.1}] [expr {$x + 3.015}] [expr {$y + 5.485}]
+    gate_strip [expr {$x - 2.915}] [expr {$y + 5.235}] [expr {$x + 2.915}] [expr {$y + 5.405}]
+    foreach dx {-2.37 -0.79 0.79 2.37} { R metal1 [expr {$x + $dx - 0.115}] [expr {$y + 4.9}] [expr {$x + $dx + 0.115}] [expr {$y + 5.3}] }
+    # sources (the even pads) on a bar below: d3f
+    foreach dx {-3.16 -1.58 0 1.58 3.16} { R metal1 [expr {$x + $dx - 0.115}] [expr {$y - 5.6}] [expr {$x + $dx + 0.115}] [expr {$y - 4.9}] }
+    R metal1 [expr {$x - 3.275}] [expr {$y - 5.6}] [expr {$x + 3.275}] [expr {$y - 5.3}]
+    via1 [expr {$x - 1.58}] [expr {$y - 5.45}]
     # MN5's source (left pad) down to MN5L's gate strip: n5s
-    R metal1 [expr {$x - 1.26}] [expr {$y + 2.7}] [expr {$x - 1.03}] [expr {$y5}]
-    # MN5's gate contact above it: A
-    R poly [expr {$x - 1.0}] [expr {$y5 + 0.5}] [expr {$x + 1.0}] [expr {$y5 + 0.985}]
-    gate_strip [expr {$x - 0.9}] [expr {$y5 + 0.735}] [expr {$x + 0.9}] [expr {$y5 + 0.905}]
-    via1 $x [expr {$y5 + 0.82}]
+    R metal1 [expr {$x - 1.26}] [expr {$y + 5.3}] [expr {$x - 1.03}] [expr {$y5}]
+    # MN5's gate contact above it: A, on a metal2 line from the channel's riser to A's vertical
+    R poly [expr {$x - 1.0}] [expr {$y5 + 2.0}] [expr {$x + 1.0}] [expr {$y5 + 2.485}]
+    gate_strip [expr {$x - 0.9}] [expr {$y5 + 2.235}] [expr {$x + 0.9}] [expr {$y5 + 2.405}]
+    via1 $x [expr {$y5 + 2.32}]
     # drain (right pad): mn5d
     via1 [expr {$x + 1.145}] $y5
-    # substrate tap, on VSS up to the spine
-    tap p [expr {$x + 2.4}] [expr {$y - 3.2}] [expr {$x + 2.8}] [expr {$y5 + 1.0}]
-    V metal1 [expr {$x + 2.6}] [expr {$y5 + 0.9}] 79.0 0.29
-    via1 [expr {$x + 2.6}] 79.0
+    # substrate tap on the left, on VSS down to the spine
+    tap p [expr {$x - 4.0}] [expr {$y - 5.7}] [expr {$x - 3.6}] [expr {$y5 + 2.5}]
+    V metal1 [expr {$x - 3.8}] $spine_y [expr {$y - 5.6}] 0.29
 }
 
 # MIM slots over the device region: 2 rows of 4 slots of cap_mim_m3_1 30 x 30 (centres below).
-# CB takes the two slots next to the channel at the left, so that its top plate reaches the PG
-# bus on a short metal4 strap; lasvor_out takes r0c2 and the whole upper row; r0c3 stays free of
-# MIM for PG's way to the start-up, the pins and the straps of the top cell.
-set slot_x {16.1 49.15 82.2 115.25}   ;# pitch 33.05: capm 1.34 um from another net's metal3 (capm.11)
+# CB takes the left column (r0c0, r1c0), over the trim and the stacks, so that its top plate
+# reaches the PG bus on a short metal4 strap over its own plates only. lasvor_out takes r0c1,
+# r0c2, r1c1, r1c2 and r1c3: the four plates over the PNP array are all lasvor_out's (VSS bottom
+# plate, one metal3 sheet with the gaps filled), and the gaps between them cross at Q2's centre
+# (x 65.675, y 58.8), so that the array sees the same cover on every side of Q2 (LASVOR design
+# review, DR23). r0c3 stays free of MIM for PG's way to the start-up, the pins and the top
+# cell's straps; CA stands in the column right of it.
+# Pitch 33.05 between CB and lasvor_out, and between r0c2's plate and the free r0c3 (the pads):
+# capm 1.34 um from another net's metal3 (capm.11); r1c3 stands 1.15 um closer to r1c2 (one
+# metal3 sheet with it, its plate 0.4 um from r1c2's bottom-plate contact strip on metal4), which
+# leaves CA its column at the right, 0.24 um beyond the mirror row.
+set slot_x {16.1 49.15 82.2 114.1}
 set slot_y {43.0 74.6}                 ;# pitch 31.6, for the same rule
 
 # CB: 2 x cap_mim_m3_1 30 x 30, top plate PG, bottom plate VDD (the PG-VDD bypass).
 proc draw_cb {} {
     global slot_x slot_y bus_y
     set c [device sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1]
-    foreach x [lrange $slot_x 0 1] {
-        set y [lindex $slot_y 0]
-        put $c $x $y
-        # top plate down to the PG bus, bottom plate's contact strip down to the VDD bus
-        R metal4 [expr {$x - 1.0}] [expr {$bus_y(pg) - 0.2}] [expr {$x + 1.0}] [expr {$y - 14.0}]
-        via3 $x $bus_y(pg) 0.2
-        R metal4 [expr {$x + 15.43}] [expr {$bus_y(vdd) - 0.2}] [expr {$x + 15.91}] [expr {$y - 14.0}]
-        via3 [expr {$x + 15.67}] $bus_y(vdd) 0.2
-    }
-    # one bottom plate for both units (the gap filled), so that no capm faces a foreign plate
-    set y [lindex $slot_y 0]
-    R metal3 [expr {[lindex $slot_x 0] + 15.9}] [expr {$y - 15.2}] [expr {[lindex $slot_x 1] - 15.9}] [expr {$y + 15.2}]
+    set x [lindex $slot_x 0]
+    lassign $slot_y y0 y1
+    put $c $x $y0
+    put $c $x $y1
+    # top plate: r0c0's strap down to the PG bus, and r1c0's down onto r0c0's plate
+    R metal4 [expr {$x - 1.0}] [expr {$bus_y(pg) - 0.2}] [expr {$x + 1.0}] [expr {$y0 - 14.0}]
+    via3 $x $bus_y(pg) 0.2
+    R metal4 [expr {$x - 1.0}] $y0 [expr {$x + 1.0}] $y1
+    # bottom plate: one for both units (the gap filled), its contact strip down to the VDD bus
+    R metal4 [expr {$x + 15.43}] [expr {$bus_y(vdd) - 0.2}] [expr {$x + 15.91}] [expr {$y0 - 14.0}]
+    via3 [expr {$x + 15.67}] $bus_y(vdd) 0.2
+    R metal3 [expr {$x - 15.14}] [expr {$y0 + 15.1}] [expr {$x + 15.14}] [expr {$y1 - 15.1}]
 }
 
-# CA: cap_mim_m3_1 10 x 10 on A (top plate) and VSS (bottom), in r0c3 above the start-up's place,
-# below MN5 whose gate line (A) it loads; 1.34 um from every other metal3.
-set ca_x 121.5
-set ca_y 50.0
+# CA: four cap_mim_m3_1 10 x 10 in a column (A on the top plates, VSS below), right of r0c3 and
+# r1c3, its plates 1.34 um from r1c3's metal3 (the kit's unit has its capm 0.73 um left of its
+# centre); the generator joins its top plates on metal4, and they reach A's vertical on a metal4
+# strap between the start-up and r1c3, over no MIM.
+set ca_x 137.1
+set ca_y 51.0
 proc draw_ca {} {
-    global ca_x ca_y mn5_x mn5_y
-    set c [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10 nx 1 ny 1]
+    global ca_x ca_y a_x
+    set c [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10 nx 1 ny 4]
     put $c $ca_x $ca_y
-    # top plate: metal4 out to the left, down to metal2, and up to MN5's gate line (A)
-    set xa [expr {$ca_x - 7.5}]     ;# 1.34 um clear of the capm (capm.11)
-    R metal4 $xa [expr {$ca_y - 1.0}] [expr {$ca_x - 5.0}] [expr {$ca_y + 1.0}]
-    R metal3 [expr {$xa - 0.25}] [expr {$ca_y - 0.25}] [expr {$xa + 0.25}] [expr {$ca_y + 0.25}]
-    via3 $xa $ca_y
-    via2 $xa $ca_y
-    set ya [expr {$mn5_y + 4.5 + 0.82}]
-    V metal2 $xa $ca_y $ya 0.28
-    H metal2 $ya $mn5_x $xa 0.28
+    # one bottom plate for the four units (the gaps filled)
+    R metal3 [expr {$ca_x - 5.93}] [expr {$ca_y - 22.6}] [expr {$ca_x + 5.93}] [expr {$ca_y + 22.6}]
+    # A: metal4 from the third unit to A's vertical, down to metal2
+    set ya 57.8
+    R metal4 $a_x [expr {$ya - 0.25}] $ca_x [expr {$ya + 0.25}]
+    via3 $a_x $ya
+    via2 $a_x $ya
 }
 
 # Pins on metal3 pads in r0c3 (the top cell's straps join mn5d to pg, and d3f, d3i, b3 to d3),
-# the VSS spine along the top of the device region, and the risers of the pins.
+# the VSS spine and street, and the risers of the pins.
 proc pad {net x y} {
     R metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     via2 $x $y
     pin $net metal3 $x [expr {$y + 0.25}]
 }
 proc draw_pins {} {
-    global bus_y mn5_x mn5_y ca_x ca_y
+    global bus_y mn5_x mn5_y ca_x ca_y a_x spine_y mn12_yb
     # risers from the channel
     foreach {net i} {pg 80 d3i 81 vref 83 vdd 84} {
         set x [riser $net $i 30.0]
         pad $net $x 30.0
     }
-    # A up to MN5's gate
-    set xa [riser a 74 [expr {$mn5_y + 4.5 + 0.82}]]
-    H metal2 [expr {$mn5_y + 4.5 + 0.82}] $xa $mn5_x 0.28
+    # A: up from the channel to MN5's gate, on to A's vertical, which joins MN1's drains and CA
+    set ya [expr {$mn5_y + 8.0 + 2.32}]
+    set xa [riser a 74 $ya]
+    H metal2 $ya $xa $a_x 0.28
+    V metal2 $a_x 57.8 [expr {$mn12_yb + 4.45}] 0.28
     # mn5d and d3f down from MN5 and MN5L
     set x [expr {$mn5_x + 1.145}]
-    V metal2 $x 33.0 [expr {$mn5_y + 4.5}] 0.28
+    V metal2 $x 33.0 [expr {$mn5_y + 8.0}] 0.28
     pad mn5d $x 33.0
     set x [expr {$mn5_x - 1.58}]
-    V metal2 $x 33.0 [expr {$mn5_y - 2.95}] 0.28
+    V metal2 $x 33.0 [expr {$mn5_y - 5.45}] 0.28
     pad d3f $x 33.0
-    # B3 down from its line over the PNP array
-    V metal2 99.0 33.0 76.46 0.3
-    via1 99.0 76.46
-    R metal1 98.84 76.3 99.16 76.62
+    # B3 down from its line under the PNP array
+    V metal2 99.0 33.0 40.3 0.3
     pad b3 99.0 33.0
     # D3 along the street from the stacks
     global stack_xs
-    H metal1 28.0 [expr {$stack_xs - 3.0}] 106.4 0.3
+    H metal1 28.0 [expr {$stack_xs - 5.7}] 106.4 0.3
     via1 106.4 28.0
     pad d3 106.4 28.0
-    # VSS: the spine, down the right edge through CA's bottom plate to its pad
-    H metal2 79.0 2.7 126.5 0.4
-    V metal2 126.5 30.0 79.0 0.4
-    via2 126.5 [expr {$ca_y}]
+    # VSS: the spine (metal1, under the stacks and the PNP array) from the core's left edge,
+    # down the edge to the street (metal1, along the channel's top) and along it to the pad,
+    # which a metal3 line joins to CA's bottom plates and carries up to the start-up's strap
+    H metal1 $spine_y 2.7 [expr {$mn5_x - 3.8}] 0.3
+    V metal1 2.7 27.0 $spine_y 0.29
+    H metal1 27.0 2.7 126.5 0.3
+    via1 126.5 27.0
+    via2 126.5 27.0
+    V metal3 126.5 27.0 42.5 0.4
+    H metal3 30.0 126.5 [expr {$ca_x - 5.0}] 0.4
     pad vss 126.5 30.0
 }
 
@@ -693,15 +717,16 @@ proc draw_core {} {
 # ---------------------------------------------------------------- lasvor_out
 
 # The output capacitor: 5 x cap_mim_m3_1 30 x 30 (top plate VREF, bottom VSS) in the MIM slots
-# that CB leaves (r0c2 and the upper row). The cell is drawn in the top cell's coordinates and
-# laid over the core there; its bottom plates are joined on metal3 (gaps filled), its top plates
-# by a metal5 bus, so that no strap passes between a unit's two plate contacts.
+# that CB leaves (r0c1, r0c2, r1c1, r1c2, r1c3). The cell is drawn in the top cell's coordinates
+# and laid over the core there. Its bottom plates are one metal3 sheet (the gaps filled, the
+# four units over the PNP array included), its top plates are joined by a metal5 bus, so that no
+# strap passes between a unit's two plate contacts.
 proc via4 {x y} {
     R metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
     R metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
     R via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
-set out_units {{82.2 43.0} {16.1 74.6} {49.15 74.6} {82.2 74.6} {115.25 74.6}}
+set out_units {{49.15 43.0} {82.2 43.0} {49.15 74.6} {82.2 74.6} {114.1 74.6}}
 proc draw_out {} {
     global out_units slot_x slot_y
     start_cell lasvor_out
@@ -711,16 +736,20 @@ proc draw_out {} {
         put $c $x $y
         via4 $x $y
     }
-    set y1 [lindex $slot_y 1]
-    for {set i 0} {$i < 3} {incr i} {
-        R metal3 [expr {[lindex $slot_x $i] + 15.9}] [expr {$y1 - 15.2}] [expr {[lindex $slot_x [expr {$i + 1}]] - 15.9}] [expr {$y1 + 15.2}]
-    }
-    set x2 [lindex $slot_x 2]
-    R metal3 [expr {$x2 - 15.93}] [expr {[lindex $slot_y 0] + 15.1}] [expr {$x2 + 15.93}] [expr {$y1 - 15.1}]
-    H metal5 $y1 [lindex $slot_x 0] [lindex $slot_x 3] 1.6
-    V metal5 $x2 [lindex $slot_y 0] $y1 1.6
-    pin vref metal5 [expr {[lindex $slot_x 1] + 3.0}] $y1
-    pin vss metal3 [expr {$x2 + 15.0}] [lindex $slot_y 0]
+    lassign $slot_y y0 y1
+    lassign $slot_x c0 c1 c2 c3
+    # bottom plates: the row gaps (r0: c1-c2; r1: c1-c2, c2-c3), and the gap between the rows
+    # under c1 and c2 (the crossing over Q2 included)
+    R metal3 [expr {$c1 + 15.9}] [expr {$y0 - 15.2}] [expr {$c2 - 15.9}] [expr {$y0 + 15.2}]
+    R metal3 [expr {$c1 + 15.9}] [expr {$y1 - 15.2}] [expr {$c2 - 15.9}] [expr {$y1 + 15.2}]
+    R metal3 [expr {$c2 + 15.9}] [expr {$y1 - 15.2}] [expr {$c3 - 15.9}] [expr {$y1 + 15.2}]
+    R metal3 [expr {$c1 - 15.14}] [expr {$y0 + 15.1}] [expr {$c2 + 15.93}] [expr {$y1 - 15.1}]
+    # top plates: the upper row's bus and both columns over the array
+    H metal5 $y1 $c1 $c3 1.6
+    V metal5 $c1 $y0 $y1 1.6
+    V metal5 $c2 $y0 $y1 1.6
+    pin vref metal5 [expr {$c1 + 3.0}] $y1
+    pin vss metal3 [expr {$c2 + 15.0}] $y0
 }
 
 # ---------------------------------------------------------------- lasvor_startup
@@ -840,14 +869,14 @@ proc draw_top {} {
     V metal4 124.9 31.2 36.0 0.4
     via3 124.9 36.0
     via12 124.9 36.0
-    # VSS: the core's VSS line (x 126.5) to the start-up's p-tap, and lasvor_out onto the spine
-    via2 126.5 42.5
+    # VSS: the core's VSS line (x 126.5, metal3) to the start-up's p-tap, and lasvor_out's
+    # bottom plates onto the core's spine in the gap between r0c1 and r0c2 (no via2 under a capm)
     via3 126.5 42.5
     H metal4 42.5 109.0 126.5 0.4
     V metal4 109.0 42.5 44.9 0.4
     via3 109.0 44.9
     via12 109.0 44.9
-    via2 63.85 79.0
+    via12 65.675 39.5
     # the reference's ports, on the core's pads and trim inputs
     pin vdd metal3 112.785 29.75
     pin vss metal3 126.5 29.75
