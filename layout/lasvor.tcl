@@ -285,7 +285,7 @@ proc riser {net i y} {
 # on the column's centre), a shorted dummy stack at each end, one poly sheet per finger column
 # (all gates are VREF), sources on the VSS rail at the right with the substrate tap beside it.
 # Pitch 2.27 um: W 2 diffusions at the least diffusion spacing, 0.27 um.
-set stack_xs 35.365   ;# first finger; its VREF line (xs - 6.4) sits on channel track 18
+set stack_xs 34.095   ;# first finger; its VREF line (xs - 6.4) sits on channel track 17
 set stack_y0 44.0
 set stack_p 2.27
 set spine_y 39.5    ;# the VSS spine (metal1) under the stacks and the PNP array
@@ -357,8 +357,9 @@ proc draw_stacks {} {
 # dummies with emitter and base on the collector (VSS). Rows carry metal2 emitter and base lines;
 # metal1 strips in the gaps between columns join the rows and leave the array: E3 and E2 up over
 # the top into MN2's and MN1's wells above it, B3 and D2 down under the bottom. Q2's centre is
-# where the gaps between lasvor_out's four plates over the array cross (x 65.675, y 58.8).
-set pnp_x0 49.445
+# where the gaps between lasvor_out's four plates (capm) over the array cross (x 64.945, y 58.8:
+# the kit's unit has its capm 0.73 um left of its centre).
+set pnp_x0 48.715
 set pnp_y0 42.57
 proc draw_pnp_array {} {
     global pnp_x0 pnp_y0 spine_y
@@ -433,9 +434,9 @@ proc draw_pnp_array {} {
 # its device's source (MN1 body e2, MN2 body e3: LASVOR architecture, section 5, headroom). W 4
 # fingers keep the deep n-well 9.1 um high, which is what fits between the array's bases (4.5 um,
 # nwell.7) and the top of the output capacitor's upper row. The array's E2 and E3 strips rise
-# into the wells' taps; G comes over from the left on channel track 16, VDD for the ring on track
-# 17, and A leaves on metal2 to the right, down to MN5's gate and CA.
-set mn12_yb 78.8      ;# the deep n-well's bottom
+# into the wells' taps; G comes over from the left on channel track 15, VDD for the ring on track
+# 16, and A leaves on metal2 to the right, down to MN5's gate and CA.
+set mn12_yb 78.8      ;# the deep n-well's bottom, 4.5 um above the top row's bases
 proc draw_mn12 {} {
     global pnp_x0 mn12_yb a_x
     set xc [expr {$pnp_x0 + 16.23}]
@@ -455,15 +456,15 @@ proc draw_mn12 {} {
     R nwell [expr {$xb2 + 8.935}] [expr {$yb - 0.4}] [expr {$x2 + 0.4}] [expr {$yb + 9.5}]
     R nwell [expr {$xb1 + 8.935}] [expr {$yb - 0.4}] [expr {$xc - 17.225}] [expr {$yb + 9.5}]
     R nwell [expr {$xc + 17.225}] [expr {$yb - 0.4}] [expr {$xb2 - 8.935}] [expr {$yb + 9.5}]
-    # the ring's N-tap, on VDD from channel track 17
+    # the ring's N-tap, on VDD from channel track 16
     tap n [expr {$x1 + 0.2}] [expr {$yb + 0.05}] [expr {$x2 - 0.2}] [expr {$yb + 0.45}]
     global bus_y
-    set xv [track 17]
+    set xv [track 16]
     via1 $xv [expr {$yb + 0.25}]
     via2 $xv $bus_y(vdd)
     V metal2 $xv $bus_y(vdd) [expr {$yb + 0.25}] 0.28
-    # G: one metal2 line over the three gate contacts, fed from the channel on track 16
-    set xg [track 16]
+    # G: one metal2 line over the three gate contacts, fed from the channel on track 15
+    set xg [track 15]
     via2 $xg $bus_y(g)
     V metal2 $xg $bus_y(g) $yg 0.28
     H metal2 $yg $xg $xb2 0.3
@@ -876,7 +877,7 @@ proc draw_top {} {
     V metal4 109.0 42.5 44.9 0.4
     via3 109.0 44.9
     via12 109.0 44.9
-    via12 65.675 39.5
+    via12 64.945 39.5
     # the reference's ports, on the core's pads and trim inputs
     pin vdd metal3 112.785 29.75
     pin vss metal3 126.5 29.75
