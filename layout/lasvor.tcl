@@ -6,21 +6,35 @@
 # Devices come from the kit's own generators (magic::gencell_makecell with sky130::*_draw) and
 # from the kit's fixed PNP cell; wires, vias, taps and wells are hand-placed boxes. Floorplan and
 # the reasons for it: LASVOR architecture, sections 5 and 6, and the LASVOR design review, second
-# round (DR17, DR19 to DR21). All coordinates are in um, on the 5 nm grid, and all four cells
+# round (DR17, DR19 to DR21) and third round (DR23). All coordinates are in um, on the 5 nm grid, and all four cells
 # share the top cell's frame: the core's lower-left corner is the origin, and lasvor_out and
 # lasvor_startup are drawn where the top cell lays them (each cell is placed at (0, 0)).
 #
-# lasvor_core, bottom to top:
-#   y 0 to 27     the PMOS mirror row (MP1, MPa, MPb, MPc, MP4 and its trim segments, 87 units
+# lasvor_core, bottom to top (x 0 to 143, the mirror row's width and CA's column):
+#   y 0 to 27     the PMOS mirror row (MP1, MPa, MPb, MPc, MP4 and its trim segments, 104 units
 #                 of pfet_01v8_lvt W 1 L 16 interleaved, two shorted dummies at each end) under
 #                 one continuous gate slab (PG), then the routing channel with its metal3 buses,
 #                 all in one n-well so that PG's wiring couples to VDD rather than to ground.
-#   y 27 to 90    the device region: trim logic, the MN4/MN4b/MN6 stack array, MN1/MN2 in deep
-#                 n-well, the 5 x 5 PNP array, MN5/MN5L. Only li, metal1 and metal2 are used under
-#                 the MIM slots above it (CB in the core; lasvor_out is laid over the rest by the top
-#                 cell), so that no MIM lies over the mirror row or PG's route (DR21). The slot at
-#                 the lower right (r0c3) holds no MIM: the pins, the top cell's straps, CA and the
-#                 start-up sit there.
+#   y 27 to 90    the device region: along its bottom the VSS street (metal1, y 27), the D3
+#                 street (y 28) and the VSS spine (y 39.5); above them, left to right, the trim
+#                 logic with the MN4/MN4b/MN6 stack column (W 2 L 8 fingers) above it, the 5 x 5
+#                 PNP array with MN1/MN2 in deep n-well over it, MN5/MN5L, and the pins with the
+#                 start-up in r0c3. Only li, metal1 and metal2 are used under the MIM slots above
+#                 it (CB in the core; lasvor_out is laid over the rest by the top cell), so that
+#                 no MIM lies over the mirror row or PG's route (DR21).
+#
+# The MIM slots, 2 rows of 4 of cap_mim_m3_1 30 x 30 (r0 at y 43, r1 at y 74.6):
+#   c0            CB (r0c0, r1c0, top plate PG, bottom plate VDD), over the trim and the stacks;
+#                 its top plate reaches the PG bus on a metal4 strap over its own plates only.
+#   c1, c2        lasvor_out (bottom plate VSS), four plates over the PNP array: every plate over
+#                 the array is on VSS, and the gaps between the four cross at Q2's centre (x
+#                 64.945, y 58.8), so that the array's cover is the same on every side of Q2 (LASVOR
+#                 design review, third round, DR23). The kit's MIM generator draws no unit over
+#                 30 um, so a single sheet is not to be had; the bottom plates are one metal3
+#                 sheet (the gaps filled).
+#   c3            r1c3 is lasvor_out's fifth unit; r0c3 holds no MIM: the pins, the top cell's
+#                 straps and the start-up sit there. CA's column of four 10 x 10 units stands at
+#                 the right edge, beside r0c3 and r1c3.
 
 set out_dir [file join [pwd] build layout]
 file mkdir $out_dir
@@ -146,7 +160,7 @@ proc write_cell {name} {
     gds write [file join $out_dir $name.gds]
     set b [box values]
     set area [expr {([lindex $b 2] - [lindex $b 0]) * ([lindex $b 3] - [lindex $b 1]) * 0.005 * 0.005}]
-    puts [format "AREA %s %.0f um2 (%.4f mm2 against the published 0.012 mm2)" $name $area [expr {$area / 1e6}]]
+    puts [format "AREA %s %.0f um2 (%.4f mm2; the top cell lasvor at most 0.013 mm2)" $name $area [expr {$area / 1e6}]]
 }
 
 # ---------------------------------------------------------------- lasvor_core: the mirror row
@@ -279,11 +293,12 @@ proc riser {net i y} {
 
 # MN4 (4 stacks, drain d3), MN4b (4 stacks, drain d2) and MN6 (2 stacks, drain vref): each stack
 # is two nfet_01v8 W 2 L 8 unit fingers in series, as in the netlist (the same unit finger for
-# all three, LASVOR architecture, section 1). Placed under CB, between the trim and the PNP
-# array, with its VREF line on a channel track so that VREF rises straight from its bus. One
-# column of ten stacks in the common-centroid order A B C A B B A C B A (centroid of each device
-# on the column's centre), a shorted dummy stack at each end, one poly sheet per finger column
-# (all gates are VREF), sources on the VSS rail at the right with the substrate tap beside it.
+# all three, LASVOR architecture, section 1). Placed above the trim, left of the PNP array
+# (under CB's and r0c1's plates), with its VREF line on a channel track so that VREF rises
+# straight from its bus. One column of ten stacks in the common-centroid order
+# A B C A B B A C B A (centroid of each device on the column's centre), a shorted dummy stack at
+# each end, one poly sheet per finger column (all gates are VREF), sources on the VSS rail at
+# the right with the substrate tap beside it, and a second tap left of the lines (LU.2).
 # Pitch 2.27 um: W 2 diffusions at the least diffusion spacing, 0.27 um.
 set stack_xs 34.095   ;# first finger; its VREF line (xs - 6.4) sits on channel track 17
 set stack_y0 44.0
@@ -520,7 +535,7 @@ proc draw_trim {} {
     R nwell 2.0 31.0 28.4 36.5
     tap p 2.5 27.25 28.0 27.65
     tap n 3.3 33.1 28.0 33.5
-    # VDD to the n-tap; VSS from the p-tap up the core's left edge to the VSS spine
+    # VDD to the n-tap (the p-tap's VSS is the street's and the spine's, draw_pins)
     set xv [track 0]
     via2 $xv $bus_y(vdd)
     V metal2 $xv $bus_y(vdd) 33.3 0.28
@@ -609,7 +624,7 @@ proc draw_mn5 {} {
 # r0c2, r1c1, r1c2 and r1c3: the four plates over the PNP array are all lasvor_out's (VSS bottom
 # plate, one metal3 sheet with the gaps filled), and the gaps between them cross at Q2's centre
 # (x 65.675, y 58.8), so that the array sees the same cover on every side of Q2 (LASVOR design
-# review, DR23). r0c3 stays free of MIM for PG's way to the start-up, the pins and the top
+# review, third round, DR23). r0c3 stays free of MIM for PG's way to the start-up, the pins and the top
 # cell's straps; CA stands in the column right of it.
 # Pitch 33.05 between CB and lasvor_out, and between r0c2's plate and the free r0c3 (the pads):
 # capm 1.34 um from another net's metal3 (capm.11); r1c3 stands 1.15 um closer to r1c2 (one
@@ -838,7 +853,8 @@ proc draw_startup {} {
 # all three at the origin (they share the top's coordinates). The straps, as spice/lasvor.spice
 # wires them: mn5d and the start-up's PG on the core's pg (metal3, over no MIM); d3f, d3i and b3
 # on d3 (metal4); VREF to the start-up (metal4) and to lasvor_out's metal5 bus; VDD and VSS to the
-# start-up (metal4); lasvor_out's bottom plates onto the core's VSS spine (one via2).
+# start-up (metal4); lasvor_out's bottom plates onto the core's VSS spine (via1 and via2 in the
+# gap between r0c1's and r0c2's plates).
 proc draw_top {} {
     start_cell lasvor
     put lasvor_core 0 0

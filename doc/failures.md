@@ -189,3 +189,18 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
 - Fix: reltol 1e-4 by default, and every run checks that the 32 outputs shift by one bit each
   cycle (ripple/run.py); reltol 1e-4 and 3e-5 agree within 3% on the rail's harmonics and about
   1% on VREF's 2 MHz tone (8 periods, tt).
+
+## F18. The first drawing of the noise sizes failed DRC in three places
+- Seen: `signoff run signoff/lasvor_layout.toml` on the first drawing of the 104-unit row, the
+  W 2 L 8 stacks and MN1/MN2 W 16 L 8: LU.2 at the stack column's left fingers (12 marks, N-diff
+  over 15 um from a P-tap); poly.4 at MN1's and MN2's gate contact strips; capm.11, met3.2 and
+  met3.3d at CA's column beside r1c3, then capm.5 and met4.2 once r1c3 moved 1.5 um left.
+- Cause: the L 8 stack is 17 um long and the column had one tap, at its right; the gate
+  contact strips started at the diffusion's edge, which lies between the fingers; the kit's
+  cap_mim_m3_1 unit draws its capm 0.73 um left of its centre and its bottom-plate contact strip
+  (metal4 on via3) 15.43 to 15.91 um right of it, and its 10 x 10 column has a pitch of 11.6 um,
+  not the 12 um that CA's gap fills assumed.
+- Fix: a second tap left of the stack column's lines; the contact strips 0.1 um above the
+  diffusion; r1c3 at x 114.1 (0.4 um from r1c2's strip), CA at x 137.1 (1.34 um from r1c3's
+  metal3) under one metal3 plate. The same capm offset put Q2 0.73 um off the gaps' crossing
+  until the PNP array moved left to x0 48.715 (Q2 at 64.945, 58.8, the crossing's centre).
