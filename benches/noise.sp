@@ -2,6 +2,8 @@
 * small-signal noise around the operating point), nominal code, 2 pF load. The start-up is in
 * the deck and the live window is checked at the operating point. DR8: the noise plot is
 * written to noise.raw and benches/noise_contrib.py prints the contributions by device group.
+* It also prints the noise integrated over the ECG band, 0.5 to 150 Hz, and over 0.1 to 10 Hz
+* (LASVOR architecture, section 9), each an estimate from .noise like the spot figure.
 .include spice/lasvor_core.spice
 .include spice/lasvor.spice
 .include benches/nominal.inc
@@ -35,5 +37,20 @@ else
 end
 print live
 print vn_1k_uv
+* the output noise integrated over the ECG band (0.5 to 150 Hz) and over 0.1 to 10 Hz, in uV rms,
+* from .noise over each band, 50 points a decade: onoise_total of the integrated plot that each
+* run leaves current, kept in a variable across the plots
+noise v(vref) vsrc dec 50 0.5 150
+set vn_ecg = $&onoise_total
+noise v(vref) vsrc dec 50 0.1 10
+set vn_lf = $&onoise_total
+if $liveop
+  let vn_ecg_uvrms = $vn_ecg * 1e6
+  let vn_01_10_uvrms = $vn_lf * 1e6
+else
+  let vn_ecg_uvrms = 999
+  let vn_01_10_uvrms = 999
+end
+print vn_ecg_uvrms vn_01_10_uvrms
 .endc
 .end

@@ -69,7 +69,7 @@ def group_by_nets(name, devs):
         return "mirror_mp1_mpc_mp4"
     if "nfet_01v8_lvt" in model and "xcore_g" == g:
         return "mn1_mn2"
-    if "nfet_01v8_lvt" in model or "xcore_a" == g:
+    if "nfet_01v8_lvt" in model or "xcore_a" == g or g.endswith("n5s"):
         return "mn5_mn5l"
     if "nfet_01v8" in model and g == "vref":
         # a stack: follow the inner net to the device above, whose drain names the branch

@@ -3,8 +3,11 @@
 *
 * lasvor_split: start-up + lasvor_core + output node, wired as spice/lasvor.spice wires them,
 * but with the straps of the breaks left out: pg and mn5d, and d3, d3f, d3i and b3 are pins.
+* A 0 V ammeter, vp_inj, sits in the start-up's PG strap: i(vp_inj) is MNI's drain current.
 .subckt lasvor_split vdd vss vref trim0 trim1 trim2 pg mn5d d3 d3f d3i b3
-xstartup vdd vss vref pg lasvor_startup
+xstartup vdd vss vref pgs lasvor_startup
+* the injector's current out of PG (MNI's drain; MPJ's gate draws none)
+vp_inj pg pgs 0
 xcore    vdd vss vref trim0 trim1 trim2 pg mn5d d3 d3f d3i b3 lasvor_core
 xout     vref vss lasvor_out
 .ends lasvor_split

@@ -8,7 +8,9 @@
 * and how far the gate line PG sits below its final value at release. DR5: VREF at release, when
 * the injector's gate X falls through 0.2 V for the last time, and I4, the feeders' current into
 * D3, at that moment, read on a twin of each die with the core's break pins apart
-* (benches/probed.inc). Only startup_us and peak_pct are judged.
+* (benches/probed.inc). DR24: the injector's final current, MNI's drain current at the end of the
+* run against I5 (MN5's drain current) on the same twins, in percent (mni_final_pct, the larger of
+* the two codes; a dead twin prints 999). startup_us, peak_pct and mni_final_pct are judged.
 .include spice/lasvor_core.spice
 .include spice/lasvor.spice
 .include benches/nominal.inc
@@ -39,7 +41,7 @@ let tstep = tr / 200
 if tstep gt 0.2e-6
   let tstep = 0.2e-6
 end
-save v(vsrc) v(vref) v(vref0) v(vdd) v(xdut.pg) v(xdut.xstartup.x) v(xdut0.xstartup.x) v.xprb.vp_i5s#branch v.xprb.vp_ic#branch v.xprb.vp_ib3#branch v.xprb0.vp_i5s#branch v.xprb0.vp_ic#branch v.xprb0.vp_ib3#branch i(vam)
+save v(vsrc) v(vref) v(vref0) v(vdd) v(xdut.pg) v(xdut.xstartup.x) v(xdut0.xstartup.x) v.xprb.vp_i5s#branch v.xprb.vp_ic#branch v.xprb.vp_ib3#branch v.xprb0.vp_i5s#branch v.xprb0.vp_ic#branch v.xprb0.vp_ib3#branch v.xprb.xsplit.vp_inj#branch v.xprb0.xsplit.vp_inj#branch v.xprb.vp_i5#branch v.xprb0.vp_i5#branch i(vam)
 tran $&tstep $&tstop
 * the waveforms, for the datasheet's curve (doc/plots.py)
 write startup.raw v(vsrc) v(vdd) v(vref) v(vref0) v(xdut.pg)
@@ -81,6 +83,13 @@ let pg_release_below_final_mv = (pgfin - pg_release_v) * 1000
 let peak_code4_pct = (vpeak / vfin - 1) * 100
 let peak_code0_pct = (vpeak0 / vfin0 - 1) * 100
 let peak_pct = max(peak_code4_pct, peak_code0_pct)
+meas tran iinj_fin find v.xprb.xsplit.vp_inj#branch at=$&tend
+meas tran iinj_fin0 find v.xprb0.xsplit.vp_inj#branch at=$&tend
+meas tran i5_fin find v.xprb.vp_i5#branch at=$&tend
+meas tran i5_fin0 find v.xprb0.vp_i5#branch at=$&tend
+let mni_final_code4_pct = abs(iinj_fin) / abs(i5_fin) * 100
+let mni_final_code0_pct = abs(iinj_fin0) / abs(i5_fin0) * 100
+let mni_final_pct = max(mni_final_code4_pct, mni_final_code0_pct)
 let idd = ifin
 let live = (vfin gt live_vref_min) and (vfin lt live_vref_max) and (idd gt live_idd_min) and (idd lt live_idd_max)
 let settle_us = (tset - tcross) * 1e6
@@ -91,9 +100,11 @@ if live
   let startup_us = settle_us
 else
   let startup_us = 9999
+  let mni_final_pct = 999
 end
 print live vref_release_v i4_release_ua vref_release_code0_v i4_release_code0_ua release_margin_code0_mv
 print peak_code4_pct peak_code0_pct peak_pct pg_release_below_final_mv
+print mni_final_code4_pct mni_final_code0_pct mni_final_pct
 print startup_us
 .endc
 .end

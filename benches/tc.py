@@ -36,9 +36,9 @@ from lasvor.measure import box_tc_ppm
 
 T_LO, T_HI, T_STEP = -20, 85, 5
 T_NOM = 27.0
-# live current window of the codes other than the nominal one: 30% outside the span of codes
-# 0 to 7 at tt, 27 C, 1.8 V (2.19 to 3.48 uA, tc bench, schematic)
-IDD_OTHER = (1.0e-6, 9.0e-6)
+# live current window of the codes other than the nominal one: 30% outside the span of codes 0
+# to 7 at tt, 27 C, 1.8 V (3.24 to 4.93 uA, tc bench, schematic)
+IDD_OTHER = (2.27e-6, 6.41e-6)
 VREF_OTHER = (0.6, 1.0)          # live VREF window of the other codes over the sweep (DR13)
 NCODES = 8
 FAIL = 9999

@@ -139,7 +139,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 140 0 0 {name=CB
 model=cap_mim_m3_1
 W=30
 L=30
-MF=4
+MF=2
 spiceprefix=X
 }
 C {lab_pin.sym} 400 110 0 0 {name=l21 lab=pg}
