@@ -33,7 +33,7 @@
 #                 30 um, so a single sheet is not to be had; the bottom plates are one metal3
 #                 sheet (the gaps filled).
 #   c3            r1c3 is lasvor_out's fifth unit; r0c3 holds no MIM: the pins, the top cell's
-#                 straps and the start-up sit there. CA's column of four 10 x 10 units stands at
+#                 straps and the start-up sit there. CA's column of five 10 x 10 units stands at
 #                 the right edge, beside r0c3 and r1c3.
 
 set out_dir [file join [pwd] build layout]
@@ -651,19 +651,19 @@ proc draw_cb {} {
     R metal3 [expr {$x - 15.14}] [expr {$y0 + 15.1}] [expr {$x + 15.14}] [expr {$y1 - 15.1}]
 }
 
-# CA: four cap_mim_m3_1 10 x 10 in a column (A on the top plates, VSS below), right of r0c3 and
+# CA: five cap_mim_m3_1 10 x 10 in a column (A on the top plates, VSS below), right of r0c3 and
 # r1c3, its plates 1.34 um from r1c3's metal3 (the kit's unit has its capm 0.73 um left of its
 # centre); the generator joins its top plates on metal4, and they reach A's vertical on a metal4
 # strap between the start-up and r1c3, over no MIM.
 set ca_x 137.1
-set ca_y 51.0
+set ca_y 57.5
 proc draw_ca {} {
     global ca_x ca_y a_x
-    set c [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10 nx 1 ny 4]
+    set c [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10 nx 1 ny 5]
     put $c $ca_x $ca_y
-    # one bottom plate for the four units (the gaps filled)
-    R metal3 [expr {$ca_x - 5.93}] [expr {$ca_y - 22.6}] [expr {$ca_x + 5.93}] [expr {$ca_y + 22.6}]
-    # A: metal4 from the third unit to A's vertical, down to metal2
+    # one bottom plate for the five units (the gaps filled)
+    R metal3 [expr {$ca_x - 5.93}] [expr {$ca_y - 28.4}] [expr {$ca_x + 5.93}] [expr {$ca_y + 28.4}]
+    # A: metal4 from the middle unit to A's vertical, down to metal2
     set ya 57.8
     R metal4 $a_x [expr {$ya - 0.25}] $ca_x [expr {$ya + 0.25}]
     via3 $a_x $ya

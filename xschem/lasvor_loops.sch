@@ -144,14 +144,14 @@ spiceprefix=X
 }
 C {lab_pin.sym} 400 110 0 0 {name=l21 lab=pg}
 C {lab_pin.sym} 400 170 0 0 {name=l22 lab=vdd}
-T {CA: compensation at the error node A, four cap_mim_m3_1 10 x 10 (about 0.8 pF) to vss:
+T {CA: compensation at the error node A, five cap_mim_m3_1 10 x 10 (about 1 pF) to vss:
 the dominant pole of L1 sits at A (high impedance, ro of MPa against MN1). Twice Ia doubles MN1's
-gm and L3's crossover; four units put it back near 200 kHz, L3 63.9 deg or more (DR25, F17).} 40 250 0 0 0.2 0.2 {}
+gm and L3's crossover; five units bring it back, L3 61 deg or more at the crossings (DR25, F17).} 40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CA
 model=cap_mim_m3_1
 W=10
 L=10
-MF=4
+MF=5
 spiceprefix=X
 }
 C {lab_pin.sym} 0 290 0 0 {name=l23 lab=a}

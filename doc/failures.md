@@ -46,7 +46,7 @@ runs in scratch copies of the leaves unless a bench is named.
 - Seen: 1.88 uV/rtHz at 1 kHz (noise bench, tt; stretch limit 1 uV/rtHz): MN6 gives 60% of the
   power, MN1/MN2 and Q2/Q3 13% each, MN4/MN4b 8%, MPa/MPb 4%.
 - Cause: MN6 is one W 1 L 4 finger (4 um2): its flicker noise reaches VREF directly.
-- Fix: see F11 (one attempt within the 6 uA supply budget; the stretch row stays missed).
+- Fix: see F11 (attempt 1) and F17 (attempts 2 and 3; the row is met).
 
 ## F7. L2 read no phase margin and L3 a positive remainder at the plan's breaks
 Stability bench (benches/stability.sp, Tian's probe, the other loops closed), all three corners.
@@ -110,7 +110,7 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
   the supply current at 2.95 uA.
 - Cause of the rest: Q2/Q3 (28%), MN6 (32%), MN1/MN2 (21%), MPa/MPb (9%) (noise bench's
   per-device shares, tt).
-- Status: kept; the stretch row (1 uV/rtHz) stays missed and listed.
+- Status: kept until F17; the stretch row (1 uV/rtHz) stayed missed.
 
 ## F12. VREF peaked 72% above its final value on a 10 us ramp
 - Seen: startup bench, tt, -20 C, 10 us ramp: VREF 1.33 V against 0.774 V (72%), 78% at code 0;
@@ -190,6 +190,36 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
   cycle (ripple/run.py); reltol 1e-4 and 3e-5 agree within 3% on the rail's harmonics and about
   1% on VREF's 2 MHz tone (8 periods, tt).
 
+## F17. Noise attempts 2 and 3 (LASVOR architecture, section 9; DR22, DR24, DR25)
+Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
+- Attempt 2, the area levers as planned: MN6 four stacks of four W 1 L 4 fingers, MN4 and MN4b
+  eight such stacks each (r = 2 by count), MN1/MN2 W 8 L 8 (four times their area, same W/L):
+  1.044 uV/rtHz at tt, missed. Shares: Q2/Q3 43.7% (Q2 alone 32.4%, its 1/f part 30.7%), MN1/MN2
+  21.5% (17.3% channel thermal, 4.2% 1/f), MPa/MPb 14.4%, MN6 11.8%, MN4/MN4b 5.7%, MP1/MPc/MP4
+  2.9%. Re-centred (MP4 28 fixed units, best code 4 at 12.3 ppm/C), the four-high W 1 L 4 stack
+  put zero TC at VREF 0.746 V at tt, 6 mV above vref_typical's floor (tc bench).
+- Cause: the area levers reach the MOS flicker only. Q2's base-current flicker (the kit's
+  pnp_05v5: KF 4.9e-11, AF 1.30) flows in MN4b's triode resistance R (about 45 kohm) and reaches
+  E2 as i (R - 1/gm2): at Ia = 0.29 uA, 1/gm2 = VT/Ia is 89 kohm, so E2 moves by i x 44 kohm.
+  MN1/MN2's thermal noise, which no area lowers, falls only with their current. And the stack's
+  length sets VREF: zero TC at tt lay at 0.746 V with W 1 L 4 four-high, 0.761 V with W 1 L 8
+  two-high, 0.764 V with W 2 L 4 four-high and 0.773 V with W 2 L 8 two-high (the same gate area
+  and W/L each; tc bench code sweeps with 28 fixed units, schematic).
+- Attempt 3 (kept): the PNP pair's current, with DR25's repairs, and the W 2 L 8 finger. MPa and
+  MPb 16 units each (Ia = Ib = 0.58 uA, twice), so 1/gm2 = 45 kohm nearly cancels R and Q2/Q3
+  fall to 8% of the power; MN1/MN2 W 16 L 8 (128 um2 each, W/L 2, which keeps G low for MPb at
+  1.62 V); MN4/MN4b/MN6 two-high stacks of nfet_01v8 W 2 L 8 (4, 4 and 2 stacks: the plan's gate
+  areas, r = 2, one finger); MP4 re-centred to 33 fixed units (best code 4 at tt, ss_cold and
+  ff_hot, VREF 0.773 V at tt). DR25: twice Ib raised G by about 40 mV and the lvt MN5L left A
+  below it at the cold end and above it at the hot end (local slope 3.5 to 4.1 mV/V at -20 C with
+  the old MN5L, 2.2 to 3.4 mV/V with lvt MN5L W 5 to 40 and MN5 W 0.5). A regular-threshold MN5L
+  at low current density (nfet_01v8 W 80 L 0.5) under MN5 W 4 L 2 lifts A to G's level and gives
+  it G's slope in T: A - G -0.06 to +0.03 V at 1.62 V, local slope at most 1.45 mV/V at the
+  corners and crossings. Twice Ia doubled MN1's gm and L3's crossover (300 kHz, 57 deg): CA
+  grew to five 10 x 10 units (L3 61 deg or more at the crossings; two units gave 55, four 59).
+  Schematic: 0.666 / 0.644 / 0.698 uV/rtHz at tt / ss_cold / ff_hot, at 4.20 uA (tt, within the
+  6 uA budget); on the extraction: README, Results.
+
 ## F18. The first drawing of the noise sizes failed DRC in three places
 - Seen: `signoff run signoff/lasvor_layout.toml` on the first drawing of the 104-unit row, the
   W 2 L 8 stacks and MN1/MN2 W 16 L 8: LU.2 at the stack column's left fingers (12 marks, N-diff
@@ -204,3 +234,15 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
   diffusion; r1c3 at x 114.1 (0.4 um from r1c2's strip), CA at x 137.1 (1.34 um from r1c3's
   metal3) under one metal3 plate. The same capm offset put Q2 0.73 um off the gaps' crossing
   until the PNP array moved left to x0 48.715 (Q2 at 64.945, 58.8, the crossing's centre).
+
+## F19. The injector's final current at the fs_hot crossing
+- Seen: startup bench, 10 us ramp, fs_hot crossing: MNI's drain current at the end of the run is
+  1.25% of I5 at code 4 (DR24 asks at most 1%), while the 1 ms ramp at the same crossing reads
+  0.003% and every locked corner reads at most 0.6% (schematic).
+- Attempts: MNS twice and three times as wide (1.45%, 1.45%), MND and MNI at L 6, 7, 8 with the
+  same ratio (1.08%, 2.13%, 1.54%); a 3 ms tail after the ramp kept 1.66%. X sits at 44 mV in both
+  ramps, so the injector's share does not follow X's level; it depends on the ramp's history on
+  the probed twin and does not fall with the sizes.
+- Cause: not traced.
+- Status: the sizes stay as in F12; the row startup_injector_final_crossings stays missed at
+  fs_hot and is listed in signoff/pending.
