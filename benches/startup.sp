@@ -8,9 +8,10 @@
 * and how far the gate line PG sits below its final value at release. DR5: VREF at release, when
 * the injector's gate X falls through 0.2 V for the last time, and I4, the feeders' current into
 * D3, at that moment, read on a twin of each die with the core's break pins apart
-* (benches/probed.inc). DR24: the injector's final current, MNI's drain current at the end of the
-* run against I5 (MN5's drain current) on the same twins, in percent (mni_final_pct, the larger of
-* the two codes; a dead twin prints 999). startup_us, peak_pct and mni_final_pct are judged.
+* (benches/probed.inc). DR24: the injector's final current, MNI's drain current averaged over
+* the run's last 50 us against I5 (MN5's drain current) on the same twins, in percent
+* (mni_final_pct, the larger of the two codes; a dead twin prints 999). startup_us, peak_pct
+* and mni_final_pct are judged.
 .include spice/lasvor_core.spice
 .include spice/lasvor.spice
 .include benches/nominal.inc
@@ -83,10 +84,14 @@ let pg_release_below_final_mv = (pgfin - pg_release_v) * 1000
 let peak_code4_pct = (vpeak / vfin - 1) * 100
 let peak_code0_pct = (vpeak0 / vfin0 - 1) * 100
 let peak_pct = max(peak_code4_pct, peak_code0_pct)
-meas tran iinj_fin find v.xprb.xsplit.vp_inj#branch at=$&tend
-meas tran iinj_fin0 find v.xprb0.xsplit.vp_inj#branch at=$&tend
-meas tran i5_fin find v.xprb.vp_i5#branch at=$&tend
-meas tran i5_fin0 find v.xprb0.vp_i5#branch at=$&tend
+* averaged over the run's last 50 us: the settled transient's current in a 0 V source rings from
+* step to step under the trapezoidal rule (about +/- 2.5 nA at fs_hot, 85 C, where the average is
+* pA), so one sample is no figure (failures F19)
+let tavg = tend - 50e-6
+meas tran iinj_fin avg v.xprb.xsplit.vp_inj#branch from=$&tavg to=$&tend
+meas tran iinj_fin0 avg v.xprb0.xsplit.vp_inj#branch from=$&tavg to=$&tend
+meas tran i5_fin avg v.xprb.vp_i5#branch from=$&tavg to=$&tend
+meas tran i5_fin0 avg v.xprb0.vp_i5#branch from=$&tavg to=$&tend
 let mni_final_code4_pct = abs(iinj_fin) / abs(i5_fin) * 100
 let mni_final_code0_pct = abs(iinj_fin0) / abs(i5_fin0) * 100
 let mni_final_pct = max(mni_final_code4_pct, mni_final_code0_pct)

@@ -235,14 +235,14 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
   metal3) under one metal3 plate. The same capm offset put Q2 0.73 um off the gaps' crossing
   until the PNP array moved left to x0 48.715 (Q2 at 64.945, 58.8, the crossing's centre).
 
-## F19. The injector's final current at the fs_hot crossing
-- Seen: startup bench, 10 us ramp, fs_hot crossing: MNI's drain current at the end of the run is
-  1.25% of I5 at code 4 (DR24 asks at most 1%), while the 1 ms ramp at the same crossing reads
-  0.003% and every locked corner reads at most 0.6% (schematic).
-- Attempts: MNS twice and three times as wide (1.45%, 1.45%), MND and MNI at L 6, 7, 8 with the
-  same ratio (1.08%, 2.13%, 1.54%); a 3 ms tail after the ramp kept 1.66%. X sits at 44 mV in both
-  ramps, so the injector's share does not follow X's level; it depends on the ramp's history on
-  the probed twin and does not fall with the sizes.
-- Cause: not traced.
-- Status: the sizes stay as in F12; the row startup_injector_final_crossings stays missed at
-  fs_hot and is listed in signoff/pending.
+## F19. The injector's final current read 1.25% of I5 at the fs_hot crossing, from one sample
+- Seen: startup bench, 10 us ramp, fs_hot crossing: MNI's drain current at the end of the run
+  1.25% of I5 at code 4 (DR24 asks at most 1%), against 0.003% on the 1 ms ramp (schematic).
+  MNS two and three times as wide (1.45%, 1.45%) and MND and MNI at L 6, 7 and 8 (1.08%, 2.13%,
+  1.54%) moved it at random; a 3 ms tail kept it at 1.66%.
+- Cause: the figure was one sample of the current in the 0 V source on the start-up's PG strap.
+  In the settled transient that current rings from step to step under the trapezoidal rule
+  (-2.48, +2.49, -2.48 nA ...), while every node voltage holds to five digits; its average over
+  the last 400 us is 4.2 pA.
+- Fix: the bench averages MNI's current and I5 over the run's last 50 us (meas avg): 0.0024% at
+  fs_hot (schematic); the start-up's sizes stay as in F12.
