@@ -22,7 +22,7 @@ set liveop = 0
 if live
   set liveop = 1
 end
-noise v(vref) vsrc dec 10 10 100k 1
+noise v(vref) vsrc dec 10 0.1 100k 1
 setplot noise1
 write noise.raw
 * the spot figure from a one-point run at 1 kHz (meas does not read noise plots)

@@ -2,15 +2,15 @@ LASVOR design review table
 ==========================
 
 The project's own table of the findings of *LASVOR design review* (first round, DR1 to DR10;
-second round, DR11 to DR21), each with the test or run that shows it and its status. Unless a
-row says otherwise, figures come from one ``signoff run signoff/lasvor.toml`` on the drawn
-cells' extraction (extracted), at tt, ss_cold and ff_hot; ``signoff run
-signoff/lasvor_layout.toml`` is the layout's run and ``signoff run
-signoff/lasvor_crossings.toml`` the crossings' (doc/crossings.md). "Shown" means the named
-bench prints the figure at every corner it runs; "met" that its row or budget holds there;
-"open" that it does not, with the item in signoff/pending. Severity: *binding* where a row of
-the specification would fail or read falsely, *budget* where a design target of LASVOR
-architecture, section 5 is at stake, *stretch* for a stretch row.
+second round, DR11 to DR21; third round, DR22 to DR25), each with the test or run that shows it
+and its status. Unless a row says otherwise, figures come from one ``signoff run
+signoff/lasvor.toml`` on the drawn cells' extraction (extracted), at tt, ss_cold and ff_hot;
+``signoff run signoff/lasvor_layout.toml`` is the layout's run and ``signoff run
+signoff/lasvor_crossings.toml`` the crossings' (doc/crossings.md). "Shown" means the named bench
+prints the figure at every corner it runs; "met" that its row or budget holds there; "open" that
+it does not, with the item in signoff/pending. Severity: *binding* where a row of the
+specification would fail or read falsely, *budget* where a design target of LASVOR architecture,
+section 5 is at stake, *stretch* for a stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -28,21 +28,21 @@ architecture, section 5 is at stake, *stretch* for a stretch row.
      - breaks at d3f (L1), mn5d (L2), b3 (L3, DR11); MPc carries 87.5% of I4
      - stability bench: sign of T at 1 Hz, DC return ratio, unity frequency, margin per loop;
        a positive remainder prints -180
-     - met: sign +1 for L1 to L3 at every corner; L1 95.6 to 101.8 deg, L2 122.9 to 132.5 deg
+     - met: sign +1 for L1 to L3 at every corner; L1 101.4 to 110.1 deg, L2 122.2 to 122.7 deg
    * - DR2
      - line regulation from the drift of m and Ia/Ib
      - binding
      - mirror unit W 1 L 16; A held on G's level (DR18)
      - line bench at -20 and 85 C: m and Ia/Ib at both ends and their drift, dVREF/dVDD
-     - met: 0.38 to 1.04 mV/V (limit 4, design 1: 1.04 at ss_cold, 85 C, missed by 0.04);
-       m drifts 0.06 to 0.08%, Ia/Ib at most 0.065% (budget 0.1% each)
+     - met: 0.21 to 0.90 mV/V (limit 4, design 1); m drifts 0.07 to 0.08%, Ia/Ib at most
+       0.074% (budget 0.1% each)
    * - DR3
      - tracking read on a device of another width
      - binding
-     - MN4, MN4b, MN6 from one finger (W 1 L 4, stacked alike); threshold on that finger at
+     - MN4, MN4b, MN6 from one finger (W 2 L 8, stacked alike); threshold on that finger at
        reltol 1e-6
      - tracking bench, with the 10 um device's reading beside it
-     - met: 0.937 (ss and ff) on the finger; 1.195 on the 10 um device, as predicted
+     - met: 0.990 (ss and ff) on the finger; 1.10 on the 10 um device
    * - DR4
      - start-up timed from the loaded rail; a core stuck off reads settled
      - binding
@@ -50,13 +50,14 @@ architecture, section 5 is at stake, *stretch* for a stretch row.
        window
      - startup bench; the planted fault (the kick's gates on VDD, schematic and layout) must
        fail it
-     - met: at most 51.4 us (row 100 us); fault startup_dead_startup caught (9999 us)
+     - met: at most 61.7 us (ss_cold, -20 C; row 100 us), 79.7 us at the sf_cold crossing;
+       fault startup_dead_startup caught (9999 us)
    * - DR5
      - release below VTH, slow climb in weak inversion
      - binding
      - sense device MNS W 0.42 L 10 releases near the running level
      - startup bench: VREF and I4 at release, codes 4 and 0
-     - met: code 0 releases 68 mV (-20 C) and 114 mV (85 C) below its final VREF at ss_cold
+     - met: code 0 releases 72 mV (-20 C) and 116 mV (85 C) below its final VREF at ss_cold
        (at least 50)
    * - DR6
      - a dead core passes psrr, noise, iq, vref, stability, tracking
@@ -70,36 +71,37 @@ architecture, section 5 is at stake, *stretch* for a stretch row.
      - binding
      - bypass CB 3.6 pF on VDD; PG's capacitance to ground small (DR21)
      - psrr bench (pg_track_100k); stability bench at every corner
-     - met: PSRR 39.7 to 40.8 dB (design 40: 39.7 at ff_hot), PG follows VDD to 0.998; the
-       run without the bypass is not made
+     - met: PSRR 38.9 to 39.9 dB (limit 26; the design target of 40 dB is missed, 38.9 at
+       ff_hot, and listed), PG follows VDD to 0.997; the run without the bypass is not made
    * - DR8
      - Ia/Ib missing from the mismatch and noise budgets
      - stretch
      - MPa/MPb matched and sized as m
      - tc_mc: Ia/Ib on a leaf die over 30 seeds (schematic); noise bench shares
-     - shown: Ia/Ib sigma 1.3% over 30 seeds (tc_mc, schematic run); MPa/MPb 9% of the noise
-       power
+     - shown: Ia/Ib sigma 0.90% over 30 seeds (tc_mc in the extracted run, read on the
+       schematic leaves beside each die); MPa/MPb 16% of the noise power
    * - DR9
      - zero-TC VREF above the vref_typical window
      - binding
-     - the slope re-centred on code 4 (MP4 32 + 4 units); the model reads VTH and the laws from
+     - the slope re-centred on code 4 (MP4 33 + 4 units); the model reads VTH and the laws from
        MN6's and MN4's devices as drawn, at their own bias, at each temperature
      - tc bench over the eight codes; model bench (its printed VTH0, k and alpha of MN6's
        law, model_agreement)
-     - met: best code 4 at every corner; VREF 0.774 V at tt; the model within 0.17 mV of the
+     - met: best code 4 at every corner; VREF 0.774 V at tt; the model within 0.11 mV of the
        extracted VREF over -20 to 85 C
    * - DR10
      - trim LSB too coarse
      - budget
-     - LSB 2.8% of m, about 20 ppm/C
+     - LSB 2.7% of m, about 25 ppm/C
      - tc bench: the box at the best code's neighbours
-     - met: code 4 13.6 ppm/C at tt, neighbours 30.6 and 31.5; at most 17.5 at the corners
+     - met: code 4 14.9 ppm/C at tt, neighbours 33.8 and 27.9; at most 15.7 at the corners
    * - DR11
      - L3 read a positive remainder at the D3 break
      - binding
      - break at Q3's base: pin b3 of lasvor_ptat, a pin of lasvor_core joined to D3 in lasvor
      - stability bench at b3 against D3
-     - met: +1, 22.0 to 25.7 dB at DC, unity 197 to 245 kHz, 66.2 to 68.4 deg
+     - met: +1, 19.4 to 22.4 dB at DC, unity 141 to 151 kHz, 63.5 to 63.8 deg (CA five units,
+       DR25)
    * - DR12
      - VREF peaked 61 to 72% above its final value on a 10 us ramp
      - budget
@@ -107,8 +109,8 @@ architecture, section 5 is at stake, *stretch* for a stretch row.
        (doc/failures.md F12)
      - startup bench: peak in percent, both ramps, codes 4 and 0, and PG at release; row
        startup_peak of signoff/lasvor.toml
-     - met: at most 7.8% (ff_hot, -20 C, 10 us ramp); start-up up to 51.4 us, over the plan's
-       40 us design target (open, listed)
+     - met: at most 5.3% (ff_hot, -20 C, 10 us ramp), 5.9% at the crossings; start-up up to
+       61.7 us (79.7 us at sf_cold), over the plan's 40 us design target (open, listed)
    * - DR13
      - a live high code voided the trim search at fs, 85 C
      - binding
@@ -131,9 +133,10 @@ architecture, section 5 is at stake, *stretch* for a stretch row.
    * - DR16
      - noise at 1 kHz 1.83 to 1.95 uV/rtHz
      - stretch
-     - one attempt within 6 uA: MN4, MN4b, MN6 as two-high stacks (doc/failures.md F11)
+     - three attempts within 6 uA (doc/failures.md F11, F17): the stacks' gate area, MN1/MN2's,
+       and twice the PNP pair's current (DR22 to DR25)
      - noise bench with per-device shares
-     - open: 1.27 to 1.28 uV/rtHz (limit 1); listed in signoff/pending
+     - met: 0.64 to 0.70 uV/rtHz at 4.23 uA (limit 1, design 0.9)
    * - DR17
      - (E) benches on a bench copy of the core's wiring would stay on the schematic
      - binding
@@ -148,14 +151,14 @@ architecture, section 5 is at stake, *stretch* for a stretch row.
      - the level shifter MN5L under MN5 keeps A within 0.11 V of G (doc/failures.md F9)
      - line bench: largest local slope, MPa/MPb output conductance at 1.62 V; row
        line_local_slope
-     - met: at most 1.46 mV/V at the corners, 1.96 at the crossings (schematic); MPa/MPb
-       4.1 to 6.9 nA/V
+     - met: at most 1.63 mV/V at the corners, 1.64 at the crossings; MPa/MPb 4.5 to 9.5 nA/V
+       (DR25)
    * - DR19
      - LVS of the top cell refuses ideal elements
      - binding
      - the SPICE levels hold devices and instances only; the extraction carries the loads
      - ``signoff run signoff/lasvor_layout.toml``, lvs
-     - met: lasvor 140 devices, 6 ports match
+     - met: lasvor 157 devices, 6 ports match
    * - DR20
      - a d3f/d3i label swap inside the core passes the top's LVS
      - binding
@@ -168,4 +171,43 @@ architecture, section 5 is at stake, *stretch* for a stretch row.
      - no MIM over the mirror row or PG's route; PG's budget 50 fF; (E) benches on the flat
        extraction of lasvor
      - ``make pg-cap`` (layout/pg_cap.py on the top's extraction); psrr bench
-     - met: PG to ground 8.75 fF (budget 50); PSRR 39.7 to 40.8 dB extracted
+     - met: PG to ground 10.66 fF (budget 50); PSRR 38.9 to 39.9 dB extracted
+   * - DR22
+     - area: twice Ia and Ib add 16 mirror units, and the row sets the cell's width
+     - budget
+     - the area levers first (attempt 2 missed, 1.04 uV/rtHz), then the PNP pair's current
+       (attempt 3, doc/failures.md F17); the area may grow to 0.013 mm2 for the noise row
+     - the AREA lines of ``make layout`` beside the noise bench (README, Results)
+     - met: 0.0128 mm2 (12,844 um2: the 104-unit row sets the width) with 0.64 to 0.70
+       uV/rtHz
+   * - DR23
+     - CB's plate (VDD) over one quadrant of the PNP array, lasvor_out's (VSS) over the rest
+     - budget
+     - CB in the left column (r0c0, r1c0); the four plates over the array all lasvor_out's,
+       their gaps crossing at Q2's centre (64.945, 58.8 um); a MIM-free array under one
+       metal4 sheet is not drawn, since every slot is taken
+     - doc/layout.png and layout/lasvor.tcl's header; psrr and tc_mc re-read
+     - met: the cover as planned; PSRR 38.9 to 39.9 dB; tc_mc VREF sigma 5.7 mV, TC at code 4
+       11.2 to 32.3 ppm/C over 30 seeds
+   * - DR24
+     - the stack change moves the zero-TC point, the model's replicas and the release; MNS
+       described as a unit finger of MN6
+     - binding
+     - in order: stacks, MP4 re-centred (33 fixed units), the model's replicas read from the
+       new leaves, the start-up re-read; the datasheet describes MNS as drawn (nfet_01v8
+       W 0.42 L 10)
+     - tc bench (best code); model bench (model_agreement); startup bench: MNI's final current
+       against I5 averaged over the run's last 50 us, codes 0 and 4 (rows
+       startup_injector_final, startup_injector_final_crossings), and DR5's margin
+     - met: best code 4 at every corner; the model within 0.11 mV; MNI's final current at
+       most 0.6% of I5 at the corners and crossings (a one-sample reading had shown 1.25% at
+       fs_hot, failures F19); DR5's margin 72 mV
+   * - DR25
+     - twice Ia and Ib raise G against A and double L3's crossover
+     - budget
+     - MN5 nfet_01v8 W 4 L 2 over MN5L nfet_01v8 W 80 L 0.5, which hold A within 0.08 V of G
+       at 1.62 V; CA five 10 x 10 units (doc/failures.md F17)
+     - line bench at the corners and crossings (A - G, MPa/MPb output conductance at 1.62 V,
+       local slope); stability bench at every corner and crossing
+     - met: A - G -0.08 to -0.01 V, local slope at most 1.64 mV/V (fs_cold); L3 63.5 to
+       63.8 deg at the corners, 62.2 deg or more at the crossings, unity 141 to 151 kHz

@@ -12,8 +12,9 @@ extraction and leave their raw files and logs in build/signoff/lasvor/spec/BENCH
   bench's psrr.raw).
 - startup.png: the source, VREF at codes 4 and 0 and PG (code 4) on the 10 us ramp at -20 and
   85 C, tt, with VREF's peak above its final value (startup bench's startup.raw).
-- noise.png: output noise density from .noise, three corners (noise bench's noise.raw; an
-  estimate, as every .noise figure).
+- noise.png: output noise density from .noise, three corners, with the ECG band (0.5 to 150 Hz)
+  and 0.1 to 10 Hz marked and the noise integrated over each (noise bench's noise.raw and its
+  log; an estimate, as every .noise figure).
 - mismatch.png: histograms of VREF at 27 C and of the trimmed box TC over the fixed mismatch
   seeds of tc_mc (its command logs), with the model's mismatch record (build/model/, make model)
   where it is there.
@@ -171,11 +172,16 @@ def startup():
 
 def noise():
     fig, ax = small()
+    ax.axvspan(0.5, 150, color="tab:green", alpha=0.08, label="ECG band, 0.5 to 150 Hz")
+    ax.axvspan(0.1, 10, color="tab:orange", alpha=0.12, label="0.1 to 10 Hz")
     for corner, label in CORNERS:
         p = raw("noise", corner, "noise.raw")
         f, vn = p.vec("frequency").real, p.vec("onoise_spectrum").real
-        ax.loglog(f, vn * 1e6, label="%s: %.2f uV/rtHz at 1 kHz"
-                  % (corner, np.exp(np.interp(np.log(1e3), np.log(f), np.log(vn))) * 1e6))
+        with open(os.path.join(SPEC, "noise", corner, "run.log")) as fh:
+            meas = read_meas_log(fh.read(), strict_names=("vn_ecg_uvrms", "vn_01_10_uvrms"))
+        ax.loglog(f, vn * 1e6, label="%s: %.2f uV/rtHz at 1 kHz; %.1f / %.1f uV rms"
+                  % (corner, np.exp(np.interp(np.log(1e3), np.log(f), np.log(vn))) * 1e6,
+                     meas["vn_ecg_uvrms"], meas["vn_01_10_uvrms"]))
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (uV/rtHz)")
     ax.set_title("VREF noise density, code 4, .noise (an estimate),\n%s (noise bench)" % SRC,

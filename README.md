@@ -4,29 +4,32 @@ LASVOR is a resistorless, op-amp-free voltage reference for the always-on domain
 ECG chip, on SKY130. Its output VREF is the zero-kelvin extrapolated threshold of the kit's
 nfet_01v8 (0.774 V at the nominal trim code, tt, extracted layout), flat over -20 to 85 C, from
 a 1.8 V rail (1.62 to 1.98 V) shared with logic, so supply rejection sets every choice. It
-draws 2.96 uA (tt, iq bench, extracted). It is the saturated-MOS reference of Zhou, Deng, Ma
+draws 4.23 uA (tt, iq bench, extracted). It is the saturated-MOS reference of Zhou, Deng, Ma
 and Huang (*A novel voltage reference without the operational amplifier and resistors*,
 section II) carried over to 1.8 V devices and vertical PNPs.
 
-Status: the whole reference is drawn (layout/lasvor.tcl, 0.0118 mm2) and every binding row of
-the specification is met on the drawn cells' extraction at the three locked corners and at the
-crossings, the model's agreement included. The error-and-noise model (model/, `make model`), the
-ripple aggressor's logic with its OpenROAD flow (logic/, `make logic`, `make flow`) and `make
-ripple` are built. signoff/pending lists what is still missed: the noise stretch row and the
-plan's 40 us start-up target. The datasheet, doc/datasheet.md, is the user guide.
+Status: the whole reference is drawn (layout/lasvor.tcl, 0.0128 mm2) and every row of the
+specification, the noise stretch row included, is met on the drawn cells' extraction at the
+three locked corners and at the crossings, the model's agreement included: output noise at
+1 kHz 0.64 to 0.70 uV/rtHz (extracted) in 0.0128 mm2 (`make layout`'s AREA line; the area may
+grow to 0.013 mm2 for the noise row, LASVOR design review, third round, DR22). The
+error-and-noise model (model/, `make model`), the ripple aggressor's logic with its OpenROAD
+flow (logic/, `make logic`, `make flow`) and `make ripple` are built. signoff/pending lists what
+is still missed: two design targets of the plan, start-up within 40 us and PSRR of 40 dB at
+100 kHz. The datasheet, doc/datasheet.md, is the user guide.
 
 ## Block diagram
 
 ```
  vdd ──┬──────────────────────┬───────────────────────────────────────┬──────────────────┐
        │ lasvor_startup       │ lasvor_loops                          │ lasvor_sum       │
-       │  kick MPU1-4 (gates  │  MP1 diode ══ PG ══ MPa   MPb   MPc   │  MP4: 32 units   │
+       │  kick MPU1-4 (gates  │  MP1 diode ══ PG ══ MPa   MPb   MPc   │  MP4: 33 units   │
        │  on VREF) and MPJ    │   │ mn5d          │A    │G    │d3i   │  + trim 1, 2, 4  │
        │  (gate on PG) -> X   │  MN5 <── A        │     │     │      │  (trim2..trim0)  │
-       │  MND : MNI = 1 : 2.5 │  MN5L (lvt diode) │     │     │      │        │ VREF    │
+       │  MND : MNI = 1 : 2.5 │  MN5L (diode)     │     │     │      │        │ VREF    │
        │  MNI pulls PG ───────┼─> PG   │ d3f      │     │     │      │        v         │
        │  MNS (VREF) releases │        └──────────┼─────┼─────┴───> D3   MN6: 2 x 2     │
-       │                      │ lasvor_ptat       v     v           │   stacked fingers │
+       │                      │ lasvor_ptat       v     v           │   fingers W2 L8   │
        │                      │  MN1 ── E2 ─ Q2 x1 (base on MN4b)   │                   │
        │                      │  MN2 ── E3 ─ Q3 x8 (base b3 -> D3) ─┘  lasvor_out:      │
        │                      │  MN4 (triode, gate VREF) on D3: VD3 = VT ln 8           │
@@ -195,9 +198,17 @@ configuration of its name.
 - N = 8 to fit a 3x3 common-centroid PNP array.
 - MN5 drives D3 (through its level shifter MN5L, doc/failures.md F9) and the gate line rather
   than the bipolar bases; MPc injects 87.5% of I4 into D3 (the plan asks for at least 75%).
-- Three-bit slope trim on m (32 fixed units + 1, 2, 4), which moves the slope only.
-- MN4, MN4b and MN6 are two-high stacks of the unit finger, for four times the gate area at the
-  same W/L (noise, doc/failures.md F11).
+- Three-bit slope trim on m (33 fixed units + 1, 2, 4), which moves the slope only.
+- MN4, MN4b and MN6 are two-high stacks of a W 2 L 8 unit finger (4, 4 and 2 stacks: 128, 128
+  and 64 um2 of gate, four times the W 1 L 4 stacks' at the same W/L), and MN1/MN2 are W 16 L 8
+  (noise, doc/failures.md F11, F17).
+- Ia and Ib are twice the first cut's (MPa and MPb 16 mirror units, 0.58 uA): Q2's base-current
+  flicker, which flows in MN4b's triode resistance, then meets Q2's own 1/gm at E2 and nearly
+  cancels, and MN1/MN2's channel noise falls with the current (doc/failures.md F17). MN5L is a
+  regular-threshold diode (nfet_01v8 W 80 L 0.5) under MN5 W 4 L 2, which keeps A on G's level
+  over temperature at that current, and CA is five 10 x 10 MIM units (DR25).
+- The area is 0.0128 mm2, against the published design's 0.012 mm2: the longer mirror row sets
+  the width (DR22).
 - The start-up injects a current limited by a 2.5:1 mirror and by the core's own share
   through MPJ, so VREF does not overshoot (doc/failures.md F12).
 - The current mirror is pfet_01v8_lvt, not pfet_01v8 as the plan had it: pfet_01v8's |VGS|

@@ -193,11 +193,13 @@ Stability bench (benches/stability.sp, Tian's probe, the other loops closed), al
 ## F17. Noise attempts 2 and 3 (LASVOR architecture, section 9; DR22, DR24, DR25)
 Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
 - Attempt 2, the area levers as planned: MN6 four stacks of four W 1 L 4 fingers, MN4 and MN4b
-  eight such stacks each (r = 2 by count), MN1/MN2 W 8 L 8 (four times their area, same W/L):
-  1.044 uV/rtHz at tt, missed. Shares: Q2/Q3 43.7% (Q2 alone 32.4%, its 1/f part 30.7%), MN1/MN2
-  21.5% (17.3% channel thermal, 4.2% 1/f), MPa/MPb 14.4%, MN6 11.8%, MN4/MN4b 5.7%, MP1/MPc/MP4
-  2.9%. Re-centred (MP4 28 fixed units, best code 4 at 12.3 ppm/C), the four-high W 1 L 4 stack
-  put zero TC at VREF 0.746 V at tt, 6 mV above vref_typical's floor (tc bench).
+  eight such stacks each (r = 2 by count), MN1/MN2 W 8 L 8 (four times their area, same W/L),
+  MP4 re-centred to 28 fixed units (best code 4 at tt, 12.3 ppm/C): 1.091 / 1.112 / 1.094
+  uV/rtHz at tt / ss_cold / ff_hot, missed (at ss_cold the supply current also left the live
+  window of that design). Shares at tt: Q2/Q3 42.2% (Q2 alone about three quarters of it,
+  nearly all 1/f), MN1/MN2 19.4% (mostly channel thermal noise), MPa/MPb 14.6%, MN6 9.7%,
+  MN4/MN4b 6.5%, MP1/MPc/MP4 3.5%, the stacks' inner fingers 4.1%. The four-high W 1 L 4 stack
+  also put zero TC at VREF 0.746 V at tt, 6 mV above vref_typical's floor (tc bench).
 - Cause: the area levers reach the MOS flicker only. Q2's base-current flicker (the kit's
   pnp_05v5: KF 4.9e-11, AF 1.30) flows in MN4b's triode resistance R (about 45 kohm) and reaches
   E2 as i (R - 1/gm2): at Ia = 0.29 uA, 1/gm2 = VT/Ia is 89 kohm, so E2 moves by i x 44 kohm.
@@ -212,13 +214,16 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
   areas, r = 2, one finger); MP4 re-centred to 33 fixed units (best code 4 at tt, ss_cold and
   ff_hot, VREF 0.773 V at tt). DR25: twice Ib raised G by about 40 mV and the lvt MN5L left A
   below it at the cold end and above it at the hot end (local slope 3.5 to 4.1 mV/V at -20 C with
-  the old MN5L, 2.2 to 3.4 mV/V with lvt MN5L W 5 to 40 and MN5 W 0.5). A regular-threshold MN5L
+  the old MN5L; 2.0 to 4.3 mV/V at some corner or crossing with lvt MN5L W 5 to 40 and MN5 W 0.5
+  or 1). A regular-threshold MN5L
   at low current density (nfet_01v8 W 80 L 0.5) under MN5 W 4 L 2 lifts A to G's level and gives
   it G's slope in T: A - G -0.06 to +0.03 V at 1.62 V, local slope at most 1.45 mV/V at the
-  corners and crossings. Twice Ia doubled MN1's gm and L3's crossover (300 kHz, 57 deg): CA
-  grew to five 10 x 10 units (L3 61 deg or more at the crossings; two units gave 55, four 59).
+  corners and crossings. Twice Ia doubled MN1's gm and L3's crossover: with CA at two 10 x 10
+  units L3 read 55 deg at ss_cold_rc_low, with four 59 and with five (kept) 61 or more.
   Schematic: 0.666 / 0.644 / 0.698 uV/rtHz at tt / ss_cold / ff_hot, at 4.20 uA (tt, within the
-  6 uA budget); on the extraction: README, Results.
+  6 uA budget). Extracted (`signoff run signoff/lasvor.toml`): 0.664 / 0.643 / 0.698 uV/rtHz at
+  4.23 uA; shares at tt: MN6 30.5%, MN1/MN2 24.7%, MPa/MPb 15.9%, MN4/MN4b 13.3%, Q2/Q3 9.5%,
+  MP1/MPc/MP4 5.9%; area 0.0128 mm2.
 
 ## F18. The first drawing of the noise sizes failed DRC in three places
 - Seen: `signoff run signoff/lasvor_layout.toml` on the first drawing of the 104-unit row, the
