@@ -200,8 +200,8 @@ section 5 is at stake, *stretch* for a stretch row.
        against I5 averaged over the run's last 50 us, codes 0 and 4 (rows
        startup_injector_final, startup_injector_final_crossings), and DR5's margin
      - met: best code 4 at every corner; the model within 0.11 mV; MNI's final current at
-       most 0.6% of I5 at the corners and crossings (a one-sample reading had shown 1.25% at
-       fs_hot, failures F19); DR5's margin 72 mV
+       most 0.006% of I5 at the corners and 0.007% at the crossings (a one-sample reading had
+       shown 1.25% at fs_hot, failures F19); DR5's margin 72 mV
    * - DR25
      - twice Ia and Ib raise G against A and double L3's crossover
      - budget

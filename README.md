@@ -63,19 +63,19 @@ routed aggressor).
 | row (locked limit) | worst corner | range | schematic, range | run; source | status |
 |---|---|---|---|---|---|
 | vref_typical (0.74 to 0.86 V) | 0.774 V, tt |  | 0.773 | vref bench; extracted | met |
-| vref_corners (0.70 to 0.90 V) | 0.757 V, ff_hot | 0.757 to 0.792 | 0.757 to 0.792 | vref bench; extracted | met; crossings 0.742 to 0.807 |
-| tc, best of eight codes (80 ppm/C, E) | 17.5 ppm/C, ff_hot | 13.6 to 17.5; best code 4 everywhere | 14.4 to 18.1 | tc bench; extracted | met; crossings at most 19.3 |
-| line_regulation, -20 and 85 C (4 mV/V, E) | 1.04 mV/V, ss_cold 85 C | 0.38 to 1.04 | 0.41 to 1.04 | line bench; extracted | met; crossings at most 1.17 |
-| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 39.7 dB, ff_hot | 39.7 to 40.8 | 41.7 to 42.9 | psrr bench; extracted | met; crossings at least 40.0 |
-| supply_current, tt (12 uA) | 2.96 uA |  | 2.95 | iq bench; extracted | met |
-| startup, 10 us and 1 ms ramps (100 us, E) | 51.4 us, ss_cold -20 C, 10 us | 0 to 51.4 | 0 to 46.4 | startup bench; extracted | met; crossings at most 66.6 (sf_cold) |
-| process_tracking, ss and ff (0.8 to 1.2) | 0.937 | 0.937 | 0.939 | tracking bench; extracted | met |
-| loop1_phase_margin (45 deg) | 95.6 deg, ff_hot | 95.6 to 101.8 | 94.0 to 100.2 | stability bench; extracted | met |
-| loop2_phase_margin (45 deg) | 122.9 deg, ss_cold | 122.9 to 132.5 | 123.8 to 135.1 | stability bench; extracted | met |
-| loop3_phase_margin (45 deg) | 66.2 deg, ss_cold | 66.2 to 68.4; +22 to +26 dB at DC | 68.1 to 70.6 | stability bench; extracted | met |
-| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.173 mV, ff_hot | 0.163 to 0.173 |  | model bench; the model against the extracted top cell | met |
-| noise_1k, stretch (1 uV/rtHz) | 1.28 uV/rtHz, ss_cold (.noise, an estimate) | 1.27 to 1.28 | 1.26 to 1.27 | noise bench; extracted | missed, stretch, listed |
-| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 32.9 ppm/C | 13.2 to 32.9 | 13.5 to 26.2 | tc_mc bench; extracted | met |
+| vref_corners (0.70 to 0.90 V) | 0.758 V, ff_hot | 0.758 to 0.791 | 0.758 to 0.790 | vref bench; extracted | met; crossings 0.743 to 0.804 |
+| tc, best of eight codes (80 ppm/C, E) | 15.7 ppm/C, ss_cold | 14.9 to 15.7; best code 4 everywhere | 13.6 to 14.6 | tc bench; extracted | met; crossings at most 17.5 |
+| line_regulation, -20 and 85 C (4 mV/V, E) | 0.90 mV/V, ss_cold 85 C | 0.21 to 0.90 | 0.24 to 0.87 | line bench; extracted | met; crossings at most 0.99 |
+| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 38.9 dB, ff_hot | 38.9 to 39.9 | 42.5 to 43.4 | psrr bench; extracted | met; crossings at least 39.0 |
+| supply_current, tt (12 uA) | 4.23 uA |  | 4.20 | iq bench; extracted | met |
+| startup, 10 us and 1 ms ramps (100 us, E) | 61.7 us, ss_cold -20 C, 10 us | 0 to 61.7 | 0 to 56.5 | startup bench; extracted | met; crossings at most 79.7 (sf_cold) |
+| process_tracking, ss and ff (0.8 to 1.2) | 0.990 | 0.990 | 0.999 | tracking bench; extracted | met |
+| loop1_phase_margin (45 deg) | 101.4 deg, ff_hot | 101.4 to 110.1 | 98.1 to 106.9 | stability bench; extracted | met |
+| loop2_phase_margin (45 deg) | 122.2 deg, ss_cold | 122.2 to 122.7 | 120.5 to 122.7 | stability bench; extracted | met |
+| loop3_phase_margin (45 deg) | 63.5 deg, ss_cold | 63.5 to 63.8; +19 to +22 dB at DC | 62.7 to 63.0 | stability bench; extracted | met; crossings at least 62.2 |
+| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.108 mV, ff_hot | 0.106 to 0.108 |  | model bench; the model against the extracted top cell | met |
+| noise_1k, stretch (1 uV/rtHz) | 0.698 uV/rtHz, ff_hot (.noise, an estimate) | 0.643 to 0.698; 31.0 to 31.3 uV rms over 0.5 to 150 Hz | 0.644 to 0.698 | noise bench; extracted | met (stretch), in 0.0128 mm2 |
+| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 32.3 ppm/C | 11.2 to 32.3 | 12.5 to 29.3 | tc_mc bench; extracted | met |
 | logic_bench, failures (0) | 0 |  |  | logic_bench bench; RTL in Icarus | met |
 | logic_reset, unknown outputs (0) | 0 |  |  | logic_reset bench; RTL in Icarus | met |
 | logic_route, violations after detailed routing (0) | 0 |  |  | flow bench; routed layout | met |
@@ -83,30 +83,34 @@ routed aggressor).
 | logic_hold_slack, slow and fast, 5% derate (0 ns) | 0.167 ns, fast | 0.617 (slow), 0.167 (fast) |  | flow bench; routed netlist with its SPEF | met |
 
 The model (`make model`, fitted at each corner to block runs of the drawn cells) predicts the
-extracted box TC at code 4 within 0.1 ppm/C (13.5 / 17.1 / 17.4 against 13.6 / 17.1 / 17.5
-ppm/C), PSRR at 100 kHz within 0.6 dB and the noise at 1 kHz within 1% of the top cell in the
-same runs; its 10,000-die mismatch record gives a yield of 1.0000 on the tc row and 0.9970 on
-vref_typical (doc/datasheet.md, "Mismatch and yield").
+extracted box TC at code 4 within 0.1 ppm/C (14.9 / 15.7 / 15.4 against 14.9 / 15.7 / 15.5
+ppm/C), PSRR at 100 kHz within 0.3 dB and the noise at 1 kHz within 1.4% of the top cell in the
+same runs; its 10,000-die mismatch record gives a yield of 1.0000 on the tc row and on
+vref_typical (VREF sigma 5.4 mV; doc/datasheet.md, "Mismatch and yield").
 
 The project's own rows in signoff/lasvor.toml, from the plan's budgets (LASVOR architecture,
-section 5): VREF's start-up peak at most 10% (extracted: at most 7.8%, ff_hot, -20 C, 10 us
-ramp, code 0) and the largest local slope of line regulation at most 2 mV/V (extracted: at most
-1.46 mV/V). The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC errors
-(the kit's KLayout deck and Magic's full rules) and an LVS match in each of the four cells,
-vref_drawn 0.757 to 0.792 V; PG's capacitance to ground 8.75 fF (budget 50 fF) and the area
-0.0118 mm2 against the published design's 0.012 mm2 (`make pg-cap`). Under mismatch (tc_mc,
-30 seeds, extracted) VREF spans 0.748 to 0.795 V (sigma 11 mV; the absolute value is untrimmed)
-and the best code of a die is 3, 4 or 5.
+sections 5 and 9): VREF's start-up peak at most 10% (extracted: at most 5.3%, ff_hot, -20 C,
+10 us ramp, code 0), the largest local slope of line regulation at most 2 mV/V (extracted: at
+most 1.63 mV/V) and the injector's final current at most 1% of I5 (extracted: at most 0.006%,
+codes 4 and 0). The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC
+errors (the kit's KLayout deck and Magic's full rules) and an LVS match in each of the four
+cells, vref_drawn 0.758 to 0.791 V; PG's capacitance to ground 10.66 fF (budget 50 fF) and the
+area 0.0128 mm2 (`make pg-cap`; `make layout`'s AREA line 12,844 um2), within the 0.013 mm2 that
+the noise row may take (DR22), against the published design's 0.012 mm2. Under mismatch
+(tc_mc, 30 seeds, extracted) VREF spans 0.765 to 0.784 V (sigma 5.7 mV; the absolute value is
+untrimmed) and the best code of a die is 4 or 5.
 
 `make ripple` (the routed aggressor, 32 flops at 1 MHz at transistor level, on LASVOR's rail
 behind 2 ohm and 5 nH with 91 pF of on-chip MIM decoupling; LASVOR extracted): the rail rings by
-6.0 to 12.2 mV peak, VREF by 0.068 to 0.139 mV peak, and the rejection at the clock's first five
-harmonics is 37.7 to 39.8 dB at tt, ss_cold and ff_hot (one run a corner from a clean clone,
+6.0 to 12.2 mV peak, VREF by 0.071 to 0.144 mV peak, and the rejection at the clock's first five
+harmonics is 37.7 to 39.8 dB at tt, ss_cold and ff_hot (one run a corner in a clean clone,
 build/ripple/CORNER/ripple.txt; doc/datasheet.md, "Supply rejection and ripple").
 
-Design targets of the plan not met (extracted): start-up within 40 us (51.4 us at ss_cold,
-66.6 us at sf_cold), line regulation 1 mV/V between the ends (1.04 at ss_cold, 85 C), PSRR
-40 dB (39.7 at ff_hot).
+Design targets of the plan not met (extracted; listed in signoff/pending): start-up within
+40 us (61.7 us at ss_cold, 79.7 us at sf_cold) and PSRR of 40 dB at 100 kHz (38.9 dB at
+ff_hot, 42.5 dB on the schematic). Line regulation is now within its 1 mV/V design target
+between the ends (at most 0.90 mV/V, 0.99 at the fs_hot crossing), and the noise within its
+0.9 uV/rtHz.
 
 ## Commands
 
