@@ -10,7 +10,7 @@
 * D3, at that moment, read on a twin of each die with the core's break pins apart
 * (benches/probed.inc). DR24: the injector's final current, MNI's drain current averaged over
 * the run's last 50 us against I5 (MN5's drain current) on the same twins, in percent
-* (mni_final_pct, the larger of the two codes; a dead twin prints 999). startup_us, peak_pct
+* (mni_final_pct, the larger of the two codes; 999 where the die is dead). startup_us, peak_pct
 * and mni_final_pct are judged.
 .include spice/lasvor_core.spice
 .include spice/lasvor.spice
