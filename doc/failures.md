@@ -251,3 +251,15 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
   the last 400 us is 4.2 pA.
 - Fix: the bench averages MNI's current and I5 over the run's last 50 us (meas avg): 0.0024% at
   fs_hot (schematic); the start-up's sizes stay as in F12.
+
+## F20. The start-up fault's runs at 85 C take 8 to 12 minutes each
+- Seen: `bash .ci/run` on a clean clone, 8 cores: 4095 s, of which 2402 s are lasvor's faults,
+  nearly all in startup_dead_startup (the kick's gates on VDD), whose 12 runs of the startup
+  row go one after another. Its 1 ms ramps at 85 C take 8 to 12 min each (tt: 20,180 time
+  points, 3,183 rejected, 357,315 Newton iterations); its -20 C runs take about 30 s, as does
+  every run of the live circuit.
+- Cause: with the kick dead, the core of the noise sizes creeps on leakage at 85 C (VREF 82 mV
+  after 1.5 ms at tt), and ngspice needs about 17 iterations a time point through it; the top
+  dies and the probed twins are each about as slow alone. method=gear, itl4=40 and a deck
+  without the new ammeter made no difference; the device that sets the creep was not traced.
+- Status: open; CI misses its 30-minute aim (signoff/pending).
