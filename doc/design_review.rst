@@ -175,7 +175,7 @@ section 5 is at stake, *stretch* for a stretch row.
    * - DR22
      - area: twice Ia and Ib add 16 mirror units, and the row sets the cell's width
      - budget
-     - the area levers first (attempt 2 missed, 1.04 uV/rtHz), then the PNP pair's current
+     - the area levers first (attempt 2 missed, 1.09 to 1.11 uV/rtHz), then the PNP pair's current
        (attempt 3, doc/failures.md F17); the area may grow to 0.013 mm2 for the noise row
      - the AREA lines of ``make layout`` beside the noise bench (README, Results)
      - met: 0.0128 mm2 (12,844 um2: the 104-unit row sets the width) with 0.64 to 0.70
