@@ -1,4 +1,6 @@
 # LASVOR: resistorless, op-amp-free voltage reference on SKY130.
+#   make deps                           the Python packages of requirements.txt (every target that
+#                                       runs Python code depends on it)
 #   make netlist                        leaf netlists from the xschem sources into build/netlist/
 #   make sim CORNER=tt TEMP=27 VDD=1.8  the whole reference at transistor level at one corner
 #   make test                           the measurement code's tests, then signoff on each configuration
@@ -32,15 +34,29 @@ CODE     ?= 4
 LEAVES   := lasvor_startup lasvor_ptat lasvor_loops lasvor_sum lasvor_out
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex logic flow model ripple
+.PHONY: all deps netlist sim test pytest signoff plots clean layout layout-plot pg-cap pex logic flow model ripple
 all: netlist
 
-netlist: $(NETLISTS)
+# The Python packages that the measurement code, the benches' scripts, the model and the tests
+# import (requirements.txt), installed into $(PYTHON) when that file is newer than the stamp:
+# every target that runs them depends on this, so a fresh clone needs no step by hand.
+DEPS := build/requirements.stamp
+deps: $(DEPS)
+$(DEPS): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
+	@touch $@
+
+netlist: $(NETLISTS) build/netlist/line_replicas.inc
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $*.spice $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat $(@D)/$*.log; exit 1; }
+
+# the line bench's replicas and unit counts, read from the leaf netlists (model/netlist.py)
+build/netlist/line_replicas.inc: $(NETLISTS) model/netlist.py
+	$(PYTHON) -m model.netlist build/netlist -o $@
 
 # The layout: one Magic script draws lasvor_core, lasvor_startup, lasvor_out and the top cell
 # lasvor; it runs every time (a few seconds). Magic's exit status is not its verdict: the run
@@ -84,7 +100,7 @@ flow:
 # (build/model/report.txt) and the long mismatch record (build/model/yield.txt)
 MODEL_DIES ?= 10000
 MODEL_SEED ?= 1
-model: netlist layout
+model: netlist layout deps
 	$(PYTHON) -m model --dies $(MODEL_DIES) --seed $(MODEL_SEED) -j $(SIGNOFF_JOBS)
 
 # The aggressor's routed netlist to the kit's cells (ripple/netlist.py), then the two ngspice
@@ -93,30 +109,30 @@ RIPPLE_FLOW   := build/flow/results/sky130hd/ripple_lfsr/base
 RIPPLE_CELLS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RIPPLE_CORNER ?= tt
 RIPPLE_ARGS   ?=
-ripple: flow netlist layout
+ripple: flow netlist layout deps
 	signoff extract signoff/lasvor_layout.toml lasvor -j $(SIGNOFF_JOBS)
 	$(PYTHON) -m ripple.netlist $(RIPPLE_FLOW)/6_final.v --spef $(RIPPLE_FLOW)/6_final.spef \
 	  --def $(RIPPLE_FLOW)/6_final.def --cells $(RIPPLE_CELLS) -o build/ripple/ripple_lfsr.spice
 	$(PYTHON) -m ripple.run --corner $(RIPPLE_CORNER) $(RIPPLE_ARGS)
 
-sim: netlist
+sim: netlist deps
 	$(PYTHON) -m lasvor.sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --code $(CODE)
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q
 
 # every configuration in signoff/ (the locked limits files are included, not run), on
 # SIGNOFF_JOBS cores (all of them unless set; set it lower on a shared machine)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= $(shell nproc)
-signoff: netlist layout
+signoff: netlist layout deps
 	@set -e; for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c -j $(SIGNOFF_JOBS); done
 
 test: pytest signoff
 
 # the datasheet's plots (doc/*.png) and its trim table, from the raw files and logs of the last
 # `signoff run signoff/lasvor.toml` (make test) and the dies of make model
-plots: netlist
+plots: netlist deps
 	$(PYTHON) doc/plots.py
 
 clean:

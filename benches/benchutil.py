@@ -144,11 +144,12 @@ def nominal_code():
     return code
 
 
-def live_window():
-    """The live window of the nominal die (DR6) from benches/nominal.inc's .csparam lines:
-    {'vref_min', 'vref_max', 'idd_min', 'idd_max'} in V and A (lasvor.nominal)."""
+def live_window(other=False):
+    """The live window of the nominal die (DR6), or with OTHER of a die at another code (DR13),
+    from benches/nominal.inc's .csparam lines: {'vref_min', 'vref_max', 'idd_min', 'idd_max'}
+    in V and A (lasvor.nominal)."""
     from lasvor.nominal import live_window as read_window
     try:
-        return read_window(NOMINAL_INC)
+        return read_window(NOMINAL_INC, other)
     except (OSError, ValueError) as e:
         raise BenchError(str(e))

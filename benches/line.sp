@@ -7,14 +7,17 @@
 * Diagnostics (DR2, DR18), not judged:
 *  - xdiag, a second die with the core's break pins apart (benches/probed.inc), gives I4 (the
 *    feeders into D3) at both ends;
-*  - replicas of one mirror unit (pfet_01v8_lvt W 1 L 16, source on VDD, gate on PG) with the
-*    drain on A and on G, and of MN6's unit finger (gate and drain on VREF), each at the
-*    operating point of the whole reference, give Ia/Ib of the mirror's own output
-*    conductance (no mismatch), 8-unit output conductance of MPa and MPb, and m = I6/I4.
+*  - replicas of one mirror unit (source on VDD, gate on PG) with the drain on A and on G, and
+*    of MN6 whole (gate and drain on VREF), each at the operating point of the whole reference,
+*    give Ia/Ib of the mirror's own output conductance (no mismatch), the output conductance of
+*    MPa and MPb (a unit's times their unit counts), and m = I6/I4. The replicas and the counts
+*    are read from the leaf netlists (build/netlist/line_replicas.inc, written by make netlist
+*    from lasvor_loops and lasvor_sum; DR29), so they follow the circuit.
 .include spice/lasvor_core.spice
 .include spice/lasvor.spice
 .include benches/nominal.inc
 .include benches/probed.inc
+.include build/netlist/line_replicas.inc
 vsrc vsrc 0 {vdd}
 vam  vsrc vsrc_a 0
 rsrc vsrc_a vdd 10
@@ -31,12 +34,12 @@ vr_g  r_g  0 0
 vr_da r_da 0 0
 vr_db r_db 0 0
 vr_v  r_v  0 0
-xrepa r_da r_g r_s r_s sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xrepb r_db r_g r_s r_s sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xrep6 r_v r_v 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xrepa r_da r_g r_s rep_mirror_unit
+xrepb r_db r_g r_s rep_mirror_unit
+xrep6 r_v 0 rep_mn6
 .control
 set num_threads=1
-save v(vref) i(vam) v(vdd) v(xdut.pg) v(xdut.xcore.a) v(xdut.xcore.g) v.xdiag.vp_i5s#branch v.xdiag.vp_ic#branch v.xdiag.vp_ib3#branch i(vr_da) i(vr_db) i(vr_v) @m.xrepa.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xrepb.msky130_fd_pr__pfet_01v8_lvt[gds]
+save v(vref) i(vam) v(vdd) v(xdut.pg) v(xdut.xcore.a) v(xdut.xcore.g) v.xdiag.vp_i5s#branch v.xdiag.vp_ic#branch v.xdiag.vp_ib3#branch i(vr_da) i(vr_db) i(vr_v) @m.xrepa.xu.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xrepb.xu.msky130_fd_pr__pfet_01v8_lvt[gds]
 dc vsrc 1.62 1.98 0.01
 * the sweep, for the datasheet's curve (doc/plots.py)
 write line.raw v(vref) v(vdd)
@@ -76,8 +79,8 @@ foreach vv 1.62 1.98
   set iab_$tag = $&iabv
   let i6v = -i(vr_v)
   set i6_$tag = $&i6v
-  let ga = 8e9 * @m.xrepa.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let gb = 8e9 * @m.xrepb.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let ga = n_mpa * 1e9 * @m.xrepa.xu.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let gb = n_mpb * 1e9 * @m.xrepb.xu.msky130_fd_pr__pfet_01v8_lvt[gds]
   set gda_$tag = $&ga
   set gdb_$tag = $&gb
   set tag = hi

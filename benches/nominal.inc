@@ -19,3 +19,12 @@ rt2 trim2 vdd 1k
 .csparam live_vref_max = 0.90
 .csparam live_idd_min = 2.95e-6
 .csparam live_idd_max = 5.49e-6
+
+* The live window of a die at a code other than the nominal one (tc's trim search, DR13; the
+* start-up benches' code-0 die): dead only when its supply current leaves 2.27 to 6.41 uA, 30%
+* outside the span of codes 0 to 7 at tt, 27 C, 1.8 V (3.24 to 4.93 uA, tc bench, schematic),
+* or its VREF leaves 0.6 to 1.0 V (a high code sits near 0.90 V at -20 C and is live).
+.csparam live_other_vref_min = 0.6
+.csparam live_other_vref_max = 1.0
+.csparam live_other_idd_min = 2.27e-6
+.csparam live_other_idd_max = 6.41e-6

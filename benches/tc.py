@@ -9,7 +9,8 @@ lasvor.measure.box_tc_ppm of VREF over the sweep.
 Live check (DR6, DR13). The nominal code: VREF at 27 C (interpolated) within the live window
 of benches/nominal.inc and above its floor at every sweep point, and the supply current at
 27 C within the nominal window. Any other code is dead only when its current at 27 C leaves
-IDD_OTHER or its VREF leaves 0.6 to 1.0 V at some sweep point: at the fs crossing, 85 C,
+the other codes' window of benches/nominal.inc (2.27 to 6.41 uA) or its VREF leaves its 0.6 to
+1.0 V at some sweep point: at the fs crossing, 85 C,
 1.98 V, a high code may sit above the nominal die's 0.90 V ceiling and still be live, and it
 must not void the best code's figure. A dead code is left out of the search and listed; the
 figure fails (tc_ppm = 9999) only when the nominal code is dead. A failed ngspice run prints
@@ -36,24 +37,21 @@ from lasvor.measure import box_tc_ppm
 
 T_LO, T_HI, T_STEP = -20, 85, 5
 T_NOM = 27.0
-# live current window of the codes other than the nominal one: 30% outside the span of codes 0
-# to 7 at tt, 27 C, 1.8 V (3.24 to 4.93 uA, tc bench, schematic)
-IDD_OTHER = (2.27e-6, 6.41e-6)
-VREF_OTHER = (0.6, 1.0)          # live VREF window of the other codes over the sweep (DR13)
 NCODES = 8
 FAIL = 9999
 
 
 def is_live(nominal, win, vref, v27, i27):
-    """DR6, DR13. The nominal code: the live window of benches/nominal.inc at 27 C (VREF and
-    the supply current) and, over the sweep, only its floor (a core that collapses at one end;
-    a live code may come near the 0.90 V ceiling at -20 C). Any other code: dead only when its
-    current at 27 C leaves IDD_OTHER or its VREF leaves VREF_OTHER at some sweep point."""
+    """DR6, DR13. The nominal code: WIN, the nominal die's window of benches/nominal.inc, at
+    27 C (VREF and the supply current) and, over the sweep, only its floor (a core that
+    collapses at one end; a live code may come near the 0.90 V ceiling at -20 C). Any other
+    code: WIN is the other codes' window, and the code is dead only when its current at 27 C
+    leaves it or its VREF leaves it at some sweep point."""
     if nominal:
         return (win["vref_min"] < v27 < win["vref_max"]
                 and win["idd_min"] < i27 < win["idd_max"] and vref.min() > win["vref_min"])
-    return (IDD_OTHER[0] < i27 < IDD_OTHER[1]
-            and VREF_OTHER[0] < vref.min() and vref.max() < VREF_OTHER[1])
+    return (win["idd_min"] < i27 < win["idd_max"]
+            and win["vref_min"] < vref.min() and vref.max() < win["vref_max"])
 
 
 def deck_text(code, vdd, header, netlist):
@@ -120,11 +118,12 @@ def main():
     header, netlist, workdir = bu.command_env()
     vdd = float(bu.need_env("SIGNOFF_VDD"))
     nominal = bu.nominal_code()
-    win = bu.live_window()
+    win, other = bu.live_window(), bu.live_window(other=True)
 
     res, dead = {}, []
     for code in range(NCODES):
-        live, r = judge_code(code, nominal, win, *run_code(code, vdd, header, netlist, workdir))
+        live, r = judge_code(code, nominal, win if code == nominal else other,
+                             *run_code(code, vdd, header, netlist, workdir))
         if live:
             res[code] = r
         else:
@@ -134,8 +133,8 @@ def main():
         note("codes %s dead: the nominal code %d outside VREF(27 C) %.2f..%.2f V, IDD(27 C) "
              "%.2f..%.2f uA or the floor; the others outside IDD(27 C) %.2f..%.2f uA or VREF "
              "%.1f..%.1f V" % (dead, nominal, win["vref_min"], win["vref_max"],
-                               win["idd_min"] * 1e6, win["idd_max"] * 1e6, IDD_OTHER[0] * 1e6,
-                               IDD_OTHER[1] * 1e6, VREF_OTHER[0], VREF_OTHER[1]))
+                               win["idd_min"] * 1e6, win["idd_max"] * 1e6, other["idd_min"] * 1e6,
+                               other["idd_max"] * 1e6, other["vref_min"], other["vref_max"]))
     fig("live_codes", len(res))
     if nominal in dead:
         fig("tc_ppm", FAIL)

@@ -11,7 +11,8 @@ extraction and leave their raw files and logs in build/signoff/lasvor/spec/BENCH
 - psrr.png: rejection from VDD to VREF over frequency, 1.8 V, 2 pF load, three corners (psrr
   bench's psrr.raw).
 - startup.png: the source, VREF at codes 4 and 0 and PG (code 4) on the 10 us ramp at -20 and
-  85 C, tt, with VREF's peak above its final value (startup bench's startup.raw).
+  85 C, tt, with VREF's peak above its final value (the startup and startup_code0 benches'
+  startup.raw).
 - noise.png: output noise density from .noise, three corners, with the ECG band (0.5 to 150 Hz)
   and 0.1 to 10 Hz marked and the noise integrated over each (noise bench's noise.raw and its
   log; an estimate, as every .noise figure).
@@ -152,13 +153,17 @@ def psrr():
 def startup():
     fig, ax = small()
     for temp, style in ((-20, "--"), (85, "-")):
-        p = raw("startup", "tt_temp_%d_tramp_1e-05" % temp, "startup.raw")
+        where = "tt_temp_%d_tramp_1e-05" % temp
+        p = raw("startup", where, "startup.raw")
         t = p.vec("time").real * 1e6
         ax.plot(t, p.vec("v(vsrc)").real, style, color="grey", lw=0.8,
                 label="source, %d C" % temp)
-        for vec, code, color in (("v(vref)", 4, "C0"), ("v(vref0)", 0, "C2")):
-            v = p.vec(vec).real
-            ax.plot(t, v, style, color=color, label="VREF, code %d, %d C: peak %+.1f%%"
+        # the nominal die (startup bench) and the code-0 die (startup_code0), each run alone
+        for bench, code, color in (("startup", 4, "C0"), ("startup_code0", 0, "C2")):
+            q = p if bench == "startup" else raw(bench, where, "startup.raw")
+            v = q.vec("v(vref)").real
+            ax.plot(q.vec("time").real * 1e6, v, style, color=color,
+                    label="VREF, code %d, %d C: peak %+.1f%%"
                     % (code, temp, (v.max() / v[-1] - 1) * 100))
         ax.plot(t, p.vec("v(xdut.pg)").real, style, color="C1", lw=0.8, label="PG, %d C" % temp)
     ax.set_xlim(0, 100)

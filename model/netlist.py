@@ -34,3 +34,41 @@ def replica(name, pins, lines):
 def count(path, pattern):
     """How many instances of PATH match PATTERN."""
     return len(instance_lines(path, pattern))
+
+
+def renamed(lines, name):
+    """LINES, one instance each, with the instance's own name replaced by NAME (a replica
+    probed by @device[...] needs a name without brackets)."""
+    if len(lines) != 1:
+        raise NetlistError("%d instances where one is needed for %s" % (len(lines), name))
+    return [name + " " + lines[0].split(None, 1)[1]]
+
+
+def line_replicas(netlist_dir):
+    """The line bench's replicas and unit counts (benches/line.sp; DR29), from the leaf
+    netlists in NETLIST_DIR: rep_mirror_unit (pins a pg vdd, drain, gate and source: MPa's
+    first unit), rep_mn6 (pins vref vss: MN6 whole, every stack of it) and the unit counts of MPa and MPb
+    as .csparam lines."""
+    loops = "%s/lasvor_loops.spice" % netlist_dir
+    summ = "%s/lasvor_sum.spice" % netlist_dir
+    unit = renamed(instance_lines(loops, r"XMPa\[0\]"), "xu")
+    return "".join([
+        "* The line bench's replicas and unit counts, generated from the leaf netlists by\n"
+        "* `python3 -m model.netlist` (make netlist): do not edit.\n",
+        replica("rep_mirror_unit", ["a", "pg", "vdd"], unit),
+        replica("rep_mn6", ["vref", "vss"], instance_lines(summ, r"XMN6[TB]\[")),
+        ".csparam n_mpa = %d\n" % count(loops, r"XMPa\["),
+        ".csparam n_mpb = %d\n" % count(loops, r"XMPb\["),
+    ])
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser(description="Write the line bench's replicas from the leaf "
+                                 "netlists (make netlist).")
+    ap.add_argument("netlist_dir")
+    ap.add_argument("-o", "--output", required=True)
+    args = ap.parse_args()
+    text = line_replicas(args.netlist_dir)
+    with open(args.output, "w") as f:
+        f.write(text)

@@ -304,3 +304,43 @@ def test_yield_record_fixed_seed():
 def test_raw_cut_short_raises(raw_dir):
     with pytest.raises(RawError):
         read_raw(raw_dir / "garbled.raw")
+
+
+LOOPS_LEAF = """.subckt lasvor_loops vdd vss pg a g
+XMPa[1] a pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1
+XMPa[0] a pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1
++ m=1
+XMPb[2] g pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1
+XMPb[1] g pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1
+XMPb[0] g pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1
+.ends
+"""
+SUM_LEAF = """.subckt lasvor_sum vdd vss pg vref
+XMN6T[0] vref vref n6t[0] vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1
+XMN6B[0] n6t[0] vref vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1
+XMP4[0] vref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1
+.ends
+"""
+
+
+def test_line_replicas_follow_the_leaves(tmp_path):
+    from model.netlist import line_replicas
+    (tmp_path / "lasvor_loops.spice").write_text(LOOPS_LEAF)
+    (tmp_path / "lasvor_sum.spice").write_text(SUM_LEAF)
+    text = line_replicas(str(tmp_path))
+    # one mirror unit, renamed so that @m.xrepa.xu...[gds] reaches it, continuation joined
+    assert ".subckt rep_mirror_unit a pg vdd\nxu a pg vdd vdd sky130_fd_pr__pfet_01v8_lvt" in text
+    assert "m=1" in text.split(".ends rep_mirror_unit")[0]
+    # MN6 whole: both devices of its stack, and nothing of MP4
+    mn6 = text.split(".subckt rep_mn6 vref vss\n")[1].split(".ends rep_mn6")[0]
+    assert mn6.count("sky130_fd_pr__nfet_01v8") == 2 and "XMP4" not in mn6
+    # the unit counts, as the leaves have them
+    assert ".csparam n_mpa = 2\n" in text and ".csparam n_mpb = 3\n" in text
+
+
+def test_line_replicas_need_the_leaf_instances(tmp_path):
+    from model.netlist import NetlistError, line_replicas
+    (tmp_path / "lasvor_loops.spice").write_text(LOOPS_LEAF.replace("XMPa", "XMPx"))
+    (tmp_path / "lasvor_sum.spice").write_text(SUM_LEAF)
+    with pytest.raises(NetlistError):
+        line_replicas(str(tmp_path))

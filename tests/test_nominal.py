@@ -21,3 +21,11 @@ def test_missing_line_fails(tmp_path):
     (tmp_path / "nominal.inc").write_text(cut)
     with pytest.raises(ValueError, match="lacks"):
         live_window(tmp_path / "nominal.inc")
+
+
+def test_live_window_of_the_other_codes():
+    w, o = live_window(NOMINAL), live_window(NOMINAL, other=True)
+    assert set(o) == set(LIVE_KEYS)
+    # a code other than the nominal one is judged in a wider window than the nominal die
+    assert o["vref_min"] < w["vref_min"] and o["vref_max"] > w["vref_max"]
+    assert o["idd_min"] < w["idd_min"] and o["idd_max"] > w["idd_max"]
