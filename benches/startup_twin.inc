@@ -6,8 +6,9 @@
 * 0.2 V for the last time (i4_release_ua). DR24: the injector's final current, MNI's drain
 * current averaged over the run's last 50 us, against I5 (MN5's drain current) in percent
 * (mni_final_pct; 999 where the twin is dead). The averaging: the settled transient's current
-* in a 0 V source rings from step to step under the trapezoidal rule (about +/- 2.5 nA at
-* fs_hot, 85 C, where the average is pA), so one sample is no figure (doc/failures.md F19).
+* in a 0 V source rang from step to step under the trapezoidal rule (about +/- 2.5 nA at
+* fs_hot, 85 C, where the average is pA), so one sample is no figure (doc/failures.md F19);
+* these runs integrate by gear (benches/startup_ramp.inc), and the average stands.
 .control
 set num_threads=1
 let tstop = tr + 0.5e-3
