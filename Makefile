@@ -44,7 +44,7 @@ DEPS := build/requirements.stamp
 deps: $(DEPS)
 $(DEPS): requirements.txt
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@touch $@
 
 netlist: $(NETLISTS) build/netlist/line_replicas.inc

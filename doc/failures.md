@@ -252,14 +252,57 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
 - Fix: the bench averages MNI's current and I5 over the run's last 50 us (meas avg): 0.0024% at
   fs_hot (schematic); the start-up's sizes stay as in F12.
 
-## F20. The start-up fault's runs at 85 C take 8 to 12 minutes each
-- Seen: `bash .ci/run` on a clean clone, 8 cores: 4095 s, of which 2402 s are lasvor's faults,
-  nearly all in startup_dead_startup (the kick's gates on VDD), whose 12 runs of the startup
-  row go one after another. Its 1 ms ramps at 85 C take 8 to 12 min each (tt: 20,180 time
-  points, 3,183 rejected, 357,315 Newton iterations); its -20 C runs take about 30 s, as does
-  every run of the live circuit.
-- Cause: with the kick dead, the core of the noise sizes creeps on leakage at 85 C (VREF 82 mV
-  after 1.5 ms at tt), and ngspice needs about 17 iterations a time point through it; the top
-  dies and the probed twins are each about as slow alone. method=gear, itl4=40 and a deck
-  without the new ammeter made no difference; the device that sets the creep was not traced.
-- Status: open; CI misses its 30-minute aim (signoff/pending).
+## F20. The startup bench took 9 to 19 minutes a run at 85 C, and CI 68 minutes
+- Seen: `bash .ci/run` on a clean clone, 8 cores: 4095 s, against the specification's aim of
+  30 minutes, and 68 minutes in a later clean clone. The startup bench's 1 ms ramps at 85 C took
+  9 to 19 minutes a run on the live circuit (four dies in one deck: the nominal die, the code-0
+  die and a probed twin of each), and the fault startup_dead_startup reran its twelve points.
+  In the tt, 85 C, 1 ms run, 9,100 of its 16,500 time points fell in the first 15 us, while VDD
+  was under 27 mV, at steps down to 0.5 ps.
+- Cause, traced on one extracted die in a deck of its own (tt, 85 C, the first 15 us of the 1 ms
+  ramp; ngspice's `rusage`): 4,275 time points, 1,061 of them rejected, and 114,244 Newton
+  iterations. trtol and chgtol changed nothing (the step is not held by the truncation error),
+  nor did the trim pins tied hard to the rails, rshunt 1e12, cshunt 1e-17 or the kit's
+  nfet_01v8 with rbodymod 0 (3,790 points): the body nodes that chatter are a symptom. The
+  nodes that hold the step are the ten midpoints of the two-high stacks of MN4, MN4b and MN6
+  (nfet_01v8 W 2 L 8, gates on VREF): near VDD = 0 both devices of a stack are off, the
+  midpoint floats on tens of picosiemens and a femtofarad, swings to -7.5 mV in the transient
+  (+4.9 mV in an operating point at the same VDD) and Newton's iterate on it chatters by a few
+  microvolts, just over vntol's 1 uV, so time points are rejected. In a scratch copy of the
+  extraction, 1 pF from each midpoint to VSS took the same 15 us to 84 time points and 250
+  iterations; that is a diagnostic, not a change to the circuit. Four dies in one deck share
+  one time step, so the die that is held holds the other three (16,546 points and 9 to 19
+  minutes, against 11,629 points and 39 s for the nominal die alone).
+- Fix, in the benches only: each die in a deck of its own (startup, startup_code0,
+  startup_probed, startup_probed_code0; the probed twins read their release on their own
+  injector gate), and gear integration in those four decks, which damps the chatter that the
+  trapezoidal rule carries from step to step. The tolerances stay at ngspice's defaults,
+  abstol 1 pA, reltol 1e-3 and vntol 1 uV, set in the start-up decks only. A looser vntol is
+  no lever: at 5 uV most 1 ms runs at 85 C fell to about 8,000 points, but the sf_hot
+  crossing's took 74,677 points and 1,814,544 iterations (about 8 minutes), against 13,615 at
+  1 uV.
+- Time points and Newton iterations (`rusage`, signoff sim of the four benches on this tree,
+  extracted, every point of signoff/lasvor.toml), the most at 85 C against the same run at
+  -20 C:
+
+  | deck, corner, 1 ms ramp | 85 C points | 85 C iterations | -20 C points | -20 C iterations | ratio of points |
+  |---|---|---|---|---|---|
+  | trapezoidal, startup_code0, ff_hot | 15,018 | 217,729 | 7,511 | 15,181 | 2.00 |
+  | trapezoidal, startup, tt | 11,144 | 114,036 | 7,511 | 15,169 | 1.48 |
+  | gear (as built), startup_code0, tt | 11,585 | 126,299 | 7,511 | 15,167 | 1.54 |
+  | gear (as built), startup, tt | 10,244 | 89,761 | 7,511 | 15,162 | 1.36 |
+  | gear (as built), startup_code0, ff_hot | 9,259 | 63,258 | 7,511 | 15,178 | 1.23 |
+
+  As built, every 10 us ramp at 85 C takes 1.00 to 1.01 times the points at -20 C and every
+  1 ms ramp 1.18 to 1.54 times; at the crossings, whose hot and cold corners are separate, the
+  most is 13,091 points (startup_probed, sf_hot, 1 ms), 1.74 times a -20 C run of the same
+  ramp. With the kick dead (the planted fault, startup bench alone) the twelve runs end
+  within 42 s on 6 cores, at most 11,276 points (tt, 85 C, 1 ms).
+- The split against the four-die deck, at the twelve points of signoff/lasvor.toml and the
+  sixteen of signoff/lasvor_crossings.toml (signoff sim of the startup bench on the landed tree
+  and of the four new benches on this one, extracted), the largest difference: startup_us
+  0.062 us (bound 1 us), VREF's peak 0.035 points at code 4 and 0.032 at code 0 (bound 0.5),
+  the injector's final current 0.00000 points at both codes (bound 0.01), the release margin
+  at code 0 0.36 mV (bound 2 mV). I4 at release, a diagnostic, now read at the twin's own
+  release, moves by up to 6% at the 1 ms ramps (0.1120 to 0.1055 uA at ff_hot, 85 C), where it
+  is small and falling fast.
