@@ -2,7 +2,9 @@ LASVOR design review table
 ==========================
 
 The project's own table of the findings of *LASVOR design review* (first round, DR1 to DR10;
-second round, DR11 to DR21; third round, DR22 to DR25), each with the test or run that shows it
+second round, DR11 to DR21; third round, DR22 to DR25; fourth round, DR28, DR29 and DR31, the
+check's time; DR26, DR27 and DR30 stand with the power-down mode, the views and the cold end of
+the supply range, which are not built yet), each with the test or run that shows it
 and its status. Unless a row says otherwise, figures come from one ``signoff run
 signoff/lasvor.toml`` on the drawn cells' extraction (extracted), at tt, ss_cold and ff_hot;
 ``signoff run signoff/lasvor_layout.toml`` is the layout's run and ``signoff run
@@ -48,16 +50,17 @@ section 5 is at stake, *stretch* for a stretch row.
      - binding
      - time from the source's own crossing; 0.5 ms past the ramp; final state in the live
        window
-     - startup bench; the planted fault (the kick's gates on VDD, schematic and layout) must
-       fail it
-     - met: at most 61.7 us (ss_cold, -20 C; row 100 us), 79.7 us at the sf_cold crossing;
+     - startup bench (the nominal die alone in its deck); the planted fault (the kick's gates
+       on VDD, schematic and layout) must fail it
+     - met: at most 61.7 us (ss_cold, -20 C; row 100 us), 79.6 us at the sf_cold crossing;
        fault startup_dead_startup caught (9999 us)
    * - DR5
      - release below VTH, slow climb in weak inversion
      - binding
      - sense device MNS W 0.42 L 10 releases near the running level
-     - startup bench: VREF and I4 at release, codes 4 and 0
-     - met: code 0 releases 72 mV (-20 C) and 116 mV (85 C) below its final VREF at ss_cold
+     - startup and startup_code0 benches: VREF at release; startup_probed and
+       startup_probed_code0: I4 at the twin's own release
+     - met: code 0 releases 72 mV (-20 C) and 115 mV (85 C) below its final VREF at ss_cold
        (at least 50)
    * - DR6
      - a dead core passes psrr, noise, iq, vref, stability, tracking
@@ -107,10 +110,11 @@ section 5 is at stake, *stretch* for a stretch row.
      - budget
      - a current-limited injector: a kick, MPJ's ratio share and a 2.5:1 mirror
        (doc/failures.md F12)
-     - startup bench: peak in percent, both ramps, codes 4 and 0, and PG at release; row
-       startup_peak of signoff/lasvor.toml
-     - met: at most 5.3% (ff_hot, -20 C, 10 us ramp), 5.9% at the crossings; start-up up to
-       61.7 us (79.7 us at sf_cold), over the plan's 40 us design target (open, listed)
+     - startup and startup_code0 benches: peak in percent, both ramps, and PG at release; rows
+       startup_peak (code 4) and startup_peak_code0 of signoff/lasvor.toml
+     - met: at most 1.7% at code 4 and 5.3% at code 0 (ff_hot, -20 C, 10 us ramp), 6.0% at
+       the crossings (fs_hot, code 0); start-up up to 61.7 us (79.6 us at sf_cold), over the
+       plan's 40 us design target (open, listed)
    * - DR13
      - a live high code voided the trim search at fs, 85 C
      - binding
@@ -196,9 +200,10 @@ section 5 is at stake, *stretch* for a stretch row.
      - in order: stacks, MP4 re-centred (33 fixed units), the model's replicas read from the
        new leaves, the start-up re-read; the datasheet describes MNS as drawn (nfet_01v8
        W 0.42 L 10)
-     - tc bench (best code); model bench (model_agreement); startup bench: MNI's final current
-       against I5 averaged over the run's last 50 us, codes 0 and 4 (rows
-       startup_injector_final, startup_injector_final_crossings), and DR5's margin
+     - tc bench (best code); model bench (model_agreement); startup_probed and
+       startup_probed_code0 benches: MNI's final current against I5 averaged over the run's
+       last 50 us (rows startup_injector_final and startup_injector_final_code0, and their
+       crossings), and DR5's margin
      - met: best code 4 at every corner; the model within 0.11 mV; MNI's final current at
        most 0.006% of I5 at the corners and 0.007% at the crossings (a one-sample reading had
        shown 1.25% at fs_hot, failures F19); DR5's margin 72 mV
@@ -211,3 +216,43 @@ section 5 is at stake, *stretch* for a stretch row.
        local slope); stability bench at every corner and crossing
      - met: A - G -0.08 to -0.01 V, local slope at most 1.64 mV/V (fs_cold); L3 63.5 to
        63.8 deg at the corners, 62.2 deg or more at the crossings, unity 141 to 151 kHz
+   * - DR28
+     - CI 68 minutes against the 30 it aims at: the startup bench's 1 ms ramps at 85 C took 9
+       to 19 minutes a run, with most time points near VDD = 0
+     - budget
+     - each die in a deck of its own (startup, startup_code0, startup_probed,
+       startup_probed_code0), gear integration in those decks; the device found is the
+       floating midpoint of the two-high stacks of MN4, MN4b and MN6, whose Newton iterate
+       chatters at microvolts while VDD is under about 30 mV at 85 C (doc/failures.md F20)
+     - ngspice's rusage in every start-up run's log (signoff sim of the four benches at every
+       point, extracted); the stage times of `bash .ci/run` and signoff's report
+     - met for the start-up: at 85 C at most 1.54 times the time points of the same run at
+       -20 C (8,861 to 11,585 against 7,511 on the 1 ms ramps); CI's time: README,
+       "Sign-off", and signoff/pending while it misses 30 minutes
+   * - DR29
+     - the line bench's m read on a W 1 L 4 replica of MN6, and MPa/MPb's output conductance
+       scaled for eight units where there are sixteen
+     - budget
+     - the replicas (one mirror unit, MN6 whole) and the unit counts of MPa and MPb are read
+       from the leaf netlists into build/netlist/line_replicas.inc by make netlist
+       (model/netlist.py), as the model bench reads its own
+     - line bench at tt, 27 C (`signoff sim ... line --at temp=27`) against the model bench's
+       m at tt
+     - met: m 1.1073 at 1.62 V and 1.1079 at 1.98 V, against the model bench's 1.1079
+       (m_27c); the old replica read 0.9845. MPa and MPb 11.06 and 12.44 nA/V at 1.62 V, where
+       eight units had read 5.53 and 6.22
+   * - DR31
+     - a faster startup bench by tolerance blinds the injector's final current (1% of I5,
+       about 1.4 nA); a fault that straps PG to VDD voids the bench's PG probes
+     - binding
+     - the start-up decks set abstol 1 pA, reltol 1e-3 and vntol 1 uV (ngspice's defaults,
+       within DR31's 10 pA, 1e-3 and 10 uV) and no other bench sets them; the fault stays
+       the kick's gates on VDD, which leaves PG a net of its own: with each die alone, its
+       reruns are fast
+     - the split against the four-die deck at the twelve points and the sixteen crossings:
+       startup_us within 1 us, peak within 0.5 points, the injector's final current within
+       0.01 points, the release margin within 2 mV (doc/failures.md F20); each fault's time
+       in signoff's report
+     - met: largest differences 0.062 us, 0.035 points, 0.00000 points and 0.36 mV; the
+       fault startup_dead_startup's twelve runs end within 42 s on 6 cores (signoff sim of the
+       patched copy), caught with live = 0 and startup_us = 9999
