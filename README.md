@@ -68,7 +68,7 @@ routed aggressor).
 | line_regulation, -20 and 85 C (4 mV/V, E) | 0.90 mV/V, ss_cold 85 C | 0.21 to 0.90 | 0.24 to 0.87 | line bench; extracted | met; crossings at most 0.99 |
 | psrr_100k, 1.8 V, 2 pF (26 dB, E) | 38.9 dB, ff_hot | 38.9 to 39.9 | 42.5 to 43.4 | psrr bench; extracted | met; crossings at least 39.0 |
 | supply_current, tt (12 uA) | 4.23 uA |  | 4.20 | iq bench; extracted | met |
-| startup, 10 us and 1 ms ramps (100 us, E) | 61.7 us, ss_cold -20 C, 10 us | 0 to 61.7 | 0 to 56.5 | startup bench; extracted | met; crossings at most 79.7 (sf_cold) |
+| startup, 10 us and 1 ms ramps (100 us, E) | 61.7 us, ss_cold -20 C, 10 us | 0 to 61.7 | 0 to 56.5 | startup bench; extracted | met; crossings at most 79.6 (sf_cold); code 0 at most 66.7, 87.2 at sf_cold (startup_code0) |
 | process_tracking, ss and ff (0.8 to 1.2) | 0.990 | 0.990 | 0.999 | tracking bench; extracted | met |
 | loop1_phase_margin (45 deg) | 101.4 deg, ff_hot | 101.4 to 110.1 | 98.1 to 106.9 | stability bench; extracted | met |
 | loop2_phase_margin (45 deg) | 122.2 deg, ss_cold | 122.2 to 122.7 | 120.5 to 122.7 | stability bench; extracted | met |
@@ -89,10 +89,13 @@ same runs; its 10,000-die mismatch record gives a yield of 1.0000 on the tc row 
 vref_typical (VREF sigma 5.4 mV; doc/datasheet.md, "Mismatch and yield").
 
 The project's own rows in signoff/lasvor.toml, from the plan's budgets (LASVOR architecture,
-sections 5 and 9): VREF's start-up peak at most 10% (extracted: at most 5.3%, ff_hot, -20 C,
-10 us ramp, code 0), the largest local slope of line regulation at most 2 mV/V (extracted: at
-most 1.63 mV/V) and the injector's final current at most 1% of I5 (extracted: at most 0.006%,
-codes 4 and 0). The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC
+sections 5 and 9): VREF's start-up peak at most 10% (extracted: at most 1.7% at code 4 and
+5.3% at code 0, ff_hot, -20 C, 10 us ramp), the start-up row's 100 us held at code 0 too
+(extracted: at most 66.7 us, ss_cold, -20 C), the largest local slope of line regulation at
+most 2 mV/V (extracted: at most 1.63 mV/V) and the injector's final current at most 1% of I5
+(extracted: at most 0.0042% at code 4 and 0.0059% at code 0). Each die of the start-up runs
+alone in its deck: startup (the nominal die), startup_code0, and the probed twins
+startup_probed and startup_probed_code0 (doc/failures.md F20). The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC
 errors (the kit's KLayout deck and Magic's full rules) and an LVS match in each of the four
 cells, vref_drawn 0.758 to 0.791 V; PG's capacitance to ground 10.66 fF (budget 50 fF) and the
 area 0.0128 mm2 (`make pg-cap`; `make layout`'s AREA line 12,844 um2), within the 0.013 mm2 that
@@ -107,7 +110,7 @@ harmonics is 37.7 to 39.8 dB at tt, ss_cold and ff_hot (one run a corner in a cl
 build/ripple/CORNER/ripple.txt; doc/datasheet.md, "Supply rejection and ripple").
 
 Design targets of the plan not met (extracted; listed in signoff/pending): start-up within
-40 us (61.7 us at ss_cold, 79.7 us at sf_cold) and PSRR of 40 dB at 100 kHz (38.9 dB at
+40 us (61.7 us at ss_cold, 79.6 us at sf_cold) and PSRR of 40 dB at 100 kHz (38.9 dB at
 ff_hot, 42.5 dB on the schematic). Line regulation is now within its 1 mV/V design target
 between the ends (at most 0.90 mV/V, 0.99 at the fs_hot crossing), and the noise within its
 0.9 uV/rtHz.
@@ -121,6 +124,11 @@ The main job, the whole reference at transistor level at one corner (default sho
 The tests: pytest on the measurement code, then `signoff run` on each configuration in signoff/:
 
     make test
+
+These two commands do all the set-up on a fresh machine that has the EDA tools, the kit and
+the `signoff` command: each depends on `make deps`, which installs the Python packages of
+requirements.txt into `$(PYTHON)` (python3 unless set) whenever that file is newer than
+build/requirements.stamp.
 
 `make netlist` writes the leaf netlists from the xschem sources into build/netlist/, and
 `make layout` draws the four cells into build/layout/ (one Magic script, layout/lasvor.tcl).
@@ -167,9 +175,14 @@ configuration of its name.
   its reason beside it.
 - `spice/`: the hand-written levels lasvor_core (ptat + loops + sum) and lasvor (the reference).
 - `benches/`: one ngspice deck (or command bench) a row: vref, iq, line, psrr, startup,
-  stability, noise, tc, tracking, tc_mc, model; nominal.inc holds the nominal code and the live window,
+  stability, noise, tc, tracking, tc_mc, model; the start-up's other dies in decks of their
+  own (startup_code0, startup_probed, startup_probed_code0), which share startup_ramp.inc (the
+  ramp and the start-up decks' numerics), startup_top.inc and startup_twin.inc (the figures of
+  a top die and of a probed twin); nominal.inc holds the nominal code and the live windows,
   probed.inc the reference with the core's break pins apart (loop breaks, feeder ammeters),
-  leaves.inc a diagnostic die of the schematic leaves (Ia and Ib).
+  leaves.inc a diagnostic die of the schematic leaves (Ia and Ib). The line bench's replicas
+  and unit counts are read from the leaf netlists (build/netlist/line_replicas.inc, `make
+  netlist`, model/netlist.py).
 - `lasvor/`: the measurement code (raw files, box TC, PSRR, settling, threshold extraction) and
   `make sim`; `tests/`: its tests, with inputs in tests/cases/ and the planted faults in
   tests/faults/. Raw files are decoded by spicelib's RawRead (dialect ngspice), which reads

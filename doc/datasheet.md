@@ -65,10 +65,10 @@ largest figure over them.
 | PSRR | 1 kHz, 1.8 V, corners | 60.9 to 63.6 dB | 61.5 to 64.0 dB | 62.0 dB (tt) | | psrr bench (psrr_1k_db); make model |
 | PSRR, least over frequency | 10 Hz to 10 MHz, 1.8 V | 35.6 dB at 282 kHz (ff_hot), 36.7 dB at 251 kHz (tt) | | | | psrr bench (psrr.raw) |
 | supply current | tt, 1.8 V, 27 C | 4.23 uA | 4.20 uA | | at most 12 uA | iq bench |
-| start-up, 10 us ramp | from the source crossing 1.62 V to within 1%, -20 and 85 C, corners | 24.8 to 61.7 us (ss_cold) | 22.1 to 56.5 us | | at most 100 us | startup bench |
-| start-up, 1 ms ramp | same | 0 (settled before VDD reaches 1.62 V) | 0 | | at most 100 us | startup bench |
-| VREF's peak above its final value | both ramps, codes 4 and 0, -20 and 85 C | at most 5.3% (ff_hot, -20 C, 10 us, code 0) | at most 6.1% | | at most 10% (design) | startup bench |
-| injector's final current against I5 | both ramps, codes 4 and 0, -20 and 85 C | at most 0.006% (ff_hot, 85 C, 10 us ramp) | at most 0.006% | | at most 1% (design, DR24) | startup bench |
+| start-up, 10 us ramp | from the source crossing 1.62 V to within 1%, -20 and 85 C, corners | 24.8 to 61.7 us (ss_cold); code 0 23.7 to 66.7 us | 22.1 to 56.5 us; code 0 20.2 to 60.9 us | | at most 100 us | startup bench; code 0: startup_code0 |
+| start-up, 1 ms ramp | same | 0 (settled before VDD reaches 1.62 V), both codes | 0 | | at most 100 us | startup bench; startup_code0 |
+| VREF's peak above its final value | both ramps, -20 and 85 C | at most 1.7% at code 4 and 5.3% at code 0 (ff_hot, -20 C, 10 us) | at most 2.5% and 6.1% | | at most 10% (design) | startup bench; startup_code0 |
+| injector's final current against I5 | both ramps, -20 and 85 C | at most 0.0042% at code 4 and 0.0059% at code 0 (ff_hot, 85 C, 10 us ramp) | at most 0.0042% and 0.0059% | | at most 1% (design, DR24) | startup_probed; startup_probed_code0 |
 | process tracking, VREF shift / VTH shift | ss and ff against tt, 27 C | 0.990 | 0.999 | | 0.8 to 1.2 | tracking bench |
 | phase margin L1 / L2 / L3 | corners, other loops closed | 101.4 to 110.1 / 122.2 to 122.7 / 63.5 to 63.8 deg | 98.1 to 106.9 / 120.5 to 122.7 / 62.7 to 63.0 deg | | at least 45 deg | stability bench |
 | output noise | 1 kHz, .noise (an estimate) | 0.64 to 0.70 uV/rtHz | 0.64 to 0.70 uV/rtHz | 0.63 to 0.70 uV/rtHz (an estimate); the top cell in the same runs 0.64 to 0.70 | at most 1 uV/rtHz (stretch) | noise bench; model bench |
@@ -138,20 +138,25 @@ pulls current out of the gate line PG while VREF is low; MPJ, one mirror unit on
 quarter of I5 as the core comes up. The sense device MNS, nfet_01v8 W 0.42 L 10 with its gate
 on VREF, pulls MND's gate X low as VREF nears its running level and so releases the injector;
 after release the start-up carries only MPJ's share through MNS. Start-up is timed from the
-source's own crossing of 1.62 V (before its 10 ohm) to VREF within 1% of its final value.
+source's own crossing of 1.62 V (before its 10 ohm) to VREF within 1% of its final value. The
+benches run each die alone in its deck: the nominal die (startup), the die at code 0, whose
+VREF sits lowest above the release point (startup_code0), and a twin of each with the core's
+break pins apart for the currents inside the core (startup_probed, startup_probed_code0).
 
-- 10 us ramp: 24.8 us (ff_hot, -20 C) to 61.7 us (ss_cold, -20 C), extracted; 79.7 us at the
-  sf_cold crossing. The plan's design target of 40 us is missed at ss_cold and at the
-  slow crossings (signoff/pending, doc/failures.md F12, F17); the row's limit
-  of 100 us is met.
+- 10 us ramp: 24.8 us (ff_hot, -20 C) to 61.7 us (ss_cold, -20 C), extracted; 79.6 us at the
+  sf_cold crossing. At code 0, 23.7 to 66.7 us, and 87.2 us at the sf_cold crossing (rows
+  startup_code0 and startup_code0_crossings). The plan's design target of 40 us is missed at
+  ss_cold and at the slow crossings (signoff/pending, doc/failures.md F12, F17); the row's
+  limit of 100 us is met at both codes.
 - 1 ms ramp: settled before the rail reaches 1.62 V.
-- VREF's peak above its final value: at most 5.3% (ff_hot, -20 C, 10 us ramp, code 0); 5.9%
-  at the fs_hot crossing.
+- VREF's peak above its final value: at most 1.7% at code 4 and 5.3% at code 0 (ff_hot,
+  -20 C, 10 us ramp); 6.0% at the fs_hot crossing, code 0.
 - Release: 72 mV below the final VREF at code 0, ss_cold, -20 C (DR5 asks at least 50 mV
   there); at ff_hot, -20 C, code 0 the release comes 15 mV below it (DR5 sets no rule there).
 - The injector after release: MNI's drain current, averaged over the last 50 us of the run,
-  is at most 0.006% of I5 at the corners and 0.007% at the crossings, codes 4 and 0, both
-  ramps (row startup_injector_final, at most 1%; DR24).
+  is at most 0.0042% of I5 at code 4 and 0.0059% at code 0 at the corners, and 0.0066% at the
+  crossings, both ramps (rows startup_injector_final and startup_injector_final_code0, at
+  most 1%; DR24).
 
 ## Supply rejection and ripple
 
