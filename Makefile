@@ -79,7 +79,7 @@ pg-cap: netlist layout
 	$(PYTHON_EXE) layout/pg_cap.py build/extracted/lasvor.spice build/layout/lasvor.gds
 
 # the (E) rows' benches and vref on the extracted cells, one corner at a time (signoff sim)
-PEX_BENCHES := vref tc line psrr startup
+PEX_BENCHES := vref tc line psrr startup startup_code0 startup_probed startup_probed_code0
 pex: pg-cap
 	signoff extract signoff/lasvor_layout.toml -j $(SIGNOFF_JOBS)
 	@set -e; for b in $(PEX_BENCHES); do for c in tt ss_cold ff_hot; do \
