@@ -9,10 +9,10 @@ lasvor.measure.box_tc_ppm of VREF over the sweep.
 Live check (DR6, DR13). The nominal code: VREF at 27 C (interpolated) within the live window
 of benches/nominal.inc and above its floor at every sweep point, and the supply current at
 27 C within the nominal window. Any other code is dead only when its current at 27 C leaves
-the other codes' window of benches/nominal.inc (2.27 to 6.41 uA) or its VREF leaves its 0.6 to
-1.0 V at some sweep point: at the fs crossing, 85 C,
-1.98 V, a high code may sit above the nominal die's 0.90 V ceiling and still be live, and it
-must not void the best code's figure. A dead code is left out of the search and listed; the
+the other codes' window of benches/nominal.inc (2.27 to 6.41 uA) or its VREF leaves that
+window's 0.6 to 1.0 V at some sweep point: at the fs crossing, 85 C, 1.98 V, a high code may
+sit above the nominal die's 0.90 V ceiling and still be live, and it must not void the best
+code's figure. A dead code is left out of the search and listed; the
 figure fails (tc_ppm = 9999) only when the nominal code is dead. A failed ngspice run prints
 tc_ppm = 9999 and exits 1.
 

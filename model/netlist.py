@@ -37,8 +37,8 @@ def count(path, pattern):
 
 
 def renamed(lines, name):
-    """LINES, one instance each, with the instance's own name replaced by NAME (a replica
-    probed by @device[...] needs a name without brackets)."""
+    """LINES, which must hold exactly one instance line, with that instance's name replaced by
+    NAME (a replica probed by @device[...] needs a name without brackets)."""
     if len(lines) != 1:
         raise NetlistError("%d instances where one is needed for %s" % (len(lines), name))
     return [name + " " + lines[0].split(None, 1)[1]]
