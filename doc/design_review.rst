@@ -227,8 +227,8 @@ section 5 is at stake, *stretch* for a stretch row.
      - ngspice's rusage in every start-up run's log (signoff sim of the four benches at every
        point, extracted); the stage times of `bash .ci/run` and signoff's report
      - met for the start-up: at 85 C at most 1.54 times the time points of the same run at
-       -20 C (8,861 to 11,585 against 7,511 on the 1 ms ramps); CI's time: README,
-       "Sign-off", and signoff/pending while it misses 30 minutes
+       -20 C (8,861 to 11,585 against 7,511 on the 1 ms ramps); `bash .ci/run` on a clean
+       clone 505 s on 8 cores (spec 180 s, faults 163 s, crossings 140 s), against 4,095 s
    * - DR29
      - the line bench's m read on a W 1 L 4 replica of MN6, and MPa/MPb's output conductance
        scaled for eight units where there are sixteen

@@ -15,8 +15,9 @@ three locked corners and at the crossings, the model's agreement included: outpu
 grow to 0.013 mm2 for the noise row, LASVOR design review, third round, DR22). The
 error-and-noise model (model/, `make model`), the ripple aggressor's logic with its OpenROAD
 flow (logic/, `make logic`, `make flow`) and `make ripple` are built. signoff/pending lists what
-is still missed: two design targets of the plan, start-up within 40 us and PSRR of 40 dB at
-100 kHz. The datasheet, doc/datasheet.md, is the user guide.
+is still missed: three design targets of the plan, start-up within 40 us, PSRR of 40 dB at
+100 kHz and L3's DC return ratio of 20 dB, and the knee of VREF against VDD, which is not built
+yet. The datasheet, doc/datasheet.md, is the user guide.
 
 ## Block diagram
 
@@ -167,6 +168,12 @@ signoff/lasvor_crossings.toml (the project's own, the crossings); all three incl
 drawn cells from signoff/cells/lasvor_drawn.toml. The locked limits are copies,
 signoff/lasvor.limits.toml and signoff/lasvor_layout.limits.toml, each included by the
 configuration of its name.
+
+`bash .ci/run` on a clean clone with an empty HOME took 505 s on 8 cores, within its aim of 30
+minutes: make test 499 s, of which signoff/lasvor.toml's spec 180 s and its six faults 163 s,
+signoff/lasvor_crossings.toml's spec 140 s and signoff/lasvor_layout.toml about 20 s (signoff's
+report, build/signoff/NAME/report.json). The start-up benches run one die a deck (doc/failures.md
+F20); before that the run took 4,095 s.
 
 ## Layout of the project
 
