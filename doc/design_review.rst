@@ -251,8 +251,9 @@ section 5 is at stake, *stretch* for a stretch row.
        reruns are fast
      - the split against the four-die deck at the twelve points and the sixteen crossings:
        startup_us within 1 us, peak within 0.5 points, the injector's final current within
-       0.01 points, the release margin within 2 mV (doc/failures.md F20); each fault's time
-       in signoff's report
+       0.01 points, the release margin within 2 mV (doc/failures.md F20); the faults' time in
+       signoff's report
      - met: largest differences 0.062 us, 0.035 points, 0.00000 points and 0.36 mV; the
        fault startup_dead_startup's twelve runs end within 42 s on 6 cores (signoff sim of the
-       patched copy), caught with live = 0 and startup_us = 9999
+       patched copy), caught with live = 0 and startup_us = 9999; the six faults of
+       signoff/lasvor.toml took 163 s together in the clean-clone CI run
