@@ -169,7 +169,8 @@ def startup():
     ax.set_xlim(0, 100)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_title("Start-up, 10 us ramp, tt, %s (startup bench)" % SRC, fontsize=8)
+    ax.set_title("Start-up, 10 us ramp, tt, %s\n(startup and startup_code0 benches)" % SRC,
+                 fontsize=8)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=6, ncol=2, loc="lower right")
     save(fig, "startup.png")

@@ -91,7 +91,7 @@ plots`) from that run's raw files and, for the model's histograms, from `make mo
 
 ![PSRR over frequency, 1.8 V, three corners](psrr.png)
 
-![Start-up on a 10 us ramp, tt, codes 4 and 0, -20 and 85 C](startup.png)
+![Start-up on a 10 us ramp, tt, codes 4 and 0, -20 and 85 C (the startup and startup_code0 benches of the clean-clone CI run, each die alone in its deck)](startup.png)
 
 ![Output noise density, .noise (an estimate), three corners](noise.png)
 
