@@ -38,9 +38,7 @@ if nominal_die
 else
   let live = (vfin gt live_other_vref_min) and (vfin lt live_other_vref_max) and (idd gt live_other_idd_min) and (idd lt live_other_idd_max)
 end
-if live
-  let mni_final_pct = mni_final_pct
-else
+if live eq 0
   let mni_final_pct = 999
 end
 print live time_points i4_release_ua
