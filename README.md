@@ -96,7 +96,9 @@ sections 5 and 9): VREF's start-up peak at most 10% (extracted: at most 1.7% at 
 most 2 mV/V (extracted: at most 1.63 mV/V) and the injector's final current at most 1% of I5
 (extracted: at most 0.0042% at code 4 and 0.0059% at code 0). Each die of the start-up runs
 alone in its deck: startup (the nominal die), startup_code0, and the probed twins
-startup_probed and startup_probed_code0 (doc/failures.md F20). The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC
+startup_probed and startup_probed_code0 (doc/failures.md F20).
+
+The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC
 errors (the kit's KLayout deck and Magic's full rules) and an LVS match in each of the four
 cells, vref_drawn 0.758 to 0.791 V; PG's capacitance to ground 10.66 fF (budget 50 fF) and the
 area 0.0128 mm2 (`make pg-cap`; `make layout`'s AREA line 12,844 um2), within the 0.013 mm2 that
