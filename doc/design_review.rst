@@ -228,7 +228,7 @@ section 5 is at stake, *stretch* for a stretch row.
        point, extracted); the stage times of `bash .ci/run` and signoff's report
      - met for the start-up: at 85 C at most 1.54 times the time points of the same run at
        -20 C (8,861 to 11,585 against 7,511 on the 1 ms ramps); `bash .ci/run` on a clean
-       clone 505 s on 8 cores (spec 180 s, faults 163 s, crossings 140 s), against 4,095 s
+       clone 507 s on 8 cores (spec 182 s, faults 162 s, crossings 137 s), against 4,095 s
    * - DR29
      - the line bench's m read on a W 1 L 4 replica of MN6, and MPa/MPb's output conductance
        scaled for eight units where there are sixteen
@@ -256,4 +256,4 @@ section 5 is at stake, *stretch* for a stretch row.
      - met: largest differences 0.062 us, 0.035 points, 0.00000 points and 0.36 mV; the
        fault startup_dead_startup's twelve runs end within 42 s on 6 cores (signoff sim of the
        patched copy), caught with live = 0 and startup_us = 9999; the six faults of
-       signoff/lasvor.toml took 163 s together in the clean-clone CI run
+       signoff/lasvor.toml took 162 s together in the clean-clone CI run

@@ -171,9 +171,9 @@ drawn cells from signoff/cells/lasvor_drawn.toml. The locked limits are copies,
 signoff/lasvor.limits.toml and signoff/lasvor_layout.limits.toml, each included by the
 configuration of its name.
 
-`bash .ci/run` on a clean clone with an empty HOME took 505 s on 8 cores, within its aim of 30
-minutes: make test 499 s, of which signoff/lasvor.toml's spec 180 s and its six faults 163 s,
-signoff/lasvor_crossings.toml's spec 140 s and signoff/lasvor_layout.toml about 20 s (signoff's
+`bash .ci/run` on a clean clone with an empty HOME took 507 s on 8 cores, within its aim of 30
+minutes: make test 500 s, of which signoff/lasvor.toml's spec 182 s and its six faults 162 s,
+signoff/lasvor_crossings.toml's spec 137 s and signoff/lasvor_layout.toml about 20 s (signoff's
 report, build/signoff/NAME/report.json). The start-up benches run one die a deck (doc/failures.md
 F20); before that the run took 4,095 s.
 

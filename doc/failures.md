@@ -306,6 +306,6 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
   at code 0 0.36 mV (bound 2 mV). I4 at release, a diagnostic, now read at the twin's own
   release, moves by up to 6% at the 1 ms ramps (0.1120 to 0.1055 uA at ff_hot, 85 C), where it
   is small and falling fast.
-- Status: fixed. `bash .ci/run` on a clean clone with an empty HOME took 505 s on 8 cores, all
-  three configurations at SIGNOFF PASS: signoff/lasvor.toml's spec 180 s and its six faults
-  163 s together, signoff/lasvor_crossings.toml's spec 140 s (signoff's report).
+- Status: fixed. `bash .ci/run` on a clean clone with an empty HOME took 507 s on 8 cores, all
+  three configurations at SIGNOFF PASS: signoff/lasvor.toml's spec 182 s and its six faults
+  162 s together, signoff/lasvor_crossings.toml's spec 137 s (signoff's report).
