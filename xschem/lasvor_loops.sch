@@ -9,15 +9,17 @@ and its drain current sets the gate line PG through the diode MP1 (L2, mn5d); PG
 MPc (D3, L3, d3i) and, in lasvor_sum, MP4. Mirror unit: pfet_01v8_lvt W 1 L 16 (ratios by count).
 The split nets mn5d, d3f, d3i let a bench open each loop at this cell's edge.} -40 -500 0 0 0.3 0.3 {}
 T {MN5: source follower A -> D3 through the level shifter MN5L, drain to the gate line.
-nfet_01v8 W 4 L 2 in weak inversion at I5: a low current density, so its VGS falls faster with T.
+nfet_01v8 W 18 L 2 (two fingers) in weak inversion at I5: a low current density, so its VGS falls
+faster with T. W/L 9, 4.5 times W 4 L 2: A comes down with G (MN1/MN2 at L 3), the VGS of both
+falling 56 to 61 mV at -20 C and 73 to 77 mV at 85 C, so A - G holds (DR27, DR30, F21).
 MN5L: a diode of nfet_01v8 W 80 L 0.5 (8 fingers) under MN5's source: the regular threshold lifts A
 to G's level, raised by twice Ia and Ib, and the low density gives A G's slope in T.
 A = D3 + VGS(MN5L) + VGS(MN5) then follows G = D3 + VEB(Q3) + VGS(MN2) within 0.06 V from -20
 to 85 C, so MPa and MPb see equal drain voltages and Ia/Ib holds against VDD (DR18, DR25, F9, F17).} 40 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MN5
-W=4
+W=18
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
