@@ -13,8 +13,8 @@ slope term Ia/Ib over the seeds (DR8); no row is judged on it.
 
 Live check (DR6, DR13): the nominal code as in the tc bench (VREF(27 C) and IDD(27 C) in the
 live window of benches/nominal.inc, VREF above the floor over the sweep); the other codes
-live unless their current leaves tc's IDD_OTHER or VREF leaves 0.6 to 1.0 V. A dead nominal
-code prints tc_ppm = 9999; a failed ngspice run prints tc_ppm = 9999 and exits 1.
+live unless their current or VREF leaves the other codes' window of benches/nominal.inc. A
+dead nominal code prints tc_ppm = 9999; a failed ngspice run prints tc_ppm = 9999 and exits 1.
 
 Prints: tc_ppm (nominal code), vref_27c_v and idd_27c_ua (nominal code), best_code,
 tc_best_ppm, live_codes, ia_ib_ratio.
