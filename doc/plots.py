@@ -6,8 +6,9 @@ extraction and leave their raw files and logs in build/signoff/lasvor/spec/BENCH
   supply), and at the eight codes at tt, 1.8 V (tc bench's code<N>.raw).
 - the trim table in doc/datasheet.md (between its two trim-table markers): VREF at 27 C, the
   signed slope and the box TC of each code at tt, 1.8 V, from the same raw files.
-- vref_vs_vdd.png: VREF over 1.62 to 1.98 V at -20 and 85 C, three corners (line bench's
-  line.raw).
+- vref_vs_vdd.png: VREF over 1.40 to 1.98 V at -20 and 85 C, three corners, with the
+  specified range shaded, the endpoint slope over it and the knee of each curve (line bench's
+  line.raw and its log).
 - psrr.png: rejection from VDD to VREF over frequency, 1.8 V, 2 pF load, three corners (psrr
   bench's psrr.raw).
 - startup.png: the source, VREF at codes 4 and 0 and PG (code 4) on the 10 us ramp at -20 and
@@ -119,16 +120,20 @@ def vref_vs_vdd():
     fig, ax = small()
     for (corner, label), color in zip(CORNERS, ("C0", "C1", "C2")):
         for temp, style in ((-20, "--"), (85, "-")):
-            p = raw("line", "%s_temp_%d" % (corner, temp), "line.raw")
+            where = "%s_temp_%d" % (corner, temp)
+            p = raw("line", where, "line.raw")
+            with open(os.path.join(SPEC, "line", where, "run.log")) as fh:
+                knee = read_meas_log(fh.read(), strict_names=("vdd_knee_v",))["vdd_knee_v"]
             vdd, v = p.vec("v(v-sweep)").real, p.vec("v(vref)").real
+            slope = (np.interp(1.98, vdd, v) - np.interp(1.62, vdd, v)) / 0.36 * 1e3
             ax.plot(vdd, (v - np.interp(1.8, vdd, v)) * 1e3, style, color=color,
-                    label="%s, %d C: %.2f mV/V" % (corner, temp,
-                                                   (v[-1] - v[0]) / (vdd[-1] - vdd[0]) * 1e3))
+                    label="%s, %d C: %.2f mV/V, knee %.3f V" % (corner, temp, slope, knee))
+    ax.axvspan(1.62, 1.98, color="0.9", zorder=0, label="specified range, 1.62 to 1.98 V")
     ax.set_xlabel("source voltage (V), behind 10 ohm")
     ax.set_ylabel("VREF - VREF(1.8 V) (mV)")
-    ax.set_title("Line regulation, code 4, %s (line bench)" % SRC, fontsize=8)
+    ax.set_title("VREF against the supply, code 4, %s (line bench)" % SRC, fontsize=8)
     ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
+    ax.legend(fontsize=6)
     save(fig, "vref_vs_vdd.png")
 
 
