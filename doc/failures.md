@@ -309,3 +309,96 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
 - Status: fixed. `bash .ci/run` on a clean clone with an empty HOME took 507 s on 8 cores, all
   three configurations at SIGNOFF PASS: signoff/lasvor.toml's spec 182 s and its six faults
   162 s together, signoff/lasvor_crossings.toml's spec 137 s (signoff's report).
+
+## F21. The headroom knee of VREF(VDD) sat at 1.61 V at the cold end (DR27, DR30)
+- Seen: the line bench swept from 1.40 V (its knee figure, vdd_knee_v: the lowest VDD from
+  which the local slope stays within 2 mV/V up to 1.98 V) on the tree before this change,
+  extracted (`signoff sim signoff/lasvor.toml line --at temp=-20,85` and the same of
+  signoff/lasvor_crossings.toml): at -20 C 1.607 (ss_cold), 1.610 (tt, ff_hot), 1.613 (fs),
+  1.617 (ff_hot_low), 1.622 V (ff_hot_rc_high), 1.586 (sf), 1.592 (ss_cold_rc_low); at 85 C
+  1.542 V at fs and 1.46 V or less elsewhere. The local slope at 1.62 V, -20 C read -0.99 to
+  -2.08 mV/V (the -2.08 at ff_hot_rc_high, over the 2 mV/V budget at that new point).
+- Cause: twice Ib (F17) raised G, and MPb's VSD at 1.62 V, ss_cold was 0.37 V, where its
+  output conductance rises about one e-fold every 42 mV as VDD falls. The knee follows
+  max(A, G) plus that VSD; at -20 C, A sits under G, so G sets it.
+- Headroom arithmetic (attempt 1, kept). The worst knee, 1.622 V, must come under 1.56 V with
+  about 10 mV to spare, so G must come down by about 70 mV at -20 C, and A with it. MN2's VGS
+  at Ib from one kit nfet_01v8_lvt diode (body on source) at sf, fs, ss and ff, -20 C, against
+  W 16 L 8: W 32 L 4 (W/L 8, the plan's first candidate) -48 to -49 mV, short of it; W 48 L 4
+  (W/L 12) -62 to -63 mV; W 40 L 3 (W/L 13.3) -60 to -61 mV (-77 to -78 at 85 C); W 48 L 3
+  -66 to -67 mV; at L 2.5 and L 2 the lvt's threshold rises, so W/L buys less. The deep
+  n-well has no vertical room (the cell's top, 89.8 um, is the MIM row's) and holds 66 um of
+  fingers: ten W 4 fingers at L 3 (3.29 um pitch) fit where four at L 8 stood, twelve at L 4
+  (51 um a device) do not. So MN1/MN2 are W 40 L 3, 120 um2 of gate each (128 before).
+- MN5 at its own L 2, in the follower's bias (I5 0.15 uA, VSB 0.5 V): the same factor, W 26.7,
+  moves its VGS by -70 to -73 mV at -20 C and -94 to -97 mV at 85 C, 12 to 20 mV more than G's,
+  which would have taken A - G 12 to 20 mV lower; the plan's same factor moves VGS alike at the
+  same L, and MN1/MN2 went from L 8 to L 3. W 16 moves it -54 to -56 mV and W 18 about 3 mV more,
+  within 4 mV of G's at both ends. So MN5 is W 18 L 2 (two fingers of W 9; W/L 9, 4.5 times).
+- Result on the schematic (signoff sim of line at both ends, corners and crossings): G 59 mV
+  lower at ss_cold, 1.62 V, and the knee 74 to 84 mV lower, 1.490 to 1.529 V at -20 C: the knee's
+  own VSD fell too (0.346 to 0.329 V at ss_cold), which the arithmetic did not count.
+- Result, extracted (`signoff run signoff/lasvor.toml` and `signoff run
+  signoff/lasvor_crossings.toml` on the redrawn cells): the knee at most 1.530 V at the corners
+  (tt, -20 C) and 1.540 V at the crossings (ff_hot_rc_high, -20 C), 1.512 V at most at 85 C (fs);
+  the local slope at 1.62 V, -20 C -0.10 to +0.40 mV/V; the largest local slope over 1.62 to
+  1.98 V at most 1.22 mV/V (ss_cold, 85 C) and 1.39 at the crossings (fs, 85 C); A - G -0.092
+  to +0.019 V at 1.50 and 1.62 V (-0.098 to +0.018 before).
+- What it cost: line regulation between the ends at 85 C rose by about 0.12 mV/V at every
+  corner (0.98 to 1.04 mV/V extracted, 0.86 to 0.99 before), over section 5's 1 mV/V design
+  target at ss_cold (1.006), sf (1.015), ss_cold_rc_low (1.020) and fs (1.042), the limit 4
+  mV/V; the hot-end slope follows A - G (in scratch copies, MN1/MN2 alone changed put A - G at
+  +0.068 V and the 85 C line at 1.08 mV/V at tt; MN5 alone, -0.085 V and 0.70 mV/V), and at
+  equal A - G the L 3 pair reads 0.12 mV/V more than the L 8 one. A lower A at the hot end
+  would put A further under G at the cold end and spend the knee's margin, so the 1 mV/V
+  target is listed as missed (signoff/pending). PSRR at 100 kHz 38.3 dB at ff_hot (38.9
+  before). The rest held: noise 0.606 to 0.654 uV/rtHz at 1 kHz (0.643 to 0.698 before), 4.24
+  uA at tt, best code 4 at every corner (box TC 16.6 to 17.9 ppm/C; no re-centre of MP4), L3 at
+  least 66.0 deg (65.2 at the crossings), VREF's sigma under mismatch 5.69 mV on the schematic (5.86 before, tc_mc, 30
+  seeds), the release margin at code 0 11.7 mV at the fs_hot crossing (12 before), the area
+  unchanged (12,844 um2).
+- Status: met (rows vdd_knee and vdd_knee_crossings, at most 1.56 V at both temperature ends).
+
+## F22. The first drawing of MN2's five-finger halves left a drain floating
+- Seen: `signoff run signoff/lasvor_layout.toml` on the first drawing of MN1/MN2 as ten W 4 L 3
+  fingers: LVS of lasvor_core and lasvor failed, and the vref row on the extraction read -1 V.
+- Cause: with five fingers a half, one end contact of each MN2 half is a drain, and the inner
+  one lay past the end of the gate contact strip that joins MN2's drains to G (a diode), so
+  one finger's drain floated and split from the device.
+- Fix: a short metal1 link from the strip to that drain. DRC clean, LVS matched in all four
+  cells, SIGNOFF PASS.
+
+## F23. L3's DC return ratio under its 20 dB budget at the sf crossings (DR30)
+- Seen: stability bench, tdc_l3_db, extracted: 12.3 dB at the sf_cold crossing, 18.3 at
+  sf_hot, 19.7 at ss_cold_rc_low and 19.4 at ss_cold before F21's change; after it, 18.8 at
+  ss_cold and 12.1 at sf_cold, 17.7 at sf_hot, 19.2 at ss_cold_rc_low (the rows' phase
+  margins hold, L3 65.2 deg or more), and on the schematic 12.2
+  (sf_cold), 17.9 (sf_hot), 19.1 (ss_cold), 19.4 (ss_cold_rc_low) against 25.9 at fs_hot.
+- Cause, from small-signal runs at 0.1 Hz on the schematic (1 A into Q3's base with D3 held at
+  AC ground, the current returned into D3 split by path, per ampere): through MN5's source
+  -1.44 / -3.68 / -8.23 (sf_cold / tt / fs_hot), through MN5's drain, PG and MPc -10.12 /
+  -25.98 / -58.17, and through PG, MP4, VREF and MN4's gate +8.29 / +19.65 / +42.31. Per unit
+  of I5 the MPc path returns 28/4 = 7.0 and the MN4 path 5.77 / 5.33 / 5.14. So the current
+  return ratio is Ti = (h_fe + 1) (I4/Ib) (1 - self-bias gain), with no term of MN1's or A's
+  gain: a change in Q3's base current is (h_fe + 1) times a change in Q3's emitter current,
+  which MPb must supply, and the mirrors deliver it to D3. Ti reads 3.27 / 10.0 / 24.1 and
+  the bench 12.2 / 20.5 / 25.9 dB (Q3's base is a low-impedance port; with the voltage return
+  ratio, Middlebrook's formula gives 13.8 / 20.5 / 25.8 dB). The kit's pnp_05v5 takes its beta
+  from the fet corner's parameter file (sw_nw_rs_mult 0.42 at sf, 1.9 at fs): h_fe(Q3) 4.7 at
+  sf_cold against 32 at fs_hot, which gives 15.2 of the 13.7 dB spread; (1 - self-bias gain)
+  gives 2.2 dB.
+- Attempt 1: F21's change (gm1 up about 26%): 12.2 dB at sf_cold on the schematic, as before;
+  the ratio has no term in gm1.
+- Attempt 2: MP1/MPc at 3/29 and 5/27 units (the sum, and so m and I5/Ib, held): 12.22 dB at
+  sf_cold both; the MPc path per I5 is (n1 + nc)/n1 of the same I5.
+- Attempt 3: MPa and MPb at 12 units each (Ti goes as 1/nb), MP1 3 and MPc 29: 14.8 dB at
+  sf_cold and 19.85 at sf_hot (schematic), +2.6 dB, margins 64.1 deg or more; but noise at
+  1 kHz 0.703 / 0.684 / 0.732 uV/rtHz against 0.624 / 0.606 / 0.654 at tt / ss_cold / ff_hot,
+  TC 16.4 to 18.0 ppm/C, and the matched mirror row redrawn. At 8 units (17.95 dB) and at 6
+  (19.87 dB) L1's return ratio no longer crosses unity and its phase margin reads -180. Not
+  kept.
+- Status: open. 20 dB at sf_cold needs about 9 dB more of (h_fe + 1)(I4/Ib): the PNPs are the
+  kit's and are not a lever (section 10), more I4 needs larger MN4/MN4b/MN6/MP4 and more than
+  the 6 uA budget, and fewer MPa/MPb units stop L1 crossing unity before 20 dB is reached. The
+  budget stays listed in signoff/pending with its best figure. The phase margins, which the
+  rows judge, hold at every corner and crossing.
