@@ -2,9 +2,9 @@ LASVOR design review table
 ==========================
 
 The project's own table of the findings of *LASVOR design review* (first round, DR1 to DR10;
-second round, DR11 to DR21; third round, DR22 to DR25; fourth round, DR28, DR29 and DR31, the
-check's time; DR26, DR27 and DR30 stand with the power-down mode, the views and the cold end of
-the supply range, which are not built yet), each with the test or run that shows it
+second round, DR11 to DR21; third round, DR22 to DR25; fourth round, DR27 to DR31, the cold
+end of the supply range and the check's time; DR26 stands with the power-down mode and the
+views, which are not built yet), each with the test or run that shows it
 and its status. Unless a row says otherwise, figures come from one ``signoff run
 signoff/lasvor.toml`` on the drawn cells' extraction (extracted), at tt, ss_cold and ff_hot;
 ``signoff run signoff/lasvor_layout.toml`` is the layout's run and ``signoff run
@@ -216,6 +216,19 @@ section 5 is at stake, *stretch* for a stretch row.
        local slope); stability bench at every corner and crossing
      - met: A - G -0.08 to -0.01 V, local slope at most 1.64 mV/V (fs_cold); L3 63.5 to
        63.8 deg at the corners, 62.2 deg or more at the crossings, unity 141 to 151 kHz
+   * - DR27
+     - line at ss, -20 C: VREF rose as VDD fell, the 2 mV/V knee at about 1.61 V extracted, so
+       a colder die sat on the knee at the bottom of the supply range
+     - budget
+     - MN1/MN2 nfet_01v8_lvt W 40 L 3 (W/L 13.3, from W 16 L 8) and MN5 nfet_01v8 W 18 L 2
+       (from W 4 L 2): G 60 mV and A with it lower at -20 C, sized from the headroom
+       arithmetic on one kit device's VGS (doc/failures.md F21)
+     - line bench swept from 1.40 V: the knee (vdd_knee_v), A - G and the VSD of MPa and MPb
+       at 1.50 and 1.62 V; project rows vdd_knee and vdd_knee_crossings at both temperature
+       ends
+     - met: the knee at most 1.530 V at the corners and 1.540 V at the crossings (both at
+       -20 C; 1.512 V at most at 85 C), against 1.607 to 1.622 V before; the local slope at
+       1.62 V, -20 C -0.10 to +0.40 mV/V
    * - DR28
      - CI 68 minutes against the 30 it aims at: the startup bench's 1 ms ramps at 85 C took 9
        to 19 minutes a run, with most time points near VDD = 0
@@ -241,6 +254,22 @@ section 5 is at stake, *stretch* for a stretch row.
      - met: m 1.1073 at 1.62 V and 1.1079 at 1.98 V, against the model bench's 1.1079
        (m_27c); the old replica read 0.9845. MPa and MPb 11.06 and 12.44 nA/V at 1.62 V, where
        eight units had read 5.53 and 6.22
+   * - DR30
+     - the knee's levers: G lowered alone leaves A as the knee; the local slope budget must
+       hold over 1.62 to 1.98 V only; L3's DC return ratio under 20 dB at the sf_cold
+       crossing was not listed
+     - budget
+     - MN1/MN2 and MN5 lowered together, MN5's factor (4.5) chosen so that its VGS moves with
+       G's within 4 mV at both ends, since MN1/MN2 went from L 8 to L 3 (the same W/L factor
+       would have taken A - G 12 to 20 mV lower); the local slope over 1.62 to 1.98 V only,
+       the knee its own figure; L3's DC ratio analysed (doc/failures.md F23) and listed
+     - line bench at every corner and crossing at both temperatures (A - G at 1.50 and 1.62
+       V); stability bench at the corners and crossings (tdc_l3_db); signoff/pending
+     - met for the knee: A - G -0.092 to +0.019 V (-0.098 to +0.018 before), local slope at
+       most 1.22 mV/V at the corners and 1.39 at the crossings. Open: L3's DC ratio 18.8 dB at
+       ss_cold and 12.1 at the sf_cold crossing (the kit ties Q3's beta to the fet corner;
+       three attempts in F23), and line regulation at 85 C 1.006 to 1.042 mV/V at four points
+       against the 1 mV/V design target (F21), both in signoff/pending
    * - DR31
      - a faster startup bench by tolerance blinds the injector's final current (1% of I5,
        about 1.4 nA); a fault that straps PG to VDD voids the bench's PG probes

@@ -226,13 +226,17 @@ F20); before that the run took 4,095 s.
   than the bipolar bases; MPc injects 87.5% of I4 into D3 (the plan asks for at least 75%).
 - Three-bit slope trim on m (33 fixed units + 1, 2, 4), which moves the slope only.
 - MN4, MN4b and MN6 are two-high stacks of a W 2 L 8 unit finger (4, 4 and 2 stacks: 128, 128
-  and 64 um2 of gate, four times the W 1 L 4 stacks' at the same W/L), and MN1/MN2 are W 16 L 8
-  (noise, doc/failures.md F11, F17).
+  and 64 um2 of gate, four times the W 1 L 4 stacks' at the same W/L; noise, doc/failures.md
+  F11, F17).
 - Ia and Ib are twice the first cut's (MPa and MPb 16 mirror units, 0.58 uA): Q2's base-current
   flicker, which flows in MN4b's triode resistance, then meets Q2's own 1/gm at E2 and nearly
   cancels, and MN1/MN2's channel noise falls with the current (doc/failures.md F17). MN5L is a
-  regular-threshold diode (nfet_01v8 W 80 L 0.5) under MN5 W 4 L 2, which keeps A on G's level
-  over temperature at that current, and CA is five 10 x 10 MIM units (DR25).
+  regular-threshold diode (nfet_01v8 W 80 L 0.5) under MN5, which keeps A on G's level over
+  temperature at that current, and CA is five 10 x 10 MIM units (DR25).
+- MN1/MN2 are nfet_01v8_lvt W 40 L 3 (W/L 13.3) and MN5 nfet_01v8 W 18 L 2, which put G and A
+  about 60 mV lower at -20 C than W 16 L 8 and W 4 L 2 did, so MPb keeps its headroom at the
+  bottom of the supply range: the knee of VREF(VDD) at 1.54 V or lower (doc/failures.md F21;
+  LASVOR architecture, section 10).
 - The area is 0.0128 mm2, against the published design's 0.012 mm2: the longer mirror row sets
   the width (DR22).
 - The start-up injects a current limited by a 2.5:1 mirror and by the core's own share
