@@ -126,8 +126,11 @@ def vref_vs_vdd():
                 knee = read_meas_log(fh.read(), strict_names=("vdd_knee_v",))["vdd_knee_v"]
             vdd, v = p.vec("v(v-sweep)").real, p.vec("v(vref)").real
             slope = (np.interp(1.98, vdd, v) - np.interp(1.62, vdd, v)) / 0.36 * 1e3
+            # the bench prints the sweep's floor when the slope holds all the way down
+            where_knee = ("no knee down to %.2f V" % vdd.min() if knee <= vdd.min() + 1e-6
+                          else "knee %.3f V" % knee)
             ax.plot(vdd, (v - np.interp(1.8, vdd, v)) * 1e3, style, color=color,
-                    label="%s, %d C: %.2f mV/V, knee %.3f V" % (corner, temp, slope, knee))
+                    label="%s, %d C: %.2f mV/V, %s" % (corner, temp, slope, where_knee))
     ax.axvspan(1.62, 1.98, color="0.9", zorder=0, label="specified range, 1.62 to 1.98 V")
     ax.set_xlabel("source voltage (V), behind 10 ohm")
     ax.set_ylabel("VREF - VREF(1.8 V) (mV)")
