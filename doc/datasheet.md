@@ -5,11 +5,14 @@ chip on SKY130. Its output is the zero-kelvin threshold of the kit's nfet_01v8: 
 flat over -20 to 85 C after a 3-bit slope trim, from a 1.62 to 1.98 V rail that it may share with
 logic. It draws about 4.2 uA and takes 0.0128 mm2 with its output capacitor.
 
-- VREF 0.774 V (tt), 0.758 to 0.791 V over the three corners, untrimmed.
-- Box TC after trim 14.9 to 15.7 ppm/C over -20 to 85 C at the corners.
-- Line regulation at most 0.90 mV/V; PSRR at 100 kHz at least 38.9 dB.
-- Output noise 0.64 to 0.70 uV/rtHz at 1 kHz, 31 uV rms over the ECG band (0.5 to 150 Hz).
-- 4.23 uA at 1.8 V, 27 C; start-up within 62 us of the rail crossing 1.62 V at the corners.
+- VREF 0.774 V (tt), 0.759 to 0.791 V over the three corners, untrimmed.
+- Box TC after trim 16.6 to 17.9 ppm/C over -20 to 85 C at the corners.
+- Line regulation at most 1.01 mV/V (limit 4; the 1 mV/V design target is missed at 85 C, see
+  [What is not met](#what-is-not-met)); PSRR at 100 kHz at least 38.3 dB.
+- Minimum supply (the knee of VREF against VDD) at most 1.530 V at the corners and 1.540 V at
+  the crossings, under the 1.62 V floor of the supply range.
+- Output noise 0.61 to 0.65 uV/rtHz at 1 kHz, 29 uV rms over the ECG band (0.5 to 150 Hz).
+- 4.24 uA at 1.8 V, 27 C; start-up within 60 us of the rail crossing 1.62 V at the corners.
 - No resistor, no amplifier, no clock: three local feedback loops, one 9 pF MIM.
 
 ## How the figures were made
@@ -43,7 +46,7 @@ stage (a kit MIM) and the supply comes through 10 ohm.
 
 | parameter | min | max | note |
 |---|---|---|---|
-| VDD | 1.62 V | 1.98 V | 1.8 V devices only (nfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt, pfet_01v8, pnp_05v5) |
+| VDD | 1.62 V | 1.98 V | 1.8 V devices only (nfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt, pfet_01v8, pnp_05v5); the knee sits under 1.62 V (see [Minimum supply](#minimum-supply)) |
 | temperature | -20 C | 85 C | the TC, line and start-up rows hold at both ends |
 | load on vref | | 2 pF, capacitive | beside the 9 pF on chip; no DC load |
 | trim inputs | | | static during operation: each code step moves VREF by about 9 mV |
@@ -55,30 +58,33 @@ largest figure over them.
 
 | parameter | condition | extracted | schematic | model | limit | run |
 |---|---|---|---|---|---|---|
-| VREF | tt, 1.8 V, 27 C | 0.7736 V | 0.7728 V | 0.7735 V | 0.74 to 0.86 V | vref bench; model bench |
-| VREF | corners | 0.7584 (ff_hot) to 0.7910 V (ss_cold) | 0.7578 to 0.7900 V | 0.7583 to 0.7909 V | 0.70 to 0.90 V | vref bench; make model |
-| VREF, model against extracted | -20 to 85 C, corners | | | at most 0.11 mV (0.107 tt, 0.106 ss_cold, 0.108 ff_hot) | at most 2 mV | model bench (model_agreement) |
-| box TC, best of the 8 codes | -20 to 85 C, corners | 14.9 (tt), 15.7 (ss_cold), 15.5 ppm/C (ff_hot); best code 4 | 14.1, 13.6, 14.6 ppm/C | 14.9, 15.7, 15.4 ppm/C (code 4) | at most 80 ppm/C | tc bench; model bench |
-| line regulation | 1.62 to 1.98 V, -20 and 85 C, corners | 0.21 to 0.90 mV/V | 0.24 to 0.87 mV/V | 0.19 to 0.67 mV/V | at most 4 mV/V | line bench; make model |
-| largest local slope of VREF(VDD) | same | at most 1.63 mV/V | at most 1.25 mV/V | | at most 2 mV/V (design) | line bench |
-| PSRR | 100 kHz, 1.8 V, 2 pF, corners | 38.9 (ff_hot) to 39.9 dB | 42.5 to 43.4 dB | 39.6 (tt), 41.3 (ss_cold at 1.62 V), 38.9 dB (ff_hot at 1.98 V); the top cell in the same runs 39.4, 41.0, 38.7 dB | at least 26 dB | psrr bench; model bench |
-| PSRR | 1 kHz, 1.8 V, corners | 60.9 to 63.6 dB | 61.5 to 64.0 dB | 62.0 dB (tt) | | psrr bench (psrr_1k_db); make model |
-| PSRR, least over frequency | 10 Hz to 10 MHz, 1.8 V | 35.6 dB at 282 kHz (ff_hot), 36.7 dB at 251 kHz (tt) | | | | psrr bench (psrr.raw) |
-| supply current | tt, 1.8 V, 27 C | 4.23 uA | 4.20 uA | | at most 12 uA | iq bench |
-| start-up, 10 us ramp | from the source crossing 1.62 V to within 1%, -20 and 85 C, corners | 24.8 to 61.7 us (ss_cold); code 0 23.7 to 66.7 us | 22.1 to 56.5 us; code 0 20.2 to 60.9 us | | at most 100 us | startup bench; code 0: startup_code0 |
+| VREF | tt, 1.8 V, 27 C | 0.7739 V | 0.7733 V | 0.7738 V | 0.74 to 0.86 V | vref bench; model bench |
+| VREF | corners | 0.7586 (ff_hot) to 0.7912 V (ss_cold) | 0.7580 to 0.7905 V | 0.7585 to 0.7911 V | 0.70 to 0.90 V | vref bench; make model |
+| VREF, model against extracted | -20 to 85 C, corners | | | at most 0.11 mV (0.108 tt, 0.106 ss_cold, 0.107 ff_hot) | at most 2 mV | model bench (model_agreement) |
+| box TC, best of the 8 codes | -20 to 85 C, corners | 17.0 (tt), 16.6 (ss_cold), 17.9 ppm/C (ff_hot); best code 4 | 14.5, 14.2, 15.2 ppm/C | 17.0, 16.6, 17.8 ppm/C (code 4) | at most 80 ppm/C | tc bench; model bench |
+| line regulation | 1.62 to 1.98 V, -20 and 85 C, corners | 0.69 to 1.01 mV/V (1.01 at ss_cold, 85 C) | 0.68 to 0.97 mV/V | 0.63 to 0.85 mV/V | at most 4 mV/V; 1 mV/V design target, missed at 85 C | line bench; make model |
+| largest local slope of VREF(VDD) | same | at most 1.22 mV/V | at most 1.20 mV/V | | at most 2 mV/V (design) | line bench |
+| minimum supply: the knee of VREF(VDD) | -20 and 85 C, corners | at most 1.530 V (tt, -20 C); [Minimum supply](#minimum-supply) | at most 1.516 V | | at most 1.56 V (design, LASVOR architecture, section 10) | line bench (vdd_knee_v, row vdd_knee) |
+| PSRR | 100 kHz, 1.8 V, 2 pF, corners | 38.3 (ff_hot) to 39.3 dB | 41.7 to 42.6 dB | 39.0 (tt), 41.2 (ss_cold at 1.62 V), 38.3 dB (ff_hot at 1.98 V); the top cell in the same runs 38.8, 40.8, 38.1 dB | at least 26 dB | psrr bench; model bench |
+| PSRR | 1 kHz, 1.8 V, corners | 59.7 to 60.8 dB | 60.2 to 61.2 dB | 60.2 dB (tt) | | psrr bench (psrr_1k_db); make model |
+| PSRR, least over frequency | 10 Hz to 10 MHz, 1.8 V | 35.6 dB at 316 kHz (ff_hot), 36.7 dB at 251 kHz (tt), 37.8 dB at 224 kHz (ss_cold) | | | | psrr bench (psrr.raw) |
+| supply current | tt, 1.8 V, 27 C | 4.24 uA | 4.21 uA | | at most 12 uA | iq bench |
+| start-up, 10 us ramp | from the source crossing 1.62 V to within 1%, -20 and 85 C, corners | 22.6 to 59.4 us (ss_cold); code 0 15.9 to 63.7 us | 19.6 to 54.5 us; code 0 15.5 to 58.1 us | | at most 100 us | startup bench; code 0: startup_code0 |
 | start-up, 1 ms ramp | same | 0 (settled before VDD reaches 1.62 V), both codes | 0 | | at most 100 us | startup bench; startup_code0 |
 | VREF's peak above its final value | both ramps, -20 and 85 C | at most 1.7% at code 4 and 5.3% at code 0 (ff_hot, -20 C, 10 us) | at most 2.5% and 6.1% | | at most 10% (design) | startup bench; startup_code0 |
-| injector's final current against I5 | both ramps, -20 and 85 C | at most 0.0042% at code 4 and 0.0059% at code 0 (ff_hot, 85 C, 10 us ramp) | at most 0.0042% and 0.0059% | | at most 1% (design, DR24) | startup_probed; startup_probed_code0 |
-| process tracking, VREF shift / VTH shift | ss and ff against tt, 27 C | 0.990 | 0.999 | | 0.8 to 1.2 | tracking bench |
-| phase margin L1 / L2 / L3 | corners, other loops closed | 101.4 to 110.1 / 122.2 to 122.7 / 63.5 to 63.8 deg | 98.1 to 106.9 / 120.5 to 122.7 / 62.7 to 63.0 deg | | at least 45 deg | stability bench |
-| output noise | 1 kHz, .noise (an estimate) | 0.64 to 0.70 uV/rtHz | 0.64 to 0.70 uV/rtHz | 0.63 to 0.70 uV/rtHz (an estimate); the top cell in the same runs 0.64 to 0.70 | at most 1 uV/rtHz (stretch) | noise bench; model bench |
-| output noise, integrated | 0.5 to 150 Hz / 0.1 to 10 Hz, .noise (an estimate) | 31.0 to 31.3 / 28.4 to 28.7 uV rms | 30.9 to 31.3 / 28.2 to 28.7 uV rms | | | noise bench |
-| box TC under mismatch | 30 fixed seeds, tt, code 4 | 11.2 to 32.3 ppm/C | 12.5 to 29.3 ppm/C | | at most 120 ppm/C (stretch) | tc_mc bench |
+| injector's final current against I5 | both ramps, -20 and 85 C | at most 0.0042% at code 4 and 0.0058% at code 0 (ff_hot, 85 C, 10 us ramp) | at most 0.0042% and 0.0059% | | at most 1% (design, DR24) | startup_probed; startup_probed_code0 |
+| process tracking, VREF shift / VTH shift | ss and ff against tt, 27 C | 0.983 to 0.984 | 0.988 to 0.989 | | 0.8 to 1.2 | tracking bench |
+| phase margin L1 / L2 / L3 | corners, other loops closed | 104.5 to 111.7 / 123.5 to 125.6 / 66.0 to 66.9 deg | 102.3 to 109.4 / 122.7 to 126.1 / 65.7 to 66.7 deg | | at least 45 deg | stability bench |
+| output noise | 1 kHz, .noise (an estimate) | 0.61 to 0.65 uV/rtHz | 0.61 to 0.65 uV/rtHz | 0.60 to 0.65 uV/rtHz (an estimate); the top cell in the same runs 0.61 to 0.65 | at most 1 uV/rtHz (stretch) | noise bench; model bench |
+| output noise, integrated | 0.5 to 150 Hz / 0.1 to 10 Hz, .noise (an estimate) | 29.0 to 29.3 / 25.8 to 26.1 uV rms | 28.9 to 29.2 / 25.7 to 26.1 uV rms | | | noise bench |
+| box TC under mismatch | 30 fixed seeds, tt, code 4 | 10.9 to 28.3 ppm/C | 11.3 to 25.2 ppm/C | | at most 120 ppm/C (stretch) | tc_mc bench |
 | area | the whole reference, MIMs included | 0.0128 mm2 | | | 0.013 mm2 for the noise row (DR22); the published design's 0.012 mm2 | `make layout` (AREA) |
 
 The crossings (sf and fs at both ends, ff at 1.62 V, ss and ff with the passives swapped) give
-VREF 0.743 to 0.804 V, TC at most 17.5 ppm/C, line at most 0.99 mV/V, PSRR at least 39.0 dB and
-start-up at most 79.7 us (sf_cold), extracted (doc/crossings.md).
+VREF 0.744 to 0.804 V, TC at most 18.5 ppm/C (ff_hot_low), line at most 1.04 mV/V (fs_hot),
+largest local slope at most 1.39 mV/V (fs_hot), the knee at most 1.540 V (ff_hot_rc_high,
+-20 C), PSRR at least 38.4 dB (sf_hot) and start-up at most 77.4 us (sf_cold), extracted
+(`signoff run signoff/lasvor_crossings.toml`; doc/crossings.md).
 
 ## Typical curves
 
@@ -87,7 +93,7 @@ plots`) from that run's raw files and, for the model's histograms, from `make mo
 
 ![VREF over temperature: three corners at code 4, and the eight codes at tt](vref_vs_temp.png)
 
-![VREF over VDD at -20 and 85 C, three corners](vref_vs_vdd.png)
+![VREF over VDD from 1.40 V at -20 and 85 C, three corners, the specified range 1.62 to 1.98 V shaded, each curve's endpoint slope over that range and its knee in its label (line bench)](vref_vs_vdd.png)
 
 ![PSRR over frequency, 1.8 V, three corners](psrr.png)
 
@@ -96,6 +102,43 @@ plots`) from that run's raw files and, for the model's histograms, from `make mo
 ![Output noise density, .noise (an estimate), three corners](noise.png)
 
 ![VREF at 27 C and the trimmed TC over the mismatch seeds, with the model's 10,000 dies](mismatch.png)
+
+## Minimum supply
+
+The minimum supply is the knee of VREF against VDD (LASVOR architecture, section 10): the lowest
+VDD from which the local slope of VREF(VDD) stays within 2 mV/V up to 1.98 V. The line bench
+sweeps the source from 1.40 V in 10 mV steps, behind its 10 ohm, at code 4, and prints it as
+vdd_knee_v, interpolated between the steps; 1.40 means that the slope holds down to the
+sweep's floor, so there is no knee. The rows vdd_knee (corners) and vdd_knee_crossings ask at
+most 1.56 V at both temperature ends; both are met. Extracted, from `signoff run
+signoff/lasvor.toml` (corners) and `signoff run signoff/lasvor_crossings.toml` (crossings); as
+the bench sweeps the supply, a die at -20 or 85 C is set by its process and passives alone, so
+sf_cold and sf_hot read alike, as do fs_cold and fs_hot, and tt reads the same in both runs.
+
+| corner or crossing | process | passives | knee at -20 C | knee at 85 C |
+|---|---|---|---|---|
+| tt | tt | nominal | 1.530 V | 1.406 V |
+| ss_cold | ss | high | 1.529 V | 1.435 V |
+| ff_hot | ff | low | 1.528 V | 1.40 (none) |
+| sf_cold, sf_hot | sf | nominal | 1.501 V | 1.40 (none) |
+| fs_cold, fs_hot | fs | nominal | 1.536 V | 1.512 V |
+| ff_hot_low | ff | nominal | 1.534 V | 1.40 (none) |
+| ss_cold_rc_low | ss | low | 1.514 V | 1.455 V |
+| ff_hot_rc_high | ff | high | 1.540 V | 1.40 (none) |
+
+On the schematic the knee reads 1.516, 1.513 and 1.516 V at -20 C and 1.421, 1.445 and 1.40
+(none) at 85 C at tt, ss_cold and ff_hot (`signoff sim signoff/lasvor.toml line --schematic`),
+and at most 1.529 V at the crossings (`signoff sim signoff/lasvor_crossings.toml line
+--schematic`; doc/crossings.md gives each crossing with A - G and the VSD of MPa and MPb).
+
+Below the knee at -20 C, VREF rises as VDD falls: G sits highest there, MPb's VSD at 1.50 V is
+only 0.30 to 0.36 V, and its output conductance, which rises steeply as the VSD shrinks, pulls
+Ia/Ib off. At 1.40 V VREF stands 1.3 to 1.8 mV above its value at 1.62 V at the corners (0.8
+to 2.3 mV at the crossings), with a local slope of -15 to -54 mV/V; see the dashed curves in the
+plot of VREF over VDD above. At 85 C the slope keeps its sign down to 1.40 V: VREF falls slowly
+with VDD (0.30 to 0.48 mV lower at 1.40 than at 1.62 V), and the knees read at 85 C (1.406 to
+1.512 V) are where that slope passes +2 mV/V (figures read from the line bench's line.raw of
+both runs). Inside the specified range the local slope at 1.62 V, -20 C is -0.10 to +0.40 mV/V.
 
 ## Trim
 
@@ -117,18 +160,18 @@ it. The absolute value of VREF is not trimmed.
 | 7 (111) | 40 | 0.8006 | +58.1 | 71.6 |
 <!-- end of trim table -->
 
-**How to trim a die.** The slope step is about 21.7 uV/C a code at tt (the table), nearly the
+**How to trim a die.** The slope step is about 21.5 uV/C a code at tt (the table), nearly the
 same at every code.
 
 1. Set code 4. Read VREF at two temperatures T1 and T2 as far apart as the test flow allows
    (for example 27 and 85 C), each after VDD has been up for at least 1 ms.
 2. Slope s = (VREF(T2) - VREF(T1)) / (T2 - T1).
-3. Code = 4 - round(s / 21.7 uV/C), kept within 0 to 7. Write it to the trim register.
+3. Code = 4 - round(s / 21.5 uV/C), kept within 0 to 7. Write it to the trim register.
 
 A single-temperature trim is not possible: mismatch moves VREF's offset (sigma about 5.7 mV)
 and its slope independently. Over 30 mismatch seeds the best code is 4 or 5 (extracted tc_mc:
-27 and 3 dies); over the model's 10,000 dies it is 2 to 6 (600, 7,476 and 1,914 dies at codes
-3, 4 and 5, one at 2, nine at 6).
+23 and 7 dies); over the model's 10,000 dies it is 3 to 6 (186, 6,850, 2,942 and 22 dies at
+codes 3, 4, 5 and 6).
 
 ## Start-up
 
@@ -143,8 +186,8 @@ benches run each die alone in its deck: the nominal die (startup), the die at co
 VREF sits lowest above the release point (startup_code0), and a twin of each with the core's
 break pins apart for the currents inside the core (startup_probed, startup_probed_code0).
 
-- 10 us ramp: 24.8 us (ff_hot, -20 C) to 61.7 us (ss_cold, -20 C), extracted; 79.6 us at the
-  sf_cold crossing. At code 0, 23.7 to 66.7 us, and 87.2 us at the sf_cold crossing (rows
+- 10 us ramp: 22.6 us (ff_hot, -20 C) to 59.4 us (ss_cold, -20 C), extracted; 77.4 us at the
+  sf_cold crossing. At code 0, 15.9 to 63.7 us, and 84.4 us at the sf_cold crossing (rows
   startup_code0 and startup_code0_crossings). The plan's design target of 40 us is missed at
   ss_cold and at the slow crossings (signoff/pending, doc/failures.md F12, F17); the row's
   limit of 100 us is met at both codes.
@@ -154,22 +197,27 @@ break pins apart for the currents inside the core (startup_probed, startup_probe
 - Release: 72 mV below the final VREF at code 0, ss_cold, -20 C (DR5 asks at least 50 mV
   there); at ff_hot, -20 C, code 0 the release comes 15 mV below it (DR5 sets no rule there).
 - The injector after release: MNI's drain current, averaged over the last 50 us of the run,
-  is at most 0.0042% of I5 at code 4 and 0.0059% at code 0 at the corners, and 0.0066% at the
-  crossings, both ramps (rows startup_injector_final and startup_injector_final_code0, at
-  most 1%; DR24).
+  is at most 0.0042% of I5 at code 4 and 0.0058% at code 0 at the corners, and 0.0048% and
+  0.0066% at the crossings (sf_hot), both ramps (rows startup_injector_final and
+  startup_injector_final_code0, at most 1%; DR24).
 
 ## Supply rejection and ripple
 
 The loops give little gain at 100 kHz: the gate line PG follows VDD through its bypass (PG's
-capacitance to ground 10.66 fF, extracted, against CB, about 3.6 pF of MIM to VDD), and the
-output capacitor works against 1/gm of MN6. PSRR is 61 to 64 dB up to about 1 kHz, falls to
-38.9 to 39.9 dB at 100 kHz and has its least, 35.6 to 37.7 dB, near 250 kHz (extracted, psrr
-bench). The schematic reads 42.5 dB at 100 kHz at ff_hot: the extraction adds about 36 fF from
-VDD and 24 fF from PG to VREF, which costs the plan's 40 dB design target at every corner
-(signoff/pending).
+capacitance to ground 10.88 fF, extracted, `make pg-cap`, against CB, about 3.6 pF of MIM to
+VDD), and the output capacitor works against 1/gm of MN6. PSRR is 59.7 to 61.5 dB up to
+1 kHz, falls to 38.3 to 39.3 dB at 100 kHz and has its least, 35.6 to 37.8 dB, between 224 and
+316 kHz (extracted, psrr bench). The schematic reads 41.7 dB at 100 kHz at ff_hot: the
+extraction adds about 36 fF from VDD and 24 fF from PG to VREF, which costs the plan's 40 dB
+design target at every corner (signoff/pending).
 
 **Ripple from logic on the same rail** (`make ripple`, record build/ripple/CORNER/ripple.txt).
-The aggressor is ripple_lfsr, 32 sky130_fd_sc_hd flops toggling as an LFSR (logic/), taken
+The figures of this part come from the design before the headroom change (MN1/MN2
+nfet_01v8_lvt W 16 L 8, MN5 nfet_01v8 W 4 L 2; doc/failures.md F21): the three runs named under
+the table were made on that tree and are not repeated on this one, since one corner takes about
+30 minutes of one ngspice thread. On this tree the psrr bench reads about 0.6 dB less at
+100 kHz than on that one at each corner; the ripple's rejection has not been run again. The
+aggressor is ripple_lfsr, 32 sky130_fd_sc_hd flops toggling as an LFSR (logic/), taken
 through the stock OpenROAD flow on sky130hd (`make flow`) and simulated at transistor level from
 the kit's cell netlists, with each routed net's capacitance from its SPEF lumped to ground. It
 draws its current from LASVOR's rail while LASVOR, as extracted, runs at the nominal code with
@@ -211,31 +259,31 @@ which is set at 100 kHz.
 
 ## Noise
 
-Output noise at 1 kHz is 0.664 (tt), 0.643 (ss_cold) and 0.698 uV/rtHz (ff_hot), within the
+Output noise at 1 kHz is 0.624 (tt), 0.606 (ss_cold) and 0.654 uV/rtHz (ff_hot), within the
 stretch row of 1 uV/rtHz and the plan's design target of 0.9 (extracted, noise bench, .noise:
 an estimate, as ngspice has no noise in transient). The density is flicker noise below a few
-kHz: 13 uV/rtHz at 1 Hz, 4.0 at 10 Hz, 1.4 at 100 Hz, over a white floor of about 0.5 uV/rtHz
-at 10 kHz (tt). The shares of the power at 1 kHz, tt: MN6 30.5%, MN1/MN2 24.7%, MPa/MPb 15.9%,
-MN4/MN4b 13.3%, Q2/Q3 9.5%, MP1/MPc/MP4 5.9% (the noise bench's post script). The model's
-estimate, from .noise of the device replicas and the held core at their operating points
-combined through the equations' gains, is 0.659 / 0.634 / 0.695 uV/rtHz at tt / ss_cold /
-ff_hot (bench model, extracted run; `make model`, build/model/report.txt).
+kHz: 11.9 uV/rtHz at 1 Hz, 3.8 at 10 Hz, 1.3 at 100 Hz, over a white floor of about 0.45
+uV/rtHz at 10 kHz (tt). The shares of the power at 1 kHz, tt: MN6 34.5%, MN1/MN2 19.0%,
+MN4/MN4b 15.0%, MPa/MPb 14.1%, Q2/Q3 10.7%, MP1/MPc/MP4 6.7% (the noise bench's post script).
+The model's estimate, from .noise of the device replicas and the held core at their operating
+points combined through the equations' gains, is 0.620 / 0.599 / 0.653 uV/rtHz at tt / ss_cold
+/ ff_hot (bench model; `make model`, build/model/report.txt).
 
 The noise bench also integrates .noise over two bands (onoise_total, 50 points a decade; an
 estimate like the density):
 
 | band | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ECG band, 0.5 to 150 Hz | 31.0 uV rms | 31.0 uV rms | 31.3 uV rms |
-| 0.1 to 10 Hz | 28.4 uV rms | 28.4 uV rms | 28.7 uV rms |
+| ECG band, 0.5 to 150 Hz | 29.0 uV rms | 29.0 uV rms | 29.3 uV rms |
+| 0.1 to 10 Hz | 25.8 uV rms | 25.9 uV rms | 26.1 uV rms |
 
 **What a 12-bit ADC sees.** An ADC that takes VREF as its reference converts Vin/VREF, so
-VREF's noise enters as a gain error of Vin/VREF times that noise: at a full-scale input, 31 uV
-rms against one LSB of 0.774 V / 4096 = 189 uV is 0.16 LSB rms, about 1 LSB peak to peak over
-the ECG band (6.6 sigma), and 40 ppm of full scale; at a tenth of full scale, a typical ECG
+VREF's noise enters as a gain error of Vin/VREF times that noise: at a full-scale input, 29 uV
+rms against one LSB of 0.774 V / 4096 = 189 uV is 0.15 LSB rms, about 1 LSB peak to peak over
+the ECG band (6.6 sigma), and 37 ppm of full scale; at a tenth of full scale, a typical ECG
 amplitude after the front end, it is a tenth of that. The ADC's own quantisation noise
-(LSB / sqrt 12 = 0.29 LSB rms) is larger. The 0.1 to 10 Hz part, 28 uV rms, appears as slow
-wander of the conversion gain (37 ppm rms), under the ECG's baseline wander; a ratiometric
+(LSB / sqrt 12 = 0.29 LSB rms) is larger. The 0.1 to 10 Hz part, 26 uV rms, appears as slow
+wander of the conversion gain (33 ppm rms), under the ECG's baseline wander; a ratiometric
 front end that derives its input range from the same VREF cancels it.
 
 ## Mismatch and yield
@@ -245,11 +293,11 @@ is trimmed. Three records, all at tt, 1.8 V:
 
 | figure | tc_mc, 30 fixed seeds, extracted | tc_mc, 30 seeds, schematic | model, 10,000 dies |
 |---|---|---|---|
-| VREF at 27 C, code 4 | 0.765 to 0.784 V, sigma 5.7 mV | 0.759 to 0.785 V, sigma 5.8 mV | mean 0.7734 V, sigma 5.4 mV, 0.754 to 0.794 V |
-| box TC at code 4 | 11.2 to 32.3 ppm/C | 12.5 to 29.3 ppm/C | median 17.4, 99th percentile 33.7 ppm/C |
-| box TC at the best code | 11.2 to 21.2 ppm/C, median 16.1 | 10.7 to 21.0 ppm/C, median 16.0 | median 16.6, 99th percentile 21.2, largest 22.6 ppm/C |
-| best code | 4, 5: 27, 3 dies | 3, 4, 5: 5, 24, 1 dies | 3, 4, 5: 600, 7,476, 1,914 dies; 2: one; 6: nine |
-| Ia/Ib | sigma 0.90% (schematic leaves beside each die) | sigma 0.70% | from the mirror units' sigma |
+| VREF at 27 C, code 4 | 0.763 to 0.786 V, sigma 5.7 mV | 0.760 to 0.786 V, sigma 5.7 mV | mean 0.7738 V, sigma 5.3 mV, 0.755 to 0.794 V |
+| box TC at code 4 | 10.9 to 28.3 ppm/C | 11.3 to 25.2 ppm/C | median 17.8, 99th percentile 34.9 ppm/C |
+| box TC at the best code | 10.9 to 20.4 ppm/C, median 17.4 | 11.3 to 21.8 ppm/C, median 15.3 | median 16.3, 99th percentile 20.6, largest 21.6 ppm/C |
+| best code | 4, 5: 23, 7 dies | 3, 4, 5: 1, 25, 4 dies | 3, 4, 5, 6: 186, 6,850, 2,942, 22 dies |
+| Ia/Ib | sigma 0.75% (schematic leaves beside each die) | sigma 0.71% | from the mirror units' sigma |
 | yield, tc row (80 ppm/C after trim) | 30 of 30 | 30 of 30 | 1.0000 |
 | yield, vref_typical (0.74 to 0.86 V at code 4) | 30 of 30 | 30 of 30 | 1.0000 |
 
@@ -257,7 +305,7 @@ The extracted and schematic records are the tc_mc bench (`signoff run signoff/la
 schematic one `signoff sim signoff/lasvor.toml tc_mc --schematic`). The model's record is
 build/model/yield.txt, made by `make model` (`python3 -m model --dies 10000 --seed 1`): each die
 draws the mismatch of MN6 (VGS sigma 0.48 mV), MN4 (current sigma 0.18%), every mirror unit of
-MP4, MPc, MPa and MPb (current sigma 2.19% a unit), MN1/MN2 (VGS sigma 0.55 mV each) and the
+MP4, MPc, MPa and MPb (current sigma 2.19% a unit), MN1/MN2 (VGS sigma 0.57 mV each) and the
 PNPs (VEB sigma 0.07 mV), sigmas from 100 separate instances of each replica under the kit's
 mismatch in the model bench at tt; VREF(T) of each die is solved at the eight codes and the die
 takes the code of least box TC, as the tc bench does. No die of 10,000 leaves 0.74 to
@@ -274,21 +322,31 @@ lasvor_core holds, from the bottom: one interdigitated PMOS mirror row of 104 un
 on the row's centre, dummies at both ends), which sets the cell's width; its routing channel;
 and, under the MIM slots, the MN4/MN4b/MN6 stacks (W 2 L 8 fingers, common-centroid in one
 column), the 5 x 5 PNP array (Q2 in the centre, the eight Q3 around it, a ring of dummies),
-MN1/MN2 (W 4 L 8 fingers in the order MN2 | MN1 | MN2, each device in its own p-well in deep
-n-well), MN5 and MN5L. Over the PNP array lie only lasvor_out's plates (bottom plate VSS): the
+MN1/MN2 (ten W 4 L 3 fingers each in the order MN2 | MN1 | MN2, MN1's ten in the middle and
+MN2's as two halves of five, each device in its own p-well in deep n-well), MN5 (two W 9 L 2
+fingers) and MN5L. Over the PNP array lie only lasvor_out's plates (bottom plate VSS): the
 bypass CB (bottom plate VDD) sits in the left column, and the gaps between the four output
 plates over the array cross at Q2's centre, so that opposite units of the centroid see the same
 metal (LASVOR design review, third round, DR23). CA's five 10 x 10 units stand in a column at
 the right edge. No MIM lies over the mirror row or PG's route; PG's capacitance to ground is
-10.66 fF (budget 50 fF; `make pg-cap`). DRC is clean in the kit's KLayout deck and in Magic's
+10.88 fF (budget 50 fF; `make pg-cap`). DRC is clean in the kit's KLayout deck and in Magic's
 full rules, and each of the four cells matches its schematic in LVS (`signoff run
-signoff/lasvor_layout.toml`, SIGNOFF PASS, vref_drawn 0.758 to 0.791 V).
+signoff/lasvor_layout.toml`, SIGNOFF PASS, vref_drawn 0.759 to 0.791 V).
 
 ## What is not met
 
-Listed in signoff/pending, which CI prints; both are design targets of the plan, not rows of
-the specification:
+Listed in signoff/pending, which CI prints; all four are design targets of the plan (LASVOR
+architecture, sections 5 and 10), not rows of the specification, whose limits are met:
 
-- Start-up within 40 us: 61.7 us at ss_cold, 79.7 us at the sf_cold crossing (extracted; the
-  row's limit of 100 us is met; doc/failures.md F12).
-- PSRR of 40 dB at 100 kHz: 38.9 dB at ff_hot (extracted; the row's limit of 26 dB is met).
+- Start-up within 40 us: 59.4 us at ss_cold, 77.4 us at the sf_cold crossing, 63.7 and 84.4 us
+  at code 0 (extracted; the row's limit of 100 us is met; doc/failures.md F12, F17).
+- PSRR of 40 dB at 100 kHz: 38.3 dB at ff_hot, 38.4 dB at the sf_hot crossing (extracted; the
+  row's limit of 26 dB is met; 41.7 dB on the schematic at ff_hot).
+- Line regulation of 1 mV/V between the ends of the supply range: at 85 C it reads 1.006 mV/V
+  at ss_cold and, at the crossings' dies, 1.015 (sf), 1.020 (ss_cold_rc_low) and 1.042 mV/V
+  (fs), over the target at those four points (extracted, line bench; the row's limit of 4 mV/V
+  is met, 0.69 to 1.01 mV/V at the corners). It is the cost of the headroom change that moved
+  the knee: the L 3 pair of MN1/MN2 reads about 0.12 mV/V more at 85 C (doc/failures.md F21).
+- L3's DC return ratio of 20 dB: 18.8 dB at ss_cold and 12.1 dB at the sf_cold crossing
+  (stability bench, tdc_l3_db, extracted); L3's phase margin, which the row judges, is 66.0 deg
+  or more at the corners and 65.2 deg or more at the crossings (doc/failures.md F23).
