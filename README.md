@@ -4,20 +4,23 @@ LASVOR is a resistorless, op-amp-free voltage reference for the always-on domain
 ECG chip, on SKY130. Its output VREF is the zero-kelvin extrapolated threshold of the kit's
 nfet_01v8 (0.774 V at the nominal trim code, tt, extracted layout), flat over -20 to 85 C, from
 a 1.8 V rail (1.62 to 1.98 V) shared with logic, so supply rejection sets every choice. It
-draws 4.23 uA (tt, iq bench, extracted). It is the saturated-MOS reference of Zhou, Deng, Ma
+draws 4.24 uA (tt, iq bench, extracted). It is the saturated-MOS reference of Zhou, Deng, Ma
 and Huang (*A novel voltage reference without the operational amplifier and resistors*,
 section II) carried over to 1.8 V devices and vertical PNPs.
 
 Status: the whole reference is drawn (layout/lasvor.tcl, 0.0128 mm2) and every row of the
 specification, the noise stretch row included, is met on the drawn cells' extraction at the
 three locked corners and at the crossings, the model's agreement included: output noise at
-1 kHz 0.64 to 0.70 uV/rtHz (extracted) in 0.0128 mm2 (`make layout`'s AREA line; the area may
-grow to 0.013 mm2 for the noise row, LASVOR design review, third round, DR22). The
-error-and-noise model (model/, `make model`), the ripple aggressor's logic with its OpenROAD
-flow (logic/, `make logic`, `make flow`) and `make ripple` are built. signoff/pending lists what
-is still missed: three design targets of the plan, start-up within 40 us, PSRR of 40 dB at
-100 kHz and L3's DC return ratio of 20 dB, and the knee of VREF against VDD, which is not built
-yet. The datasheet, doc/datasheet.md, is the user guide.
+1 kHz 0.61 to 0.65 uV/rtHz (extracted) in 0.0128 mm2 (`make layout`'s AREA line; the area may
+grow to 0.013 mm2 for the noise row, LASVOR design review, third round, DR22). The knee of VREF
+against VDD, the minimum supply, is at most 1.530 V at the corners and 1.540 V at the
+crossings (rows vdd_knee and vdd_knee_crossings, at most 1.56 V; LASVOR architecture, section
+10). The error-and-noise model (model/, `make model`), the ripple aggressor's logic with its
+OpenROAD flow (logic/, `make logic`, `make flow`) and `make ripple` are built. signoff/pending
+lists what is still missed: four design targets of the plan, start-up within 40 us, PSRR of
+40 dB at 100 kHz, L3's DC return ratio of 20 dB and line regulation of 1 mV/V, which the
+headroom change for the knee now misses at 85 C. The datasheet, doc/datasheet.md, is the user
+guide.
 
 ## Block diagram
 
@@ -64,19 +67,19 @@ routed aggressor).
 | row (locked limit) | worst corner | range | schematic, range | run; source | status |
 |---|---|---|---|---|---|
 | vref_typical (0.74 to 0.86 V) | 0.774 V, tt |  | 0.773 | vref bench; extracted | met |
-| vref_corners (0.70 to 0.90 V) | 0.758 V, ff_hot | 0.758 to 0.791 | 0.758 to 0.790 | vref bench; extracted | met; crossings 0.743 to 0.804 |
-| tc, best of eight codes (80 ppm/C, E) | 15.7 ppm/C, ss_cold | 14.9 to 15.7; best code 4 everywhere | 13.6 to 14.6 | tc bench; extracted | met; crossings at most 17.5 |
-| line_regulation, -20 and 85 C (4 mV/V, E) | 0.90 mV/V, ss_cold 85 C | 0.21 to 0.90 | 0.24 to 0.87 | line bench; extracted | met; crossings at most 0.99 |
-| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 38.9 dB, ff_hot | 38.9 to 39.9 | 42.5 to 43.4 | psrr bench; extracted | met; crossings at least 39.0 |
-| supply_current, tt (12 uA) | 4.23 uA |  | 4.20 | iq bench; extracted | met |
-| startup, 10 us and 1 ms ramps (100 us, E) | 61.7 us, ss_cold -20 C, 10 us | 0 to 61.7 | 0 to 56.5 | startup bench; extracted | met; crossings at most 79.6 (sf_cold); code 0 at most 66.7, 87.2 at sf_cold (startup_code0) |
-| process_tracking, ss and ff (0.8 to 1.2) | 0.990 | 0.990 | 0.999 | tracking bench; extracted | met |
-| loop1_phase_margin (45 deg) | 101.4 deg, ff_hot | 101.4 to 110.1 | 98.1 to 106.9 | stability bench; extracted | met |
-| loop2_phase_margin (45 deg) | 122.2 deg, ss_cold | 122.2 to 122.7 | 120.5 to 122.7 | stability bench; extracted | met |
-| loop3_phase_margin (45 deg) | 63.5 deg, ss_cold | 63.5 to 63.8; +19 to +22 dB at DC | 62.7 to 63.0 | stability bench; extracted | met; crossings at least 62.2 |
-| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.108 mV, ff_hot | 0.106 to 0.108 |  | model bench; the model against the extracted top cell | met |
-| noise_1k, stretch (1 uV/rtHz) | 0.698 uV/rtHz, ff_hot (.noise, an estimate) | 0.643 to 0.698; 31.0 to 31.3 uV rms over 0.5 to 150 Hz | 0.644 to 0.698 | noise bench; extracted | met (stretch), in 0.0128 mm2 |
-| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 32.3 ppm/C | 11.2 to 32.3 | 12.5 to 29.3 | tc_mc bench; extracted | met |
+| vref_corners (0.70 to 0.90 V) | 0.759 V, ff_hot | 0.759 to 0.791 | 0.758 to 0.790 | vref bench; extracted | met; crossings 0.744 to 0.804 |
+| tc, best of eight codes (80 ppm/C, E) | 17.9 ppm/C, ff_hot | 16.6 to 17.9; best code 4 everywhere | 14.2 to 15.2 | tc bench; extracted | met; crossings at most 18.5 |
+| line_regulation, -20 and 85 C (4 mV/V, E) | 1.01 mV/V, ss_cold 85 C | 0.69 to 1.01 | 0.68 to 0.97 | line bench; extracted | met; crossings at most 1.04; over the 1 mV/V design target at four points at 85 C (signoff/pending) |
+| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 38.3 dB, ff_hot | 38.3 to 39.3 | 41.7 to 42.6 | psrr bench; extracted | met; crossings at least 38.4 |
+| supply_current, tt (12 uA) | 4.24 uA |  | 4.21 | iq bench; extracted | met |
+| startup, 10 us and 1 ms ramps (100 us, E) | 59.4 us, ss_cold -20 C, 10 us | 0 to 59.4 | 0 to 54.5 | startup bench; extracted | met; crossings at most 77.4 (sf_cold); code 0 at most 63.7, 84.4 at sf_cold (startup_code0) |
+| process_tracking, ss and ff (0.8 to 1.2) | 0.983 | 0.983 to 0.984 | 0.988 to 0.989 | tracking bench; extracted | met |
+| loop1_phase_margin (45 deg) | 104.5 deg, ff_hot | 104.5 to 111.7 | 102.3 to 109.4 | stability bench; extracted | met |
+| loop2_phase_margin (45 deg) | 123.5 deg, ss_cold | 123.5 to 125.6 | 122.7 to 126.1 | stability bench; extracted | met |
+| loop3_phase_margin (45 deg) | 66.0 deg, ss_cold | 66.0 to 66.9; +18.8 to +21.6 dB at DC, unity 150 to 156 kHz | 65.7 to 66.7 | stability bench; extracted | met; crossings at least 65.2 |
+| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.108 mV, tt | 0.106 to 0.108 |  | model bench; the model against the extracted top cell | met |
+| noise_1k, stretch (1 uV/rtHz) | 0.654 uV/rtHz, ff_hot (.noise, an estimate) | 0.606 to 0.654; 29.0 to 29.3 uV rms over 0.5 to 150 Hz | 0.606 to 0.654 | noise bench; extracted | met (stretch), in 0.0128 mm2 |
+| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 28.3 ppm/C | 10.9 to 28.3 | 11.3 to 25.2 | tc_mc bench; extracted | met |
 | logic_bench, failures (0) | 0 |  |  | logic_bench bench; RTL in Icarus | met |
 | logic_reset, unknown outputs (0) | 0 |  |  | logic_reset bench; RTL in Icarus | met |
 | logic_route, violations after detailed routing (0) | 0 |  |  | flow bench; routed layout | met |
@@ -84,39 +87,46 @@ routed aggressor).
 | logic_hold_slack, slow and fast, 5% derate (0 ns) | 0.167 ns, fast | 0.617 (slow), 0.167 (fast) |  | flow bench; routed netlist with its SPEF | met |
 
 The model (`make model`, fitted at each corner to block runs of the drawn cells) predicts the
-extracted box TC at code 4 within 0.1 ppm/C (14.9 / 15.7 / 15.4 against 14.9 / 15.7 / 15.5
-ppm/C), PSRR at 100 kHz within 0.3 dB and the noise at 1 kHz within 1.4% of the top cell in the
-same runs; its 10,000-die mismatch record gives a yield of 1.0000 on the tc row and on
-vref_typical (VREF sigma 5.4 mV; doc/datasheet.md, "Mismatch and yield").
+extracted box TC at code 4 within 0.1 ppm/C (17.0 / 16.6 / 17.8 against 17.0 / 16.6 / 17.9
+ppm/C at tt / ss_cold / ff_hot), PSRR at 100 kHz within 0.4 dB and the noise at 1 kHz within
+1.2% of the top cell in the same runs; its 10,000-die mismatch record gives a yield of 1.0000
+on the tc row and on vref_typical (VREF sigma 5.3 mV; doc/datasheet.md, "Mismatch and
+yield").
 
 The project's own rows in signoff/lasvor.toml, from the plan's budgets (LASVOR architecture,
-sections 5 and 9): VREF's start-up peak at most 10% (extracted: at most 1.7% at code 4 and
-5.3% at code 0, ff_hot, -20 C, 10 us ramp), the start-up row's 100 us held at code 0 too
-(extracted: at most 66.7 us, ss_cold, -20 C), the largest local slope of line regulation at
-most 2 mV/V (extracted: at most 1.63 mV/V) and the injector's final current at most 1% of I5
-(extracted: at most 0.0042% at code 4 and 0.0059% at code 0). Each die of the start-up runs
+sections 5, 9 and 10): VREF's start-up peak at most 10% (extracted: at most 1.7% at code 4
+and 5.3% at code 0, ff_hot, -20 C, 10 us ramp), the start-up row's 100 us held at code 0 too
+(extracted: at most 63.7 us, ss_cold, -20 C), the largest local slope of line regulation at
+most 2 mV/V (extracted: at most 1.22 mV/V), the injector's final current at most 1% of I5
+(extracted: at most 0.0042% at code 4 and 0.0058% at code 0) and the knee of VREF(VDD) at most
+1.56 V at both temperature ends (vdd_knee; extracted: at most 1.530 V, tt, -20 C; the
+datasheet's "Minimum supply" gives it at each corner and crossing). Each die of the start-up runs
 alone in its deck: startup (the nominal die), startup_code0, and the probed twins
 startup_probed and startup_probed_code0 (doc/failures.md F20).
 
 The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC
 errors (the kit's KLayout deck and Magic's full rules) and an LVS match in each of the four
-cells, vref_drawn 0.758 to 0.791 V; PG's capacitance to ground 10.66 fF (budget 50 fF) and the
+cells, vref_drawn 0.759 to 0.791 V; PG's capacitance to ground 10.88 fF (budget 50 fF) and the
 area 0.0128 mm2 (`make pg-cap`; `make layout`'s AREA line 12,844 um2), within the 0.013 mm2 that
 the noise row may take (DR22), against the published design's 0.012 mm2. Under mismatch
-(tc_mc, 30 seeds, extracted) VREF spans 0.765 to 0.784 V (sigma 5.7 mV; the absolute value is
+(tc_mc, 30 seeds, extracted) VREF spans 0.763 to 0.786 V (sigma 5.7 mV; the absolute value is
 untrimmed) and the best code of a die is 4 or 5.
 
 `make ripple` (the routed aggressor, 32 flops at 1 MHz at transistor level, on LASVOR's rail
-behind 2 ohm and 5 nH with 91 pF of on-chip MIM decoupling; LASVOR extracted): the rail rings by
-6.0 to 12.2 mV peak, VREF by 0.071 to 0.144 mV peak, and the rejection at the clock's first five
-harmonics is 37.7 to 39.8 dB at tt, ss_cold and ff_hot (one run a corner in a clean clone,
-build/ripple/CORNER/ripple.txt; doc/datasheet.md, "Supply rejection and ripple").
+behind 2 ohm and 5 nH with 91 pF of on-chip MIM decoupling; LASVOR extracted), on the design
+before the headroom change (MN1/MN2 W 16 L 8, MN5 W 4 L 2), not run again on this tree (about
+30 minutes a corner): the rail rings by 6.0 to 12.2 mV peak, VREF by 0.071 to 0.144 mV peak,
+and the rejection at the clock's first five harmonics is 37.7 to 39.8 dB at tt, ss_cold and
+ff_hot (one run a corner in a clean clone, build/ripple/CORNER/ripple.txt; doc/datasheet.md,
+"Supply rejection and ripple").
 
 Design targets of the plan not met (extracted; listed in signoff/pending): start-up within
-40 us (61.7 us at ss_cold, 79.6 us at sf_cold) and PSRR of 40 dB at 100 kHz (38.9 dB at
-ff_hot, 42.5 dB on the schematic). Line regulation is now within its 1 mV/V design target
-between the ends (at most 0.90 mV/V, 0.99 at the fs_hot crossing), and the noise within its
-0.9 uV/rtHz.
+40 us (59.4 us at ss_cold, 77.4 us at sf_cold), PSRR of 40 dB at 100 kHz (38.3 dB at ff_hot,
+41.7 dB on the schematic), L3's DC return ratio of 20 dB (18.8 dB at ss_cold, 12.1 dB at the
+sf_cold crossing; doc/failures.md F23) and line regulation of 1 mV/V between the ends: at 85 C
+it reads 1.006 mV/V at ss_cold and 1.015, 1.020 and 1.042 mV/V at the sf, ss_cold_rc_low and fs
+crossings, the cost of the headroom change for the knee (doc/failures.md F21; the row's 4 mV/V
+is met). The noise is within its 0.9 uV/rtHz design target.
 
 ## Commands
 
@@ -175,7 +185,10 @@ configuration of its name.
 minutes: make test 500 s, of which signoff/lasvor.toml's spec 182 s and its six faults 162 s,
 signoff/lasvor_crossings.toml's spec 137 s and signoff/lasvor_layout.toml about 20 s (signoff's
 report, build/signoff/NAME/report.json). The start-up benches run one die a deck (doc/failures.md
-F20); before that the run took 4,095 s.
+F20); before that the run took 4,095 s. That clean-clone run was made on the tree before the
+headroom change (doc/failures.md F21) and has not been repeated; on this tree `signoff run
+signoff/lasvor.toml` took 300 s for its spec and 170 s for its six faults on 6 cores, and
+`signoff run signoff/lasvor_crossings.toml` 213 s for its spec on 7 cores (signoff's reports).
 
 ## Layout of the project
 
