@@ -30,21 +30,21 @@ section 5 is at stake, *stretch* for a stretch row.
      - breaks at d3f (L1), mn5d (L2), b3 (L3, DR11); MPc carries 87.5% of I4
      - stability bench: sign of T at 1 Hz, DC return ratio, unity frequency, margin per loop;
        a positive remainder prints -180
-     - met: sign +1 for L1 to L3 at every corner; L1 101.4 to 110.1 deg, L2 122.2 to 122.7 deg
+     - met: sign +1 for L1 to L3 at every corner; L1 104.5 to 111.7 deg, L2 123.5 to 125.6 deg
    * - DR2
      - line regulation from the drift of m and Ia/Ib
      - binding
      - mirror unit W 1 L 16; A held on G's level (DR18)
      - line bench at -20 and 85 C: m and Ia/Ib at both ends and their drift, dVREF/dVDD
-     - met: 0.21 to 0.90 mV/V (limit 4, design 1); m drifts 0.07 to 0.08%, Ia/Ib at most
-       0.074% (budget 0.1% each)
+     - met: 0.69 to 1.01 mV/V (limit 4; the design target of 1 is missed at 85 C, 1.006 at
+       ss_cold, DR30); m drifts 0.06 to 0.07%, Ia/Ib at most 0.038% (budget 0.1% each)
    * - DR3
      - tracking read on a device of another width
      - binding
      - MN4, MN4b, MN6 from one finger (W 2 L 8, stacked alike); threshold on that finger at
        reltol 1e-6
      - tracking bench, with the 10 um device's reading beside it
-     - met: 0.990 (ss and ff) on the finger; 1.10 on the 10 um device
+     - met: 0.983 and 0.984 (ss and ff) on the finger; 1.10 and 1.09 on the 10 um device
    * - DR4
      - start-up timed from the loaded rail; a core stuck off reads settled
      - binding
@@ -52,7 +52,7 @@ section 5 is at stake, *stretch* for a stretch row.
        window
      - startup bench (the nominal die alone in its deck); the planted fault (the kick's gates
        on VDD, schematic and layout) must fail it
-     - met: at most 61.7 us (ss_cold, -20 C; row 100 us), 79.6 us at the sf_cold crossing;
+     - met: at most 59.4 us (ss_cold, -20 C; row 100 us), 77.4 us at the sf_cold crossing;
        fault startup_dead_startup caught (9999 us)
    * - DR5
      - release below VTH, slow climb in weak inversion
@@ -74,15 +74,15 @@ section 5 is at stake, *stretch* for a stretch row.
      - binding
      - bypass CB 3.6 pF on VDD; PG's capacitance to ground small (DR21)
      - psrr bench (pg_track_100k); stability bench at every corner
-     - met: PSRR 38.9 to 39.9 dB (limit 26; the design target of 40 dB is missed, 38.9 at
-       ff_hot, and listed), PG follows VDD to 0.997; the run without the bypass is not made
+     - met: PSRR 38.3 to 39.3 dB (limit 26; the design target of 40 dB is missed, 38.3 at
+       ff_hot, and listed), PG follows VDD to 0.996; the run without the bypass is not made
    * - DR8
      - Ia/Ib missing from the mismatch and noise budgets
      - stretch
      - MPa/MPb matched and sized as m
      - tc_mc: Ia/Ib on a leaf die over 30 seeds (schematic); noise bench shares
-     - shown: Ia/Ib sigma 0.90% over 30 seeds (tc_mc in the extracted run, read on the
-       schematic leaves beside each die); MPa/MPb 16% of the noise power
+     - shown: Ia/Ib sigma 0.75% over 30 seeds (tc_mc in the extracted run, read on the
+       schematic leaves beside each die); MPa/MPb 14% of the noise power at tt
    * - DR9
      - zero-TC VREF above the vref_typical window
      - binding
@@ -97,14 +97,15 @@ section 5 is at stake, *stretch* for a stretch row.
      - budget
      - LSB 2.7% of m, about 25 ppm/C
      - tc bench: the box at the best code's neighbours
-     - met: code 4 14.9 ppm/C at tt, neighbours 33.8 and 27.9; at most 15.7 at the corners
+     - met: code 4 17.0 ppm/C at tt, neighbours 37.3 and 24.3; at most 17.9 at the corners
    * - DR11
      - L3 read a positive remainder at the D3 break
      - binding
      - break at Q3's base: pin b3 of lasvor_ptat, a pin of lasvor_core joined to D3 in lasvor
      - stability bench at b3 against D3
-     - met: +1, 19.4 to 22.4 dB at DC, unity 141 to 151 kHz, 63.5 to 63.8 deg (CA five units,
-       DR25)
+     - met: +1, 18.8 to 21.6 dB at DC, unity 150 to 156 kHz, 66.0 to 66.9 deg (CA five units,
+       DR25); 65.2 deg or more at the crossings, where the DC ratio falls to 12.1 dB at sf_cold
+       (DR30)
    * - DR12
      - VREF peaked 61 to 72% above its final value on a 10 us ramp
      - budget
@@ -113,7 +114,7 @@ section 5 is at stake, *stretch* for a stretch row.
      - startup and startup_code0 benches: peak in percent, both ramps, and PG at release; rows
        startup_peak (code 4) and startup_peak_code0 of signoff/lasvor.toml
      - met: at most 1.7% at code 4 and 5.3% at code 0 (ff_hot, -20 C, 10 us ramp), 6.0% at
-       the crossings (fs_hot, code 0); start-up up to 61.7 us (79.6 us at sf_cold), over the
+       the crossings (fs_hot, code 0); start-up up to 59.4 us (77.4 us at sf_cold), over the
        plan's 40 us design target (open, listed)
    * - DR13
      - a live high code voided the trim search at fs, 85 C
@@ -140,7 +141,7 @@ section 5 is at stake, *stretch* for a stretch row.
      - three attempts within 6 uA (doc/failures.md F11, F17): the stacks' gate area, MN1/MN2's,
        and twice the PNP pair's current (DR22 to DR25)
      - noise bench with per-device shares
-     - met: 0.64 to 0.70 uV/rtHz at 4.23 uA (limit 1, design 0.9)
+     - met: 0.61 to 0.65 uV/rtHz at 4.24 uA (limit 1, design 0.9)
    * - DR17
      - (E) benches on a bench copy of the core's wiring would stay on the schematic
      - binding
@@ -155,8 +156,8 @@ section 5 is at stake, *stretch* for a stretch row.
      - the level shifter MN5L under MN5 keeps A within 0.11 V of G (doc/failures.md F9)
      - line bench: largest local slope, MPa/MPb output conductance at 1.62 V; row
        line_local_slope
-     - met: at most 1.63 mV/V at the corners, 1.64 at the crossings; MPa/MPb 4.5 to 9.5 nA/V
-       (DR25)
+     - met: at most 1.22 mV/V at the corners, 1.39 at the crossings (both at 85 C); MPa/MPb
+       8.2 to 14.0 nA/V at 1.62 V at the corners, 8.2 to 16.0 at the crossings (DR25, DR29)
    * - DR19
      - LVS of the top cell refuses ideal elements
      - binding
@@ -175,14 +176,14 @@ section 5 is at stake, *stretch* for a stretch row.
      - no MIM over the mirror row or PG's route; PG's budget 50 fF; (E) benches on the flat
        extraction of lasvor
      - ``make pg-cap`` (layout/pg_cap.py on the top's extraction); psrr bench
-     - met: PG to ground 10.66 fF (budget 50); PSRR 38.9 to 39.9 dB extracted
+     - met: PG to ground 10.88 fF (budget 50); PSRR 38.3 to 39.3 dB extracted
    * - DR22
      - area: twice Ia and Ib add 16 mirror units, and the row sets the cell's width
      - budget
      - the area levers first (attempt 2 missed, 1.09 to 1.11 uV/rtHz), then the PNP pair's current
        (attempt 3, doc/failures.md F17); the area may grow to 0.013 mm2 for the noise row
      - the AREA lines of ``make layout`` beside the noise bench (README, Results)
-     - met: 0.0128 mm2 (12,844 um2: the 104-unit row sets the width) with 0.64 to 0.70
+     - met: 0.0128 mm2 (12,844 um2: the 104-unit row sets the width) with 0.61 to 0.65
        uV/rtHz
    * - DR23
      - CB's plate (VDD) over one quadrant of the PNP array, lasvor_out's (VSS) over the rest
@@ -191,8 +192,8 @@ section 5 is at stake, *stretch* for a stretch row.
        their gaps crossing at Q2's centre (64.945, 58.8 um); a MIM-free array under one
        metal4 sheet is not drawn, since every slot is taken
      - doc/layout.png and layout/lasvor.tcl's header; psrr and tc_mc re-read
-     - met: the cover as planned; PSRR 38.9 to 39.9 dB; tc_mc VREF sigma 5.7 mV, TC at code 4
-       11.2 to 32.3 ppm/C over 30 seeds
+     - met: the cover as planned; PSRR 38.3 to 39.3 dB; tc_mc VREF sigma 5.7 mV, TC at code 4
+       10.9 to 28.3 ppm/C over 30 seeds
    * - DR24
      - the stack change moves the zero-TC point, the model's replicas and the release; MNS
        described as a unit finger of MN6
@@ -210,12 +211,15 @@ section 5 is at stake, *stretch* for a stretch row.
    * - DR25
      - twice Ia and Ib raise G against A and double L3's crossover
      - budget
-     - MN5 nfet_01v8 W 4 L 2 over MN5L nfet_01v8 W 80 L 0.5, which hold A within 0.08 V of G
-       at 1.62 V; CA five 10 x 10 units (doc/failures.md F17)
+     - MN5 nfet_01v8 over MN5L nfet_01v8 W 80 L 0.5, which hold A within 0.1 V of G at 1.62 V;
+       MN5 is now W 18 L 2 (two fingers of W 9, from W 4 L 2) with MN1/MN2 W 40 L 3 (DR27);
+       CA five 10 x 10 units (doc/failures.md F17, F21)
      - line bench at the corners and crossings (A - G, MPa/MPb output conductance at 1.62 V,
        local slope); stability bench at every corner and crossing
-     - met: A - G -0.08 to -0.01 V, local slope at most 1.64 mV/V (fs_cold); L3 63.5 to
-       63.8 deg at the corners, 62.2 deg or more at the crossings, unity 141 to 151 kHz
+     - met: A - G at 1.62 V -0.072 to -0.005 V at the corners and -0.092 to +0.018 V at the
+       crossings (both temperature ends), local slope at most 1.39 mV/V (fs, 85 C); L3 66.0 to
+       66.9 deg at the corners, 65.2 deg or more at the crossings, unity 150 to 156 kHz at the
+       corners
    * - DR27
      - line at ss, -20 C: VREF rose as VDD fell, the 2 mV/V knee at about 1.61 V extracted, so
        a colder die sat on the knee at the bottom of the supply range
@@ -239,9 +243,12 @@ section 5 is at stake, *stretch* for a stretch row.
        chatters at microvolts while VDD is under about 30 mV at 85 C (doc/failures.md F20)
      - ngspice's rusage in every start-up run's log (signoff sim of the four benches at every
        point, extracted); the stage times of `bash .ci/run` and signoff's report
-     - met for the start-up: at 85 C at most 1.54 times the time points of the same run at
-       -20 C (8,861 to 11,585 against 7,511 on the 1 ms ramps); `bash .ci/run` on a clean
-       clone 507 s on 8 cores (spec 182 s, faults 162 s, crossings 137 s), against 4,095 s
+     - met for the start-up: at 85 C at most 1.41 times the time points of the same run at
+       -20 C (8,562 to 10,561 against 7,511 on the 1 ms ramps; the benches' time_points in
+       ``signoff run signoff/lasvor.toml`` on this tree; 1.54 times before the headroom
+       change); `bash .ci/run` on a clean clone of the tree before the headroom change 507 s
+       on 8 cores (spec 182 s, faults 162 s, crossings 137 s), against 4,095 s; on this tree,
+       not a clean-clone CI run, spec 300 s and faults 170 s on 6 cores, crossings 213 s on 7
    * - DR29
      - the line bench's m read on a W 1 L 4 replica of MN6, and MPa/MPb's output conductance
        scaled for eight units where there are sixteen
@@ -249,11 +256,11 @@ section 5 is at stake, *stretch* for a stretch row.
      - the replicas (one mirror unit, MN6 whole) and the unit counts of MPa and MPb are read
        from the leaf netlists into build/netlist/line_replicas.inc by make netlist
        (model/netlist.py), as the model bench reads its own
-     - line bench at tt, 27 C (`signoff sim ... line --at temp=27`) against the model bench's
-       m at tt
-     - met: m 1.1073 at 1.62 V and 1.1079 at 1.98 V, against the model bench's 1.1079
-       (m_27c); the old replica read 0.9845. MPa and MPb 11.06 and 12.44 nA/V at 1.62 V, where
-       eight units had read 5.53 and 6.22
+     - line bench at tt, 27 C (the tt point of ``signoff run signoff/lasvor_crossings.toml``;
+       `signoff sim ... line --at temp=27` reads the same) against the model bench's m at tt
+     - met: m 1.1072 at 1.62 V and 1.1079 at 1.98 V, against the model bench's 1.1078
+       (m_27c); the old replica read 0.9845. MPa and MPb 9.86 and 10.54 nA/V at 1.62 V (11.06
+       and 12.44 before the headroom change, where eight units had read 5.53 and 6.22)
    * - DR30
      - the knee's levers: G lowered alone leaves A as the knee; the local slope budget must
        hold over 1.62 to 1.98 V only; L3's DC return ratio under 20 dB at the sf_cold
@@ -285,4 +292,5 @@ section 5 is at stake, *stretch* for a stretch row.
      - met: largest differences 0.062 us, 0.035 points, 0.00000 points and 0.36 mV; the
        fault startup_dead_startup's twelve runs end within 42 s on 6 cores (signoff sim of the
        patched copy), caught with live = 0 and startup_us = 9999; the six faults of
-       signoff/lasvor.toml took 162 s together in the clean-clone CI run
+       signoff/lasvor.toml took 162 s together in the clean-clone CI run (before the headroom
+       change) and 170 s on 6 cores in ``signoff run signoff/lasvor.toml`` on this tree
