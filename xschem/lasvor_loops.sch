@@ -15,7 +15,12 @@ falling 56 to 61 mV at -20 C and 73 to 77 mV at 85 C, so A - G holds (DR27, DR30
 MN5L: a diode of nfet_01v8 W 80 L 0.5 (8 fingers) under MN5's source: the regular threshold lifts A
 to G's level, raised by twice Ia and Ib, and the low density gives A G's slope in T.
 A = D3 + VGS(MN5L) + VGS(MN5) then follows G = D3 + VEB(Q3) + VGS(MN2) within 0.06 V from -20
-to 85 C, so MPa and MPb see equal drain voltages and Ia/Ib holds against VDD (DR18, DR25, F9, F17).} 40 -340 0 0 0.2 0.2 {}
+to 85 C, so MPa and MPb see equal drain voltages and Ia/Ib holds against VDD (DR18, DR25, F9, F17).
+MN5C: nfet_01v8_lvt W 6 L 0.5, gate on A, between MN5's drain (n5d) and the gate line: a
+self-cascode. Alone, MN5's drain on PG moved its VGS, and A with it, by -7 mV/V of VDD (DIBL at
+L 2), and MN1 turned that into 0.30 mV/V of VREF at 85 C. The lvt threshold leaves MN5 0.07 to
+0.10 V across it (the pair acts as one long device); A moves a fifth as much, -0.5 mV from 1.62 to
+1.98 V, and the 85 C line falls by about 0.2 mV/V (F24).} 40 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MN5
 W=18
 L=2
@@ -44,7 +49,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -290 0 0 {name=l1 lab=mn5d}
+C {lab_pin.sym} 20 -290 0 0 {name=l1 lab=n5d}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -200 0 0 {name=MN5C
+W=6
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -280 -230 0 0 {name=l1c lab=mn5d}
+C {lab_pin.sym} -320 -200 0 0 {name=l2c lab=a}
+C {lab_pin.sym} -280 -170 0 0 {name=l3d lab=n5d}
+C {lab_pin.sym} -280 -200 0 0 {name=l4c lab=vss}
 C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=n5s}
 C {lab_pin.sym} 220 -290 0 0 {name=l3b lab=n5s}

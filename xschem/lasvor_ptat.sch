@@ -36,15 +36,15 @@ T {MN4b: replica of MN4 (the same four stacks) under Q2's base, so that the base
 Ie/(beta+1) with beta doubling from -20 to 85 C, cancel between D2 and D3. Its triode resistance
 (about 45 kohm) also carries Q2's base-current flicker; at Ia = 0.58 uA Q2's own 1/gm nearly cancels
 it at E2, which took Q2/Q3 from 44% to 8% of the noise power (F17).} 40 -80 0 0 0.2 0.2 {}
-T {MN2: diode of the common-gate pair on Q3's emitter. nfet_01v8_lvt W 40 L 3 in weak
+T {MN2: diode of the common-gate pair on Q3's emitter. nfet_01v8_lvt W 48 L 2.45 in weak
 inversion at Ib (about 0.58 uA), body to source in its own isolated p-well (G about 0.15 V lower).
-W/L 13.3, 6.7 times the W/L 2 of W 16 L 8: G sits 60 mV lower at -20 C (77 mV at 85 C), which takes
-MPb's headroom knee from about 1.61 V to under 1.56 V (LASVOR architecture, section 10; DR27, F21).
-L 3 is the longest at which ten W 4 fingers fit the old footprint; 120 um2 of gate keeps its
-flicker and offset near those of the 128 um2 it replaces.} 440 120 0 0 0.2 0.2 {}
+Twelve W 4 fingers at a 2.74 um pitch fill the 32.9 um of the ten W 4 L 3 fingers (F21): W/L 19.6
+puts G about 8 mV lower at -20 C than W 40 L 3, which pays for MN5C's cost to the knee (F24).
+MN1's drain sees a fifth of the VDD move it saw (MN5C), so the shorter L costs little line;
+118 um2 of gate keeps the flicker and offset of the 120 um2 before.} 440 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MN2
-W=40
-L=3
+W=48
+L=2.45
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -61,10 +61,12 @@ C {lab_pin.sym} 380 200 0 0 {name=l16 lab=g}
 C {lab_pin.sym} 420 230 0 0 {name=l17 lab=e3}
 C {lab_pin.sym} 420 200 0 0 {name=l18 lab=e3}
 T {MN1: the pair's other half, gate on G, source on Q2's emitter, drain on the error node A.
-Equal to MN2 (W 40 L 3) so that E2 = E3 at Ia = Ib; its offset shifts VREF, not the slope.} 40 120 0 0 0.2 0.2 {}
+Equal to MN2 (W 48 L 2.45) so that E2 = E3 at Ia = Ib; its offset shifts VREF (about 4.8 times),
+not the slope. Its drain-voltage offset (gds/gm about 0.008 at L 3) moves with A, so A is held
+still against VDD by MN5C (F24).} 40 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MN1
-W=40
-L=3
+W=48
+L=2.45
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -402,3 +402,35 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
   the 6 uA budget, and fewer MPa/MPb units stop L1 crossing unity before 20 dB is reached. The
   budget stays listed in signoff/pending with its best figure. The phase margins, which the
   rows judge, hold at every corner and crossing.
+
+## F24. The line at 85 C rose over 0.95 mV/V with the L 3 pair (F21)
+- Seen: line bench, schematic (`signoff sim signoff/lasvor.toml line --schematic --at
+  temp=-20,85` and the same of signoff/lasvor_crossings.toml): 0.97 mV/V at 85 C at tt, ss_cold
+  and ff_hot, 1.013 at fs and 0.987 at ss_cold_rc_low, against the design's 0.95 on the
+  schematic (1 mV/V extracted less about 0.04); the knee 1.529 V at ff_hot_rc_high, -20 C.
+- Cause: MN5's drain is on PG, which follows VDD, so its DIBL at L 2 moves its VGS, and A with
+  it, by -2.5 mV from 1.62 to 1.98 V (tt, 85 C; -2.4 to -2.8 mV at every corner and end), while
+  D3, MN5L and G stay within 0.25 mV. MN1's VDS (A - E2, 0.317 to 0.314 V) falls against MN2's
+  diode (0.325 V, still), and at gds/gm 0.008 (L 3) MN1 needs 22 uV more VGS: E2 falls, and
+  VREF moves 4.8 times that, 0.107 mV, 0.30 mV/V. m's drift (0.060%, MP4 and MPc against the
+  diode MP1) gives 0.64 mV/V (0.38 mV of VREF per 0.1% of m), Ia/Ib under 0.02 (analysis decks
+  with a source in series with MN1's source and a current into VREF, tt, 85 C). At L 8, gds/gm
+  was about a third of it: the 0.12 mV/V that F21 added.
+- Attempt 1, the footprints alone: MN1/MN2 as nine W 4 L 3.36 fingers (W/L 10.7): 0.973 mV/V at
+  fs, 85 C, and the knee 1.540 V (G 6 mV higher). MN5 as one W 9 L 4 finger: A rises 40 to 60 mV
+  above G at 85 C (MPa's knee 1.58 V), and MN5L cannot bring it down within its footprint (W 160
+  would take it 38 mV).
+- Attempt 2: MN5C, nfet_01v8_lvt W 6 L 0.5 with its gate on A, between MN5's drain and the gate
+  line (a self-cascode; MN5 keeps 0.07 to 0.10 V): A moves -0.5 mV over the range, the line
+  0.80 mV/V at most at 85 C; but the knee 1.536 V at ff_hot_rc_high, -20 C: the pair's offset
+  had been lifting the cold-end slope by about 0.2 mV/V, against the knee's negative slope.
+- Fix (attempt 3): MN5C as in attempt 2, and MN1/MN2 as twelve W 4 L 2.45 fingers (2.74 um
+  pitch, the same 32.9 um), W/L 19.6: G about 8 mV lower at -20 C. Schematic, corners and
+  crossings: line at most 0.832 mV/V at 85 C (fs) and 0.580 at -20 C; the knee at most 1.518 V
+  (ff_hot_rc_high, -20 C) and 1.514 V at 85 C (fs); the largest local slope 1.24 mV/V; best code
+  4 at tt, ss_cold and ff_hot (box 17.7 to 18.8 ppm/C); noise 0.602 to 0.651 uV/rtHz at 1 kHz;
+  4.20 uA at tt; phase margins L1 103.7, L2 121.7, L3 65.8 deg or more; PSRR at 100 kHz 42.95 dB
+  at ff_hot (41.75 before); L3's DC return ratio 0.1 to 0.5 dB lower (12.1 dB at sf_cold).
+- Status: schematic only. The layout (MN1/MN2's twelve fingers, MN5C's place and its lvtn
+  implant beside MN5), LVS and the extracted runs are to do; VREF's sigma, tracking and the
+  start-up's release margin at fs_hot, code 0, were not re-read.
