@@ -18,8 +18,9 @@
 #   y 27 to 90    the device region: along its bottom the VSS street (metal1, y 27), the D3
 #                 street (y 28) and the VSS spine (y 39.5); above them, left to right, the trim
 #                 logic with the MN4/MN4b/MN6 stack column (W 2 L 8 fingers) above it, the 5 x 5
-#                 PNP array with MN1/MN2 (ten W 4 L 3 fingers each) in deep n-well over it,
-#                 MN5 (two W 9 L 2 fingers) over MN5L, and the pins with the start-up in r0c3.
+#                 PNP array with MN1/MN2 (twelve W 4 L 2.45 fingers each) in deep n-well over
+#                 it, MN5 (two W 9 L 2 fingers) over MN5L with its self-cascode MN5C (one W 6
+#                 L 0.5 lvt finger) beside it, and the pins with the start-up in r0c3.
 #                 Only li, metal1 and metal2 are used under the MIM slots above it (CB in the
 #                 core; lasvor_out is laid over the rest by the top cell), so that no MIM lies
 #                 over the mirror row or PG's route (DR21).
@@ -444,18 +445,22 @@ proc draw_pnp_array {} {
     }
 }
 
-# MN1 and MN2 (nfet_01v8_lvt, W 40 L 3 each, as ten fingers of W 4) in one deep n-well above the
-# PNP array, in three isolated p-wells in the order MN2 | MN1 | MN2 (MN1's ten fingers in the
-# middle, MN2's as two halves of five on each side: common centroid over Q2), each p-well with
-# its body tap on its device's source (MN1 body e2, MN2 body e3: LASVOR architecture, section 5,
-# headroom). W 4 fingers keep the deep n-well 9.1 um high, which is what fits between the array's
-# bases (4.5 um, nwell.7) and the top of the output capacitor's upper row. At L 3 the finger
-# pitch is 3.29 um: MN1's ten fingers span 32.9 um in a p-well 34.45 um wide, each of MN2's
-# halves 16.45 um in one of 17.87 um, and the deep n-well is 78 um wide (x 25.9 to 104.0), its
-# right end over MN5. MN2's halves are mirror images (sources at the outer ends, drains at the
-# inner), so that MN2, like MN1, has as many fingers of either current direction. The array's E2
-# and E3 strips rise into the wells' taps; G comes over from the left on channel track 15, VDD
-# for the ring on track 16, and A leaves on metal2 to the right, down to MN5's gate and CA.
+# MN1 and MN2 (nfet_01v8_lvt, W 48 L 2.45 each, as twelve fingers of W 4) in one deep n-well
+# above the PNP array, in three isolated p-wells in the order MN2 | MN1 | MN2 (MN1's twelve
+# fingers in the middle, MN2's as two halves of six on each side: common centroid over Q2), each
+# p-well with its body tap on its device's source (MN1 body e2, MN2 body e3: LASVOR architecture,
+# section 5, headroom). W 4 fingers keep the deep n-well 9.1 um high, which is what fits between
+# the array's bases (4.5 um, nwell.7) and the top of the output capacitor's upper row. L 2.45
+# gives W/L 19.6, which puts G low enough to pay for MN5C's cost to the headroom knee (F21,
+# F24), at a finger pitch of 2.74 um: MN1's twelve fingers span 32.88 um in a p-well 34.45 um
+# wide, each of MN2's halves 16.44 um in one of 17.87 um, the footprint of the ten L 3 fingers
+# before, and the deep n-well is 78 um wide (x 25.9 to 104.0), its right end over MN5. An even
+# finger count puts a source contact at both ends of every device and of each MN2 half (MN1's
+# seven sources, four in each half), so that every drain (MN1's six, three in each half) lies
+# inside, within the reach of the gate contact strip that joins MN2's drains to G (F22), and each
+# device has as many fingers of either current direction. The array's E2 and E3 strips rise into
+# the wells' taps; G comes over from the left on channel track 15, VDD for the ring on track 16,
+# and A leaves on metal2 to the right, down to MN5's and MN5C's gates and CA.
 set mn12_yb 78.8      ;# the deep n-well's bottom, 4.5 um above the top row's bases
 proc draw_mn12 {} {
     global pnp_x0 mn12_yb a_x
@@ -465,9 +470,9 @@ proc draw_mn12 {} {
     set yd [expr {$yb + 4.45}]
     set yg [expr {$yb + 7.25}]      ;# the G line
     set yt [expr {$yb + 1.6}]       ;# the body taps
-    set p 3.29                      ;# finger pitch: L 3 and a 0.29 um source/drain contact
-    set five [device sky130_fd_pr__nfet_01v8_lvt w 4 l 3 nf 5 guard 0 topc 0 botc 0 full_metal 1]
-    set ten  [device sky130_fd_pr__nfet_01v8_lvt w 4 l 3 nf 10 guard 0 topc 0 botc 0 full_metal 1]
+    set p 2.74                      ;# finger pitch: L 2.45 and a 0.29 um source/drain contact
+    set six    [device sky130_fd_pr__nfet_01v8_lvt w 4 l 2.45 nf 6 guard 0 topc 0 botc 0 full_metal 1]
+    set twelve [device sky130_fd_pr__nfet_01v8_lvt w 4 l 2.45 nf 12 guard 0 topc 0 botc 0 full_metal 1]
     # deep n-well, its n-well ring (1.03 um inside, 0.4 um outside) and the separators
     set x1 [expr {$xb1 - 8.935 - 1.03}]; set x2 [expr {$xb2 + 8.935 + 1.03}]
     R dnwell $x1 $yb $x2 [expr {$yb + 9.1}]
@@ -489,27 +494,22 @@ proc draw_mn12 {} {
     via2 $xg $bus_y(g)
     V metal2 $xg $bus_y(g) $yg 0.28
     H metal2 $yg $xg $xb2 0.3
-    # MN2 halves, five fingers each (contacts at k p, k = -2.5 to 2.5, from the half's centre):
-    # drains (inner side, k = 2.5, 0.5, -1.5 on the left half, mirrored on the right) up to the
-    # gate contact and G (diode), sources (outer side) and body on E3 from below
-    foreach xb [list $xb1 $xb2] s [list 1 -1] {
-        put $five $xb $yd
+    # MN2 halves, six fingers each (contacts at k p, k = -3 to 3, from the half's centre): drains
+    # at even k (-2, 0, 2) up to the gate contact strip (xb +-7.98) and G (diode), sources at odd
+    # k (both ends included) and body on E3 from below
+    foreach xb [list $xb1 $xb2] {
+        put $six $xb $yd
         R poly [expr {$xb - 8.08}] [expr {$yd + 2.1}] [expr {$xb + 8.08}] [expr {$yd + 2.485}]
         gate_strip [expr {$xb - 7.98}] [expr {$yd + 2.235}] [expr {$xb + 7.98}] [expr {$yd + 2.405}]
-        foreach k {2.5 0.5 -1.5} {
-            set xd [expr {$xb + $s * $k * $p}]
+        foreach k {-2 0 2} {
+            set xd [expr {$xb + $k * $p}]
             R metal1 [expr {$xd - 0.115}] [expr {$yd + 1.8}] [expr {$xd + 0.115}] [expr {$yd + 2.3}]
         }
-        # the inner end's drain lies beyond the gate contact's end: joined to it on metal1
-        set xd [expr {$xb + $s * 2.5 * $p}]
-        set xj [expr {$xb + $s * 7.9}]
-        R metal1 [expr {min($xd, $xj) - 0.115}] [expr {$yd + 2.175}] \
-            [expr {max($xd, $xj) + 0.115}] [expr {$yd + 2.465}]
         R metal1 [expr {$xb - 0.16}] [expr {$yd + 2.3}] [expr {$xb + 0.16}] [expr {$yg + 0.16}]
         via1 $xb $yg
         tap p [expr {$xb - 8.445}] [expr {$yt - 0.2}] [expr {$xb + 8.445}] [expr {$yt + 0.2}]
-        foreach k {-2.5 -0.5 1.5} {
-            set xs [expr {$xb + $s * $k * $p}]
+        foreach k {-3 -1 1 3} {
+            set xs [expr {$xb + $k * $p}]
             R metal1 [expr {$xs - 0.115}] $yt [expr {$xs + 0.115}] [expr {$yd - 1.8}]
         }
         via1 $xb $yt
@@ -520,24 +520,24 @@ proc draw_mn12 {} {
     H metal2 76.5 $e3R $xb2 0.3
     V metal2 $xb1 76.5 $yt 0.3
     V metal2 $xb2 76.5 $yt 0.3
-    # MN1: ten fingers (contacts at k p, k = -5 to 5, from xc), sources (and body) on E2 at odd
-    # k, drains on A at even k, gates on G
-    put $ten $xc $yd
+    # MN1: twelve fingers (contacts at k p, k = -6 to 6, from xc), sources (and body) on E2 at
+    # even k, both ends included, drains on A at odd k, gates on G
+    put $twelve $xc $yd
     R poly [expr {$xc - 16.305}] [expr {$yd + 2.1}] [expr {$xc + 16.305}] [expr {$yd + 2.485}]
     gate_strip [expr {$xc - 16.205}] [expr {$yd + 2.235}] [expr {$xc + 16.205}] [expr {$yd + 2.405}]
     R metal1 [expr {$xc - 0.16}] [expr {$yd + 2.3}] [expr {$xc + 0.16}] [expr {$yg + 0.16}]
     via1 $xc $yg
     tap p [expr {$xc - 16.79}] [expr {$yt - 0.2}] [expr {$xc + 16.79}] [expr {$yt + 0.2}]
-    foreach k {-5 -3 -1 1 3 5} {
+    foreach k {-6 -4 -2 0 2 4 6} {
         set xs [expr {$xc + $k * $p}]
         R metal1 [expr {$xs - 0.115}] $yt [expr {$xs + 0.115}] [expr {$yd - 1.8}]
     }
     set xe [expr {$pnp_x0 + 13.44}]
     V metal2 $xe 76.5 $yt 0.3
     via1 $xe $yt
-    # A: the five drains on a metal2 line at the fingers' middle height, out to the right
-    foreach k {-4 -2 0 2 4} { via1 [expr {$xc + $k * $p}] $yd }
-    H metal2 $yd [expr {$xc - 4 * $p}] $a_x 0.28
+    # A: the six drains on a metal2 line at the fingers' middle height, out to the right
+    foreach k {-5 -3 -1 1 3 5} { via1 [expr {$xc + $k * $p}] $yd }
+    H metal2 $yd [expr {$xc - 5 * $p}] $a_x 0.28
 }
 
 # The trim: for each bit k an inverter MIPk/MINk (W 0.42 L 0.5) on trimk gives tkb, which
@@ -600,23 +600,38 @@ proc draw_trim {} {
     }
 }
 
-# MN5 (nfet_01v8 W 18 L 2 as two fingers of W 9: drain mn5d, gate A, source n5s) above MN5L
+# MN5 (nfet_01v8 W 18 L 2 as two fingers of W 9: drain n5d, gate A, source n5s) above MN5L
 # (nfet_01v8 W 80 L 0.5, eight fingers of 10: the diode n5s to d3f that lifts A to follow G),
-# with their substrate tap on the left. W/L 9 brings A down with G (MN1/MN2 at W/L 13.3), so
-# that A - G holds at both temperature ends. Two fingers of W 9 keep MN5 within MN5L's width,
-# its 9 um of height fitting between MN5L's gate contact and the deep n-well's ring above it.
-# Its two sources (the outer pads) drop straight onto MN5L's gate contact (n5s); its drain is
-# the middle pad. Placed right of the PNP array, above the start-up, so that mn5d and d3f reach
-# their pads in r0c3 on short metal2 runs and the top cell's straps stay short.
+# with their substrate tap on the left, and MN5C beside MN5 on its right. W/L 9 brought A down
+# with G when MN1/MN2 went to W/L 13.3 (F21), so that A - G holds at both temperature ends. Two
+# fingers of W 9 keep MN5 within MN5L's width, its 9 um of height fitting between MN5L's gate
+# contact and the deep n-well's ring above it. Its two sources (the outer pads) drop straight
+# onto MN5L's gate contact (n5s); its drain is the middle pad. Placed right of the PNP array,
+# above the start-up, so that mn5d and d3f reach their pads in r0c3 on short metal2 runs and the
+# top cell's straps stay short.
+# MN5C (nfet_01v8_lvt W 6 L 0.5, one finger: drain mn5d, gate A, source n5d, body VSS): a
+# self-cascode on MN5's drain, which holds MN5's drain, and so A, still against VDD (PG, where
+# mn5d goes, follows VDD; F24). It stands just right of A's vertical, level with MN5: its source
+# (left pad) takes n5d from MN5's middle pad on metal1 under A's vertical, its gate contact
+# above the finger sits on A's metal2 line carried on from the vertical, and its drain (right
+# pad) goes down on metal2 to the mn5d line, which runs under A's vertical's foot at y 57 to
+# the pad's riser. Its lvtn implant is the generator's; the nearest regular-threshold gate,
+# MN5's, is 2.9 um away (lvtn.3a, 0.36 um). Its substrate tap stands on its right, on VSS along
+# a metal1 line to CA's bottom plate (the gap between CA's fourth and fifth units, clear of
+# their capm, capm.8).
 set mn5_x 104.0
 set mn5_y 62.0        ;# MN5L's centre
 set mn5_yu 72.5       ;# MN5's centre: its poly 0.385 um above MN5L's gate contact
-set a_x 108.2         ;# A's vertical: MN1's drains, MN5's gate and CA meet on it
+set a_x 108.2         ;# A's vertical: MN1's drains, MN5's and MN5C's gates and CA meet on it
+set mn5c_x 109.5      ;# MN5C's gate, 1.3 um right of A's vertical
+set mn5c_y 73.8       ;# MN5C's centre: its top 0.435 um under its gate contact, on A's line
+set mn5d_y 57.0       ;# the mn5d line from MN5C's drain across to the pad's riser
 proc draw_mn5 {} {
-    global mn5_x mn5_y mn5_yu bus_y spine_y a_x
+    global mn5_x mn5_y mn5_yu bus_y spine_y a_x mn5c_x mn5c_y mn5d_y ca_x ca_y
     set x $mn5_x; set y $mn5_y
     set l [device sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 8 guard 0 topc 0 botc 0 full_metal 1]
     set m [device sky130_fd_pr__nfet_01v8 w 9 l 2 nf 2 guard 0 topc 0 botc 0 full_metal 1]
+    set c [device sky130_fd_pr__nfet_01v8_lvt w 6 l 0.5 nf 1 guard 0 topc 0 botc 0 full_metal 1]
     put $l $x $y
     set y5 $mn5_yu
     put $m $x $y5
@@ -637,12 +652,42 @@ proc draw_mn5 {} {
     R poly [expr {$x - 2.145}] [expr {$y5 + 4.6}] [expr {$x + 2.145}] [expr {$y5 + 4.985}]
     gate_strip [expr {$x - 2.045}] [expr {$y5 + 4.735}] [expr {$x + 2.045}] [expr {$y5 + 4.905}]
     via1 $x [expr {$y5 + 4.82}]
-    # drain (middle pad): mn5d, over on metal2 to its line down to the pad
+    # drain (middle pad): n5d, over on metal2 past MN5's right source, down to metal1 and under
+    # A's vertical to MN5C's source
+    set xj [expr {$x + 3.3}]
     via1 $x $y5
-    H metal2 $y5 $x [expr {$x + 1.145}] 0.28
+    H metal2 $y5 $x $xj 0.28
+    via1 $xj $y5
+    set xc $mn5c_x; set yc $mn5c_y
+    H metal1 $y5 $xj [expr {$xc - 0.395}] 0.3
     # substrate tap on the left, on VSS down to the spine
     tap p [expr {$x - 4.0}] [expr {$y - 5.7}] [expr {$x - 3.6}] [expr {$y5 + 5.0}]
     V metal1 [expr {$x - 3.8}] $spine_y [expr {$y - 5.6}] 0.29
+
+    # MN5C: one finger, source left, drain right
+    put $c $xc $yc
+    # gate contact above the finger, 0.435 um over the diffusion, on A's line (metal2 at
+    # MN5's gate contact's height) carried on from A's vertical
+    set yg [expr {$y5 + 4.82}]
+    R poly [expr {$xc - 0.25}] [expr {$yc + 3.0}] [expr {$xc + 0.25}] [expr {$yg + 0.165}]
+    R pc [expr {$xc - 0.085}] [expr {$yg - 0.085}] [expr {$xc + 0.085}] [expr {$yg + 0.085}]
+    R locali [expr {$xc - 0.165}] [expr {$yg - 0.085}] [expr {$xc + 0.165}] [expr {$yg + 0.085}]
+    R mcon [expr {$xc - 0.085}] [expr {$yg - 0.085}] [expr {$xc + 0.085}] [expr {$yg + 0.085}]
+    via1 $xc $yg
+    H metal2 $yg $a_x $xc 0.28
+    # drain: mn5d, down on metal2 and across under A's vertical's foot to the pad's riser
+    set xd [expr {$xc + 0.395}]
+    via1 $xd [expr {$yc - 2.5}]
+    V metal2 $xd $mn5d_y [expr {$yc - 2.5}] 0.28
+    H metal2 $mn5d_y [expr {$x + 1.145}] $xd 0.28
+    # substrate tap on the right, on VSS along a metal1 line to CA's bottom plate between its
+    # fourth and fifth units
+    set xt [expr {$xc + 1.45}]
+    tap p [expr {$xt - 0.2}] [expr {$yc - 3.2}] [expr {$xt + 0.2}] [expr {$yc + 3.2}]
+    set yv [expr {$ca_y + 17.4}]
+    set xv [expr {$ca_x - 5.5}]
+    H metal1 $yv $xt $xv 0.3
+    via12 $xv $yv
 }
 
 # MIM slots over the device region: 2 rows of 4 slots of cap_mim_m3_1 30 x 30 (centres below).
@@ -705,7 +750,7 @@ proc pad {net x y} {
     pin $net metal3 $x [expr {$y + 0.25}]
 }
 proc draw_pins {} {
-    global bus_y mn5_x mn5_y mn5_yu ca_x ca_y a_x spine_y mn12_yb
+    global bus_y mn5_x mn5_y mn5_yu ca_x ca_y a_x spine_y mn12_yb mn5d_y
     # risers from the channel
     foreach {net i} {pg 80 d3i 81 vref 83 vdd 84} {
         set x [riser $net $i 30.0]
@@ -716,9 +761,9 @@ proc draw_pins {} {
     set xa [riser a 74 $ya]
     H metal2 $ya $xa $a_x 0.28
     V metal2 $a_x 57.8 [expr {$mn12_yb + 4.45}] 0.28
-    # mn5d and d3f down from MN5 and MN5L
+    # mn5d and d3f down from MN5C (its line across at mn5d_y, draw_mn5) and MN5L
     set x [expr {$mn5_x + 1.145}]
-    V metal2 $x 33.0 $mn5_yu 0.28
+    V metal2 $x 33.0 $mn5d_y 0.28
     pad mn5d $x 33.0
     set x [expr {$mn5_x - 1.58}]
     V metal2 $x 33.0 [expr {$mn5_y - 5.45}] 0.28
