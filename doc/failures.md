@@ -350,14 +350,15 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
   mV/V; the hot-end slope follows A - G (in scratch copies, MN1/MN2 alone changed put A - G at
   +0.068 V and the 85 C line at 1.08 mV/V at tt; MN5 alone, -0.085 V and 0.70 mV/V), and at
   equal A - G the L 3 pair reads 0.12 mV/V more than the L 8 one. A lower A at the hot end
-  would put A further under G at the cold end and spend the knee's margin, so the 1 mV/V
-  target is listed as missed (signoff/pending). PSRR at 100 kHz 38.3 dB at ff_hot (38.9
+  would put A further under G at the cold end and spend the knee's margin; F24 found the
+  path and brought the line back under 1 mV/V. PSRR at 100 kHz 38.3 dB at ff_hot (38.9
   before). The rest held: noise 0.606 to 0.654 uV/rtHz at 1 kHz (0.643 to 0.698 before), 4.24
   uA at tt, best code 4 at every corner (box TC 16.6 to 17.9 ppm/C; no re-centre of MP4), L3 at
   least 66.0 deg (65.2 at the crossings), VREF's sigma under mismatch 5.69 mV on the schematic (5.86 before, tc_mc, 30
   seeds), the release margin at code 0 11.7 mV at the fs_hot crossing (12 before), the area
   unchanged (12,844 um2).
-- Status: met (rows vdd_knee and vdd_knee_crossings, at most 1.56 V at both temperature ends).
+- Status: met (rows vdd_knee and vdd_knee_crossings, at most 1.56 V at both temperature ends),
+  with the sizes of F24 (MN1/MN2 W 48 L 2.45, MN5C), where the final figures stand.
 
 ## F22. The first drawing of MN2's five-finger halves left a drain floating
 - Seen: `signoff run signoff/lasvor_layout.toml` on the first drawing of MN1/MN2 as ten W 4 L 3
@@ -431,6 +432,27 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
   4 at tt, ss_cold and ff_hot (box 17.7 to 18.8 ppm/C); noise 0.602 to 0.651 uV/rtHz at 1 kHz;
   4.20 uA at tt; phase margins L1 103.7, L2 121.7, L3 65.8 deg or more; PSRR at 100 kHz 42.95 dB
   at ff_hot (41.75 before); L3's DC return ratio 0.1 to 0.5 dB lower (12.1 dB at sf_cold).
-- Status: schematic only. The layout (MN1/MN2's twelve fingers, MN5C's place and its lvtn
-  implant beside MN5), LVS and the extracted runs are to do; VREF's sigma, tracking and the
-  start-up's release margin at fs_hot, code 0, were not re-read.
+- Layout: MN1/MN2 as twelve W 4 L 2.45 fingers each (MN2 in halves of six, whose end contacts
+  are all sources, so F22's floating drain cannot recur) in the same deep n-well, MN5C as one
+  finger beside MN5 with its own substrate tap; DRC clean, LVS matched in all four cells, PG to
+  ground 11.77 fF (10.88 before), the area unchanged (`signoff run signoff/lasvor_layout.toml`,
+  `make pg-cap`).
+- Result, extracted (`signoff run signoff/lasvor.toml` and `signoff run
+  signoff/lasvor_crossings.toml` on the redrawn cells): line regulation between the ends at most
+  0.775 mV/V at the corners (ss_cold, 85 C) and 0.827 at the crossings (fs, 85 C); the knee at
+  most 1.518 V at the corners (tt, -20 C) and 1.530 V at the crossings (ff_hot_rc_high, -20 C),
+  1.511 V at most at 85 C (fs); the local slope at 1.62 V, -20 C -0.04 to +0.11 mV/V at the
+  corners, the largest over 1.62 to 1.98 V 1.03 mV/V (corners) and 1.23 (crossings); A - G at
+  1.62 V -0.081 to +0.038 V (the upper end at fs, 85 C; +0.018 before F21); noise 0.603 to
+  0.652 uV/rtHz at 1 kHz; 4.22 uA at tt; PSRR at 100 kHz 38.97 dB at ff_hot; L1, L2 and L3 at
+  least 105.5, 121.0 and 65.7 deg; L3's DC return ratio 18.7 dB at ss_cold and 12.1 at the
+  sf_cold crossing (F23); the release margin at code 0 10.5 mV at the fs_hot crossing (12
+  before F21); VREF 0.7732 V at tt and the model within 0.106 mV; under mismatch (tc_mc, 30
+  seeds) VREF's sigma 5.9 mV and the box TC at code 4 at most 36.5 ppm/C.
+- Trim centre: the zero-TC point moved to about half an LSB above code 4 (box TC at tt 19.8
+  ppm/C at code 4, 19.9 at code 5, 42.3 at code 3; the tc bench, extracted): the best code is 4
+  at tt and ss_cold and 5 at ff_hot (20.2 against 20.6 ppm/C), 4 or 5 at the crossings. MP4
+  keeps its 33 fixed units: a re-centre moves the point by a whole unit, to half an LSB below
+  the new code 4, which is no nearer. The box TC at the best code is 19.5 to 20.2 ppm/C at the
+  corners (design 40, limit 80).
+- Status: fixed; the 1 mV/V design target of line regulation is met again.
