@@ -371,10 +371,10 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
 
 ## F23. L3's DC return ratio under its 20 dB budget at the sf crossings (DR30)
 - Seen: stability bench, tdc_l3_db, extracted: 12.3 dB at the sf_cold crossing, 18.3 at
-  sf_hot, 19.7 at ss_cold_rc_low and 19.4 at ss_cold before F21's change; after it, 18.8 at
-  ss_cold and 12.1 at sf_cold, 17.7 at sf_hot, 19.2 at ss_cold_rc_low (the rows' phase
-  margins hold, L3 65.2 deg or more), and on the schematic 12.2
-  (sf_cold), 17.9 (sf_hot), 19.1 (ss_cold), 19.4 (ss_cold_rc_low) against 25.9 at fs_hot.
+  sf_hot, 19.7 at ss_cold_rc_low and 19.4 at ss_cold before F21's change; with F24's final
+  sizes, 18.7 at ss_cold and 12.1 at sf_cold, 17.7 at sf_hot, 19.1 at ss_cold_rc_low (the
+  rows' phase margins hold, L3 65.7 deg or more); with F21's, on the schematic, 12.2 (sf_cold),
+  17.9 (sf_hot), 19.1 (ss_cold), 19.4 (ss_cold_rc_low) against 25.9 at fs_hot.
 - Cause, from small-signal runs at 0.1 Hz on the schematic (1 A into Q3's base with D3 held at
   AC ground, the current returned into D3 split by path, per ampere): through MN5's source
   -1.44 / -3.68 / -8.23 (sf_cold / tt / fs_hot), through MN5's drain, PG and MPc -10.12 /
