@@ -1,18 +1,18 @@
 # LASVOR datasheet
 
 LASVOR is a resistorless, op-amp-free voltage reference for the always-on domain of a mixed-signal
-chip on SKY130. Its output is the zero-kelvin threshold of the kit's nfet_01v8: about 0.774 V,
+chip on SKY130. Its output is the zero-kelvin threshold of the kit's nfet_01v8: about 0.773 V,
 flat over -20 to 85 C after a 3-bit slope trim, from a 1.62 to 1.98 V rail that it may share with
 logic. It draws about 4.2 uA and takes 0.0128 mm2 with its output capacitor.
 
-- VREF 0.774 V (tt), 0.759 to 0.791 V over the three corners, untrimmed.
-- Box TC after trim 16.6 to 17.9 ppm/C over -20 to 85 C at the corners.
-- Line regulation at most 1.01 mV/V (limit 4; the 1 mV/V design target is missed at 85 C, see
-  [What is not met](#what-is-not-met)); PSRR at 100 kHz at least 38.3 dB.
-- Minimum supply (the knee of VREF against VDD) at most 1.530 V at the corners and 1.540 V at
+- VREF 0.773 V (tt), 0.758 to 0.791 V over the three corners, untrimmed.
+- Box TC after trim 19.5 to 20.2 ppm/C over -20 to 85 C at the corners.
+- Line regulation at most 0.78 mV/V at the corners and 0.83 mV/V at the crossings (limit 4;
+  within the 1 mV/V design target); PSRR at 100 kHz at least 39.0 dB.
+- Minimum supply (the knee of VREF against VDD) at most 1.518 V at the corners and 1.530 V at
   the crossings, under the 1.62 V floor of the supply range.
-- Output noise 0.61 to 0.65 uV/rtHz at 1 kHz, 29 uV rms over the ECG band (0.5 to 150 Hz).
-- 4.24 uA at 1.8 V, 27 C; start-up within 60 us of the rail crossing 1.62 V at the corners.
+- Output noise 0.60 to 0.65 uV/rtHz at 1 kHz, 29 uV rms over the ECG band (0.5 to 150 Hz).
+- 4.22 uA at 1.8 V, 27 C; start-up within 60 us of the rail crossing 1.62 V at the corners.
 - No resistor, no amplifier, no clock: three local feedback loops, one 9 pF MIM.
 
 ## How the figures were made
@@ -39,7 +39,7 @@ stage (a kit MIM) and the supply comes through 10 ohm.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V. Shared with logic: see [Supply rejection](#supply-rejection-and-ripple) |
 | vss | ground | the PNPs' collectors are the substrate: tie vss to the substrate's ground |
-| vref | output | VREF, about 0.774 V. 9 pF on chip (lasvor_out). High impedance: drive only capacitive inputs (a comparator's or an ADC's reference gate, 2 pF characterised); buffer it for any DC load |
+| vref | output | VREF, about 0.773 V. 9 pF on chip (lasvor_out). High impedance: drive only capacitive inputs (a comparator's or an ADC's reference gate, 2 pF characterised); buffer it for any DC load |
 | trim0, trim1, trim2 | input, static | slope trim from a trim register, CMOS levels (vss or vdd), trim2 the MSB; code 4 (100) is the nominal die. Never left floating |
 
 ## Operating conditions
@@ -58,33 +58,33 @@ largest figure over them.
 
 | parameter | condition | extracted | schematic | model | limit | run |
 |---|---|---|---|---|---|---|
-| VREF | tt, 1.8 V, 27 C | 0.7739 V | 0.7733 V | 0.7738 V | 0.74 to 0.86 V | vref bench; model bench |
-| VREF | corners | 0.7586 (ff_hot) to 0.7912 V (ss_cold) | 0.7580 to 0.7905 V | 0.7585 to 0.7911 V | 0.70 to 0.90 V | vref bench; make model |
-| VREF, model against extracted | -20 to 85 C, corners | | | at most 0.11 mV (0.108 tt, 0.106 ss_cold, 0.107 ff_hot) | at most 2 mV | model bench (model_agreement) |
-| box TC, best of the 8 codes | -20 to 85 C, corners | 17.0 (tt), 16.6 (ss_cold), 17.9 ppm/C (ff_hot); best code 4 | 14.5, 14.2, 15.2 ppm/C | 17.0, 16.6, 17.8 ppm/C (code 4) | at most 80 ppm/C | tc bench; model bench |
-| line regulation | 1.62 to 1.98 V, -20 and 85 C, corners | 0.69 to 1.01 mV/V (1.01 at ss_cold, 85 C) | 0.68 to 0.97 mV/V | 0.63 to 0.85 mV/V | at most 4 mV/V; 1 mV/V design target, missed at 85 C | line bench; make model |
-| largest local slope of VREF(VDD) | same | at most 1.22 mV/V | at most 1.20 mV/V | | at most 2 mV/V (design) | line bench |
-| minimum supply: the knee of VREF(VDD) | -20 and 85 C, corners | at most 1.530 V (tt, -20 C); [Minimum supply](#minimum-supply) | at most 1.516 V | | at most 1.56 V (design, LASVOR architecture, section 10) | line bench (vdd_knee_v, row vdd_knee) |
-| PSRR | 100 kHz, 1.8 V, 2 pF, corners | 38.3 (ff_hot) to 39.3 dB | 41.7 to 42.6 dB | 39.0 (tt), 41.2 (ss_cold at 1.62 V), 38.3 dB (ff_hot at 1.98 V); the top cell in the same runs 38.8, 40.8, 38.1 dB | at least 26 dB | psrr bench; model bench |
-| PSRR | 1 kHz, 1.8 V, corners | 59.7 to 60.8 dB | 60.2 to 61.2 dB | 60.2 dB (tt) | | psrr bench (psrr_1k_db); make model |
+| VREF | tt, 1.8 V, 27 C | 0.7732 V | 0.7727 V | 0.7731 V | 0.74 to 0.86 V | vref bench; model bench |
+| VREF | corners | 0.7575 (ff_hot) to 0.7907 V (ss_cold) | 0.7571 to 0.7902 V | 0.7574 to 0.7906 V | 0.70 to 0.90 V | vref bench; make model |
+| VREF, model against extracted | -20 to 85 C, corners | | | at most 0.11 mV (0.105 tt, 0.106 ss_cold, 0.106 ff_hot) | at most 2 mV | model bench (model_agreement) |
+| box TC, best of the 8 codes | -20 to 85 C, corners | 19.8 (tt, code 4), 19.5 (ss_cold, code 4), 20.2 ppm/C (ff_hot, code 5); code 4 at ff_hot 20.6 ppm/C; see [Trim](#trim) | 18.1, 17.7, 18.8 ppm/C (code 4 at all three) | 19.7, 19.4, 20.5 ppm/C (code 4) | at most 80 ppm/C | tc bench; model bench |
+| line regulation | 1.62 to 1.98 V, -20 and 85 C, corners | 0.41 to 0.78 mV/V (0.78 at ss_cold, 85 C) | 0.45 to 0.78 mV/V | 0.35 to 0.55 mV/V | at most 4 mV/V; 1 mV/V design target, met | line bench; make model |
+| largest local slope of VREF(VDD) | same | at most 1.03 mV/V (ss_cold, 85 C) | at most 1.04 mV/V | | at most 2 mV/V (design) | line bench |
+| minimum supply: the knee of VREF(VDD) | -20 and 85 C, corners | at most 1.518 V (tt, -20 C); [Minimum supply](#minimum-supply) | at most 1.503 V | | at most 1.56 V (design, LASVOR architecture, section 10) | line bench (vdd_knee_v, row vdd_knee) |
+| PSRR | 100 kHz, 1.8 V, 2 pF, corners | 39.0 (ff_hot) to 40.3 dB | 43.0 to 44.3 dB | 39.8 (tt), 42.3 (ss_cold at 1.62 V), 38.9 dB (ff_hot at 1.98 V); the top cell in the same runs 39.6, 42.0, 38.7 dB | at least 26 dB | psrr bench; model bench |
+| PSRR | 1 kHz, 1.8 V, corners | 62.2 to 64.1 dB | 62.5 to 64.2 dB | 63.1 dB (tt) | | psrr bench (psrr_1k_db); make model |
 | PSRR, least over frequency | 10 Hz to 10 MHz, 1.8 V | 35.6 dB at 316 kHz (ff_hot), 36.7 dB at 251 kHz (tt), 37.8 dB at 224 kHz (ss_cold) | | | | psrr bench (psrr.raw) |
-| supply current | tt, 1.8 V, 27 C | 4.24 uA | 4.21 uA | | at most 12 uA | iq bench |
-| start-up, 10 us ramp | from the source crossing 1.62 V to within 1%, -20 and 85 C, corners | 22.6 to 59.4 us (ss_cold); code 0 15.9 to 63.7 us | 19.6 to 54.5 us; code 0 15.5 to 58.1 us | | at most 100 us | startup bench; code 0: startup_code0 |
+| supply current | tt, 1.8 V, 27 C | 4.22 uA | 4.20 uA | | at most 12 uA | iq bench |
+| start-up, 10 us ramp | from the source crossing 1.62 V to within 1%, -20 and 85 C, corners | 22.7 to 59.5 us (ss_cold); code 0 15.9 to 63.8 us | 19.6 to 54.5 us; code 0 15.5 to 58.1 us | | at most 100 us | startup bench; code 0: startup_code0 |
 | start-up, 1 ms ramp | same | 0 (settled before VDD reaches 1.62 V), both codes | 0 | | at most 100 us | startup bench; startup_code0 |
-| VREF's peak above its final value | both ramps, -20 and 85 C | at most 1.7% at code 4 and 5.3% at code 0 (ff_hot, -20 C, 10 us) | at most 2.5% and 6.1% | | at most 10% (design) | startup bench; startup_code0 |
-| injector's final current against I5 | both ramps, -20 and 85 C | at most 0.0042% at code 4 and 0.0058% at code 0 (ff_hot, 85 C, 10 us ramp) | at most 0.0042% and 0.0059% | | at most 1% (design, DR24) | startup_probed; startup_probed_code0 |
-| process tracking, VREF shift / VTH shift | ss and ff against tt, 27 C | 0.983 to 0.984 | 0.988 to 0.989 | | 0.8 to 1.2 | tracking bench |
-| phase margin L1 / L2 / L3 | corners, other loops closed | 104.5 to 111.7 / 123.5 to 125.6 / 66.0 to 66.9 deg | 102.3 to 109.4 / 122.7 to 126.1 / 65.7 to 66.7 deg | | at least 45 deg | stability bench |
-| output noise | 1 kHz, .noise (an estimate) | 0.61 to 0.65 uV/rtHz | 0.61 to 0.65 uV/rtHz | 0.60 to 0.65 uV/rtHz (an estimate); the top cell in the same runs 0.61 to 0.65 | at most 1 uV/rtHz (stretch) | noise bench; model bench |
-| output noise, integrated | 0.5 to 150 Hz / 0.1 to 10 Hz, .noise (an estimate) | 29.0 to 29.3 / 25.8 to 26.1 uV rms | 28.9 to 29.2 / 25.7 to 26.1 uV rms | | | noise bench |
-| box TC under mismatch | 30 fixed seeds, tt, code 4 | 10.9 to 28.3 ppm/C | 11.3 to 25.2 ppm/C | | at most 120 ppm/C (stretch) | tc_mc bench |
+| VREF's peak above its final value | both ramps, -20 and 85 C | at most 1.8% at code 4 and 5.4% at code 0 (ff_hot, -20 C, 10 us) | at most 2.5% and 6.1% | | at most 10% (design) | startup bench; startup_code0 |
+| injector's final current against I5 | both ramps, -20 and 85 C | at most 0.0042% at code 4 and 0.0059% at code 0 (ff_hot, 85 C) | at most 0.0042% and 0.0059% | | at most 1% (design, DR24) | startup_probed; startup_probed_code0 |
+| process tracking, VREF shift / VTH shift | ss and ff against tt, 27 C | 0.982 (ss) and 0.981 (ff) | 0.983 to 0.984 | | 0.8 to 1.2 | tracking bench |
+| phase margin L1 / L2 / L3 | corners, other loops closed | 105.5 to 112.2 / 123.9 to 126.3 / 66.4 to 67.4 deg | 103.7 to 110.5 / 123.9 to 127.5 / 66.6 to 67.7 deg | | at least 45 deg | stability bench |
+| output noise | 1 kHz, .noise (an estimate) | 0.60 to 0.65 uV/rtHz | 0.60 to 0.65 uV/rtHz | 0.60 to 0.65 uV/rtHz (an estimate); the top cell in the same runs 0.60 to 0.65 | at most 1 uV/rtHz (stretch) | noise bench; model bench |
+| output noise, integrated | 0.5 to 150 Hz / 0.1 to 10 Hz, .noise (an estimate) | 28.7 to 29.2 / 25.5 to 26.0 uV rms | 28.6 to 29.1 / 25.3 to 25.9 uV rms | | | noise bench |
+| box TC under mismatch | 30 fixed seeds, tt, code 4 | 11.2 to 36.5 ppm/C | 11.3 to 28.7 ppm/C | | at most 120 ppm/C (stretch) | tc_mc bench |
 | area | the whole reference, MIMs included | 0.0128 mm2 | | | 0.013 mm2 for the noise row (DR22); the published design's 0.012 mm2 | `make layout` (AREA) |
 
 The crossings (sf and fs at both ends, ff at 1.62 V, ss and ff with the passives swapped) give
-VREF 0.744 to 0.804 V, TC at most 18.5 ppm/C (ff_hot_low), line at most 1.04 mV/V (fs_hot),
-largest local slope at most 1.39 mV/V (fs_hot), the knee at most 1.540 V (ff_hot_rc_high,
--20 C), PSRR at least 38.4 dB (sf_hot) and start-up at most 77.4 us (sf_cold), extracted
-(`signoff run signoff/lasvor_crossings.toml`; doc/crossings.md).
+VREF 0.743 to 0.804 V, TC at most 20.1 ppm/C (ff_hot_low, code 5), line at most 0.83 mV/V
+(fs_hot), largest local slope at most 1.23 mV/V (fs_hot), the knee at most 1.530 V
+(ff_hot_rc_high, -20 C), PSRR at least 39.1 dB (sf_hot) and start-up at most 77.6 us (sf_cold),
+extracted (`signoff run signoff/lasvor_crossings.toml`; doc/crossings.md).
 
 ## Typical curves
 
@@ -97,7 +97,7 @@ plots`) from that run's raw files and, for the model's histograms, from `make mo
 
 ![PSRR over frequency, 1.8 V, three corners](psrr.png)
 
-![Start-up on a 10 us ramp, tt, codes 4 and 0, -20 and 85 C (the startup and startup_code0 benches of the clean-clone CI run, each die alone in its deck)](startup.png)
+![Start-up on a 10 us ramp, tt, codes 4 and 0, -20 and 85 C (the startup and startup_code0 benches of `signoff run signoff/lasvor.toml` on this tree, each die alone in its deck)](startup.png)
 
 ![Output noise density, .noise (an estimate), three corners](noise.png)
 
@@ -117,28 +117,30 @@ sf_cold and sf_hot read alike, as do fs_cold and fs_hot, and tt reads the same i
 
 | corner or crossing | process | passives | knee at -20 C | knee at 85 C |
 |---|---|---|---|---|
-| tt | tt | nominal | 1.530 V | 1.406 V |
-| ss_cold | ss | high | 1.529 V | 1.435 V |
-| ff_hot | ff | low | 1.528 V | 1.40 (none) |
-| sf_cold, sf_hot | sf | nominal | 1.501 V | 1.40 (none) |
-| fs_cold, fs_hot | fs | nominal | 1.536 V | 1.512 V |
-| ff_hot_low | ff | nominal | 1.534 V | 1.40 (none) |
-| ss_cold_rc_low | ss | low | 1.514 V | 1.455 V |
-| ff_hot_rc_high | ff | high | 1.540 V | 1.40 (none) |
+| tt | tt | nominal | 1.518 V | 1.416 V |
+| ss_cold | ss | high | 1.516 V | 1.440 V |
+| ff_hot | ff | low | 1.517 V | 1.40 (none) |
+| sf_cold, sf_hot | sf | nominal | 1.496 V | 1.40 (none) |
+| fs_cold, fs_hot | fs | nominal | 1.503 V | 1.511 V |
+| ff_hot_low | ff | nominal | 1.524 V | 1.40 (none) |
+| ss_cold_rc_low | ss | low | 1.498 V | 1.453 V |
+| ff_hot_rc_high | ff | high | 1.530 V | 1.40 (none) |
 
-On the schematic the knee reads 1.516, 1.513 and 1.516 V at -20 C and 1.421, 1.445 and 1.40
-(none) at 85 C at tt, ss_cold and ff_hot (`signoff sim signoff/lasvor.toml line --schematic`),
-and at most 1.529 V at the crossings (`signoff sim signoff/lasvor_crossings.toml line
---schematic`; doc/crossings.md gives each crossing with A - G and the VSD of MPa and MPb).
+On the schematic the knee reads 1.502, 1.496 and 1.503 V at -20 C and 1.425, 1.447 and 1.404 V
+at 85 C at tt, ss_cold and ff_hot (`signoff sim signoff/lasvor.toml line --schematic`, with the
+other benches of that run), and at most 1.518 V at the crossings (ff_hot_rc_high, -20 C;
+`signoff sim signoff/lasvor_crossings.toml line --schematic`, with the other benches of that
+run; doc/crossings.md gives each crossing with A - G and the VSD of MPa and MPb).
 
 Below the knee at -20 C, VREF rises as VDD falls: G sits highest there, MPb's VSD at 1.50 V is
-only 0.30 to 0.36 V, and its output conductance, which rises steeply as the VSD shrinks, pulls
-Ia/Ib off. At 1.40 V VREF stands 1.3 to 1.8 mV above its value at 1.62 V at the corners (0.8
-to 2.3 mV at the crossings), with a local slope of -15 to -54 mV/V; see the dashed curves in the
-plot of VREF over VDD above. At 85 C the slope keeps its sign down to 1.40 V: VREF falls slowly
-with VDD (0.30 to 0.48 mV lower at 1.40 than at 1.62 V), and the knees read at 85 C (1.406 to
-1.512 V) are where that slope passes +2 mV/V (figures read from the line bench's line.raw of
-both runs). Inside the specified range the local slope at 1.62 V, -20 C is -0.10 to +0.40 mV/V.
+only 0.31 to 0.37 V, and its output conductance, which rises steeply as the VSD shrinks, pulls
+Ia/Ib off. At 1.40 V VREF stands 0.99 to 1.24 mV above its value at 1.62 V at the corners (0.62
+to 1.27 mV at the crossings), with a local slope of -11 to -27 mV/V; see the dashed curves in
+the plot of VREF over VDD above. At 85 C the slope keeps its sign down to 1.40 V: VREF falls
+slowly with VDD (0.25 to 0.50 mV lower at 1.40 than at 1.62 V), and the knees read at 85 C
+(1.416 to 1.511 V) are where that slope passes +2 mV/V (figures read from the line bench's
+line.raw of both runs). Inside the specified range the local slope at 1.62 V, -20 C is -0.20 to
++0.31 mV/V.
 
 ## Trim
 
@@ -150,27 +152,35 @@ it. The absolute value of VREF is not trimmed.
 <!-- trim table: generated by doc/plots.py from the tc bench's raw files (signoff run, tt, 1.8 V, extracted); do not edit -->
 | code (trim2..0) | MP4 units | VREF at 27 C (V) | slope -20..85 C (uV/C) | box TC -20..85 C (ppm/C) |
 |---|---|---|---|---|
-| 0 (000) | 33 | 0.7368 | -92.3 | 126.6 |
-| 1 (001) | 34 | 0.7463 | -70.5 | 95.7 |
-| 2 (010) | 35 | 0.7557 | -48.8 | 65.8 |
-| 3 (011) | 36 | 0.7649 | -27.2 | 37.3 |
-| 4 (100) | 37 | 0.7739 | -5.8 | 17.0 |
-| 5 (101) | 38 | 0.7829 | +15.6 | 24.3 |
-| 6 (110) | 39 | 0.7918 | +36.9 | 46.0 |
-| 7 (111) | 40 | 0.8006 | +58.1 | 71.6 |
+| 0 (000) | 33 | 0.7361 | -96.3 | 132.0 |
+| 1 (001) | 34 | 0.7456 | -74.5 | 101.1 |
+| 2 (010) | 35 | 0.7550 | -52.9 | 71.3 |
+| 3 (011) | 36 | 0.7642 | -31.4 | 42.3 |
+| 4 (100) | 37 | 0.7732 | -10.1 | 19.8 |
+| 5 (101) | 38 | 0.7822 | +11.2 | 19.9 |
+| 6 (110) | 39 | 0.7910 | +32.3 | 40.6 |
+| 7 (111) | 40 | 0.7998 | +53.5 | 65.9 |
 <!-- end of trim table -->
 
-**How to trim a die.** The slope step is about 21.5 uV/C a code at tt (the table), nearly the
+The nominal die's zero-TC point lies about half an LSB above code 4: at tt the slope is
+-10.1 uV/C at code 4 and +11.2 uV/C at code 5 (the table), so the two codes' boxes lie within
+0.4 ppm/C of each other at every corner (19.8 and 19.9 ppm/C at tt, 19.5 and 19.6 at ss_cold,
+20.6 and 20.2 at ff_hot), and the best code is 4 at tt and ss_cold and 5 at ff_hot (extracted,
+tc bench); at the crossings it is 4 or 5 (doc/crossings.md). On the schematic the point sits
+nearer code 4, which is the best at every corner and crossing. MP4 keeps its 33 fixed units: a
+re-centre by a whole unit moves the point by a whole LSB, so it cannot centre it better.
+
+**How to trim a die.** The slope step is about 21.4 uV/C a code at tt (the table), nearly the
 same at every code.
 
 1. Set code 4. Read VREF at two temperatures T1 and T2 as far apart as the test flow allows
    (for example 27 and 85 C), each after VDD has been up for at least 1 ms.
 2. Slope s = (VREF(T2) - VREF(T1)) / (T2 - T1).
-3. Code = 4 - round(s / 21.5 uV/C), kept within 0 to 7. Write it to the trim register.
+3. Code = 4 - round(s / 21.4 uV/C), kept within 0 to 7. Write it to the trim register.
 
-A single-temperature trim is not possible: mismatch moves VREF's offset (sigma about 5.7 mV)
+A single-temperature trim is not possible: mismatch moves VREF's offset (sigma about 5.9 mV)
 and its slope independently. Over 30 mismatch seeds the best code is 4 or 5 (extracted tc_mc:
-23 and 7 dies); over the model's 10,000 dies it is 3 to 6 (186, 6,850, 2,942 and 22 dies at
+16 and 14 dies); over the model's 10,000 dies it is 3 to 6 (57, 5,108, 4,781 and 54 dies at
 codes 3, 4, 5 and 6).
 
 ## Start-up
@@ -186,37 +196,50 @@ benches run each die alone in its deck: the nominal die (startup), the die at co
 VREF sits lowest above the release point (startup_code0), and a twin of each with the core's
 break pins apart for the currents inside the core (startup_probed, startup_probed_code0).
 
-- 10 us ramp: 22.6 us (ff_hot, -20 C) to 59.4 us (ss_cold, -20 C), extracted; 77.4 us at the
-  sf_cold crossing. At code 0, 15.9 to 63.7 us, and 84.4 us at the sf_cold crossing (rows
+- 10 us ramp: 22.7 us (ff_hot, -20 C) to 59.5 us (ss_cold, -20 C), extracted; 77.6 us at the
+  sf_cold crossing. At code 0, 15.9 to 63.8 us, and 84.6 us at the sf_cold crossing (rows
   startup_code0 and startup_code0_crossings). The plan's design target of 40 us is missed at
-  ss_cold and at the slow crossings (signoff/pending, doc/failures.md F12, F17); the row's
-  limit of 100 us is met at both codes.
+  ss_cold and at the sf_cold, ss_cold_rc_low and ff_hot_low crossings (signoff/pending,
+  doc/failures.md F12, F17); the row's limit of 100 us is met at both codes.
 - 1 ms ramp: settled before the rail reaches 1.62 V.
-- VREF's peak above its final value: at most 1.7% at code 4 and 5.3% at code 0 (ff_hot,
-  -20 C, 10 us ramp); 6.0% at the fs_hot crossing, code 0.
-- Release: 72 mV below the final VREF at code 0, ss_cold, -20 C (DR5 asks at least 50 mV
-  there); at ff_hot, -20 C, code 0 the release comes 15 mV below it (DR5 sets no rule there).
+- VREF's peak above its final value: at most 1.8% at code 4 and 5.4% at code 0 (ff_hot,
+  -20 C, 10 us ramp); 6.2% at the fs_hot crossing, code 0.
+- Release: 71 mV below the final VREF at code 0, ss_cold, -20 C (DR5 asks at least 50 mV
+  there); at ff_hot, -20 C, code 0 the release comes 14 mV below it (DR5 sets no rule there).
 - The injector after release: MNI's drain current, averaged over the last 50 us of the run,
-  is at most 0.0042% of I5 at code 4 and 0.0058% at code 0 at the corners, and 0.0048% and
-  0.0066% at the crossings (sf_hot), both ramps (rows startup_injector_final and
+  is at most 0.0042% of I5 at code 4 and 0.0059% at code 0 at the corners, and 0.0048% and
+  0.0067% at the crossings (sf_hot), both ramps (rows startup_injector_final and
   startup_injector_final_code0, at most 1%; DR24).
 
 ## Supply rejection and ripple
 
 The loops give little gain at 100 kHz: the gate line PG follows VDD through its bypass (PG's
-capacitance to ground 10.88 fF, extracted, `make pg-cap`, against CB, about 3.6 pF of MIM to
-VDD), and the output capacitor works against 1/gm of MN6. PSRR is 59.7 to 61.5 dB up to
-1 kHz, falls to 38.3 to 39.3 dB at 100 kHz and has its least, 35.6 to 37.8 dB, between 224 and
-316 kHz (extracted, psrr bench). The schematic reads 41.7 dB at 100 kHz at ff_hot: the
-extraction adds about 36 fF from VDD and 24 fF from PG to VREF, which costs the plan's 40 dB
-design target at every corner (signoff/pending).
+capacitance to ground 11.77 fF, extracted, `make pg-cap`, against CB, about 3.6 pF of MIM to
+VDD), and the output capacitor works against 1/gm of MN6. PSRR is 62.2 to 65.3 dB up to
+1 kHz, falls to 39.0 to 40.3 dB at 100 kHz and has its least, 35.6 to 37.8 dB, between 224 and
+316 kHz (extracted, psrr bench). The schematic reads 43.0 dB at 100 kHz at ff_hot: the
+extraction adds about 36 fF from VDD and 24 fF from PG to VREF (35.6 and 23.9 fF in the top
+cell's extraction of `signoff run signoff/lasvor_layout.toml`), which costs the plan's 40 dB
+design target at tt (39.6 dB) and ff_hot (39.0 dB) and at six of the eight crossings, ss_cold
+reading 40.3 dB (signoff/pending).
+
+**Line regulation.** At DC the loops hold I4 against VDD; what is left is the drift of m (the
+mirror's output conductance) and of the pair's drain voltages. MN5's drain feeds the gate line
+PG, which follows VDD, so MN5 alone moved its VGS, and the error node A with it, with the
+supply (DIBL at L 2), and MN1 turned that into VREF. MN5C, nfet_01v8_lvt W 6 L 0.5 with its
+gate on A, stands between MN5's drain and PG as a self-cascode and keeps that swing off MN5's
+drain: A moves about -0.5 mV from 1.62 to 1.98 V, against -2.5 mV without it (schematic,
+doc/failures.md F24). Line regulation between the ends is 0.41 to 0.78 mV/V at the corners
+and at most 0.83 mV/V at the crossings (fs, 85 C), the largest local slope at most 1.03 and
+1.23 mV/V (extracted, line bench).
 
 **Ripple from logic on the same rail** (`make ripple`, record build/ripple/CORNER/ripple.txt).
 The figures of this part come from the design before the headroom change (MN1/MN2
 nfet_01v8_lvt W 16 L 8, MN5 nfet_01v8 W 4 L 2; doc/failures.md F21): the three runs named under
 the table were made on that tree and are not repeated on this one, since one corner takes about
-30 minutes of one ngspice thread. On this tree the psrr bench reads about 0.6 dB less at
-100 kHz than on that one at each corner; the ripple's rejection has not been run again. The
+30 minutes of one ngspice thread. On this tree the psrr bench reads 0.1 to 0.4 dB more at
+100 kHz than on that one (39.0 to 40.3 against 38.9 to 39.9 dB); the ripple's rejection has
+not been run again. The
 aggressor is ripple_lfsr, 32 sky130_fd_sc_hd flops toggling as an LFSR (logic/), taken
 through the stock OpenROAD flow on sky130hd (`make flow`) and simulated at transistor level from
 the kit's cell netlists, with each routed net's capacitance from its SPEF lumped to ground. It
@@ -259,14 +282,15 @@ which is set at 100 kHz.
 
 ## Noise
 
-Output noise at 1 kHz is 0.624 (tt), 0.606 (ss_cold) and 0.654 uV/rtHz (ff_hot), within the
+Output noise at 1 kHz is 0.622 (tt), 0.603 (ss_cold) and 0.652 uV/rtHz (ff_hot), within the
 stretch row of 1 uV/rtHz and the plan's design target of 0.9 (extracted, noise bench, .noise:
 an estimate, as ngspice has no noise in transient). The density is flicker noise below a few
-kHz: 11.9 uV/rtHz at 1 Hz, 3.8 at 10 Hz, 1.3 at 100 Hz, over a white floor of about 0.45
-uV/rtHz at 10 kHz (tt). The shares of the power at 1 kHz, tt: MN6 34.5%, MN1/MN2 19.0%,
-MN4/MN4b 15.0%, MPa/MPb 14.1%, Q2/Q3 10.7%, MP1/MPc/MP4 6.7% (the noise bench's post script).
+kHz: 11.8 uV/rtHz at 1 Hz, 3.7 at 10 Hz, 1.3 at 100 Hz, over a white floor of about 0.45
+uV/rtHz at 10 kHz (tt). The shares of the power at 1 kHz, tt: MN6 34.8%, MN1/MN2 18.4%,
+MN4/MN4b 15.2%, MPa/MPb 13.9%, Q2/Q3 10.9%, MP1/MPc/MP4 6.8%, MN5/MN5L/MN5C under 0.05% (the
+noise bench's post script).
 The model's estimate, from .noise of the device replicas and the held core at their operating
-points combined through the equations' gains, is 0.620 / 0.599 / 0.653 uV/rtHz at tt / ss_cold
+points combined through the equations' gains, is 0.618 / 0.596 / 0.651 uV/rtHz at tt / ss_cold
 / ff_hot (bench model; `make model`, build/model/report.txt).
 
 The noise bench also integrates .noise over two bands (onoise_total, 50 points a decade; an
@@ -274,12 +298,12 @@ estimate like the density):
 
 | band | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ECG band, 0.5 to 150 Hz | 29.0 uV rms | 29.0 uV rms | 29.3 uV rms |
-| 0.1 to 10 Hz | 25.8 uV rms | 25.9 uV rms | 26.1 uV rms |
+| ECG band, 0.5 to 150 Hz | 28.8 uV rms | 28.7 uV rms | 29.2 uV rms |
+| 0.1 to 10 Hz | 25.6 uV rms | 25.5 uV rms | 26.0 uV rms |
 
 **What a 12-bit ADC sees.** An ADC that takes VREF as its reference converts Vin/VREF, so
 VREF's noise enters as a gain error of Vin/VREF times that noise: at a full-scale input, 29 uV
-rms against one LSB of 0.774 V / 4096 = 189 uV is 0.15 LSB rms, about 1 LSB peak to peak over
+rms against one LSB of 0.773 V / 4096 = 189 uV is 0.15 LSB rms, about 1 LSB peak to peak over
 the ECG band (6.6 sigma), and 37 ppm of full scale; at a tenth of full scale, a typical ECG
 amplitude after the front end, it is a tenth of that. The ADC's own quantisation noise
 (LSB / sqrt 12 = 0.29 LSB rms) is larger. The 0.1 to 10 Hz part, 26 uV rms, appears as slow
@@ -293,11 +317,11 @@ is trimmed. Three records, all at tt, 1.8 V:
 
 | figure | tc_mc, 30 fixed seeds, extracted | tc_mc, 30 seeds, schematic | model, 10,000 dies |
 |---|---|---|---|
-| VREF at 27 C, code 4 | 0.763 to 0.786 V, sigma 5.7 mV | 0.760 to 0.786 V, sigma 5.7 mV | mean 0.7738 V, sigma 5.3 mV, 0.755 to 0.794 V |
-| box TC at code 4 | 10.9 to 28.3 ppm/C | 11.3 to 25.2 ppm/C | median 17.8, 99th percentile 34.9 ppm/C |
-| box TC at the best code | 10.9 to 20.4 ppm/C, median 17.4 | 11.3 to 21.8 ppm/C, median 15.3 | median 16.3, 99th percentile 20.6, largest 21.6 ppm/C |
-| best code | 4, 5: 23, 7 dies | 3, 4, 5: 1, 25, 4 dies | 3, 4, 5, 6: 186, 6,850, 2,942, 22 dies |
-| Ia/Ib | sigma 0.75% (schematic leaves beside each die) | sigma 0.71% | from the mirror units' sigma |
+| VREF at 27 C, code 4 | 0.762 to 0.784 V, sigma 5.9 mV | 0.760 to 0.784 V, sigma 5.4 mV | mean 0.7730 V, sigma 5.4 mV, 0.754 to 0.794 V |
+| box TC at code 4 | 11.2 to 36.5 ppm/C, median 19.3 | 11.3 to 28.7 ppm/C, median 16.9 | median 19.9, 99th percentile 39.7 ppm/C |
+| box TC at the best code | 11.2 to 20.2 ppm/C, median 15.7 | 11.3 to 20.1 ppm/C, median 15.9 | median 15.9, 99th percentile 20.1, largest 21.1 ppm/C |
+| best code | 4, 5: 16, 14 dies | 4, 5: 21, 9 dies | 3, 4, 5, 6: 57, 5,108, 4,781, 54 dies |
+| Ia/Ib | sigma 0.81% (schematic leaves beside each die) | sigma 0.68% | from the mirror units' sigma |
 | yield, tc row (80 ppm/C after trim) | 30 of 30 | 30 of 30 | 1.0000 |
 | yield, vref_typical (0.74 to 0.86 V at code 4) | 30 of 30 | 30 of 30 | 1.0000 |
 
@@ -305,11 +329,14 @@ The extracted and schematic records are the tc_mc bench (`signoff run signoff/la
 schematic one `signoff sim signoff/lasvor.toml tc_mc --schematic`). The model's record is
 build/model/yield.txt, made by `make model` (`python3 -m model --dies 10000 --seed 1`): each die
 draws the mismatch of MN6 (VGS sigma 0.48 mV), MN4 (current sigma 0.18%), every mirror unit of
-MP4, MPc, MPa and MPb (current sigma 2.19% a unit), MN1/MN2 (VGS sigma 0.57 mV each) and the
+MP4, MPc, MPa and MPb (current sigma 2.20% a unit), MN1/MN2 (VGS sigma 0.57 mV each) and the
 PNPs (VEB sigma 0.07 mV), sigmas from 100 separate instances of each replica under the kit's
 mismatch in the model bench at tt; VREF(T) of each die is solved at the eight codes and the die
 takes the code of least box TC, as the tc bench does. No die of 10,000 leaves 0.74 to
-0.86 V: the larger gates of the third round (doc/failures.md F17) halved VREF's sigma.
+0.86 V: the larger gates of the third round (doc/failures.md F17) halved VREF's sigma. With the
+nominal die's zero-TC point half an LSB above code 4 (see [Trim](#trim)), a die takes code 4 or
+5 about equally often, and the box at code 4 alone spreads wider (36.5 ppm/C at most over the
+30 seeds) than at the best code.
 
 ## Layout
 
@@ -322,31 +349,34 @@ lasvor_core holds, from the bottom: one interdigitated PMOS mirror row of 104 un
 on the row's centre, dummies at both ends), which sets the cell's width; its routing channel;
 and, under the MIM slots, the MN4/MN4b/MN6 stacks (W 2 L 8 fingers, common-centroid in one
 column), the 5 x 5 PNP array (Q2 in the centre, the eight Q3 around it, a ring of dummies),
-MN1/MN2 (ten W 4 L 3 fingers each in the order MN2 | MN1 | MN2, MN1's ten in the middle and
-MN2's as two halves of five, each device in its own p-well in deep n-well), MN5 (two W 9 L 2
-fingers) and MN5L. Over the PNP array lie only lasvor_out's plates (bottom plate VSS): the
-bypass CB (bottom plate VDD) sits in the left column, and the gaps between the four output
-plates over the array cross at Q2's centre, so that opposite units of the centroid see the same
-metal (LASVOR design review, third round, DR23). CA's five 10 x 10 units stand in a column at
-the right edge. No MIM lies over the mirror row or PG's route; PG's capacitance to ground is
-10.88 fF (budget 50 fF; `make pg-cap`). DRC is clean in the kit's KLayout deck and in Magic's
-full rules, and each of the four cells matches its schematic in LVS (`signoff run
-signoff/lasvor_layout.toml`, SIGNOFF PASS, vref_drawn 0.759 to 0.791 V).
+MN1/MN2 (twelve W 4 L 2.45 fingers each in the order MN2 | MN1 | MN2, MN1's twelve in the
+middle and MN2's as two halves of six, each device in its own p-well in deep n-well), MN5 (two
+W 9 L 2 fingers) over MN5L, and beside MN5 its self-cascode MN5C (one nfet_01v8_lvt finger of
+W 6 L 0.5, with its own substrate tap; see [Supply rejection](#supply-rejection-and-ripple)).
+Over the PNP array lie only lasvor_out's plates (bottom plate VSS): the bypass CB (bottom plate
+VDD) sits in the left column, and the gaps between the four output plates over the array cross
+at Q2's centre, so that opposite units of the centroid see the same metal (LASVOR design
+review, third round, DR23). CA's five 10 x 10 units stand in a column at the right edge. No
+MIM lies over the mirror row or PG's route; PG's capacitance to ground is 11.77 fF (budget
+50 fF; `make pg-cap`). DRC is clean in the kit's KLayout deck and in Magic's
+full rules, and each of the four cells matches its schematic in LVS (lasvor 158 devices,
+lasvor_core 149, lasvor_startup 8, lasvor_out 1; `signoff run signoff/lasvor_layout.toml`,
+SIGNOFF PASS, vref_drawn 0.7575 to 0.7907 V).
 
 ## What is not met
 
-Listed in signoff/pending, which CI prints; all four are design targets of the plan (LASVOR
+Listed in signoff/pending, which CI prints; all three are design targets of the plan (LASVOR
 architecture, sections 5 and 10), not rows of the specification, whose limits are met:
 
-- Start-up within 40 us: 59.4 us at ss_cold, 77.4 us at the sf_cold crossing, 63.7 and 84.4 us
+- Start-up within 40 us: 59.5 us at ss_cold, 77.6 us at the sf_cold crossing, 63.8 and 84.6 us
   at code 0 (extracted; the row's limit of 100 us is met; doc/failures.md F12, F17).
-- PSRR of 40 dB at 100 kHz: 38.3 dB at ff_hot, 38.4 dB at the sf_hot crossing (extracted; the
-  row's limit of 26 dB is met; 41.7 dB on the schematic at ff_hot).
-- Line regulation of 1 mV/V between the ends of the supply range: at 85 C it reads 1.006 mV/V
-  at ss_cold and, at the crossings' dies, 1.015 (sf), 1.020 (ss_cold_rc_low) and 1.042 mV/V
-  (fs), over the target at those four points (extracted, line bench; the row's limit of 4 mV/V
-  is met, 0.69 to 1.01 mV/V at the corners). It is the cost of the headroom change that moved
-  the knee: the L 3 pair of MN1/MN2 reads about 0.12 mV/V more at 85 C (doc/failures.md F21).
-- L3's DC return ratio of 20 dB: 18.8 dB at ss_cold and 12.1 dB at the sf_cold crossing
-  (stability bench, tdc_l3_db, extracted); L3's phase margin, which the row judges, is 66.0 deg
-  or more at the corners and 65.2 deg or more at the crossings (doc/failures.md F23).
+- PSRR of 40 dB at 100 kHz: 39.0 dB at ff_hot, 39.1 dB at the sf_hot crossing (extracted; the
+  row's limit of 26 dB is met; 43.0 dB on the schematic at ff_hot).
+- L3's DC return ratio of 20 dB: 18.7 dB at ss_cold and 12.1 dB at the sf_cold crossing
+  (stability bench, tdc_l3_db, extracted); L3's phase margin, which the row judges, is 66.4 deg
+  or more at the corners and 65.7 deg or more at the crossings (doc/failures.md F23).
+
+Line regulation's 1 mV/V design target, which the headroom change for the knee had missed at
+85 C (1.006 to 1.042 mV/V at four points with MN1/MN2 W 40 L 3; doc/failures.md F21), is met
+again with MN5C and MN1/MN2 W 48 L 2.45: at most 0.78 mV/V at the corners and 0.83 mV/V at the
+crossings (fs, 85 C), extracted (doc/failures.md F24).
