@@ -2,24 +2,25 @@
 
 LASVOR is a resistorless, op-amp-free voltage reference for the always-on domain of a wearable
 ECG chip, on SKY130. Its output VREF is the zero-kelvin extrapolated threshold of the kit's
-nfet_01v8 (0.774 V at the nominal trim code, tt, extracted layout), flat over -20 to 85 C, from
+nfet_01v8 (0.773 V at the nominal trim code, tt, extracted layout), flat over -20 to 85 C, from
 a 1.8 V rail (1.62 to 1.98 V) shared with logic, so supply rejection sets every choice. It
-draws 4.24 uA (tt, iq bench, extracted). It is the saturated-MOS reference of Zhou, Deng, Ma
+draws 4.22 uA (tt, iq bench, extracted). It is the saturated-MOS reference of Zhou, Deng, Ma
 and Huang (*A novel voltage reference without the operational amplifier and resistors*,
 section II) carried over to 1.8 V devices and vertical PNPs.
 
 Status: the whole reference is drawn (layout/lasvor.tcl, 0.0128 mm2) and every row of the
 specification, the noise stretch row included, is met on the drawn cells' extraction at the
 three locked corners and at the crossings, the model's agreement included: output noise at
-1 kHz 0.61 to 0.65 uV/rtHz (extracted) in 0.0128 mm2 (`make layout`'s AREA line; the area may
+1 kHz 0.60 to 0.65 uV/rtHz (extracted) in 0.0128 mm2 (`make layout`'s AREA line; the area may
 grow to 0.013 mm2 for the noise row, LASVOR design review, third round, DR22). The knee of VREF
-against VDD, the minimum supply, is at most 1.530 V at the corners and 1.540 V at the
+against VDD, the minimum supply, is at most 1.518 V at the corners and 1.530 V at the
 crossings (rows vdd_knee and vdd_knee_crossings, at most 1.56 V; LASVOR architecture, section
-10). The error-and-noise model (model/, `make model`), the ripple aggressor's logic with its
-OpenROAD flow (logic/, `make logic`, `make flow`) and `make ripple` are built. signoff/pending
-lists what is still missed: four design targets of the plan, start-up within 40 us, PSRR of
-40 dB at 100 kHz, L3's DC return ratio of 20 dB and line regulation of 1 mV/V, which the
-headroom change for the knee now misses at 85 C. The datasheet, doc/datasheet.md, is the user
+10), and line regulation is within its 1 mV/V design target again (at most 0.83 mV/V, the fs
+crossing at 85 C), with the self-cascode MN5C on MN5's drain (doc/failures.md F24). The
+error-and-noise model (model/, `make model`), the ripple aggressor's logic with its OpenROAD
+flow (logic/, `make logic`, `make flow`) and `make ripple` are built. signoff/pending lists
+what is still missed: three design targets of the plan, start-up within 40 us, PSRR of 40 dB
+at 100 kHz and L3's DC return ratio of 20 dB. The datasheet, doc/datasheet.md, is the user
 guide.
 
 ## Block diagram
@@ -29,7 +30,8 @@ guide.
        │ lasvor_startup       │ lasvor_loops                          │ lasvor_sum       │
        │  kick MPU1-4 (gates  │  MP1 diode ══ PG ══ MPa   MPb   MPc   │  MP4: 33 units   │
        │  on VREF) and MPJ    │   │ mn5d          │A    │G    │d3i   │  + trim 1, 2, 4  │
-       │  (gate on PG) -> X   │  MN5 <── A        │     │     │      │  (trim2..trim0)  │
+       │  (gate on PG) -> X   │  MN5C <── A       │     │     │      │  (trim2..trim0)  │
+       │                      │  MN5 <── A        │     │     │      │                  │
        │  MND : MNI = 1 : 2.5 │  MN5L (diode)     │     │     │      │        │ VREF    │
        │  MNI pulls PG ───────┼─> PG   │ d3f      │     │     │      │        v         │
        │  MNS (VREF) releases │        └──────────┼─────┼─────┴───> D3   MN6: 2 x 2     │
@@ -47,8 +49,10 @@ MN6, so Vov = VD [m r + sqrt(m^2 r^2 - m r)] (r = K4/K6) rises with T as fast as
 and VREF = VTH0. The error node A (MN1 against MPa) drives MN5, which sets the gate line PG
 through the diode MP1: three negative feedback loops (L1 through MN5's source and D3, L2
 through PG, L3 through Q3's base) hold I4 against VDD. MN5's level shifter MN5L keeps A on G's
-level, so MPa and MPb see equal drain voltages. Trim (trim2..trim0, static) moves m, which sets
-the slope; VREF at 27 C moves about 9 mV a code with it.
+level, so MPa and MPb see equal drain voltages, and MN5C, a self-cascode between MN5's drain
+and PG with its gate on A, keeps PG's swing with VDD off MN5's drain, so that A, and MN1's
+drain with it, stands still against VDD (doc/failures.md F24). Trim (trim2..trim0, static)
+moves m, which sets the slope; VREF at 27 C moves about 9 mV a code with it.
 
 ## Results
 
@@ -66,20 +70,20 @@ routed aggressor).
 
 | row (locked limit) | worst corner | range | schematic, range | run; source | status |
 |---|---|---|---|---|---|
-| vref_typical (0.74 to 0.86 V) | 0.774 V, tt |  | 0.773 | vref bench; extracted | met |
-| vref_corners (0.70 to 0.90 V) | 0.759 V, ff_hot | 0.759 to 0.791 | 0.758 to 0.790 | vref bench; extracted | met; crossings 0.744 to 0.804 |
-| tc, best of eight codes (80 ppm/C, E) | 17.9 ppm/C, ff_hot | 16.6 to 17.9; best code 4 everywhere | 14.2 to 15.2 | tc bench; extracted | met; crossings at most 18.5 |
-| line_regulation, -20 and 85 C (4 mV/V, E) | 1.01 mV/V, ss_cold 85 C | 0.69 to 1.01 | 0.68 to 0.97 | line bench; extracted | met; crossings at most 1.04; over the 1 mV/V design target at four points at 85 C (signoff/pending) |
-| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 38.3 dB, ff_hot | 38.3 to 39.3 | 41.7 to 42.6 | psrr bench; extracted | met; crossings at least 38.4 |
-| supply_current, tt (12 uA) | 4.24 uA |  | 4.21 | iq bench; extracted | met |
-| startup, 10 us and 1 ms ramps (100 us, E) | 59.4 us, ss_cold -20 C, 10 us | 0 to 59.4 | 0 to 54.5 | startup bench; extracted | met; crossings at most 77.4 (sf_cold); code 0 at most 63.7, 84.4 at sf_cold (startup_code0) |
-| process_tracking, ss and ff (0.8 to 1.2) | 0.983 | 0.983 to 0.984 | 0.988 to 0.989 | tracking bench; extracted | met |
-| loop1_phase_margin (45 deg) | 104.5 deg, ff_hot | 104.5 to 111.7 | 102.3 to 109.4 | stability bench; extracted | met |
-| loop2_phase_margin (45 deg) | 123.5 deg, ss_cold | 123.5 to 125.6 | 122.7 to 126.1 | stability bench; extracted | met |
-| loop3_phase_margin (45 deg) | 66.0 deg, ss_cold | 66.0 to 66.9; +18.8 to +21.6 dB at DC, unity 150 to 156 kHz | 65.7 to 66.7 | stability bench; extracted | met; crossings at least 65.2 |
-| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.108 mV, tt | 0.106 to 0.108 |  | model bench; the model against the extracted top cell | met |
-| noise_1k, stretch (1 uV/rtHz) | 0.654 uV/rtHz, ff_hot (.noise, an estimate) | 0.606 to 0.654; 29.0 to 29.3 uV rms over 0.5 to 150 Hz | 0.606 to 0.654 | noise bench; extracted | met (stretch), in 0.0128 mm2 |
-| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 28.3 ppm/C | 10.9 to 28.3 | 11.3 to 25.2 | tc_mc bench; extracted | met |
+| vref_typical (0.74 to 0.86 V) | 0.773 V, tt |  | 0.773 | vref bench; extracted | met |
+| vref_corners (0.70 to 0.90 V) | 0.758 V, ff_hot | 0.758 to 0.791 | 0.757 to 0.790 | vref bench; extracted | met; crossings 0.743 to 0.804 |
+| tc, best of eight codes (80 ppm/C, E) | 20.2 ppm/C, ff_hot (code 5) | 19.5 to 20.2; best code 4 at tt and ss_cold, 5 at ff_hot (codes 4 and 5 within 0.4 ppm/C) | 17.7 to 18.8 (code 4) | tc bench; extracted | met; crossings at most 20.1 (best code 4 or 5) |
+| line_regulation, -20 and 85 C (4 mV/V, E) | 0.78 mV/V, ss_cold 85 C | 0.41 to 0.78 | 0.45 to 0.78 | line bench; extracted | met; crossings at most 0.83 (fs, 85 C); within the 1 mV/V design target |
+| psrr_100k, 1.8 V, 2 pF (26 dB, E) | 39.0 dB, ff_hot | 39.0 to 40.3 | 43.0 to 44.3 | psrr bench; extracted | met; crossings at least 39.1 |
+| supply_current, tt (12 uA) | 4.22 uA |  | 4.20 | iq bench; extracted | met |
+| startup, 10 us and 1 ms ramps (100 us, E) | 59.5 us, ss_cold -20 C, 10 us | 0 to 59.5 | 0 to 54.5 | startup bench; extracted | met; crossings at most 77.6 (sf_cold); code 0 at most 63.8, 84.6 at sf_cold (startup_code0) |
+| process_tracking, ss and ff (0.8 to 1.2) | 0.981 | 0.981 to 0.982 | 0.983 to 0.984 | tracking bench; extracted | met |
+| loop1_phase_margin (45 deg) | 105.5 deg, ff_hot | 105.5 to 112.2 | 103.7 to 110.5 | stability bench; extracted | met |
+| loop2_phase_margin (45 deg) | 123.9 deg, ss_cold | 123.9 to 126.3 | 123.9 to 127.5 | stability bench; extracted | met |
+| loop3_phase_margin (45 deg) | 66.4 deg, ss_cold | 66.4 to 67.4; +18.7 to +21.5 dB at DC, unity 151 to 155 kHz | 66.6 to 67.7 | stability bench; extracted | met; crossings at least 65.7 |
+| model_agreement (2 mV), the model against the extracted VREF over -20 to 85 C | 0.106 mV, ff_hot | 0.105 to 0.106 |  | model bench; the model against the extracted top cell | met |
+| noise_1k, stretch (1 uV/rtHz) | 0.652 uV/rtHz, ff_hot (.noise, an estimate) | 0.603 to 0.652; 28.7 to 29.2 uV rms over 0.5 to 150 Hz | 0.602 to 0.651 | noise bench; extracted | met (stretch), in 0.0128 mm2 |
+| tc_mismatch, stretch, 30 seeds (120 ppm/C) | 36.5 ppm/C | 11.2 to 36.5 | 11.3 to 28.7 | tc_mc bench; extracted | met |
 | logic_bench, failures (0) | 0 |  |  | logic_bench bench; RTL in Icarus | met |
 | logic_reset, unknown outputs (0) | 0 |  |  | logic_reset bench; RTL in Icarus | met |
 | logic_route, violations after detailed routing (0) | 0 |  |  | flow bench; routed layout | met |
@@ -87,30 +91,34 @@ routed aggressor).
 | logic_hold_slack, slow and fast, 5% derate (0 ns) | 0.167 ns, fast | 0.617 (slow), 0.167 (fast) |  | flow bench; routed netlist with its SPEF | met |
 
 The model (`make model`, fitted at each corner to block runs of the drawn cells) predicts the
-extracted box TC at code 4 within 0.1 ppm/C (17.0 / 16.6 / 17.8 against 17.0 / 16.6 / 17.9
+extracted box TC at code 4 within 0.1 ppm/C (19.7 / 19.4 / 20.5 against 19.8 / 19.5 / 20.6
 ppm/C at tt / ss_cold / ff_hot), PSRR at 100 kHz within 0.4 dB and the noise at 1 kHz within
 1.2% of the top cell in the same runs; its 10,000-die mismatch record gives a yield of 1.0000
-on the tc row and on vref_typical (VREF sigma 5.3 mV; doc/datasheet.md, "Mismatch and
-yield").
+on the tc row and on vref_typical (VREF sigma 5.4 mV; best code 4 or 5 for 99% of the dies;
+doc/datasheet.md, "Mismatch and yield").
 
 The project's own rows in signoff/lasvor.toml, from the plan's budgets (LASVOR architecture,
-sections 5, 9 and 10): VREF's start-up peak at most 10% (extracted: at most 1.7% at code 4
-and 5.3% at code 0, ff_hot, -20 C, 10 us ramp), the start-up row's 100 us held at code 0 too
-(extracted: at most 63.7 us, ss_cold, -20 C), the largest local slope of line regulation at
-most 2 mV/V (extracted: at most 1.22 mV/V), the injector's final current at most 1% of I5
-(extracted: at most 0.0042% at code 4 and 0.0058% at code 0) and the knee of VREF(VDD) at most
-1.56 V at both temperature ends (vdd_knee; extracted: at most 1.530 V, tt, -20 C; the
+sections 5, 9 and 10): VREF's start-up peak at most 10% (extracted: at most 1.8% at code 4
+and 5.4% at code 0, ff_hot, -20 C, 10 us ramp), the start-up row's 100 us held at code 0 too
+(extracted: at most 63.8 us, ss_cold, -20 C), the largest local slope of line regulation at
+most 2 mV/V (extracted: at most 1.03 mV/V), the injector's final current at most 1% of I5
+(extracted: at most 0.0042% at code 4 and 0.0059% at code 0) and the knee of VREF(VDD) at most
+1.56 V at both temperature ends (vdd_knee; extracted: at most 1.518 V, tt, -20 C; the
 datasheet's "Minimum supply" gives it at each corner and crossing). Each die of the start-up runs
 alone in its deck: startup (the nominal die), startup_code0, and the probed twins
 startup_probed and startup_probed_code0 (doc/failures.md F20).
 
-The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC
-errors (the kit's KLayout deck and Magic's full rules) and an LVS match in each of the four
-cells, vref_drawn 0.759 to 0.791 V; PG's capacitance to ground 10.88 fF (budget 50 fF) and the
-area 0.0128 mm2 (`make pg-cap`; `make layout`'s AREA line 12,844 um2), within the 0.013 mm2 that
-the noise row may take (DR22), against the published design's 0.012 mm2. Under mismatch
-(tc_mc, 30 seeds, extracted) VREF spans 0.763 to 0.786 V (sigma 5.7 mV; the absolute value is
-untrimmed) and the best code of a die is 4 or 5.
+The layout, `signoff run signoff/lasvor_layout.toml`: SIGNOFF PASS, zero DRC errors (the
+kit's KLayout deck and Magic's full rules) and an LVS match in each of the four cells (lasvor
+158 devices, lasvor_core 149, lasvor_startup 8, lasvor_out 1), vref_drawn 0.7575 to 0.7907 V;
+PG's capacitance to ground 11.77 fF (budget 50 fF) and the area 0.0128 mm2 (`make pg-cap`;
+`make layout`'s AREA line 12,844 um2), within the 0.013 mm2 that the noise row may take
+(DR22), against the published design's 0.012 mm2. Under mismatch
+(tc_mc, 30 seeds, extracted) VREF spans 0.762 to 0.784 V (sigma 5.9 mV; the absolute value is
+untrimmed) and the best code of a die is 4 or 5 (16 and 14 dies). The nominal die's zero-TC
+point lies about half an LSB above code 4, so codes 4 and 5 read within 0.4 ppm/C of each
+other at the corners; MP4 keeps 33 fixed units, since a re-centre by one unit moves the point
+by a whole LSB and cannot centre it better (doc/datasheet.md, "Trim").
 
 `make ripple` (the routed aggressor, 32 flops at 1 MHz at transistor level, on LASVOR's rail
 behind 2 ohm and 5 nH with 91 pF of on-chip MIM decoupling; LASVOR extracted), on the design
@@ -121,12 +129,13 @@ ff_hot (one run a corner in a clean clone, build/ripple/CORNER/ripple.txt; doc/d
 "Supply rejection and ripple").
 
 Design targets of the plan not met (extracted; listed in signoff/pending): start-up within
-40 us (59.4 us at ss_cold, 77.4 us at sf_cold), PSRR of 40 dB at 100 kHz (38.3 dB at ff_hot,
-41.7 dB on the schematic), L3's DC return ratio of 20 dB (18.8 dB at ss_cold, 12.1 dB at the
-sf_cold crossing; doc/failures.md F23) and line regulation of 1 mV/V between the ends: at 85 C
-it reads 1.006 mV/V at ss_cold and 1.015, 1.020 and 1.042 mV/V at the sf, ss_cold_rc_low and fs
-crossings, the cost of the headroom change for the knee (doc/failures.md F21; the row's 4 mV/V
-is met). The noise is within its 0.9 uV/rtHz design target.
+40 us (59.5 us at ss_cold, 77.6 us at sf_cold), PSRR of 40 dB at 100 kHz (39.0 dB at ff_hot,
+39.1 dB at the sf_hot crossing, 43.0 dB on the schematic at ff_hot) and L3's DC return ratio of
+20 dB (18.7 dB at ss_cold, 12.1 dB at the sf_cold crossing; doc/failures.md F23). Line
+regulation's 1 mV/V between the ends, which the headroom change for the knee had missed at
+85 C (1.006 to 1.042 mV/V at four points; doc/failures.md F21), is met again with MN5C and
+MN1/MN2 W 48 L 2.45 (at most 0.78 mV/V at the corners and 0.83 mV/V at the crossings;
+doc/failures.md F24). The noise is within its 0.9 uV/rtHz design target.
 
 ## Commands
 
@@ -186,9 +195,10 @@ minutes: make test 500 s, of which signoff/lasvor.toml's spec 182 s and its six 
 signoff/lasvor_crossings.toml's spec 137 s and signoff/lasvor_layout.toml about 20 s (signoff's
 report, build/signoff/NAME/report.json). The start-up benches run one die a deck (doc/failures.md
 F20); before that the run took 4,095 s. That clean-clone run was made on the tree before the
-headroom change (doc/failures.md F21) and has not been repeated; on this tree `signoff run
-signoff/lasvor.toml` took 300 s for its spec and 170 s for its six faults on 6 cores, and
-`signoff run signoff/lasvor_crossings.toml` 213 s for its spec on 7 cores (signoff's reports).
+headroom change and the self-cascode (doc/failures.md F21, F24) and has not been repeated; on
+this tree `signoff run signoff/lasvor.toml` took 332 s for its spec and 188 s for its six
+faults, and `signoff run signoff/lasvor_crossings.toml` 210 s for its spec, each on 8 cores
+(signoff's reports).
 
 ## Layout of the project
 
@@ -246,10 +256,15 @@ signoff/lasvor.toml` took 300 s for its spec and 170 s for its six faults on 6 c
   cancels, and MN1/MN2's channel noise falls with the current (doc/failures.md F17). MN5L is a
   regular-threshold diode (nfet_01v8 W 80 L 0.5) under MN5, which keeps A on G's level over
   temperature at that current, and CA is five 10 x 10 MIM units (DR25).
-- MN1/MN2 are nfet_01v8_lvt W 40 L 3 (W/L 13.3) and MN5 nfet_01v8 W 18 L 2, which put G and A
-  about 60 mV lower at -20 C than W 16 L 8 and W 4 L 2 did, so MPb keeps its headroom at the
-  bottom of the supply range: the knee of VREF(VDD) at 1.54 V or lower (doc/failures.md F21;
-  LASVOR architecture, section 10).
+- MN1/MN2 are nfet_01v8_lvt W 48 L 2.45 (W/L 19.6, twelve W 4 fingers each) and MN5
+  nfet_01v8 W 18 L 2, which put G and A lower at -20 C than W 16 L 8 and W 4 L 2 did, so MPb
+  keeps its headroom at the bottom of the supply range: the knee of VREF(VDD) at 1.530 V or
+  lower (doc/failures.md F21, F24; LASVOR architecture, section 10).
+- MN5C, nfet_01v8_lvt W 6 L 0.5 with its gate on A, between MN5's drain (n5d) and the gate
+  line's pin mn5d: a self-cascode that holds A still against VDD, since PG, where MN5's drain
+  went, follows VDD. Without it, the W 40 L 3 pair of the headroom change read 0.98 to
+  1.04 mV/V of line at 85 C; with it and MN1/MN2 W 48 L 2.45, 0.83 mV/V at most (extracted;
+  doc/failures.md F24).
 - The area is 0.0128 mm2, against the published design's 0.012 mm2: the longer mirror row sets
   the width (DR22).
 - The start-up injects a current limited by a 2.5:1 mirror and by the core's own share
