@@ -30,21 +30,22 @@ section 5 is at stake, *stretch* for a stretch row.
      - breaks at d3f (L1), mn5d (L2), b3 (L3, DR11); MPc carries 87.5% of I4
      - stability bench: sign of T at 1 Hz, DC return ratio, unity frequency, margin per loop;
        a positive remainder prints -180
-     - met: sign +1 for L1 to L3 at every corner; L1 104.5 to 111.7 deg, L2 123.5 to 125.6 deg
+     - met: sign +1 for L1 to L3 at every corner; L1 105.5 to 112.2 deg, L2 123.9 to 126.3 deg
    * - DR2
      - line regulation from the drift of m and Ia/Ib
      - binding
      - mirror unit W 1 L 16; A held on G's level (DR18)
      - line bench at -20 and 85 C: m and Ia/Ib at both ends and their drift, dVREF/dVDD
-     - met: 0.69 to 1.01 mV/V (limit 4; the design target of 1 is missed at 85 C, 1.006 at
-       ss_cold, DR30); m drifts 0.06 to 0.07%, Ia/Ib at most 0.038% (budget 0.1% each)
+     - met: 0.41 to 0.78 mV/V at the corners and at most 0.83 at the crossings (limit 4; the
+       design target of 1 is met, with MN5C on MN5's drain, DR30); m drifts 0.06 to 0.07%,
+       Ia/Ib at most 0.033% (0.038% at the crossings; budget 0.1% each)
    * - DR3
      - tracking read on a device of another width
      - binding
      - MN4, MN4b, MN6 from one finger (W 2 L 8, stacked alike); threshold on that finger at
        reltol 1e-6
      - tracking bench, with the 10 um device's reading beside it
-     - met: 0.983 and 0.984 (ss and ff) on the finger; 1.10 and 1.09 on the 10 um device
+     - met: 0.982 and 0.981 (ss and ff) on the finger; 1.09 and 1.09 on the 10 um device
    * - DR4
      - start-up timed from the loaded rail; a core stuck off reads settled
      - binding
@@ -52,7 +53,7 @@ section 5 is at stake, *stretch* for a stretch row.
        window
      - startup bench (the nominal die alone in its deck); the planted fault (the kick's gates
        on VDD, schematic and layout) must fail it
-     - met: at most 59.4 us (ss_cold, -20 C; row 100 us), 77.4 us at the sf_cold crossing;
+     - met: at most 59.5 us (ss_cold, -20 C; row 100 us), 77.6 us at the sf_cold crossing;
        fault startup_dead_startup caught (9999 us)
    * - DR5
      - release below VTH, slow climb in weak inversion
@@ -60,7 +61,7 @@ section 5 is at stake, *stretch* for a stretch row.
      - sense device MNS W 0.42 L 10 releases near the running level
      - startup and startup_code0 benches: VREF at release; startup_probed and
        startup_probed_code0: I4 at the twin's own release
-     - met: code 0 releases 72 mV (-20 C) and 115 mV (85 C) below its final VREF at ss_cold
+     - met: code 0 releases 71 mV (-20 C) and 114 mV (85 C) below its final VREF at ss_cold
        (at least 50)
    * - DR6
      - a dead core passes psrr, noise, iq, vref, stability, tracking
@@ -74,14 +75,15 @@ section 5 is at stake, *stretch* for a stretch row.
      - binding
      - bypass CB 3.6 pF on VDD; PG's capacitance to ground small (DR21)
      - psrr bench (pg_track_100k); stability bench at every corner
-     - met: PSRR 38.3 to 39.3 dB (limit 26; the design target of 40 dB is missed, 38.3 at
-       ff_hot, and listed), PG follows VDD to 0.996; the run without the bypass is not made
+     - met: PSRR 39.0 to 40.3 dB (limit 26; the design target of 40 dB is missed, 39.0 at
+       ff_hot and 39.6 at tt, and listed), PG follows VDD to 0.997; the run without the bypass
+       is not made
    * - DR8
      - Ia/Ib missing from the mismatch and noise budgets
      - stretch
      - MPa/MPb matched and sized as m
      - tc_mc: Ia/Ib on a leaf die over 30 seeds (schematic); noise bench shares
-     - shown: Ia/Ib sigma 0.75% over 30 seeds (tc_mc in the extracted run, read on the
+     - shown: Ia/Ib sigma 0.81% over 30 seeds (tc_mc in the extracted run, read on the
        schematic leaves beside each die); MPa/MPb 14% of the noise power at tt
    * - DR9
      - zero-TC VREF above the vref_typical window
@@ -90,21 +92,26 @@ section 5 is at stake, *stretch* for a stretch row.
        MN6's and MN4's devices as drawn, at their own bias, at each temperature
      - tc bench over the eight codes; model bench (its printed VTH0, k and alpha of MN6's
        law, model_agreement)
-     - met: best code 4 at every corner; VREF 0.774 V at tt; the model within 0.11 mV of the
-       extracted VREF over -20 to 85 C
+     - met: best code 4 at tt and ss_cold and 5 at ff_hot, codes 4 and 5 within 0.4 ppm/C
+       at every corner (the zero-TC point about half an LSB above code 4; 4 or 5 at the
+       crossings, 4 everywhere on the schematic); MP4 keeps 33 fixed units, since a re-centre
+       by one unit moves the point by a whole LSB; VREF 0.773 V at tt; the model within
+       0.11 mV of the extracted VREF over -20 to 85 C
    * - DR10
      - trim LSB too coarse
      - budget
      - LSB 2.7% of m, about 25 ppm/C
      - tc bench: the box at the best code's neighbours
-     - met: code 4 17.0 ppm/C at tt, neighbours 37.3 and 24.3; at most 17.9 at the corners
+     - met: code 4 19.8 ppm/C at tt, neighbours 42.3 and 19.9; at the best code at most
+       20.2 at the corners (the nominal die's zero-TC point about half an LSB from codes 4
+       and 5, the coarsest case of the trim)
    * - DR11
      - L3 read a positive remainder at the D3 break
      - binding
      - break at Q3's base: pin b3 of lasvor_ptat, a pin of lasvor_core joined to D3 in lasvor
      - stability bench at b3 against D3
-     - met: +1, 18.8 to 21.6 dB at DC, unity 150 to 156 kHz, 66.0 to 66.9 deg (CA five units,
-       DR25); 65.2 deg or more at the crossings, where the DC ratio falls to 12.1 dB at sf_cold
+     - met: +1, 18.7 to 21.5 dB at DC, unity 151 to 155 kHz, 66.4 to 67.4 deg (CA five units,
+       DR25); 65.7 deg or more at the crossings, where the DC ratio falls to 12.1 dB at sf_cold
        (DR30)
    * - DR12
      - VREF peaked 61 to 72% above its final value on a 10 us ramp
@@ -113,8 +120,8 @@ section 5 is at stake, *stretch* for a stretch row.
        (doc/failures.md F12)
      - startup and startup_code0 benches: peak in percent, both ramps, and PG at release; rows
        startup_peak (code 4) and startup_peak_code0 of signoff/lasvor.toml
-     - met: at most 1.7% at code 4 and 5.3% at code 0 (ff_hot, -20 C, 10 us ramp), 6.0% at
-       the crossings (fs_hot, code 0); start-up up to 59.4 us (77.4 us at sf_cold), over the
+     - met: at most 1.8% at code 4 and 5.4% at code 0 (ff_hot, -20 C, 10 us ramp), 6.2% at
+       the crossings (fs_hot, code 0); start-up up to 59.5 us (77.6 us at sf_cold), over the
        plan's 40 us design target (open, listed)
    * - DR13
      - a live high code voided the trim search at fs, 85 C
@@ -134,14 +141,14 @@ section 5 is at stake, *stretch* for a stretch row.
      - budget
      - the zero-TC point re-centred (doc/failures.md F10, F11)
      - vref bench on the extraction
-     - met: 0.774 V at tt, 86 mV inside the ceiling
+     - met: 0.773 V at tt, 87 mV inside the ceiling
    * - DR16
      - noise at 1 kHz 1.83 to 1.95 uV/rtHz
      - stretch
      - three attempts within 6 uA (doc/failures.md F11, F17): the stacks' gate area, MN1/MN2's,
        and twice the PNP pair's current (DR22 to DR25)
      - noise bench with per-device shares
-     - met: 0.61 to 0.65 uV/rtHz at 4.24 uA (limit 1, design 0.9)
+     - met: 0.60 to 0.65 uV/rtHz at 4.22 uA (limit 1, design 0.9)
    * - DR17
      - (E) benches on a bench copy of the core's wiring would stay on the schematic
      - binding
@@ -156,14 +163,15 @@ section 5 is at stake, *stretch* for a stretch row.
      - the level shifter MN5L under MN5 keeps A within 0.11 V of G (doc/failures.md F9)
      - line bench: largest local slope, MPa/MPb output conductance at 1.62 V; row
        line_local_slope
-     - met: at most 1.22 mV/V at the corners, 1.39 at the crossings (both at 85 C); MPa/MPb
-       8.2 to 14.0 nA/V at 1.62 V at the corners, 8.2 to 16.0 at the crossings (DR25, DR29)
+     - met: at most 1.03 mV/V at the corners, 1.23 at the crossings (both at 85 C); MPa/MPb
+       8.1 to 13.5 nA/V at 1.62 V at the corners, 8.0 to 15.2 at the crossings (DR25, DR29)
    * - DR19
      - LVS of the top cell refuses ideal elements
      - binding
      - the SPICE levels hold devices and instances only; the extraction carries the loads
      - ``signoff run signoff/lasvor_layout.toml``, lvs
-     - met: lasvor 157 devices, 6 ports match
+     - met: lasvor 158 devices, 6 ports match (lasvor_core 149, lasvor_startup 8,
+       lasvor_out 1)
    * - DR20
      - a d3f/d3i label swap inside the core passes the top's LVS
      - binding
@@ -176,14 +184,14 @@ section 5 is at stake, *stretch* for a stretch row.
      - no MIM over the mirror row or PG's route; PG's budget 50 fF; (E) benches on the flat
        extraction of lasvor
      - ``make pg-cap`` (layout/pg_cap.py on the top's extraction); psrr bench
-     - met: PG to ground 10.88 fF (budget 50); PSRR 38.3 to 39.3 dB extracted
+     - met: PG to ground 11.77 fF (budget 50); PSRR 39.0 to 40.3 dB extracted
    * - DR22
      - area: twice Ia and Ib add 16 mirror units, and the row sets the cell's width
      - budget
      - the area levers first (attempt 2 missed, 1.09 to 1.11 uV/rtHz), then the PNP pair's current
        (attempt 3, doc/failures.md F17); the area may grow to 0.013 mm2 for the noise row
      - the AREA lines of ``make layout`` beside the noise bench (README, Results)
-     - met: 0.0128 mm2 (12,844 um2: the 104-unit row sets the width) with 0.61 to 0.65
+     - met: 0.0128 mm2 (12,844 um2: the 104-unit row sets the width) with 0.60 to 0.65
        uV/rtHz
    * - DR23
      - CB's plate (VDD) over one quadrant of the PNP array, lasvor_out's (VSS) over the rest
@@ -192,8 +200,8 @@ section 5 is at stake, *stretch* for a stretch row.
        their gaps crossing at Q2's centre (64.945, 58.8 um); a MIM-free array under one
        metal4 sheet is not drawn, since every slot is taken
      - doc/layout.png and layout/lasvor.tcl's header; psrr and tc_mc re-read
-     - met: the cover as planned; PSRR 38.3 to 39.3 dB; tc_mc VREF sigma 5.7 mV, TC at code 4
-       10.9 to 28.3 ppm/C over 30 seeds
+     - met: the cover as planned; PSRR 39.0 to 40.3 dB; tc_mc VREF sigma 5.9 mV, TC at code 4
+       11.2 to 36.5 ppm/C over 30 seeds (11.2 to 20.2 at the best code)
    * - DR24
      - the stack change moves the zero-TC point, the model's replicas and the release; MNS
        described as a unit finger of MN6
@@ -205,34 +213,38 @@ section 5 is at stake, *stretch* for a stretch row.
        startup_probed_code0 benches: MNI's final current against I5 averaged over the run's
        last 50 us (rows startup_injector_final and startup_injector_final_code0, and their
        crossings), and DR5's margin
-     - met: best code 4 at every corner; the model within 0.11 mV; MNI's final current at
-       most 0.006% of I5 at the corners and 0.007% at the crossings (a one-sample reading had
-       shown 1.25% at fs_hot, failures F19); DR5's margin 72 mV
+     - met: best code 4 at tt and ss_cold and 5 at ff_hot (within 0.4 ppm/C of code 4; MP4's
+       33 fixed units kept, see DR9); the model within 0.11 mV; MNI's final current at most
+       0.006% of I5 at the corners and 0.007% at the crossings (a one-sample reading had shown
+       1.25% at fs_hot, failures F19); DR5's margin 71 mV
    * - DR25
      - twice Ia and Ib raise G against A and double L3's crossover
      - budget
      - MN5 nfet_01v8 over MN5L nfet_01v8 W 80 L 0.5, which hold A within 0.1 V of G at 1.62 V;
-       MN5 is now W 18 L 2 (two fingers of W 9, from W 4 L 2) with MN1/MN2 W 40 L 3 (DR27);
-       CA five 10 x 10 units (doc/failures.md F17, F21)
+       MN5 is now W 18 L 2 (two fingers of W 9, from W 4 L 2) with its self-cascode MN5C
+       (nfet_01v8_lvt W 6 L 0.5, gate on A) on its drain and MN1/MN2 W 48 L 2.45 (DR27, DR30);
+       CA five 10 x 10 units (doc/failures.md F17, F21, F24)
      - line bench at the corners and crossings (A - G, MPa/MPb output conductance at 1.62 V,
        local slope); stability bench at every corner and crossing
-     - met: A - G at 1.62 V -0.072 to -0.005 V at the corners and -0.092 to +0.018 V at the
-       crossings (both temperature ends), local slope at most 1.39 mV/V (fs, 85 C); L3 66.0 to
-       66.9 deg at the corners, 65.2 deg or more at the crossings, unity 150 to 156 kHz at the
-       corners
+     - met: A - G at 1.62 V -0.059 to +0.015 V at the corners and -0.081 to +0.038 V at the
+       crossings (both temperature ends; +0.038 at fs, 85 C), local slope at most 1.23 mV/V
+       (fs, 85 C); L3 66.4 to 67.4 deg at the corners, 65.7 deg or more at the crossings,
+       unity 151 to 155 kHz at the corners
    * - DR27
      - line at ss, -20 C: VREF rose as VDD fell, the 2 mV/V knee at about 1.61 V extracted, so
        a colder die sat on the knee at the bottom of the supply range
      - budget
-     - MN1/MN2 nfet_01v8_lvt W 40 L 3 (W/L 13.3, from W 16 L 8) and MN5 nfet_01v8 W 18 L 2
-       (from W 4 L 2): G 60 mV and A with it lower at -20 C, sized from the headroom
-       arithmetic on one kit device's VGS (doc/failures.md F21)
+     - MN1/MN2 nfet_01v8_lvt W 48 L 2.45 (W/L 19.6, twelve W 4 fingers each, from W 16 L 8)
+       and MN5 nfet_01v8 W 18 L 2 (from W 4 L 2), with MN5C (nfet_01v8_lvt W 6 L 0.5) as a
+       self-cascode on MN5's drain: G and A lower at -20 C, sized from the headroom arithmetic
+       on one kit device's VGS (doc/failures.md F21); W 40 L 3 first, then W 48 L 2.45, whose
+       G about 8 mV lower at -20 C pays for MN5C's cost to the knee (F24)
      - line bench swept from 1.40 V: the knee (vdd_knee_v), A - G and the VSD of MPa and MPb
        at 1.50 and 1.62 V; project rows vdd_knee and vdd_knee_crossings at both temperature
        ends
-     - met: the knee at most 1.530 V at the corners and 1.540 V at the crossings (both at
-       -20 C; 1.512 V at most at 85 C), against 1.607 to 1.622 V before; the local slope at
-       1.62 V, -20 C -0.10 to +0.40 mV/V
+     - met: the knee at most 1.518 V at the corners and 1.530 V at the crossings (both at
+       -20 C; 1.511 V at most at 85 C), against 1.607 to 1.622 V before the headroom change;
+       the local slope at 1.62 V, -20 C -0.20 to +0.31 mV/V
    * - DR28
      - CI 68 minutes against the 30 it aims at: the startup bench's 1 ms ramps at 85 C took 9
        to 19 minutes a run, with most time points near VDD = 0
@@ -243,12 +255,13 @@ section 5 is at stake, *stretch* for a stretch row.
        chatters at microvolts while VDD is under about 30 mV at 85 C (doc/failures.md F20)
      - ngspice's rusage in every start-up run's log (signoff sim of the four benches at every
        point, extracted); the stage times of `bash .ci/run` and signoff's report
-     - met for the start-up: at 85 C at most 1.41 times the time points of the same run at
-       -20 C (8,562 to 10,561 against 7,511 on the 1 ms ramps; the benches' time_points in
-       ``signoff run signoff/lasvor.toml`` on this tree; 1.54 times before the headroom
-       change); `bash .ci/run` on a clean clone of the tree before the headroom change 507 s
-       on 8 cores (spec 182 s, faults 162 s, crossings 137 s), against 4,095 s; on this tree,
-       not a clean-clone CI run, spec 300 s and faults 170 s on 6 cores, crossings 213 s on 7
+     - met for the start-up: at 85 C at most 1.52 times the time points of the same run at
+       -20 C (8,488 to 11,436 against 7,511 on the 1 ms ramps; the benches' time_points in
+       ``signoff run signoff/lasvor.toml`` on this tree; 1.41 times with MN1/MN2 W 40 L 3,
+       1.54 before the headroom change); `bash .ci/run` on a clean clone of the tree before
+       the headroom change 507 s on 8 cores (spec 182 s, faults 162 s, crossings 137 s),
+       against 4,095 s; on this tree, not a clean-clone CI run, spec 332 s, faults 188 s and
+       crossings 210 s, each on 8 cores
    * - DR29
      - the line bench's m read on a W 1 L 4 replica of MN6, and MPa/MPb's output conductance
        scaled for eight units where there are sixteen
@@ -259,8 +272,9 @@ section 5 is at stake, *stretch* for a stretch row.
      - line bench at tt, 27 C (the tt point of ``signoff run signoff/lasvor_crossings.toml``;
        `signoff sim ... line --at temp=27` reads the same) against the model bench's m at tt
      - met: m 1.1072 at 1.62 V and 1.1079 at 1.98 V, against the model bench's 1.1078
-       (m_27c); the old replica read 0.9845. MPa and MPb 9.86 and 10.54 nA/V at 1.62 V (11.06
-       and 12.44 before the headroom change, where eight units had read 5.53 and 6.22)
+       (m_27c); the old replica read 0.9845. MPa and MPb 9.87 and 10.30 nA/V at 1.62 V (9.86
+       and 10.54 with MN1/MN2 W 40 L 3, 11.06 and 12.44 before the headroom change, where eight
+       units had read 5.53 and 6.22)
    * - DR30
      - the knee's levers: G lowered alone leaves A as the knee; the local slope budget must
        hold over 1.62 to 1.98 V only; L3's DC return ratio under 20 dB at the sf_cold
@@ -268,15 +282,21 @@ section 5 is at stake, *stretch* for a stretch row.
      - budget
      - MN1/MN2 and MN5 lowered together, MN5's factor (4.5) chosen so that its VGS moves with
        G's within 4 mV at both ends, since MN1/MN2 went from L 8 to L 3 (the same W/L factor
-       would have taken A - G 12 to 20 mV lower); the local slope over 1.62 to 1.98 V only,
-       the knee its own figure; L3's DC ratio analysed (doc/failures.md F23) and listed
+       would have taken A - G 12 to 20 mV lower); then, for the line at 85 C that the L 3
+       pair had lifted to 0.98 to 1.04 mV/V, MN5C (nfet_01v8_lvt W 6 L 0.5, gate on A) as a
+       self-cascode on MN5's drain, which PG's swing with VDD had moved through DIBL, and
+       MN1/MN2 W 48 L 2.45 (W/L 19.6), whose lower G keeps the knee (doc/failures.md F24); the
+       local slope over 1.62 to 1.98 V only, the knee its own figure; L3's DC ratio analysed
+       (doc/failures.md F23) and listed
      - line bench at every corner and crossing at both temperatures (A - G at 1.50 and 1.62
        V); stability bench at the corners and crossings (tdc_l3_db); signoff/pending
-     - met for the knee: A - G -0.092 to +0.019 V (-0.098 to +0.018 before), local slope at
-       most 1.22 mV/V at the corners and 1.39 at the crossings. Open: L3's DC ratio 18.8 dB at
-       ss_cold and 12.1 at the sf_cold crossing (the kit ties Q3's beta to the fet corner;
-       three attempts in F23), and line regulation at 85 C 1.006 to 1.042 mV/V at four points
-       against the 1 mV/V design target (F21), both in signoff/pending
+     - met for the knee and the line: A - G -0.081 to +0.038 V (-0.092 to +0.019 with
+       W 40 L 3 and no MN5C, -0.098 to +0.018 before the headroom change), local slope at most
+       1.03 mV/V at the corners and 1.23 at the crossings, line regulation at 85 C at most
+       0.78 mV/V at the corners and 0.83 at the crossings (fs; 1.006 to 1.042 at four points
+       with W 40 L 3), within the 1 mV/V design target. Open: L3's DC ratio 18.7 dB at ss_cold
+       and 12.1 at the sf_cold crossing (the kit ties Q3's beta to the fet corner; three
+       attempts in F23), in signoff/pending
    * - DR31
      - a faster startup bench by tolerance blinds the injector's final current (1% of I5,
        about 1.4 nA); a fault that straps PG to VDD voids the bench's PG probes
@@ -289,8 +309,11 @@ section 5 is at stake, *stretch* for a stretch row.
        startup_us within 1 us, peak within 0.5 points, the injector's final current within
        0.01 points, the release margin within 2 mV (doc/failures.md F20); the faults' time in
        signoff's report
-     - met: largest differences 0.062 us, 0.035 points, 0.00000 points and 0.36 mV; the
-       fault startup_dead_startup's twelve runs end within 42 s on 6 cores (signoff sim of the
-       patched copy), caught with live = 0 and startup_us = 9999; the six faults of
+     - met: largest differences 0.062 us, 0.035 points, 0.00000 points and 0.36 mV (the split
+       and its comparison made on the tree of F20, before the headroom change, and not
+       repeated); the fault startup_dead_startup's twelve runs end within 42 s on 6 cores
+       (signoff sim of the patched copy, on that tree), caught with live = 0 and startup_us =
+       9999; in ``signoff run signoff/lasvor.toml`` on this tree it is caught with startup_us
+       9999 at all twelve points; the six faults of
        signoff/lasvor.toml took 162 s together in the clean-clone CI run (before the headroom
-       change) and 170 s on 6 cores in ``signoff run signoff/lasvor.toml`` on this tree
+       change) and 188 s on 8 cores in ``signoff run signoff/lasvor.toml`` on this tree
