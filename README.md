@@ -121,12 +121,11 @@ other at the corners; MP4 keeps 33 fixed units, since a re-centre by one unit mo
 by a whole LSB and cannot centre it better (doc/datasheet.md, "Trim").
 
 `make ripple` (the routed aggressor, 32 flops at 1 MHz at transistor level, on LASVOR's rail
-behind 2 ohm and 5 nH with 91 pF of on-chip MIM decoupling; LASVOR extracted), on the design
-before the headroom change (MN1/MN2 W 16 L 8, MN5 W 4 L 2), not run again on this tree (about
-30 minutes a corner): the rail rings by 6.0 to 12.2 mV peak, VREF by 0.071 to 0.144 mV peak,
-and the rejection at the clock's first five harmonics is 37.7 to 39.8 dB at tt, ss_cold and
-ff_hot (one run a corner in a clean clone, build/ripple/CORNER/ripple.txt; doc/datasheet.md,
-"Supply rejection and ripple").
+behind 2 ohm and 5 nH with 91 pF of on-chip MIM decoupling; LASVOR extracted), on this tree
+(about 20 minutes a corner): the rail rings by 6.0 to 12.2 mV peak, VREF by 0.070 to 0.143 mV
+peak, and the rejection at the clock's first five harmonics is 38.0 to 39.8 dB at tt, ss_cold
+and ff_hot (one run a corner, build/ripple/CORNER/ripple.txt; doc/datasheet.md, "Supply
+rejection and ripple").
 
 Design targets of the plan not met (extracted; listed in signoff/pending): start-up within
 40 us (59.5 us at ss_cold, 77.6 us at sf_cold), PSRR of 40 dB at 100 kHz (39.0 dB at ff_hot,

@@ -233,52 +233,52 @@ doc/failures.md F24). Line regulation between the ends is 0.41 to 0.78 mV/V at t
 and at most 0.83 mV/V at the crossings (fs, 85 C), the largest local slope at most 1.03 and
 1.23 mV/V (extracted, line bench).
 
-**Ripple from logic on the same rail** (`make ripple`, record build/ripple/CORNER/ripple.txt).
-The figures of this part come from the design before the headroom change (MN1/MN2
-nfet_01v8_lvt W 16 L 8, MN5 nfet_01v8 W 4 L 2; doc/failures.md F21): the three runs named under
-the table were made on that tree and are not repeated on this one, since one corner takes about
-30 minutes of one ngspice thread. On this tree the psrr bench reads 0.1 to 0.4 dB more at
-100 kHz than on that one (39.0 to 40.3 against 38.9 to 39.9 dB); the ripple's rejection has
-not been run again. The
-aggressor is ripple_lfsr, 32 sky130_fd_sc_hd flops toggling as an LFSR (logic/), taken
-through the stock OpenROAD flow on sky130hd (`make flow`) and simulated at transistor level from
-the kit's cell netlists, with each routed net's capacitance from its SPEF lumped to ground. It
-draws its current from LASVOR's rail while LASVOR, as extracted, runs at the nominal code with
-its 2 pF load. The supply network, with its values in ripple/ripple.sp: an ideal regulator
-behind 2 ohm and 5 nH (board, bond wires and package), and 50 kit MIMs of 30 x 30 um (91 pF) of
-on-chip decoupling; the clock is 1 MHz with 1 ns edges through 100 ohm into a kit clkbuf_2; each
-q output drives a kit inv_1. The spectrum is taken over 32 whole clock periods after LASVOR has
+**Ripple from logic on the same rail** (`make ripple`, record build/ripple/CORNER/ripple.txt,
+on this tree: LASVOR with MN5C and MN1/MN2 W 48 L 2.45, as extracted). The aggressor is
+ripple_lfsr, 32 sky130_fd_sc_hd flops toggling as an LFSR (logic/), taken through the stock
+OpenROAD flow on sky130hd (`make flow`) and simulated at transistor level from the kit's cell
+netlists, with each routed net's capacitance from its SPEF lumped to ground. It draws its
+current from LASVOR's rail while LASVOR, as extracted, runs at the nominal code with its 2 pF
+load. The supply network, with its values in ripple/ripple.sp: an ideal regulator behind 2 ohm
+and 5 nH (board, bond wires and package), and 50 kit MIMs of 30 x 30 um (91 pF) of on-chip
+decoupling; the clock is 1 MHz with 1 ns edges through 100 ohm into a kit clkbuf_2; each q
+output drives a kit inv_1. The spectrum is taken over 32 whole clock periods after LASVOR has
 settled, with its settling drift removed; rejection is 20 log of the rail's amplitude over
 VREF's at each harmonic.
 
 | figure | tt (1.8 V, 27 C) | ss_cold (1.62 V, -20 C) | ff_hot (1.98 V, 85 C) |
 |---|---|---|---|
 | rail ripple, peak / peak to peak | 9.32 / 16.5 mV | 5.99 / 11.6 mV | 12.2 / 20.9 mV |
-| VREF ripple, peak / peak to peak | 0.111 / 0.197 mV | 0.071 / 0.137 mV | 0.144 / 0.247 mV |
+| VREF ripple, peak / peak to peak | 0.110 / 0.195 mV | 0.070 / 0.136 mV | 0.143 / 0.245 mV |
 | rail at 1, 2, 3 MHz | 1.45, 5.21, 1.45 uV | 1.27, 4.43, 1.27 uV | 1.68, 6.37, 1.68 uV |
-| VREF at 1, 2, 3 MHz | 15.6, 56.3, 15.1 nV | 13.8, 46.7, 13.0 nV | 21.8, 75.0, 19.0 nV |
-| rejection at 1 to 5 MHz | 39.3 to 39.6 dB | 39.3 to 39.8 dB | 37.7 to 38.9 dB |
-| the same deck's AC check, 1 to 5 MHz | 38.7 to 39.1 dB | 39.1 to 39.5 dB | 37.2 to 38.7 dB |
-| the same deck's AC check, 100 kHz | 39.4 dB | 40.8 dB | 39.0 dB |
-| supply current, LASVOR / in all | 4.23 / 5.57 uA | 3.76 / 4.90 uA | 4.75 / 6.42 uA |
-| LASVOR settled (within 1%) from | 47.1 us | 67.8 us | 36.3 us |
-| run time, one ngspice thread | 30 min | 29 min | 29 min |
+| VREF at 1, 2, 3 MHz | 15.5, 55.9, 15.0 nV | 13.4, 46.3, 13.0 nV | 21.0, 74.5, 18.8 nV |
+| rejection at 1 to 5 MHz | 39.3 to 39.7 dB | 39.5 to 39.8 dB | 38.0 to 39.0 dB |
+| the same deck's AC check, 1 to 5 MHz | 38.7 to 39.1 dB | 39.1 to 39.6 dB | 37.2 to 38.7 dB |
+| the same deck's AC check, 100 kHz | 39.6 dB | 41.7 dB | 39.1 dB |
+| supply current, LASVOR / in all | 4.22 / 5.56 uA | 3.75 / 4.89 uA | 4.73 / 6.39 uA |
+| LASVOR settled (within 1%) from | 45.7 us | 66.0 us | 34.7 us |
+| run time, one ngspice thread | 20 min | 19 min | 19 min |
 
-The tt column is one `make ripple` on a clean clone; ss_cold and ff_hot are `python3 -m
-ripple.run --corner CORNER` in the same clone, started once `make ripple` had written the
-routed netlist and the extraction (the last step of `make ripple RIPPLE_CORNER=CORNER`). Each runs at the corner's process, supply and temperature (passives
-typical), LASVOR extracted, the aggressor routed; the clock
-starts at 120 us, and its 32 outputs shift by one bit each cycle (11.3 toggling a cycle on
-average), checked in every run. Every figure met: VREF's ripple stays within 0.15 mV peak while
-the rail rings by up to 12 mV.
+The tt column is one `make ripple RIPPLE_CORNER=tt` on this tree (the flow, the top cell's
+extraction, the routed netlist, then the run); ss_cold and ff_hot are `python3 -m ripple.run
+--corner CORNER` in the same tree, started once `make ripple` had written the routed netlist and
+the extraction (the last step of `make ripple RIPPLE_CORNER=CORNER`); the three ran side by
+side, one ngspice thread each. Each runs at the corner's process, supply and temperature
+(passives typical), LASVOR extracted, the aggressor routed; the clock starts at 120 us, and its
+32 outputs shift by one bit each cycle (11.3 toggling a cycle on average), checked in every
+run. Every figure met: VREF's ripple stays within 0.15 mV peak while the rail rings by up to
+12 mV. Against the design before the headroom change (MN1/MN2 W 16 L 8, MN5 W 4 L 2, the last
+ripple runs before these) VREF's ripple is within 0.001 mV peak of its figures and the
+rejection at 1, 2 and 3 MHz within 0.4 dB.
 
 The rail's ripple is mostly the ringing of the 5 nH with the decoupling near 200 MHz at each
 clock edge; its tones at the clock's harmonics are a few uV, and VREF's tens of nV, under
 ngspice's voltage tolerance (1 uV), so each record carries a small-signal check of the same deck
 (AC from the regulator, the logic in reset): the tones' rejection agrees with it within
-0.8 dB at every corner. At reltol 1e-4 and 3e-5 the tones agree within 3% (8 periods, tt; doc/failures.md
-F15 and F16 give the two traps met on the way). Every rejection meets the psrr row's 26 dB,
-which is set at 100 kHz.
+0.9 dB at every corner. At reltol 1e-4 and 3e-5 the tones agree within 3% (8 periods, tt; a
+check made on an earlier tree and not repeated on this one; doc/failures.md F15 and F16 give
+the two traps met on the way). Every rejection meets the psrr row's 26 dB, which is set at
+100 kHz.
 
 ## Noise
 
