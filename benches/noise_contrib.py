@@ -31,7 +31,7 @@ BY_NAME = [                      # (group, pattern on the schematic device path)
     ("mn4_mn4b", r"xptat\.xmn4"),
     ("q2_q3", r"xptat\.xq[23]"),
     ("mn6", r"xsum\.xmn6[tb]"),
-    ("mn5_mn5l", r"xloops\.xmn5l?\."),
+    ("mn5_mn5l", r"xloops\.xmn5[lc]?\."),          # MN5, MN5L and MN5C
     ("startup", r"xstartup\."),
 ]
 
