@@ -260,8 +260,8 @@ section 5 is at stake, *stretch* for a stretch row.
        ``signoff run signoff/lasvor.toml`` on this tree; 1.41 times with MN1/MN2 W 40 L 3,
        1.54 before the headroom change); `bash .ci/run` on a clean clone of the tree before
        the headroom change 507 s on 8 cores (spec 182 s, faults 162 s, crossings 137 s),
-       against 4,095 s; on this tree, not a clean-clone CI run, spec 332 s, faults 188 s and
-       crossings 210 s, each on 8 cores
+       against 4,095 s; on this tree 713 s on 8 cores (spec 303 s, faults 182 s, crossings
+       204 s)
    * - DR29
      - the line bench's m read on a W 1 L 4 replica of MN6, and MPa/MPb's output conductance
        scaled for eight units where there are sixteen

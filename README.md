@@ -189,15 +189,12 @@ drawn cells from signoff/cells/lasvor_drawn.toml. The locked limits are copies,
 signoff/lasvor.limits.toml and signoff/lasvor_layout.limits.toml, each included by the
 configuration of its name.
 
-`bash .ci/run` on a clean clone with an empty HOME took 507 s on 8 cores, within its aim of 30
-minutes: make test 500 s, of which signoff/lasvor.toml's spec 182 s and its six faults 162 s,
-signoff/lasvor_crossings.toml's spec 137 s and signoff/lasvor_layout.toml about 20 s (signoff's
+`bash .ci/run` on a clean clone with an empty HOME took 713 s on 8 cores, within its aim of 30
+minutes: make test 707 s, of which signoff/lasvor.toml's spec 303 s and its six faults 182 s,
+signoff/lasvor_crossings.toml's spec 204 s and signoff/lasvor_layout.toml about 20 s (signoff's
 report, build/signoff/NAME/report.json). The start-up benches run one die a deck (doc/failures.md
-F20); before that the run took 4,095 s. That clean-clone run was made on the tree before the
-headroom change and the self-cascode (doc/failures.md F21, F24) and has not been repeated; on
-this tree `signoff run signoff/lasvor.toml` took 332 s for its spec and 188 s for its six
-faults, and `signoff run signoff/lasvor_crossings.toml` 210 s for its spec, each on 8 cores
-(signoff's reports).
+F20); before that the run took 4,095 s, and 507 s on the tree before the headroom change
+(doc/failures.md F21, F24), whose line bench swept from 1.62 V and had no knee rows.
 
 ## Layout of the project
 
