@@ -10,12 +10,13 @@ MPc (D3, L3, d3i) and, in lasvor_sum, MP4. Mirror unit: pfet_01v8_lvt W 1 L 16 (
 The split nets mn5d, d3f, d3i let a bench open each loop at this cell's edge.} -40 -500 0 0 0.3 0.3 {}
 T {MN5: source follower A -> D3 through the level shifter MN5L, drain to the gate line.
 nfet_01v8 W 18 L 2 (two fingers) in weak inversion at I5: a low current density, so its VGS falls
-faster with T. W/L 9, 4.5 times W 4 L 2: A comes down with G (MN1/MN2 at L 3), the VGS of both
-falling 56 to 61 mV at -20 C and 73 to 77 mV at 85 C, so A - G holds (DR27, DR30, F21).
+faster with T. W/L 9, 4.5 times W 4 L 2, so that A came down with G when MN1/MN2 went to W 40 L 3
+(the VGS of both falling 56 to 61 mV at -20 C and 73 to 77 mV at 85 C: DR27, DR30, F21); MN1/MN2
+at W 48 L 2.45 then put G about 8 mV lower still, for MN5C's cost to the knee (F24).
 MN5L: a diode of nfet_01v8 W 80 L 0.5 (8 fingers) under MN5's source: the regular threshold lifts A
 to G's level, raised by twice Ia and Ib, and the low density gives A G's slope in T.
-A = D3 + VGS(MN5L) + VGS(MN5) then follows G = D3 + VEB(Q3) + VGS(MN2) within 0.06 V from -20
-to 85 C, so MPa and MPb see equal drain voltages and Ia/Ib holds against VDD (DR18, DR25, F9, F17).
+A = D3 + VGS(MN5L) + VGS(MN5) then follows G = D3 + VEB(Q3) + VGS(MN2) within 0.09 V from -20
+to 85 C at every corner and crossing (-0.081 to +0.038 V at 1.62 V, extracted), so MPa and MPb see equal drain voltages and Ia/Ib holds against VDD (DR18, DR25, F9, F17).
 MN5C: nfet_01v8_lvt W 6 L 0.5, gate on A, between MN5's drain (n5d) and the gate line: a
 self-cascode. Alone, MN5's drain on PG moved its VGS, and A with it, by -7 mV/V of VDD (DIBL at
 L 2), and MN1 turned that into 0.30 mV/V of VREF at 85 C. The lvt threshold leaves MN5 0.07 to
