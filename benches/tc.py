@@ -9,12 +9,11 @@ lasvor.measure.box_tc_ppm of VREF over the sweep.
 Live check (DR6, DR13). The nominal code: VREF at 27 C (interpolated) within the live window
 of benches/nominal.inc and above its floor at every sweep point, and the supply current at
 27 C within the nominal window. Any other code is dead only when its current at 27 C leaves
-the other codes' window of benches/nominal.inc (2.27 to 6.41 uA) or its VREF leaves that
-window's 0.6 to 1.0 V at some sweep point: at the fs crossing, 85 C, 1.98 V, a high code may
-sit above the nominal die's 0.90 V ceiling and still be live, and it must not void the best
-code's figure. A dead code is left out of the search and listed; the
-figure fails (tc_ppm = 9999) only when the nominal code is dead. A failed ngspice run prints
-tc_ppm = 9999 and exits 1.
+the other codes' window of benches/nominal.inc or its VREF leaves that window at some sweep
+point: at the fs crossing, 85 C, 1.98 V, a high code may sit above the nominal die's 0.90 V
+ceiling and still be live, and it must not void the best code's figure. A dead code is left out
+of the search and listed; the figure fails (tc_ppm = 9999) only when the nominal code is dead.
+A failed ngspice run prints tc_ppm = 9999 and exits 1.
 
 Prints: tc_ppm (box TC of the best live code), best_code, vref_best_27c_v, tc_code_minus_ppm
 and tc_code_plus_ppm (the box at the best code's neighbours, DR10; only those live), live_codes,

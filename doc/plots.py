@@ -122,10 +122,12 @@ def vref_vs_vdd():
         for temp, style in ((-20, "--"), (85, "-")):
             where = "%s_temp_%d" % (corner, temp)
             p = raw("line", where, "line.raw")
+            # the bench's own figures: the knee and the signed endpoint slope over 1.62 to 1.98 V
             with open(os.path.join(SPEC, "line", where, "run.log")) as fh:
-                knee = read_meas_log(fh.read(), strict_names=("vdd_knee_v",))["vdd_knee_v"]
+                meas = read_meas_log(fh.read(),
+                                     strict_names=("vdd_knee_v", "dvref_dvdd_mv_per_v"))
+            knee, slope = meas["vdd_knee_v"], meas["dvref_dvdd_mv_per_v"]
             vdd, v = p.vec("v(v-sweep)").real, p.vec("v(vref)").real
-            slope = (np.interp(1.98, vdd, v) - np.interp(1.62, vdd, v)) / 0.36 * 1e3
             # the bench prints the sweep's floor when the slope holds all the way down
             where_knee = ("no knee down to %.2f V" % vdd.min() if knee <= vdd.min() + 1e-6
                           else "knee %.3f V" % knee)

@@ -47,8 +47,8 @@ def renamed(lines, name):
 def line_replicas(netlist_dir):
     """The line bench's replicas and unit counts (benches/line.sp; DR29), from the leaf
     netlists in NETLIST_DIR: rep_mirror_unit (pins a pg vdd, drain, gate and source: MPa's
-    first unit), rep_mn6 (pins vref vss: MN6 whole, every stack of it) and the unit counts of MPa and MPb
-    as .csparam lines."""
+    first unit), rep_mn6 (pins vref vss: MN6 whole, every stack of it) and the unit counts of
+    MPa and MPb as .csparam lines."""
     loops = "%s/lasvor_loops.spice" % netlist_dir
     summ = "%s/lasvor_sum.spice" % netlist_dir
     unit = renamed(instance_lines(loops, r"XMPa\[0\]"), "xu")
