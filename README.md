@@ -19,8 +19,9 @@ crossings (rows vdd_knee and vdd_knee_crossings, at most 1.56 V; LASVOR architec
 crossing at 85 C), with the self-cascode MN5C on MN5's drain (doc/failures.md F24). The
 error-and-noise model (model/, `make model`), the ripple aggressor's logic with its OpenROAD
 flow (logic/, `make logic`, `make flow`) and `make ripple` are built. A power-down pin en
-(high = on) turns the reference off (at most 3.1 nA, ff_hot) and wakes it within 66 us at
-every corner (LASVOR architecture, section 9), and the views a chip needs to place LASVOR are
+(high = on; LASVOR architecture, section 9) turns the reference off (at most 3.1 nA, ff_hot)
+and wakes it within 66 us at every corner with VDD steady, from en held low long enough to
+discharge VREF; en must stay low for at least 1 us. The views a chip needs to place LASVOR are
 built: the top cell's LEF with one obstruction over the whole cell (no chip wire may cross
 LASVOR), an xschem symbol, and kit antenna diodes on the gate-only inputs, with the project's
 own antenna check in CI (`make antenna`). signoff/pending lists
@@ -81,7 +82,7 @@ routed aggressor).
 | line_regulation, -20 and 85 C (4 mV/V, E) | 0.78 mV/V, ss_cold 85 C | 0.41 to 0.78 | 0.45 to 0.78 | line bench; extracted | met; crossings at most 0.83 (fs, 85 C); within the 1 mV/V design target |
 | psrr_100k, 1.8 V, 2 pF (26 dB, E) | 38.7 dB, ff_hot | 38.7 to 40.0 | 43.0 to 44.3 | psrr bench; extracted | met; crossings at least 38.8 |
 | supply_current, tt (12 uA) | 4.22 uA |  | 4.20 | iq bench; extracted | met |
-| startup, 10 us and 1 ms ramps (100 us, E) | 60.1 us, ss_cold -20 C, 10 us | 0 to 60.1 | 0 to 55.0 | startup bench; extracted | met; crossings at most 78.5 (sf_cold); code 0 at most 64.5, 85.6 at sf_cold (startup_code0) |
+| startup, 10 us and 1 ms ramps (100 us, E) | 60.1 us, ss_cold -20 C, 10 us | 0 to 60.1 | 0 to 55.0 | startup bench; extracted | met; crossings at most 78.5 (sf_cold); code 0 at most 64.5, 85.6 at sf_cold (startup_code0); for a rail that rises from 0 V without pausing: a dip or a pause part-way takes longer (doc/datasheet.md, "Start-up") |
 | process_tracking, ss and ff (0.8 to 1.2) | 0.981 | 0.981 to 0.982 | 0.983 to 0.984 | tracking bench; extracted | met |
 | loop1_phase_margin (45 deg) | 105.5 deg, ff_hot | 105.5 to 112.2 | 103.7 to 110.6 | stability bench; extracted | met |
 | loop2_phase_margin (45 deg) | 123.9 deg, ss_cold | 123.9 to 126.3 | 124.0 to 127.5 | stability bench; extracted | met |

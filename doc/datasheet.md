@@ -12,8 +12,11 @@ logic. It draws about 4.2 uA and takes 0.0128 mm2 with its output capacitor.
 - Minimum supply (the knee of VREF against VDD) at most 1.518 V at the corners and 1.530 V at
   the crossings, under the 1.62 V floor of the supply range.
 - Output noise 0.60 to 0.65 uV/rtHz at 1 kHz, 29 uV rms over the ECG band (0.5 to 150 Hz).
-- 4.22 uA at 1.8 V, 27 C; start-up within 61 us of the rail crossing 1.62 V at the corners.
-- Power-down pin en: off current at most 3.1 nA (ff_hot), wake-up within 66 us at every corner.
+- 4.22 uA at 1.8 V, 27 C; start-up within 61 us of the rail crossing 1.62 V at the corners,
+  for a rail that rises from 0 V without pausing (a dip or a pause part-way takes longer).
+- Power-down pin en: off current at most 3.1 nA (ff_hot); wake-up within 66 us at every corner
+  with VDD steady, from en held low long enough to discharge VREF; en must stay low for at
+  least 1 us.
 - No resistor, no amplifier, no clock: three local feedback loops, one 9 pF MIM.
 
 ## How the figures were made
@@ -57,7 +60,7 @@ edge, over the output capacitor's plates, away from the supply and the digital i
 | temperature | -20 C | 85 C | the TC, line and start-up rows hold at both ends |
 | load on vref | | 2 pF, capacitive | beside the 9 pF on chip; no DC load |
 | trim inputs | | | static during operation: each code step moves VREF by about 9 mV |
-| en | | | vss (off) or vdd (on); it may switch at any time, VDD on or off (see [Power-down](#power-down-pin-en)) |
+| en | | | vss (off) or vdd (on). It may switch at any time, VDD on or off, but once low it must stay low for at least 1 us: a shorter low pulse leaves VREF part-charged with the core off, and the wake-up was seen to take longer than 100 us at ss_cold, -20 C (see [Power-down](#power-down-pin-en)) |
 | chip wiring over the cell | | none | no chip wire may cross LASVOR, on any layer from li1 to met5 (the LEF's obstruction; [Integration views](#integration-views)) |
 
 ## Characteristics
@@ -183,9 +186,11 @@ re-centre by a whole unit moves the point by a whole LSB, so it cannot centre it
 **How to trim a die.** The slope step is about 21.4 uV/C a code at tt (the table), nearly the
 same at every code.
 
-1. Set code 4. Read VREF at two temperatures T1 and T2 as far apart as the test flow allows
-   (for example 27 and 85 C), each after VDD has been up for at least 1 ms.
-2. Slope s = (VREF(T2) - VREF(T1)) / (T2 - T1).
+1. Set code 4. Read VREF at -20 and 85 C, the ends of the range over which the table's slopes
+   are taken, each after VDD has been up for at least 1 ms. VREF(T) is bowed, so a slope read
+   over part of the range (27 to 85 C, for example) is biased and was seen to pick the code
+   below the best one for many dies (doc/failures.md F28).
+2. Slope s = (VREF(85 C) - VREF(-20 C)) / (105 C).
 3. Code = 4 - round(s / 21.4 uV/C), kept within 0 to 7. Write it to the trim register.
 
 A single-temperature trim is not possible: mismatch moves VREF's offset (sigma about 5.3 mV)
@@ -195,16 +200,20 @@ codes 3, 4, 5 and 6).
 
 ## Start-up
 
-LASVOR starts by itself. In lasvor_startup a long pull-up chain (MPU1-4, pfet_01v8 W 0.42
-L 16 in series, gates on VREF) feeds the diode MND (nfet_01v8 W 0.5 L 4), whose mirror MNI (W 1.26 L 4, 2.5 times MND)
-pulls current out of the gate line PG while VREF is low; MPJ, one mirror unit on PG, adds a
-quarter of I5 as the core comes up. The sense device MNS, nfet_01v8 W 0.42 L 10 with its gate
-on VREF, pulls MND's gate X low as VREF nears its running level and so releases the injector;
-after release the start-up carries only MPJ's share through MNS. Start-up is timed from the
-source's own crossing of 1.62 V (before its 10 ohm) to VREF within 1% of its final value. The
-benches run each die alone in its deck: the nominal die (startup), the die at code 0, whose
-VREF sits lowest above the release point (startup_code0), and a twin of each with the core's
-break pins apart for the currents inside the core (startup_probed, startup_probed_code0).
+LASVOR starts by itself. In lasvor_startup a long pull-up chain (MPU1-4, pfet_01v8 W 0.42 L 16
+in series, gates on VREF) feeds the diode MND (nfet_01v8 W 0.5 L 4), whose mirror MNI (W 1.26 L
+4, 2.5 times MND) pulls current out of the gate line PG while VREF is low; MPJ, one mirror unit
+on PG, adds a quarter of I5 as the core comes up. The sense device MNS, nfet_01v8 W 0.42 L 10
+with its gate on VREF, pulls MND's gate X low as VREF nears its running level and so releases
+the injector; after release the start-up carries only MPJ's share through MNS. Start-up is timed
+from the source's own crossing of 1.62 V (before its 10 ohm) to VREF within 1% of its final
+value. The figures below are for a rail that rises from 0 V without pausing. A rail that dips
+part-way and returns, or pauses part-way up, leaves VREF part-charged with the core off, and the
+start-up then takes longer: it was seen to take longer than 100 us at ss_cold, -20 C, after a
+dip to a few tenths of a volt and after a pause between 1.1 and 1.2 V (doc/failures.md F27). The
+benches run each die alone in its deck: the nominal die (startup), the die at code 0, whose VREF
+sits lowest above the release point (startup_code0), and a twin of each with the core's break
+pins apart for the currents inside the core (startup_probed, startup_probed_code0).
 
 - 10 us ramp: 23.0 us (ff_hot, -20 C) to 60.1 us (ss_cold, -20 C), extracted; 78.5 us at the
   sf_cold crossing. At code 0, 19.5 to 64.5 us, and 85.6 us at the sf_cold crossing (rows
@@ -261,10 +270,11 @@ takes the off current from the operating point with en low rather than from the 
 The wake-up is the start-up from the zero state with VDD already at its level, so it takes the
 start-up's time (see [Start-up](#start-up)), slowest at ss_cold. In the 1 us low pulse VREF
 falls to 21, 49 and 12 mV at tt, ss_cold and ff_hot (en_pulse's vref_at_on_mv), well under the
-sense device's release, so the start-up catches the die again; en tied high through the ramp is
-the start-up row itself. A planted fault, the kick's chain left ungated in power-down (MPEN's
-gate on vss, in the schematic and the layout alike), reads 166 nA at tt and must fail the
-off_current row (signoff's [[fault]] startup_chain_ungated_off_current).
+sense device's release, so the start-up catches the die again. At ss, 1.62 V, 85 C the wake-up
+after a 1 us pulse was seen to take longer than 66 us (doc/failures.md F27). The case of en tied
+high through the ramp is the start-up row itself. A planted fault, the kick's chain left ungated
+in power-down (MPEN's gate on vss, in the schematic and the layout alike), reads 166 nA at tt
+and must fail the off_current row (signoff's [[fault]] startup_chain_ungated_off_current).
 
 ![Wake-up with VDD steady, -20 C, ss_cold and ff_hot, codes 4 and 0 (the wakeup and wakeup_code0 benches of `signoff run signoff/lasvor.toml` on this tree)](wakeup.png)
 

@@ -504,3 +504,47 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
   ff_hot and 39.38 dB at tt (`signoff run signoff/lasvor.toml` of the clean-clone CI run,
   extracted), against 38.62 and 39.26 with the strap; the 40 dB design target stays missed at
   ff_hot and tt (ss_cold reads 40.00 dB; signoff/pending).
+
+## F27. Start-up and wake-up from a part-charged VREF took over 100 us, outside the documents' claims
+- Seen: exploration runs on the extracted top cell lasvor, not kept as benches (the supply from a
+  source through 10 ohm, 2 pF on VREF, trim0..2 and en from CMOS drivers on the same rail, en
+  through two kit inverters), at ss_cold (ss, 1.62 V, -20 C, passives high) unless named:
+  - a running die whose VDD falls to 0.5 V in 1 us, stays there 50 us and ramps back to 1.62 V
+    in 10 us settles within 1% 199 us after VDD crosses 1.62 V at code 0 and 174 us at code 4;
+    dips to 0.3 to 0.5 V held 5 to 50 us read up to 199 us, over 100 us in 11 of the 180 cases
+    run at the three corners (one at 85 C); the schematic reads 131 to 191 us for the worst;
+  - a rail that rises in 5 us to 1.1 V (held 500 us) or 1.2 V (held 200 us), then to 1.62 V in
+    5 us, reads 146 to 206 us; from 0 V, a 10 us ramp reads 64.3 us at the same corner and code;
+  - en low for 250 to 400 ns, VDD steady, reads 112 to 160 us at codes 4 and 0 (160 us at code 0
+    for 250 ns), 200 ns 129 us at code 0, 500 and 700 ns 70 to 93 us; 1 us reads 62 to 67 us,
+    and at ss, 1.62 V, 85 C 73 us at code 4 and 77 us at code 0.
+  The datasheet and the README gave the start-up and wake-up figures with no such condition, and
+  said that en may switch at any time.
+- Cause: VREF is left part-charged (about 0.5 V) on its 11 pF with the core off. MNS, whose gate
+  is on VREF, then holds X near 0.5 V instead of about 0.66 V, so MNI injects little and the core
+  climbs alone. In a short low pulse of en, MPPG turns the core off at once while MNVR has taken
+  VREF only to about 0.46 V, above the sense device's release. The startup benches ramp only
+  from 0 V, and en_pulse holds en low for 1 us at each corner's own temperature only.
+- Fix: in words, since the rows hold as the specification and the plan set them (a power-up
+  from 0 V; the wake-up from en held low; en low for 1 us and back). The datasheet's summary,
+  Start-up, Operating conditions (en) and Power-down, and the README's Status and startup row,
+  say that the start-up figures are for a rail that rises from 0 V without pausing, that the
+  wake-up figures are from en held low long enough to discharge VREF, and that en must stay low
+  for at least 1 us. The circuit is unchanged, and no bench runs these cases.
+
+## F28. The trim procedure read at 27 and 85 C picked the code below the best one
+- Seen: the datasheet's "How to trim a die" read VREF at two temperatures "as far apart as the
+  test flow allows (for example 27 and 85 C)". Exploration runs of that procedure on the
+  extracted top cell at tt, 1.8 V, under 30 fixed mismatch seeds, not kept as benches:
+  at code 4 the slope over 27 to 85 C reads +6.0 uV/C where the trim table gives -10.1 uV/C,
+  about three quarters of a code; the procedure picks code 3 for 7 of the 22 dies whose best
+  code is 4 and code 4 for all 8 whose best is 5; the box TC at the picked code reaches
+  37.3 ppm/C, and 2.6 times the die's best at seed 16 (29.2 against 11.0 ppm/C), every die
+  within the tc row's 80 ppm/C. At the sf_cold crossing's process it picks code 3 for the
+  nominal die. Read at -20 and 85 C, it picks the best code, or one within 0.5% of its TC, on
+  every one of the 30 dies.
+- Cause: VREF(T) is bowed, and the table's slopes are taken over the whole of -20 to 85 C
+  (a straight-line fit, doc/plots.py), so a slope read over part of the range is biased. The
+  benches sweep all eight codes and take the best; none runs the procedure.
+- Fix: step 1 reads VREF at -20 and 85 C, the ends of the range over which the table's slopes
+  are taken, and says why a part of the range is biased. Words only.
