@@ -514,7 +514,7 @@ Noise bench, 1 kHz, schematic unless named; shares of the output noise power.
     dips to 0.3 to 0.5 V held 5 to 50 us read up to 199 us, over 100 us in 11 of the 180 cases
     run at the three corners (one at 85 C); the schematic reads 131 to 191 us for the worst;
   - a rail that rises in 5 us to 1.1 V (held 500 us) or 1.2 V (held 200 us), then to 1.62 V in
-    5 us, reads 146 to 206 us; from 0 V, a 10 us ramp reads 64.3 us at the same corner and code;
+    5 us, reads 146 to 206 us, where the same set-up from 0 V on a 10 us ramp reads 64.3 us;
   - en low for 250 to 400 ns, VDD steady, reads 112 to 160 us at codes 4 and 0 (160 us at code 0
     for 250 ns), 200 ns 129 us at code 0, 500 and 700 ns 70 to 93 us; 1 us reads 62 to 67 us,
     and at ss, 1.62 V, 85 C 73 us at code 4 and 77 us at code 0.
