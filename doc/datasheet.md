@@ -60,7 +60,7 @@ edge, over the output capacitor's plates, away from the supply and the digital i
 | temperature | -20 C | 85 C | the TC, line and start-up rows hold at both ends |
 | load on vref | | 2 pF, capacitive | beside the 9 pF on chip; no DC load |
 | trim inputs | | | static during operation: each code step moves VREF by about 9 mV |
-| en | | | vss (off) or vdd (on). It may switch at any time, VDD on or off, but once low it must stay low for at least 1 us: a shorter low pulse leaves VREF part-charged with the core off, and the wake-up was seen to take longer than 100 us at ss_cold, -20 C (see [Power-down](#power-down-pin-en)) |
+| en | | | vss (off) or vdd (on). It may switch at any time, VDD on or off, but once low it must stay low for at least 1 us: a shorter low pulse leaves VREF part-charged with the core off, and the wake-up was seen to take longer than 100 us at ss_cold, -20 C (doc/failures.md F27; see [Power-down](#power-down-pin-en)) |
 | chip wiring over the cell | | none | no chip wire may cross LASVOR, on any layer from li1 to met5 (the LEF's obstruction; [Integration views](#integration-views)) |
 
 ## Characteristics
